@@ -1,0 +1,271 @@
+..
+   -------------------------------------------------------------------------
+   design_review.rst  review findings and what covers each
+   -------------------------------------------------------------------------
+
+=================================
+rock-bottom design review table
+=================================
+
+1 Scope
+=======
+
+The architecture was reviewed in one round for ordinary operation, for limits,
+errors and mode changes, and for budgets, and an extension (per-cell chains) was
+reviewed once more. A second reading of the plan added four cases (R1 to R4). Each
+finding below names its fix and the test, run or pending row that covers it. A
+finding whose stage is not built yet names its row in ``signoff/pending``, and the
+row stays until the stage and its test exist.
+
+The last column uses these forms: a pytest node (``tests/FILE::TEST``), a
+``signoff run`` of a configuration, or a pending key (``rb:...``).
+
+2 Ordinary operation
+====================
+
+The findings on ordinary operation are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 28 8 22 25
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - O1
+     - Dynamic energy counted twice
+     - A 25-stage chain charges only the 12 or 13 nodes that rise, so 25·C·VDD²
+       is twice the measured energy.
+     - high
+     - C_eff counts 0→1 transitions, with one node's supply charge checked on a
+       rise and a fall.
+     - ``rb:energy:model`` (not built)
+   * - O2
+     - Off current per µm scaled by a plain width ratio
+     - I_off/W of nfet_01v8 at L 0.18 µm is 1.65, 25.4 and 2.35 fA/µm at W 0.42,
+       0.65 and 1.00 µm.
+     - high
+     - W is a discrete table key, W_eff is leakage-equivalent, I_L is in amperes
+       at the device's own width.
+     - ``rb:tables:devices`` (not built)
+   * - O3
+     - Stack solve asks for points the tables lack
+     - nand2_1 with A = B = 0 holds its inner node at 16 to 30 mV.
+     - high
+     - VGS from −0.2 V, small VSB and VDS points, current interpolated as
+       log(id/(1 − exp(−VDS/U_T))).
+     - ``rb:tables:devices``, ``rb:cells:states`` (not built)
+   * - O4
+     - Junction and gmin current left out of leakage
+     - inv_1 with A = 1 at 0.40 V draws 2.05 fA against 0.98 fA of pMOS channel
+       current.
+     - high
+     - Junction table for the state model. gmin is 1e-18 S in every deck and
+       every ``signoff`` run.
+     - gmin: ``tests/test_ngspice.py::test_deck_fails``,
+       ``tests/test_ngspice.py::test_deck_with_gmin_one_digit_longer`` and
+       ``[spice] options`` in ``signoff/subvt.common.toml``. Liberty leakage
+       is the power of every source, checked by the ``leakage_worst`` spec row.
+       Junction table: ``rb:tables:devices``.
+   * - O5
+     - Thermal noise read where Cgd feed-through dominates
+     - At VGS 0.2 V gm is 1.2e-10 S against ωCgd of 1.0e-7 S at 100 MHz.
+     - medium
+     - Drain-current noise in A²/Hz, referred to the gate through gm, second
+       route through ``inoise`` at 10 kHz.
+     - ``rb:tables:noise`` (not built)
+
+3 Limits, errors and mode changes
+=================================
+
+The findings on limits, errors and mode changes are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 28 8 22 25
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Tables break near zero bias
+     - At VGS 1.005 V and VDS 12.5 mV the table gives 0 against 2.90 µA.
+     - high
+     - As O3, and gm_id stored at its limit at VDS = 0.
+     - ``rb:tables:devices`` (not built)
+   * - L2
+     - Faults not caught in signoff's copy
+     - A patched derivation in a copy whose build/ holds clean tables passes.
+     - high
+     - Checks re-derive from cached raw files, every fault has a build step,
+       the cache hash holds no project path, off-grid points leave VSB = 0.
+     - Cache hash: ``tests/test_ngspice.py::test_key_free_of_project_location``,
+       ``test_key_covers_version_and_models``, ``test_second_run_is_cached``.
+       Benches run as ``python3 -m rockbottom`` from the copy's root.
+       Faults: ``rb:faults:*`` (not built).
+   * - L3
+     - CI sample and full library share one configuration
+     - CI builds a sample while the configuration names every variant, so each
+       landing ends in SIGNOFF FAIL.
+     - high
+     - ``signoff/subvt_ci.toml`` and ``signoff/subvt.toml`` share
+       ``signoff/subvt.common.toml``, and pending rows are narrowed.
+     - ``signoff run signoff/subvt_ci.toml`` in the CI test command, against the
+       libraries that ``rockbottom ci`` writes.
+   * - L4
+     - Bin-edge rule rejects valid queries
+     - A point at L = 0.175 µm has a bracket whose upper end is in the next bin.
+     - medium
+     - A bin edge that is a grid point closes both bins.
+     - ``rb:tables:devices`` (not built)
+   * - L5
+     - Latch hold search has no pass test
+     - A passing hold trial gives Q no edge to time.
+     - medium
+     - Hold passes when Q and the storage node stay within 10% of VDD, with a
+       bracket scaled from the D→Q delay.
+     - ``rb:cells:dlxtp_1`` (not built)
+
+4 Budgets
+=========
+
+The findings on budgets are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 28 8 22 25
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Liberty for every length fills the main job
+     - 37 sets by 50 tables is about 560 core-minutes before constraints.
+     - high
+     - Liberty at 0.15 µm, 0.18 µm and the recommended lengths only.
+     - ``configs/default.toml`` names 0.15 and 0.18 µm. Recommended lengths wait
+       for ``rb:energy:benches``.
+   * - B2
+     - CI sample over budget on two cores
+     - 800 one-point decks cost 800 model loads.
+     - high
+     - One off-grid session per flavour, a small Liberty sample, and the wall
+       time of each step printed.
+     - Step times: ``python3 -m rockbottom.gate`` prints them. Off-grid
+       sessions: ``rb:tables:devices``.
+   * - B3
+     - signoff judges libraries CI never builds
+     - As L3.
+     - high
+     - As L3.
+     - As L3.
+   * - B4
+     - Energy sweep cost rested on a run of one stage
+     - A 25-stage chain needs 1.76 ms at 0.30 V, not 80 µs.
+     - medium
+     - Stop time until settled and capped by a count, maximum step from the
+       stage delay, held chains from ``.op``.
+     - ``rb:energy:benches`` (not built). The Liberty transients follow the
+       same rule: maximum step is a fiftieth of the inv_1 stage delay and the
+       stop time doubles at most four times.
+
+5 Per-cell chains
+=================
+
+The findings on the per-cell chain extension are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 28 8 22 25
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - Cell-chain delay counted in inverter units
+     - fa_1's carry stage at 0.30 V is 20 to 37% off an inverter-weighted model.
+     - high
+     - Each transition weighted at its own devices' widths, checked on a
+       five-stage chain per cell.
+     - ``rb:energy:model``, ``rb:cells:fa_1`` (not built)
+   * - C2
+     - One-grid-step verdict decided by VDD sampling
+     - fa_1's optimum moves between 0.16, 0.17 and 0.19 µm with the VDD grid.
+     - high
+     - Parabola through the three lowest points, VDD refined to 12.5 mV.
+     - ``rb:energy:benches`` (not built)
+   * - C3
+     - Held state leakage taken at rails the cell does not reach
+     - fa_1's carry node sits at 0.071 V of 0.20 V at Ln 0.30 µm.
+     - medium
+     - Internal nodes from a DC solve, states below 0.8·VDD flagged.
+     - ``rb:cells:states`` (not built)
+   * - C4
+     - Recommended lengths get no Liberty
+     - The estimate recommends 0.16 µm for fa_1 and 0.18 µm for inv_1.
+     - medium
+     - Liberty for each cell's recommended length and its neighbours.
+     - ``rb:energy:benches`` (not built)
+
+6 Second reading of the plan
+============================
+
+Four cases came from a second reading of the plan. None was simulated by the
+reader. The result of each is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 30 10 33
+
+   * - No.
+     - Case
+     - What was run
+     - Result
+     - Fix and cover
+   * - R1
+     - The optimum-imbalance formula of the plan drops K_n/K_p and halves no
+       exponent.
+     - Minimising W_n·b·r + W_p·a/r numerically in SciPy (VDD 0.40 V, n_n 1.5,
+       n_p 1.3, unequal W, τ and K) gave r = 1.837, equal to the derived form
+       sqrt(W_p·τ_n·K_n/(W_n·τ_p·K_p))·exp(VDD/(2·U_T)·(1/n_p − 1/n_n)) to
+       2e-8. The plan's form gave 3.481. Its exponential alone is 4.94 against
+       2.22.
+     - holds
+     - The derived form is the rule of the energy model, with a spec row
+       against numeric minimisation of E_L. ``rb:energy:optimum_imbalance``.
+   * - R2
+     - A 1 nA floor leaves sub-threshold current unchecked off the grid.
+     - One ``.op`` of nfet_01v8 at W 1.00 µm, L 0.18 µm, VDS 0.40 V: channel
+       current 2.35 fA at VGS 0 and 36.3 pA at VGS 0.30 V. The 1 nA floor
+       allows 50 pA of error at both points.
+     - holds
+     - The off-grid current floor is 0.01 fA, and a fixed share of the points
+       lies below 1 nA. ``rb:tables:devices``.
+   * - R3
+     - A cell or arc that misses stays in the written Liberty.
+     - ``tests/test_deliver.py`` plants listed cells and corners.
+     - holds
+     - ``rockbottom liberty`` writes candidates under ``build/lib/candidate/``
+       and the delivered libraries under ``build/lib/`` without every cell and
+       corner that ``signoff/pending`` lists as ``...:liberty:.../present``,
+       then checks that none of them remains. States flagged outside the model
+       wait for ``rb:cells:states_outside``.
+   * - R4
+     - CI passes when signoff crashes or gives no verdict.
+     - ``tests/test_gate.py`` feeds the verdict reader every last line,
+       a missing one, a killed run and a time-out.
+     - holds
+     - The CI test command accepts only a last line of SIGNOFF PASS or SIGNOFF
+       OPEN with exit status 0 from each run.

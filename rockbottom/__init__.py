@@ -1,0 +1,1 @@
+"""Sub-threshold characterisation of length-biased sky130 cells."""

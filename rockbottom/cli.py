@@ -1,0 +1,200 @@
+# ---------------------------------------------------------------------------
+# cli.py  rockbottom command and its stages
+# ---------------------------------------------------------------------------
+
+import argparse
+import json
+import os
+import shutil
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+from . import cells, kit, liberty, measure, ngspice, plots, raw
+from .deliver import DeliverError, check_delivered, delivered_text, read_omissions
+
+ROOT = ngspice.ROOT
+DEFAULT_CONFIG = ROOT / "configs" / "default.toml"
+CI_CONFIG = ROOT / "configs" / "ci.toml"
+
+NOT_BUILT = {
+    "tables": "rb:tables:devices",
+    "fit": "rb:fit",
+    "energy": "rb:energy:model",
+    "timing": "rb:timing:adder",
+    "report": "rb:report",
+}
+
+
+def _workers(value: int | None) -> int:
+    return value or len(os.sched_getaffinity(0))
+
+
+def _config(path: Path) -> dict:
+    if not path.is_file():
+        raise SystemExit(f"rockbottom: configuration {path} is missing")
+    with open(path, "rb") as handle:
+        try:
+            return tomllib.load(handle)
+        except tomllib.TOMLDecodeError as error:
+            raise SystemExit(f"rockbottom: {path}: {error}")
+
+
+def _shown(path: Path) -> str:
+    try:
+        return str(path.relative_to(ROOT))
+    except ValueError:
+        return str(path)
+
+
+def _say(text: str) -> None:
+    print(f"rockbottom: {text}", file=sys.stderr, flush=True)
+
+
+# ---------------------------------------------------------------------------
+# Stages
+# ---------------------------------------------------------------------------
+
+def stage_raw(args) -> None:
+    for plot in raw.read(args.file):
+        print(f"{plot.plotname}: {plot.npoints} points, flags {' '.join(sorted(plot.flags))}")
+        for name, kind in plot.variables:
+            print(f"  {name:30s} {kind}")
+
+
+def stage_cells(args) -> None:
+    if args.extract:
+        for path in cells.extract(args.cell or None):
+            _say(f"wrote {_shown(path)}")
+        return
+    config = _config(args.config)
+    for spec in liberty.library_specs(config):
+        for variant in spec.variants:
+            cells.write_variant(variant.cell, variant.lnmos, build() / "netlists",
+                                kit_named=variant.subckt.startswith(kit.KIT_PREFIX))
+    _say(f"wrote cell netlists under {_shown(build() / 'netlists')}")
+
+
+def stage_liberty(args) -> None:
+    config = _config(args.config)
+    specs = liberty.library_specs(config)
+    header = kit.read_liberty_header(kit.kit_liberty())
+    omissions = read_omissions(ROOT / "signoff" / "pending")
+    workers = _workers(args.jobs)
+    folders = {name: build() / name for name in ("netlists", "lib", "lib/candidate", "liberty")}
+    for folder in folders.values():
+        folder.mkdir(parents=True, exist_ok=True)
+
+    for spec in specs:
+        start = time.monotonic()
+        _say(f"{spec.name}: characterising {len(spec.variants)} cells on {workers} workers")
+        for variant in spec.variants:
+            cells.write_variant(variant.cell, variant.lnmos, folders["netlists"],
+                                kit_named=variant.subckt.startswith(kit.KIT_PREFIX))
+        data = liberty.characterise(spec, header, workers)
+        candidate = liberty.liberty_text(data, header)
+        (folders["lib/candidate"] / spec.file_name).write_text(candidate)
+        (folders["liberty"] / f"{spec.name}.json").write_text(json.dumps(liberty.record(data), indent=1))
+        picture = plots.library_tables(data, build() / "reports" / "liberty" / f"{spec.name}.png")
+        _say(f"{spec.name}: tables plotted in {_shown(picture)}")
+
+        text, left_out = delivered_text(candidate, spec.corner.name, omissions)
+        if text is None:
+            _say(f"{spec.name}: corner {spec.corner.name} is left out by signoff/pending; no delivered file")
+            (folders["lib"] / spec.file_name).unlink(missing_ok=True)
+        else:
+            (folders["lib"] / spec.file_name).write_text(text)
+        check_delivered(folders["lib"] / spec.file_name, spec.corner.name, omissions)
+        for name in left_out:
+            _say(f"{spec.name}: {name} left out, as signoff/pending lists it")
+        _say(f"{spec.name}: done in {time.monotonic() - start:.0f} s")
+
+
+def stage_not_built(args) -> None:
+    raise SystemExit(f"rockbottom {args.stage}: this stage is not built yet; "
+                     f"signoff/pending lists it as {NOT_BUILT[args.stage]}")
+
+
+def stage_check(args) -> None:
+    from . import checks
+    sys.exit(checks.main(args))
+
+
+def build() -> Path:
+    return ngspice.build_dir()
+
+
+# ---------------------------------------------------------------------------
+# Jobs
+# ---------------------------------------------------------------------------
+
+def job(args, config: Path, fresh: bool) -> None:
+    if fresh:
+        for name in ("netlists", "lib", "liberty"):
+            shutil.rmtree(build() / name, ignore_errors=True)
+    args.config = config
+    steps = [("liberty", stage_liberty)]
+    for name, step in steps:
+        start = time.monotonic()
+        step(args)
+        _say(f"stage {name} took {time.monotonic() - start:.0f} s")
+    _say("stages not built yet: " + ", ".join(sorted(NOT_BUILT)) + " (see signoff/pending)")
+
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+
+def parser() -> argparse.ArgumentParser:
+    top = argparse.ArgumentParser(prog="rockbottom", description="Sub-threshold Liberty for length-biased sky130 cells")
+    sub = top.add_subparsers(dest="command", required=True)
+
+    command = sub.add_parser("raw", help="list the plots and vectors of an ngspice raw file")
+    command.add_argument("file", type=Path)
+    command.set_defaults(func=stage_raw)
+
+    command = sub.add_parser("cells", help="write cell variant netlists, or regenerate templates with --extract")
+    command.add_argument("--extract", action="store_true", help="regenerate cells/*.spice from signoff extract")
+    command.add_argument("--config", type=Path, default=DEFAULT_CONFIG)
+    command.add_argument("cell", nargs="*")
+    command.set_defaults(func=stage_cells)
+
+    command = sub.add_parser("liberty", help="characterise and write Liberty")
+    command.add_argument("--config", type=Path, default=DEFAULT_CONFIG)
+    command.add_argument("--jobs", type=int)
+    command.set_defaults(func=stage_liberty)
+
+    for name in NOT_BUILT:
+        command = sub.add_parser(name, help=f"stage {name} (not built yet)")
+        command.set_defaults(func=stage_not_built, stage=name)
+
+    command = sub.add_parser("check", help="own checks that signoff runs as benches")
+    command.add_argument("what", choices=["pincap", "leakage"])
+    command.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
+    command.add_argument("--jobs", type=int)
+    command.set_defaults(func=stage_check)
+
+    command = sub.add_parser("all", help="the main job on configs/default.toml")
+    command.add_argument("--jobs", type=int)
+    command.set_defaults(func=lambda args: job(args, DEFAULT_CONFIG, fresh=False))
+
+    command = sub.add_parser("ci", help="the CI sample on configs/ci.toml, built afresh")
+    command.add_argument("--jobs", type=int)
+    command.set_defaults(func=lambda args: job(args, CI_CONFIG, fresh=True))
+    return top
+
+
+def main(argv=None) -> int:
+    args = parser().parse_args(argv)
+    try:
+        args.func(args)
+    except (cells.CellError, kit.KitError, liberty.LibertyError, ngspice.NgspiceError, ngspice.DeckError,
+            raw.RawError, measure.MeasureError, DeliverError) as error:
+        print(f"rockbottom {args.command}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

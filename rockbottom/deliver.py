@@ -1,0 +1,106 @@
+# ---------------------------------------------------------------------------
+# deliver.py  delivered Liberty without listed misses
+# ---------------------------------------------------------------------------
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+
+class DeliverError(Exception):
+    pass
+
+
+# Rows that leave a part out, as signoff names them: NAME:liberty:CELL/CORNER/present
+# for a cell and NAME:liberty:CORNER/present for a whole corner.
+PRESENT = re.compile(r"^[\w*.-]+:liberty:(?:(?P<cell>[\w]+)/)?(?P<corner>\w+)/present$")
+
+
+@dataclass
+class Omissions:
+    cells: set = field(default_factory=set)      # (cell, corner)
+    corners: set = field(default_factory=set)
+
+
+def read_omissions(path: Path) -> Omissions:
+    if not Path(path).is_file():
+        raise DeliverError(f"{path} is missing; the pending list must exist, even empty")
+    omissions = Omissions()
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("#"):
+            continue
+        key = stripped.split()[0]
+        if ":liberty:" not in key or not key.endswith("/present"):
+            continue
+        match = PRESENT.match(key)
+        if not match:
+            raise DeliverError(f"{path}:{number}: {key} is not CONFIG:liberty:[CELL/]CORNER/present")
+        if match.group("cell"):
+            omissions.cells.add((match.group("cell"), match.group("corner")))
+        else:
+            omissions.corners.add(match.group("corner"))
+    return omissions
+
+
+# ---------------------------------------------------------------------------
+# Cell groups
+# ---------------------------------------------------------------------------
+
+CELL_HEAD = re.compile(r'^[ \t]*cell\s*\(\s*"?(\w+)"?\s*\)\s*\{', re.M)
+
+
+def cell_spans(text: str) -> dict:
+    """Start and end offsets of every cell group, by cell name."""
+    spans = {}
+    for match in CELL_HEAD.finditer(text):
+        depth = 0
+        for position in range(match.end() - 1, len(text)):
+            if text[position] == "{":
+                depth += 1
+            elif text[position] == "}":
+                depth -= 1
+                if depth == 0:
+                    end = text.find("\n", position)
+                    spans[match.group(1)] = (match.start(), len(text) if end < 0 else end + 1)
+                    break
+        else:
+            raise DeliverError(f"cell {match.group(1)} has no closing brace")
+    ordered = sorted(spans.items(), key=lambda item: item[1][0])
+    for (name, (_, end)), (following, (start, _)) in zip(ordered, ordered[1:]):
+        if start < end:
+            raise DeliverError(f"cell {following} starts inside cell {name}, so a closing brace is missing")
+    return spans
+
+
+def delivered_text(candidate: str, corner: str, omissions: Omissions):
+    """The candidate library less every cell listed as missed at corner.
+
+    Returns (None, []) when the whole corner is listed.
+    """
+    if corner in omissions.corners:
+        return None, []
+    spans = cell_spans(candidate)
+    left_out = sorted(name for name in spans if (name, corner) in omissions.cells)
+    text = candidate
+    for name in sorted(left_out, key=lambda item: spans[item][0], reverse=True):
+        start, end = spans[name]
+        text = text[:start] + text[end:]
+    remaining = set(cell_spans(text))
+    if remaining & set(left_out):
+        raise DeliverError(f"cells {sorted(remaining & set(left_out))} are still in the delivered library")
+    return text, left_out
+
+
+def check_delivered(path: Path, corner: str, omissions: Omissions) -> None:
+    """A delivered library holds no cell that the pending list leaves out."""
+    if corner in omissions.corners:
+        if Path(path).exists():
+            raise DeliverError(f"{path}: corner {corner} is listed as left out, yet the file exists")
+        return
+    if not Path(path).is_file():
+        raise DeliverError(f"{path} is missing")
+    present = set(cell_spans(Path(path).read_text()))
+    listed = {name for name, listed_corner in omissions.cells if listed_corner == corner}
+    if present & listed:
+        raise DeliverError(f"{path}: holds {', '.join(sorted(present & listed))}, which signoff/pending leaves out")

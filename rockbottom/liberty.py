@@ -1,0 +1,627 @@
+# ---------------------------------------------------------------------------
+# liberty.py  cell characterisation and Liberty writer
+# ---------------------------------------------------------------------------
+
+import json
+import math
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import cells, kit, measure, ngspice, raw
+from .measure import FALL, RISE, MeasureError
+
+
+class LibertyError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Grid and run limits
+# ---------------------------------------------------------------------------
+
+TABLE_SIZE = 7
+LOAD_INDEX_F = tuple(0.5e-15 * (160 / 0.5) ** (k / 6) for k in range(TABLE_SIZE))
+SLEW_SPAN = (0.25, 40.0)             # transition index, in inv_1-on-inv_1 slews
+CAP_POINT = (2, 2)                   # table point whose input charge gives pin capacitance
+CALIBRATION_STAGES = 5
+CALIBRATION_TSTOP = 1e-9             # first try; grows by CALIBRATION_GROWTH
+CALIBRATION_GROWTH = 8
+CALIBRATION_TRIES = 8
+STEPS_PER_DELAY = 50                 # maximum step is a fiftieth of the stage delay
+STOP_TRIES = 4                       # a table run may double its stop time this often
+FO1_LOAD_F = 4e-15                   # rough inv_1 fan-out-of-one node, for the first stop time
+
+
+# ---------------------------------------------------------------------------
+# Corners and libraries
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Corner:
+    vdd: float
+    temp: float = 25.0
+    process: str = "tt"
+
+    @property
+    def name(self) -> str:
+        millivolts = round(self.vdd * 100)
+        return f"{self.process}_{round(self.temp):03d}C_{millivolts // 100}v{millivolts % 100:02d}"
+
+
+@dataclass(frozen=True)
+class Variant:
+    cell: str
+    lnmos: float
+    subckt: str
+
+
+@dataclass
+class LibrarySpec:
+    name: str
+    corner: Corner
+    variants: list
+    reference_lnmos: float = 0.15
+
+    @property
+    def file_name(self) -> str:
+        return f"{self.name}.lib"
+
+
+def library_specs(config: dict) -> list:
+    """Libraries named by a run configuration's [liberty] table."""
+    section = config.get("liberty")
+    if not isinstance(section, dict):
+        raise LibertyError("configuration has no [liberty] table")
+    try:
+        names = list(section["cells"])
+        lengths = [float(value) for value in section["lengths_um"]]
+        supplies = [float(value) for value in section["supplies_v"]]
+        temp = float(section["temperature_c"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise LibertyError(f"[liberty] needs cells, lengths_um, supplies_v and temperature_c: {error}") from error
+    for name in names:
+        cells.cell(name)
+
+    specs = []
+    for vdd in supplies:
+        for lnmos in lengths:
+            corner = Corner(vdd, temp)
+            variants = [Variant(name, lnmos, cells.variant_name(name, lnmos)) for name in names]
+            specs.append(LibrarySpec(f"rb_hd_ln{round(lnmos * 1000)}__{corner.name}", corner, variants))
+
+    reference = section.get("reference")
+    if reference:
+        corner = Corner(float(reference["vdd_v"]), temp)
+        if corner.name != reference["corner"]:
+            raise LibertyError(f"reference corner {reference['corner']} does not match {corner.name}")
+        lnmos = float(reference["length_um"])
+        variants = [Variant(name, lnmos, cells.variant_name(name, lnmos, kit_named=True)) for name in names]
+        specs.append(LibrarySpec(f"rb_hd_ref__{corner.name}", corner, variants))
+    return specs
+
+
+# ---------------------------------------------------------------------------
+# Header
+# ---------------------------------------------------------------------------
+
+def thresholds(header: kit.LibertyHeader) -> dict:
+    pct = header.number
+    return {
+        "input": {edge: pct(f"input_threshold_pct_{edge}") / 100 for edge in ("rise", "fall")},
+        "output": {edge: pct(f"output_threshold_pct_{edge}") / 100 for edge in ("rise", "fall")},
+        "slew_lower": {edge: pct(f"slew_lower_threshold_pct_{edge}") / 100 for edge in ("rise", "fall")},
+        "slew_upper": {edge: pct(f"slew_upper_threshold_pct_{edge}") / 100 for edge in ("rise", "fall")},
+        "derate": pct("slew_derate_from_library"),
+    }
+
+
+# ---------------------------------------------------------------------------
+# Deck helpers
+# ---------------------------------------------------------------------------
+
+def _number(value: float) -> str:
+    return f"{value:.7g}"
+
+
+def _deck_values(corner: Corner, netlist: str, title: str) -> dict:
+    return {"title": title, "models": kit.model_lines(), "temp": _number(corner.temp),
+            "vdd": _number(corner.vdd), "netlist": netlist.strip()}
+
+
+def _instance(name: str, subckt: str, port_nodes: dict, order: list) -> str:
+    return f"x{name} " + " ".join(port_nodes[port] for port in order) + f" {subckt}"
+
+
+def _supply_nodes(cell: cells.Cell, supply: str) -> dict:
+    return {"VGND": "0", "VNB": "0", "VPB": supply, "VPWR": supply}
+
+
+# ---------------------------------------------------------------------------
+# Calibration: inv_1 driving inv_1
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Calibration:
+    slew: float
+    delay: float
+    slews: dict
+    delays: dict
+
+
+def calibration_job(corner: Corner, lnmos: float) -> ngspice.Job:
+    """One session, one transient per stop time, each written to its own raw file."""
+    subckt = cells.variant_name("inv_1", lnmos)
+    order = cells.ports("inv_1")
+    lines, saves = [], []
+    for tag in ("r", "f"):
+        for stage in range(CALIBRATION_STAGES):
+            nodes = {**_supply_nodes(cells.cell("inv_1"), "vpwr"), "A": f"n{stage}{tag}", "Y": f"n{stage + 1}{tag}"}
+            lines.append(_instance(f"{tag}{stage}", subckt, nodes, order))
+        saves += [f"v(n{stage}{tag})" for stage in range(CALIBRATION_STAGES + 1)]
+    runs, outputs = [], []
+    for attempt in range(CALIBRATION_TRIES):
+        tstop = CALIBRATION_TSTOP * CALIBRATION_GROWTH ** attempt
+        # the input edge scales with each stop time, so every run sees the same shape
+        runs += [f"alter @vrise[pwl] = [ 0 0 {_number(tstop / 100)} 0 {_number(tstop / 100 * 1.5)} {_number(corner.vdd)} ]",
+                 f"alter @vfall[pwl] = [ 0 {_number(corner.vdd)} {_number(tstop / 100)} {_number(corner.vdd)} "
+                 f"{_number(tstop / 100 * 1.5)} 0 ]",
+                 f"tran {_number(tstop / 4000)} {_number(tstop)} 0 {_number(tstop / 4000)}",
+                 f"write calib{attempt}.raw {' '.join(saves)}",
+                 "destroy all"]
+        outputs.append(f"calib{attempt}.raw")
+    values = _deck_values(corner, cells.netlist("inv_1", lnmos, subckt), f"calibration {corner.name} ln{lnmos}")
+    values.update(chain="\n".join(lines), saves=" ".join(saves), runs="\n".join(runs),
+                  start=_number(CALIBRATION_TSTOP / 100), ramp_end=_number(CALIBRATION_TSTOP / 100 * 1.5))
+    deck = ngspice.render_deck("liberty_calib.sp", values)
+    return ngspice.Job(f"calib-{corner.name}-ln{round(lnmos * 1000)}", deck, outputs)
+
+
+def calibrate(corner: Corner, lnmos: float, limits: dict) -> Calibration:
+    """Slew and delay of the middle stage of an inv_1 chain, from the first settled run."""
+    result = ngspice.run(calibration_job(corner, lnmos))
+    middle = CALIBRATION_STAGES // 2
+    for attempt in range(CALIBRATION_TRIES):
+        plot = raw.read(result.files[f"calib{attempt}.raw"])[0]
+        time = plot.scale
+        nodes_settled = True
+        for tag in ("r", "f"):
+            for stage in range(CALIBRATION_STAGES + 1):
+                high = (stage % 2 == 0) == (tag == "r")
+                rail = corner.vdd if high else 0.0
+                nodes_settled &= measure.settled(plot[f"v(n{stage}{tag})"], rail, corner.vdd)
+        if not nodes_settled:
+            continue
+        slews, delays = {}, {}
+        for tag in ("r", "f"):
+            v_in = plot[f"v(n{middle}{tag})"]
+            v_out = plot[f"v(n{middle + 1}{tag})"]
+            in_direction = RISE if (middle % 2 == 0) == (tag == "r") else FALL
+            delay, slew = measure.edge(time, v_in, v_out, corner.vdd, in_direction, -in_direction,
+                                       limits, name=f"calibration {corner.name}")
+            edge = "rise" if -in_direction == RISE else "fall"
+            slews[edge], delays[edge] = slew, delay
+        return Calibration(math.sqrt(slews["rise"] * slews["fall"]), min(delays.values()), slews, delays)
+    raise LibertyError(f"calibration chain at {corner.name}, Ln {lnmos} um did not settle in "
+                       f"{CALIBRATION_TRIES} runs up to {CALIBRATION_TSTOP * CALIBRATION_GROWTH ** (CALIBRATION_TRIES - 1):.3g} s")
+
+
+def transition_index(calibration: Calibration) -> list:
+    low, high = SLEW_SPAN
+    return [calibration.slew * low * (high / low) ** (k / (TABLE_SIZE - 1)) for k in range(TABLE_SIZE)]
+
+
+# ---------------------------------------------------------------------------
+# Arcs and side states
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str
+    in_direction: int
+    side: tuple                   # ((pin, value), ...)
+    out_direction: int
+
+    @property
+    def label(self) -> str:
+        side = "".join(f"{pin}{value}" for pin, value in self.side) or "none"
+        return f"{self.pin}{'r' if self.in_direction == RISE else 'f'}-{side}"
+
+
+def arcs(cell: cells.Cell) -> list:
+    """Every (pin, input edge, side state) that makes the output switch."""
+    found = []
+    for pin in cell.inputs:
+        others = [name for name in cell.inputs if name != pin]
+        for side_state in cells.Cell(cell.name, tuple(others), cell.output, "0").states() if others else [{}]:
+            low = cell.evaluate({**side_state, pin: 0})
+            high = cell.evaluate({**side_state, pin: 1})
+            if low == high:
+                continue
+            side = tuple(sorted(side_state.items()))
+            for direction in (RISE, FALL):
+                out_high_after = high if direction == RISE else low
+                found.append(Arc(pin, direction, side, RISE if out_high_after else FALL))
+    return found
+
+
+def timing_sense(cell: cells.Cell, pin: str) -> str:
+    senses = {arc.in_direction == arc.out_direction for arc in arcs(cell) if arc.pin == pin}
+    if senses == {True}:
+        return "positive_unate"
+    if senses == {False}:
+        return "negative_unate"
+    return "non_unate"
+
+
+# ---------------------------------------------------------------------------
+# Table transients
+# ---------------------------------------------------------------------------
+
+def table_job(spec: LibrarySpec, variant: Variant, arc: Arc, slews: list, tstop: float, tmax: float,
+              start: float, limits: dict) -> ngspice.Job:
+    cell = cells.cell(variant.cell)
+    order = cells.ports(variant.cell)
+    vdd = spec.corner.vdd
+    edge_name = "rise" if arc.in_direction == RISE else "fall"
+    v_from, v_to = (0.0, vdd) if arc.in_direction == RISE else (vdd, 0.0)
+    lines, saves = [], []
+    for i, slew in enumerate(slews):
+        ramp = measure.ramp_duration(slew, vdd, limits, edge_name)
+        for j, load in enumerate(LOAD_INDEX_F):
+            k = i * TABLE_SIZE + j
+            supply = f"vpwr{k}"
+            nodes = {**_supply_nodes(cell, supply), arc.pin: f"in{k}", cell.output: f"out{k}"}
+            for pin, value in arc.side:
+                nodes[pin] = supply if value else "0"
+            lines += [
+                f"v{supply} {supply} 0 {_number(vdd)}",
+                f"vin{k} in{k} 0 pwl(0 {_number(v_from)} {_number(start)} {_number(v_from)} "
+                f"{_number(start + ramp)} {_number(v_to)})",
+                _instance(str(k), variant.subckt, nodes, order),
+                f"cl{k} out{k} 0 {_number(load)}",
+            ]
+            saves += [f"v(in{k})", f"v(out{k})", f"i(vin{k})"]
+    values = _deck_values(spec.corner, cells.netlist(variant.cell, variant.lnmos, variant.subckt),
+                          f"{variant.subckt} {arc.label} at {spec.corner.name}")
+    values.update(copies="\n".join(lines), saves=" ".join(saves), tstop=_number(tstop), tmax=_number(tmax))
+    deck = ngspice.render_deck("liberty_table.sp", values)
+    return ngspice.Job(f"table-{variant.subckt}-{spec.corner.name}-{arc.label}", deck, ["table.raw"])
+
+
+@dataclass
+class ArcResult:
+    arc: Arc
+    delay: np.ndarray
+    transition: np.ndarray
+    pin_charge: float
+
+
+def measure_table(path: Path, spec: LibrarySpec, arc: Arc, slews: list, limits: dict, start: float, name: str):
+    """Delay, transition and the reference copy's input charge; None when unsettled."""
+    plot = raw.read(path)[0]
+    time = plot.scale
+    vdd = spec.corner.vdd
+    rail = vdd if arc.out_direction == RISE else 0.0
+    delay = np.empty((TABLE_SIZE, TABLE_SIZE))
+    transition = np.empty((TABLE_SIZE, TABLE_SIZE))
+    for i in range(TABLE_SIZE):
+        for j in range(TABLE_SIZE):
+            k = i * TABLE_SIZE + j
+            v_out = plot[f"v(out{k})"]
+            if not measure.settled(v_out, rail, vdd):
+                return None
+            delay[i, j], transition[i, j] = measure.edge(
+                time, plot[f"v(in{k})"], v_out, vdd, arc.in_direction, arc.out_direction, limits,
+                name=f"{name} point ({i}, {j})")
+    k = CAP_POINT[0] * TABLE_SIZE + CAP_POINT[1]
+    edge_name = "rise" if arc.in_direction == RISE else "fall"
+    ramp_end = start + measure.ramp_duration(slews[CAP_POINT[0]], vdd, limits, edge_name)
+    pin_charge = charge_over_edge(time, plot[f"i(vin{k})"], plot[f"v(out{k})"], rail, vdd, start, ramp_end, name)
+    return ArcResult(arc, delay, transition, pin_charge * arc.in_direction)
+
+
+def charge_over_edge(time, current, v_out, rail, vdd, start, ramp_end, name):
+    """Charge delivered into a pin from its edge until the ramp ends and the output settles within 1%.
+
+    The window closes at settling rather than at the end of the run, because a
+    stacked inner node keeps drawing a trickle of charge for milliseconds at
+    sub-threshold supplies.
+    """
+    stop = max(ramp_end, measure.settle_time(time, v_out, rail, vdd, name=f"{name} output"))
+    return -measure.charge(time, current, start=start, stop=stop, name=f"{name} input current")
+
+
+# ---------------------------------------------------------------------------
+# Leakage
+# ---------------------------------------------------------------------------
+
+def when_string(state: dict) -> str:
+    return "&".join(pin if value else f"!{pin}" for pin, value in state.items())
+
+
+def leakage_job(corner: Corner, variant: Variant, title_prefix: str = "leakage") -> ngspice.Job:
+    cell = cells.cell(variant.cell)
+    order = cells.ports(variant.cell)
+    lines, saves = [], []
+    for k, state in enumerate(cell.states()):
+        supply = f"vpwr{k}"
+        nodes = {**_supply_nodes(cell, supply), cell.output: f"out{k}"}
+        for pin, value in state.items():
+            nodes[pin] = supply if value else "0"
+        lines += [f"v{supply} {supply} 0 {_number(corner.vdd)}", _instance(str(k), variant.subckt, nodes, order)]
+        saves.append(f"i(v{supply})")
+    values = _deck_values(corner, cells.netlist(variant.cell, variant.lnmos, variant.subckt),
+                          f"{title_prefix} {variant.subckt} at {corner.name}")
+    values.update(copies="\n".join(lines), saves=" ".join(saves))
+    deck = ngspice.render_deck("liberty_leakage.sp", values)
+    return ngspice.Job(f"leakage-{variant.subckt}-{corner.name}", deck, ["leakage.raw"])
+
+
+def measure_leakage(path: Path, corner: Corner, variant: Variant) -> dict:
+    """Supply power (W) of every input state, keyed by its when string."""
+    plot = raw.read(path)[0]
+    power = {}
+    for k, state in enumerate(cells.cell(variant.cell).states()):
+        current = float(np.real(plot[f"i(vvpwr{k})"][0]))
+        power[when_string(state)] = -corner.vdd * current
+    return power
+
+
+# ---------------------------------------------------------------------------
+# Characterisation of one library
+# ---------------------------------------------------------------------------
+
+@dataclass
+class CellData:
+    variant: Variant
+    arcs: list = field(default_factory=list)
+    leakage: dict = field(default_factory=dict)
+
+
+@dataclass
+class LibraryData:
+    spec: LibrarySpec
+    calibration: Calibration
+    slews: list
+    loads: list
+    cells: list
+
+
+def _first_stop(calibration: Calibration, slews: list, limits: dict, vdd: float, start: float) -> float:
+    ramp = max(measure.ramp_duration(slew, vdd, limits, edge) for slew in slews for edge in ("rise", "fall"))
+    per_load = (max(calibration.delays.values()) + 2 * max(calibration.slews.values())) / FO1_LOAD_F
+    return start + ramp + per_load * (max(LOAD_INDEX_F) + FO1_LOAD_F) * 2
+
+
+def characterise(spec: LibrarySpec, header: kit.LibertyHeader, workers: int) -> LibraryData:
+    limits = thresholds(header)
+    calibration = calibrate(spec.corner, spec.reference_lnmos, limits)
+    slews = transition_index(calibration)
+    tmax = calibration.delay / STEPS_PER_DELAY
+    start = calibration.delay
+    tstop = _first_stop(calibration, slews, limits, spec.corner.vdd, start)
+
+    pending = [(variant, arc) for variant in spec.variants for arc in arcs(cells.cell(variant.cell))]
+    results = {}
+    for attempt in range(STOP_TRIES + 1):
+        jobs = [table_job(spec, variant, arc, slews, tstop, tmax, start, limits) for variant, arc in pending]
+        done = ngspice.run_all(jobs, workers, label=f"{spec.name} tables")
+        unsettled = []
+        for (variant, arc), result in zip(pending, done):
+            measured = measure_table(result.files["table.raw"], spec, arc, slews, limits, start, result.job.name)
+            if measured is None:
+                unsettled.append((variant, arc))
+            else:
+                results[(variant.subckt, arc)] = measured
+        if not unsettled:
+            break
+        if attempt == STOP_TRIES:
+            names = ", ".join(f"{variant.subckt} {arc.label}" for variant, arc in unsettled)
+            raise LibertyError(f"{spec.name}: outputs did not settle within {STOP_TRIES} doublings of the stop time: {names}")
+        pending = unsettled
+        tstop *= 2
+
+    leakage_runs = ngspice.run_all([leakage_job(spec.corner, variant) for variant in spec.variants], workers,
+                                   label=f"{spec.name} leakage")
+    data = []
+    for variant, result in zip(spec.variants, leakage_runs):
+        cell_arcs = [results[(variant.subckt, arc)] for arc in arcs(cells.cell(variant.cell))]
+        data.append(CellData(variant, cell_arcs, measure_leakage(result.files["leakage.raw"], spec.corner, variant)))
+    return LibraryData(spec, calibration, slews, list(LOAD_INDEX_F), data)
+
+
+# ---------------------------------------------------------------------------
+# Reduction to Liberty groups
+# ---------------------------------------------------------------------------
+
+def reduce_cell(data: CellData) -> dict:
+    """Slowest side state per table point, pin capacitance per edge."""
+    cell = cells.cell(data.variant.cell)
+    timing = {}
+    capacitance = {}
+    for pin in cell.inputs:
+        group = {}
+        for result in (item for item in data.arcs if item.arc.pin == pin):
+            edge = "rise" if result.arc.out_direction == RISE else "fall"
+            for kind, table in (("cell", result.delay), ("transition", result.transition)):
+                key = f"{kind}_{edge}"
+                group[key] = table.copy() if key not in group else np.maximum(group[key], table)
+            in_edge = "rise" if result.arc.in_direction == RISE else "fall"
+            cap = result.pin_charge
+            capacitance.setdefault(pin, {})
+            capacitance[pin][in_edge] = max(capacitance[pin].get(in_edge, -math.inf), cap)
+        if group:
+            timing[pin] = {"sense": timing_sense(cell, pin), **group}
+    return {"timing": timing, "capacitance": capacitance}
+
+
+# ---------------------------------------------------------------------------
+# Writer
+# ---------------------------------------------------------------------------
+
+def _row(values, scale) -> str:
+    return ", ".join(f"{value / scale:.6g}" for value in values)
+
+
+def _table(kind: str, template: str, slews, loads, values, time_unit, cap_unit, indent) -> list:
+    pad = " " * indent
+    rows = [f'"{_row(row, time_unit)}"' for row in values]
+    return [
+        f'{pad}{kind} ("{template}") {{',
+        f'{pad}  index_1 ("{_row(slews, time_unit)}");',
+        f'{pad}  index_2 ("{_row(loads, cap_unit)}");',
+        f"{pad}  values ( \\",
+        *[f"{pad}    {row}{', ' if n < len(rows) - 1 else ''}\\" for n, row in enumerate(rows)],
+        f"{pad}  );",
+        f"{pad}}}",
+    ]
+
+
+def liberty_text(data: LibraryData, header: kit.LibertyHeader, omit: set = frozenset()) -> str:
+    spec = data.spec
+    time_unit = header.unit("time_unit")
+    cap_unit = header.capacitance_unit()
+    power_unit = header.unit("leakage_power_unit")
+    vdd = spec.corner.vdd
+    template = f"delay_{TABLE_SIZE}x{TABLE_SIZE}"
+    amount, load_name = header.capacitive_load_unit
+    a = header.attributes
+
+    lines = [
+        "/* " + "-" * 72,
+        f" * {spec.file_name}  sub-threshold Liberty of length-biased hd cells",
+        " * " + "-" * 72,
+        " * Generated by `rockbottom liberty` from the project's own ngspice runs",
+        f" * (sky130A combined models, {spec.corner.name}). Units, thresholds and slew",
+        " * derate are those of the kit's sky130_fd_sc_hd__tt_025C_1v80 header.",
+        " */",
+        f'library ("{spec.name}") {{',
+        '  technology ("cmos");',
+        "  delay_model : table_lookup;",
+        f'  time_unit : "{a["time_unit"]}";',
+        f'  voltage_unit : "{a["voltage_unit"]}";',
+        f'  current_unit : "{a["current_unit"]}";',
+        f'  leakage_power_unit : "{a["leakage_power_unit"]}";',
+        f'  pulling_resistance_unit : "{a["pulling_resistance_unit"]}";',
+        f"  capacitive_load_unit ({amount:g}, {load_name});",
+    ]
+    for key in kit.HEADER_KEYS:
+        if "threshold" in key or key == "slew_derate_from_library":
+            lines.append(f"  {key} : {float(a[key]):g};")
+    lines += [
+        "  nom_process : 1;",
+        f"  nom_temperature : {spec.corner.temp:g};",
+        f"  nom_voltage : {vdd:g};",
+        f'  operating_conditions ("{spec.corner.name}") {{',
+        "    process : 1;",
+        f"    temperature : {spec.corner.temp:g};",
+        f"    voltage : {vdd:g};",
+        "  }",
+        f'  default_operating_conditions : "{spec.corner.name}";',
+        f"  voltage_map (VPWR, {vdd:g});",
+        f"  voltage_map (VPB, {vdd:g});",
+        "  voltage_map (VGND, 0);",
+        "  voltage_map (VNB, 0);",
+        f'  lu_table_template ("{template}") {{',
+        "    variable_1 : input_net_transition;",
+        "    variable_2 : total_output_net_capacitance;",
+        f'    index_1 ("{_row(data.slews, time_unit)}");',
+        f'    index_2 ("{_row(data.loads, cap_unit)}");',
+        "  }",
+    ]
+
+    for cell_data in data.cells:
+        if cell_data.variant.subckt in omit:
+            continue
+        cell = cells.cell(cell_data.variant.cell)
+        reduced = reduce_cell(cell_data)
+        leakage = cell_data.leakage
+        lines += [
+            f'  cell ("{cell_data.variant.subckt}") {{',
+            f"    area : {kit.cell_area(cell.kit_name):.4f};",
+            f"    cell_leakage_power : {np.mean(list(leakage.values())) / power_unit:.6g};",
+        ]
+        for when, power in leakage.items():
+            lines += [
+                "    leakage_power () {",
+                f'      when : "{when}";',
+                f"      value : {power / power_unit:.6g};",
+                '      related_pg_pin : "VPWR";',
+                "    }",
+            ]
+        for pg, kind in (("VPWR", "primary_power"), ("VGND", "primary_ground"), ("VPB", "nwell"), ("VNB", "pwell")):
+            lines += [f'    pg_pin ("{pg}") {{', f'      voltage_name : "{pg}";', f'      pg_type : "{kind}";', "    }"]
+        for pin in cell.inputs:
+            cap = reduced["capacitance"][pin]
+            lines += [
+                f'    pin ("{pin}") {{',
+                "      direction : input;",
+                '      related_power_pin : "VPWR";',
+                '      related_ground_pin : "VGND";',
+                f"      capacitance : {max(cap.values()) / vdd / cap_unit:.6g};",
+                f"      rise_capacitance : {cap['rise'] / vdd / cap_unit:.6g};",
+                f"      fall_capacitance : {cap['fall'] / vdd / cap_unit:.6g};",
+                f"      max_transition : {data.slews[-1] / time_unit:.6g};",
+                "    }",
+            ]
+        lines += [
+            f'    pin ("{cell.output}") {{',
+            "      direction : output;",
+            f'      function : "{cell.function}";',
+            '      related_power_pin : "VPWR";',
+            '      related_ground_pin : "VGND";',
+            f"      max_capacitance : {data.loads[-1] / cap_unit:.6g};",
+        ]
+        for pin, group in reduced["timing"].items():
+            lines += ["      timing () {", f'        related_pin : "{pin}";',
+                      f"        timing_sense : {group['sense']};", "        timing_type : combinational;"]
+            for kind in ("cell_rise", "cell_fall", "transition_rise", "transition_fall"):
+                if kind in group:
+                    name = kind if kind.startswith("cell") else f"{kind.split('_')[1]}_transition"
+                    lines += _table(name, template, data.slews, data.loads, group[kind], time_unit, cap_unit, 8)
+            lines.append("      }")
+        lines += ["    }", "  }"]
+    lines.append("}")
+    return "\n".join(lines) + "\n"
+
+
+# ---------------------------------------------------------------------------
+# Measurement record
+# ---------------------------------------------------------------------------
+
+def record(data: LibraryData) -> dict:
+    """The measured figures in SI units, for checks and reports."""
+    out = {
+        "library": data.spec.name,
+        "corner": data.spec.corner.name,
+        "vdd": data.spec.corner.vdd,
+        "temp": data.spec.corner.temp,
+        "calibration": {"slew": data.calibration.slew, "delay": data.calibration.delay,
+                        "slews": data.calibration.slews, "delays": data.calibration.delays},
+        "slews": data.slews,
+        "loads": data.loads,
+        "cap_point": list(CAP_POINT),
+        "cells": {},
+    }
+    for cell_data in data.cells:
+        variant = cell_data.variant
+        out["cells"][variant.subckt] = {
+            "cell": variant.cell,
+            "lnmos": variant.lnmos,
+            "leakage_w": cell_data.leakage,
+            "arcs": [
+                {"pin": item.arc.pin, "in": "rise" if item.arc.in_direction == RISE else "fall",
+                 "out": "rise" if item.arc.out_direction == RISE else "fall",
+                 "side": dict(item.arc.side), "pin_charge_c": item.pin_charge,
+                 "delay_s": item.delay.tolist(), "transition_s": item.transition.tolist()}
+                for item in cell_data.arcs
+            ],
+        }
+    return out
+
+
+def cells_in(text: str) -> list:
+    return re.findall(r'^\s*cell\s*\(\s*"?([\w]+)"?\s*\)', text, re.M)

@@ -1,0 +1,217 @@
+# ---------------------------------------------------------------------------
+# ngspice.py  deck rendering, runs, raw-file cache and worker pool
+# ---------------------------------------------------------------------------
+
+import hashlib
+import os
+import re
+import shutil
+import subprocess
+import sys
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+from . import kit
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "decks"
+
+SPICEINIT = """\
+set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+"""
+
+GMIN = "1e-18"
+
+# A hung run is turned into a failure; limits that shape results are counts.
+HANG_SECONDS = 3600
+
+ERROR_PATTERN = re.compile(
+    r"^\s*(error\b|fatal\b|.*\berror:|.*timestep too small|.*simulation\(s\) aborted|"
+    r".*could not find a valid modelname|.*unknown subckt|.*no such vector|.*cannot open)",
+    re.I,
+)
+
+
+class DeckError(Exception):
+    pass
+
+
+class NgspiceError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------------------
+# Templates
+# ---------------------------------------------------------------------------
+
+PLACEHOLDER = re.compile(r"\{\{\s*(\w+)\s*\}\}")
+
+
+def render(template: str, values: dict, name: str = "template") -> str:
+    """Fill {{name}} placeholders; a missing value is an error."""
+    missing = sorted({key for key in PLACEHOLDER.findall(template) if key not in values})
+    if missing:
+        raise DeckError(f"{name}: no value for {', '.join(missing)}")
+    text = PLACEHOLDER.sub(lambda match: str(values[match.group(1)]), template)
+    if "{{" in text or "}}" in text:
+        raise DeckError(f"{name}: unbalanced placeholder braces remain after rendering")
+    return text
+
+
+def template(name: str) -> str:
+    path = DECKS / name
+    if not path.is_file():
+        raise DeckError(f"deck template {path} is missing")
+    return path.read_text()
+
+
+def render_deck(name: str, values: dict) -> str:
+    text = render(template(name), values, name)
+    check_deck(text, name)
+    return text
+
+
+def check_deck(text: str, name: str) -> None:
+    """Every deck states its temperature and gmin."""
+    lines = [line.strip().lower() for line in text.splitlines()]
+    if not any(line.startswith(".temp") for line in lines):
+        raise DeckError(f"{name}: deck has no .temp")
+    gmin = re.compile(rf"(^|\s)gmin={re.escape(GMIN)}(\s|$)")
+    if not any(line.startswith(".option") and gmin.search(line) for line in lines):
+        raise DeckError(f"{name}: deck has no .option gmin={GMIN}")
+
+
+# ---------------------------------------------------------------------------
+# Cache key
+# ---------------------------------------------------------------------------
+
+@lru_cache(maxsize=None)
+def ngspice_version() -> str:
+    try:
+        result = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, timeout=60)
+    except FileNotFoundError as error:
+        raise NgspiceError("ngspice is not on PATH") from error
+    match = re.search(r"ngspice-\S+", result.stdout)
+    if not match:
+        raise NgspiceError(f"ngspice -v printed no version: {result.stdout[:200]!r}")
+    return match.group(0)
+
+
+def cache_key(deck: str) -> str:
+    digest = hashlib.sha256()
+    digest.update(deck.encode())
+    digest.update(b"\0" + ngspice_version().encode())
+    digest.update(b"\0" + kit.models_digest().encode())
+    return digest.hexdigest()
+
+
+# ---------------------------------------------------------------------------
+# One run
+# ---------------------------------------------------------------------------
+
+@dataclass
+class Job:
+    name: str
+    deck: str
+    outputs: list
+    tag: dict = field(default_factory=dict)
+
+
+@dataclass
+class Result:
+    job: Job
+    folder: Path
+    files: dict
+    seconds: float
+    cached: bool
+
+
+def build_dir() -> Path:
+    return Path(os.environ.get("ROCKBOTTOM_BUILD", ROOT / "build"))
+
+
+def first_error(log: str) -> str | None:
+    for line in log.splitlines():
+        if ERROR_PATTERN.match(line):
+            return line.strip()
+    return None
+
+
+def run(job: Job, use_cache: bool = True) -> Result:
+    key = cache_key(job.deck)
+    cache = build_dir() / "cache" / key
+    if use_cache and (cache / "done").is_file():
+        files = {name: cache / name for name in job.outputs}
+        if all(path.is_file() for path in files.values()):
+            return Result(job, cache, files, 0.0, True)
+
+    folder = build_dir() / "runs" / f"{job.name}-{key[:12]}"
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "deck.sp").write_text(job.deck)
+
+    start = time.monotonic()
+    try:
+        process = subprocess.run(
+            ["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
+            timeout=HANG_SECONDS, env={**os.environ, "OMP_NUM_THREADS": "1"},
+        )
+    except FileNotFoundError as error:
+        raise NgspiceError(f"{job.name}: ngspice is not on PATH") from error
+    except subprocess.TimeoutExpired as error:
+        raise NgspiceError(f"{job.name}: ngspice hung for {HANG_SECONDS} s; deck {folder / 'deck.sp'}") from error
+    seconds = time.monotonic() - start
+    log = process.stdout + process.stderr
+    (folder / "deck.log").write_text(log)
+
+    error = first_error(log)
+    if process.returncode != 0 or error:
+        raise NgspiceError(
+            f"{job.name}: deck {folder / 'deck.sp'} failed (exit {process.returncode}): "
+            f"{error or 'no error line; see deck.log'}"
+        )
+    missing = [name for name in job.outputs if not (folder / name).is_file()]
+    if missing:
+        raise NgspiceError(f"{job.name}: deck {folder / 'deck.sp'} wrote no {', '.join(missing)}")
+
+    cache.mkdir(parents=True, exist_ok=True)
+    for name in job.outputs:
+        shutil.copy2(folder / name, cache / name)
+    shutil.copy2(folder / "deck.sp", cache / "deck.sp")
+    (cache / "done").write_text(job.name + "\n")
+    files = {name: cache / name for name in job.outputs}
+    return Result(job, folder, files, seconds, False)
+
+
+# ---------------------------------------------------------------------------
+# Worker pool
+# ---------------------------------------------------------------------------
+
+def run_all(jobs: list, workers: int, label: str = "ngspice", use_cache: bool = True) -> list:
+    """Run jobs on a pool of single-threaded ngspice workers, in job order."""
+    if workers < 1:
+        raise ValueError("workers must be at least 1")
+    total = len(jobs)
+    done = [0]
+    lock = threading.Lock()
+
+    def one(job):
+        result = run(job, use_cache)
+        with lock:
+            done[0] += 1
+            state = "cached" if result.cached else f"{result.seconds:.1f} s"
+            print(f"  [{label} {done[0]}/{total}] {job.name} ({state})", file=sys.stderr, flush=True)
+        return result
+
+    if workers == 1 or total <= 1:
+        return [one(job) for job in jobs]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(one, jobs))

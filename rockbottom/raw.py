@@ -1,0 +1,449 @@
+# ---------------------------------------------------------------------------
+# raw.py  ngspice raw-file reader
+# ---------------------------------------------------------------------------
+"""Reader for ngspice raw files, binary and ASCII, real and complex."""
+
+from __future__ import annotations
+
+import math
+import os
+from dataclasses import dataclass, field
+
+import numpy as np
+
+__all__ = ["Plot", "RawError", "read"]
+
+# ---------------------------------------------------------------------------
+# Format vocabulary
+# ---------------------------------------------------------------------------
+
+# ngspice 45 writes "unpadded" next to real or complex after "set nopadding".
+FLAGS               = frozenset({"real", "complex", "unpadded"})
+
+REQUIRED_KEYS       = ("title", "date", "plotname", "flags", "no. variables",
+                       "no. points")
+SINGLE_KEYS         = REQUIRED_KEYS + ("dimensions",)
+LIST_KEYS           = ("command", "option")
+MARKERS             = {"binary": "binary", "values": "ascii"}
+VARIABLE_PARAMETERS = frozenset({"min", "max", "color", "grid", "plot",
+                                 "dims"})
+PLOT_START          = b"Title:"
+
+# ngspice writes doubles in host byte order, and every supported host is
+# little-endian.
+REAL_TYPE           = np.dtype("<f8")
+COMPLEX_TYPE        = np.dtype("<c16")
+
+
+class RawError(Exception):
+    """A raw file is missing, malformed or disagrees with its own header."""
+
+
+# ---------------------------------------------------------------------------
+# Plot
+# ---------------------------------------------------------------------------
+
+@dataclass(eq=False)
+class Plot:
+    """One plot of a raw file.
+
+    Vectors are looked up with ``plot[name]``, ignoring case and accepting
+    the usual ngspice spellings, so ``v(out)``, ``V(OUT)`` and ``out`` give
+    the same node voltage and ``i(vdd)`` and ``vdd#branch`` the same branch
+    current.
+    """
+
+    title: str
+    date: str
+    plotname: str
+    flags: set[str]
+    variables: list[tuple[str, str]]
+    npoints: int
+    data: dict[str, np.ndarray] = field(repr=False)
+    commands: list[str] = field(default_factory=list, repr=False)
+    options: list[str] = field(default_factory=list, repr=False)
+    dimensions: tuple[int, ...] | None = field(default=None, repr=False)
+    _index: dict[str, str] = field(init=False, repr=False)
+
+    def __post_init__(self):
+        self._index = {}
+        for name in self.data:
+            self._index.setdefault(name.lower(), name)
+        for name in self.data:
+            for alias in _aliases(name.lower()):
+                self._index.setdefault(alias, name)
+
+    # Batch files (ngspice -r) leave the imaginary part of a complex scale
+    # uninitialised, so take scale.real for frequency.
+    @property
+    def scale(self) -> np.ndarray:
+        return self.data[self.variables[0][0]]
+
+    def __getitem__(self, name: str) -> np.ndarray:
+        key = self._index.get(name.strip().lower())
+        if key is None:
+            names = [variable for variable, _ in self.variables]
+            shown = ", ".join(names[:8])
+            if len(names) > 8:
+                shown += f", ... ({len(names) - 8} more)"
+            raise KeyError(f"plot '{self.plotname}' has no vector '{name}'; "
+                           f"available: {shown}")
+        return self.data[key]
+
+    def __contains__(self, name: object) -> bool:
+        return isinstance(name, str) and name.strip().lower() in self._index
+
+
+def _aliases(name: str) -> list[str]:
+    if name.startswith("v(") and name.endswith(")"):
+        return [name[2:-1]]
+    if name.startswith("i(") and name.endswith(")"):
+        return [name[2:-1] + "#branch"]
+    if name.endswith("#branch"):
+        return [f"i({name[:-len('#branch')]})"]
+    return [f"v({name})"]
+
+
+# ---------------------------------------------------------------------------
+# Entry point
+# ---------------------------------------------------------------------------
+
+def read(path: str | os.PathLike) -> list[Plot]:
+    """Return every plot in the raw file at ``path``, in file order."""
+    path = os.fspath(path)
+    try:
+        with open(path, "rb") as stream:
+            buffer = stream.read()
+    except OSError as error:
+        raise RawError(f"{path}: cannot read raw file "
+                       f"({error.strerror})") from error
+
+    source = _Source(path, buffer)
+    if not buffer:
+        raise source.at_byte(0, "file is empty, no plot found")
+
+    plots = []
+    offset = 0
+    while offset < len(buffer):
+        plot, offset = _read_plot(source, offset)
+        plots.append(plot)
+    return plots
+
+
+# ---------------------------------------------------------------------------
+# Error locations
+# ---------------------------------------------------------------------------
+
+@dataclass
+class _Source:
+    path: str
+    buffer: bytes
+
+    def line_number(self, offset: int) -> int:
+        return self.buffer.count(b"\n", 0, offset) + 1
+
+    def at_line(self, offset: int, message: str) -> RawError:
+        return RawError(f"{self.path}: line {self.line_number(offset)} "
+                        f"(byte {offset}): {message}")
+
+    def at_byte(self, offset: int, message: str) -> RawError:
+        return RawError(f"{self.path}: byte {offset}: {message}")
+
+
+# ---------------------------------------------------------------------------
+# Header
+# ---------------------------------------------------------------------------
+
+@dataclass
+class _Header:
+    fields: dict[str, str] = field(default_factory=dict)
+    commands: list[str] = field(default_factory=list)
+    options: list[str] = field(default_factory=list)
+    flags: set[str] = field(default_factory=set)
+    nvars: int = 0
+    npoints: int = 0
+    dimensions: tuple[int, ...] | None = None
+    variables: list[tuple[str, str]] = field(default_factory=list)
+    lengths: list[int] = field(default_factory=list)
+    encoding: str = ""
+
+
+def _next_line(source: _Source, offset: int) -> tuple[str, int]:
+    end = source.buffer.find(b"\n", offset)
+    if end < 0:
+        raise source.at_line(offset, "file ends inside the plot header")
+    text = source.buffer[offset:end].decode("utf-8", "replace").rstrip("\r")
+    return text, end + 1
+
+
+def _whole_number(source: _Source, offset: int, label: str, text: str) -> int:
+    text = text.strip()
+    if not text.isascii() or not text.isdigit():
+        raise source.at_line(offset, f"{label} '{text}' is not a whole number")
+    return int(text)
+
+
+def _dimension_list(source: _Source, offset: int, label: str,
+                    text: str) -> tuple[int, ...]:
+    return tuple(_whole_number(source, offset, label, part)
+                 for part in text.strip().split(","))
+
+
+def _parse_flags(source: _Source, offset: int, text: str) -> set[str]:
+    words = {word.lower() for word in text.split()}
+    unknown = sorted(words - FLAGS)
+    if unknown:
+        raise source.at_line(offset, f"unknown flag(s) {', '.join(unknown)} "
+                             f"in 'Flags: {text.strip()}'")
+    if len(words & {"real", "complex"}) != 1:
+        raise source.at_line(offset, "flags must hold exactly one of real or "
+                             f"complex, found 'Flags: {text.strip()}'")
+    return words
+
+
+def _parse_variable(source: _Source, offset: int, text: str, position: int,
+                    npoints: int) -> tuple[str, str, int]:
+    words = text.split()
+    if len(words) < 3:
+        raise source.at_line(offset, "variable line needs an index, a name "
+                             f"and a type, found '{text.strip()}'")
+    index, name, kind, *parameters = words
+    if _whole_number(source, offset, "variable index", index) != position:
+        raise source.at_line(offset, f"variable index {index} out of order, "
+                             f"expected {position}")
+
+    length = npoints
+    for parameter in parameters:
+        key, equals, value = parameter.partition("=")
+        if not equals or key.lower() not in VARIABLE_PARAMETERS:
+            raise source.at_line(offset, f"unknown parameter '{parameter}' "
+                                 f"on variable '{name}'")
+        if key.lower() == "dims":
+            length = math.prod(_dimension_list(source, offset, "dims", value))
+    if length > npoints:
+        raise source.at_line(offset, f"variable '{name}' holds {length} "
+                             f"points, more than No. Points {npoints}")
+    return name, kind, length
+
+
+def _read_header(source: _Source, offset: int) -> tuple[_Header, int]:
+    header = _Header()
+    while True:
+        line_offset = offset
+        text, offset = _next_line(source, offset)
+        key, colon, value = text.partition(":")
+        key = key.strip().lower()
+        if not colon:
+            raise source.at_line(line_offset, f"not a header line: '{text}'")
+
+        if key in SINGLE_KEYS:
+            if key in header.fields:
+                raise source.at_line(line_offset, f"repeated header line "
+                                     f"'{text}'")
+            header.fields[key] = value.strip()
+            if key == "flags":
+                header.flags = _parse_flags(source, line_offset, value)
+            elif key == "no. variables":
+                header.nvars = _whole_number(source, line_offset,
+                                             "No. Variables", value)
+                if header.nvars == 0:
+                    raise source.at_line(line_offset, "plot has no variables")
+            elif key == "no. points":
+                header.npoints = _whole_number(source, line_offset,
+                                               "No. Points", value)
+            elif key == "dimensions":
+                header.dimensions = _dimension_list(source, line_offset,
+                                                    "Dimensions", value)
+            continue
+
+        if key in LIST_KEYS:
+            target = header.commands if key == "command" else header.options
+            target.append(value.strip())
+            continue
+
+        if key in MARKERS:
+            raise source.at_line(line_offset, f"'{text}' comes before the "
+                                 "variable list")
+        if key != "variables":
+            raise source.at_line(line_offset, f"unknown header line '{text}'")
+        break
+
+    # Checks before the variable list
+    missing = [key for key in REQUIRED_KEYS if key not in header.fields]
+    if missing:
+        names = ", ".join(_title_case(key) for key in missing)
+        raise source.at_line(line_offset, f"incomplete header, {names} "
+                             "missing before the variable list")
+    if header.dimensions is not None:
+        if math.prod(header.dimensions) != header.npoints:
+            raise source.at_line(line_offset, f"Dimensions "
+                                 f"{header.fields['dimensions']} disagree "
+                                 f"with No. Points {header.npoints}")
+
+    # Variable list
+    for position in range(header.nvars):
+        line_offset = offset
+        text, offset = _next_line(source, offset)
+        name, kind, length = _parse_variable(source, line_offset, text,
+                                             position, header.npoints)
+        header.variables.append((name, kind))
+        header.lengths.append(length)
+
+    # Data marker
+    line_offset = offset
+    text, offset = _next_line(source, offset)
+    key, colon, value = text.partition(":")
+    encoding = MARKERS.get(key.strip().lower()) if colon else None
+    if encoding is None or value.strip():
+        raise source.at_line(line_offset, "expected 'Binary:' or 'Values:' "
+                             f"after {header.nvars} variables, found '{text}'")
+    header.encoding = encoding
+    return header, offset
+
+
+def _title_case(key: str) -> str:
+    return " ".join(word.capitalize() for word in key.split())
+
+
+# ---------------------------------------------------------------------------
+# Data
+# ---------------------------------------------------------------------------
+
+def _present(header: _Header) -> np.ndarray:
+    """Mask of the (point, variable) values actually stored in the file."""
+    shape = (header.npoints, header.nvars)
+    if "unpadded" not in header.flags:
+        return np.ones(shape, dtype=bool)
+    points = np.arange(header.npoints)[:, None]
+    return points < np.asarray(header.lengths)[None, :]
+
+
+def _read_binary(source: _Source, header: _Header, mask: np.ndarray,
+                 offset: int) -> tuple[np.ndarray, int]:
+    dtype = COMPLEX_TYPE if "complex" in header.flags else REAL_TYPE
+    count = int(mask.sum())
+    size = count * dtype.itemsize
+    available = len(source.buffer) - offset
+    if available < size:
+        raise source.at_byte(len(source.buffer), f"file ends "
+                             f"{size - available} bytes short of the {size} "
+                             f"data bytes that "
+                             f"start at byte {offset} for No. Points "
+                             f"{header.npoints}")
+
+    values = np.frombuffer(source.buffer, dtype=dtype, count=count,
+                           offset=offset)
+    end = offset + size
+    if end < len(source.buffer) and not source.buffer.startswith(PLOT_START,
+                                                                 end):
+        raise source.at_byte(end, f"data for No. Points {header.npoints} ends "
+                             f"here, but the {len(source.buffer) - end} bytes "
+                             "that follow do not start a new plot")
+    return values, end
+
+
+def _read_ascii(source: _Source, header: _Header, mask: np.ndarray,
+                offset: int) -> tuple[np.ndarray, int]:
+    buffer = source.buffer
+    next_plot = buffer.find(b"\n" + PLOT_START, offset - 1)
+    end = len(buffer) if next_plot < 0 else next_plot + 1
+
+    # Tokens with the line each sits on
+    tokens = []
+    line_offsets = []
+    for line in buffer[offset:end].splitlines(keepends=True):
+        words = line.split()
+        tokens.extend(words)
+        line_offsets.extend([offset] * len(words))
+        offset += len(line)
+
+    row_counts = mask.sum(axis=1)
+    expected = header.npoints + int(row_counts.sum())
+    if len(tokens) < expected:
+        raise source.at_line(end, f"values end after {len(tokens)} of the "
+                             f"{expected} entries for No. Points "
+                             f"{header.npoints}")
+    if len(tokens) > expected:
+        raise source.at_line(line_offsets[expected], f"entries continue past "
+                             f"the {expected} expected for No. Points "
+                             f"{header.npoints}")
+
+    is_complex = "complex" in header.flags
+    values = np.empty(int(row_counts.sum()),
+                      dtype=COMPLEX_TYPE if is_complex else REAL_TYPE)
+    position = 0
+    filled = 0
+    for point, row_count in enumerate(row_counts):
+        token = tokens[position]
+        if token != b"%d" % point:
+            raise source.at_line(line_offsets[position], f"expected point "
+                                 f"index {point}, found '{_shown(token)}'")
+        for token in tokens[position + 1:position + 1 + row_count]:
+            position += 1
+            values[filled] = _ascii_value(source, line_offsets[position],
+                                          token, is_complex)
+            filled += 1
+        position += 1
+    return values, end
+
+
+def _ascii_value(source: _Source, offset: int, token: bytes,
+                 is_complex: bool) -> float | complex:
+    try:
+        if not is_complex:
+            return float(token)
+        real, comma, imaginary = token.partition(b",")
+        if comma:
+            return complex(float(real), float(imaginary))
+    except ValueError:
+        pass
+    kind = "complex 're,im' pair" if is_complex else "real number"
+    raise source.at_line(offset, f"'{_shown(token)}' is not a {kind}")
+
+
+def _shown(token: bytes) -> str:
+    return token.decode("utf-8", "replace")
+
+
+# ---------------------------------------------------------------------------
+# Plot assembly
+# ---------------------------------------------------------------------------
+
+def _read_plot(source: _Source, offset: int) -> tuple[Plot, int]:
+    start = offset
+    header, offset = _read_header(source, offset)
+    mask = _present(header)
+    if header.encoding == "binary":
+        values, offset = _read_binary(source, header, mask, offset)
+    else:
+        values, offset = _read_ascii(source, header, mask, offset)
+
+    table = np.zeros(mask.shape, dtype=values.dtype)
+    table[mask] = values
+
+    # Padded vectors shorter than the plot keep only their declared length.
+    data = {}
+    seen = {}
+    for column, ((name, _), length) in enumerate(zip(header.variables,
+                                                     header.lengths)):
+        vector = np.ascontiguousarray(table[:length, column])
+        first = seen.setdefault(name.lower(), name)
+        if first in data:
+            # ngspice writes a vector once per mention in "write"
+            if not np.array_equal(data[first], vector, equal_nan=True):
+                raise source.at_line(start, f"variable '{name}' appears "
+                                     "twice in this plot with different data")
+            continue
+        data[name] = vector
+
+    plot = Plot(title=header.fields["title"],
+                date=header.fields["date"],
+                plotname=header.fields["plotname"],
+                flags=header.flags,
+                variables=header.variables,
+                npoints=header.npoints,
+                data=data,
+                commands=header.commands,
+                options=header.options,
+                dimensions=header.dimensions)
+    return plot, offset

@@ -1,0 +1,160 @@
+# ---------------------------------------------------------------------------
+# test_hand_values.py  Liberty and own checks against hand values
+# ---------------------------------------------------------------------------
+
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rockbottom import cells, checks, kit, libparse, liberty, ngspice
+
+CASES = Path(__file__).parent / "cases"
+VDD = 0.4
+PIN_F = 2e-15
+LEAK_OHM = 1e9
+
+
+# ---------------------------------------------------------------------------
+# Dummy cell without device models
+# ---------------------------------------------------------------------------
+
+@pytest.fixture
+def dummy(tmp_path, monkeypatch):
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    shutil.copy(CASES / "dummy_1.spice", folder / "dummy_1.spice")
+    monkeypatch.setattr(cells, "CELLS_DIR", folder)
+    monkeypatch.setitem(cells.CELLS, "dummy_1", cells.Cell("dummy_1", ("A",), "Y", "(!A)"))
+    monkeypatch.setattr(kit, "model_lines", lambda section="tt": "* no device models")
+    monkeypatch.setattr(kit, "cell_area", lambda name, lef=None: 1.0)
+    monkeypatch.setenv("ROCKBOTTOM_BUILD", str(tmp_path / "build"))
+    header = kit.read_liberty_header(kit.kit_liberty())
+    spec = liberty.LibrarySpec("rb_hd_ln150__tt_025C_0v40", liberty.Corner(VDD),
+                               [liberty.Variant("dummy_1", 0.15, "rb_hd__dummy_1_ln150")])
+    return spec, header
+
+
+def _characterise(spec, header):
+    limits = liberty.thresholds(header)
+    slews = [1e-9 * 2 ** k for k in range(liberty.TABLE_SIZE)]
+    start, tmax = 1e-9, 2e-11
+    tstop = start + 2 * measure_ramp(slews[-1], limits)
+    variant = spec.variants[0]
+    results = []
+    for arc in liberty.arcs(cells.cell("dummy_1")):
+        job = liberty.table_job(spec, variant, arc, slews, tstop, tmax, start, limits)
+        result = ngspice.run(job)
+        results.append(liberty.measure_table(result.files["table.raw"], spec, arc, slews, limits, start, job.name))
+    leak = ngspice.run(liberty.leakage_job(spec.corner, variant))
+    leakage = liberty.measure_leakage(leak.files["leakage.raw"], spec.corner, variant)
+    calibration = liberty.Calibration(slews[2], 1e-9, {"rise": slews[2], "fall": slews[2]}, {"rise": 1e-9, "fall": 1e-9})
+    data = liberty.LibraryData(spec, calibration, slews, list(liberty.LOAD_INDEX_F),
+                               [liberty.CellData(variant, results, leakage)])
+    return data, results, leakage, slews
+
+
+def measure_ramp(slew, limits):
+    return liberty.measure.ramp_duration(slew, VDD, limits, "rise")
+
+
+# ---------------------------------------------------------------------------
+# Tables, pin charge and leakage
+# ---------------------------------------------------------------------------
+
+def test_ideal_inverter_tables(dummy):
+    spec, header = dummy
+    _, results, _, slews = _characterise(*dummy)
+    for result in results:
+        assert result.arc.out_direction == -result.arc.in_direction
+        np.testing.assert_allclose(result.delay, 0.0, atol=1e-13)
+        for i, slew in enumerate(slews):
+            np.testing.assert_allclose(result.transition[i], slew, rtol=2e-3)
+
+
+def test_pin_charge_is_c_times_v(dummy):
+    _, results, _, _ = _characterise(*dummy)
+    for result in results:
+        assert result.pin_charge == pytest.approx(PIN_F * VDD, rel=2e-3, abs=0)
+
+
+def test_leakage_is_v_times_i(dummy):
+    _, _, leakage, _ = _characterise(*dummy)
+    assert set(leakage) == {"!A", "A"}
+    for power in leakage.values():
+        assert power == pytest.approx(VDD * VDD / LEAK_OHM, rel=1e-6, abs=0)
+
+
+def test_written_units(dummy):
+    spec, header = dummy
+    data, _, _, slews = _characterise(*dummy)
+    top = libparse.parse(liberty.liberty_text(data, header))
+    group = top.child("cell", "rb_hd__dummy_1_ln150")
+    pin = group.child("pin", "A")
+    assert pin.number("rise_capacitance") == pytest.approx(PIN_F / 1e-12, rel=2e-3, abs=0)
+    assert pin.number("fall_capacitance") == pytest.approx(PIN_F / 1e-12, rel=2e-3, abs=0)
+    for leak in group.children("leakage_power"):
+        assert leak.number("value") == pytest.approx(VDD * VDD / LEAK_OHM / 1e-9, rel=1e-5, abs=0)
+    timing = group.child("pin", "Y").children("timing")[0]
+    fall = timing.groups[[table.kind for table in timing.groups].index("fall_transition")]
+    assert libparse.floats(fall.complex["index_1"][0][0])[3] == pytest.approx(slews[3] / 1e-9, rel=1e-5, abs=0)
+    assert libparse.floats(fall.complex["values"][0][3])[0] == pytest.approx(slews[3] / 1e-9, rel=2e-3, abs=0)
+
+
+# ---------------------------------------------------------------------------
+# Own checks on the dummy library
+# ---------------------------------------------------------------------------
+
+def _deliver(dummy):
+    spec, header = dummy
+    data, _, _, _ = _characterise(*dummy)
+    build = ngspice.build_dir()
+    (build / "lib").mkdir(parents=True, exist_ok=True)
+    path = build / "lib" / spec.file_name
+    path.write_text(liberty.liberty_text(data, header))
+    cells.write_variant("dummy_1", 0.15, build / "netlists")
+    setting = checks.Setting("tt_025C_0v40", VDD, 25.0, "* no device models")
+    return setting, path
+
+
+def test_pincap_check_on_dummy(dummy):
+    setting, path = _deliver(dummy)
+    points = checks.pincap_points(setting, path, 1)
+    assert len(points) == 2
+    for point in points:
+        assert point.direct == pytest.approx(PIN_F, rel=2e-3, abs=0)
+        assert point.error_pct < 0.5
+
+
+def test_leakage_check_on_dummy(dummy):
+    setting, path = _deliver(dummy)
+    points = checks.leakage_points(setting, path, 1)
+    assert len(points) == 2
+    for point in points:
+        assert point.direct == pytest.approx(VDD * VDD / LEAK_OHM, rel=1e-6, abs=0)
+        assert point.error_pct < 1e-3
+
+
+def test_check_fails_on_doubled_capacitance(dummy):
+    setting, path = _deliver(dummy)
+    text = path.read_text()
+    value = libparse.read(path).child("cell", "rb_hd__dummy_1_ln150").child("pin", "A").attributes["rise_capacitance"]
+    path.write_text(text.replace(f"rise_capacitance : {value};", f"rise_capacitance : {float(value) * 2:.6g};"))
+    points = checks.pincap_points(setting, path, 1)
+    limit = checks.spec_limit("pincap_worst")
+    assert [point.where.split()[-1] for point in checks.over(points, limit)] == ["rise"]
+
+
+def test_header_matches_the_kit(dummy):
+    spec, header = dummy
+    data, _, _, _ = _characterise(*dummy)
+    top = libparse.parse(liberty.liberty_text(data, header))
+    written = checks.library_header(top)
+    for key in kit.HEADER_KEYS:
+        if key.endswith("_unit"):
+            assert written.unit(key) == pytest.approx(header.unit(key), rel=1e-12, abs=0)
+        else:
+            assert written.number(key) == header.number(key)
+    assert written.capacitance_unit() == header.capacitance_unit()
+    assert top.child("operating_conditions", "tt_025C_0v40").number("voltage") == VDD

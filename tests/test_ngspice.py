@@ -1,0 +1,241 @@
+# ---------------------------------------------------------------------------
+# test_ngspice.py  deck rendering, runs and raw-file cache tests
+# ---------------------------------------------------------------------------
+
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from rockbottom import kit, ngspice, raw
+from rockbottom.ngspice import (DeckError, Job, NgspiceError, cache_key, check_deck, first_error, render,
+                                render_deck, run, run_all)
+
+CASES   = Path(__file__).parent / "cases"
+DIVIDER = "ngspice_divider.sp"
+VALUES  = {"title": "divider", "temp": 25}
+RAW     = "divider.raw"
+
+# 1.8 V over 1k and 2k
+MID_VOLTS = 1.2
+
+
+@pytest.fixture(autouse=True)
+def build(tmp_path, monkeypatch):
+    """A build folder of the test's own, so runs and cache stay out of build/."""
+    folder = tmp_path / "build"
+    monkeypatch.setenv("ROCKBOTTOM_BUILD", str(folder))
+    monkeypatch.setattr(ngspice, "DECKS", CASES)
+    return folder
+
+
+@pytest.fixture()
+def simulator():
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on PATH, so runs and cache keys cannot be checked")
+
+
+@pytest.fixture()
+def divider(simulator):
+    return render_deck(DIVIDER, VALUES)
+
+
+def spy_on_subprocess(monkeypatch) -> list:
+    commands = []
+    real = subprocess.run
+
+    def spy(command, *args, **options):
+        commands.append(list(command))
+        return real(command, *args, **options)
+
+    monkeypatch.setattr(ngspice.subprocess, "run", spy)
+    return commands
+
+
+# ---------------------------------------------------------------------------
+# Templates
+# ---------------------------------------------------------------------------
+
+def test_render_fills_placeholders():
+    text = render("r1 a b {{ value }}\nm1 d g s b n l={lnmos} w={{width}}", {"value": "1k", "width": 0.65, "spare": 1})
+    assert text == "r1 a b 1k\nm1 d g s b n l={lnmos} w=0.65"
+
+
+def test_render_without_a_value():
+    with pytest.raises(DeckError, match="table.sp: no value for tstop, vdd"):
+        render("v1 a 0 {{vdd}}\n.tran 1n {{tstop}}\n{{vdd}}", {"temp": 25}, "table.sp")
+
+
+@pytest.mark.parametrize("text", ["r1 a b {{value}", "r1 a b {value}}", "r1 a b {{ r-value }}"])
+def test_render_with_unbalanced_braces(text):
+    with pytest.raises(DeckError, match="unbalanced placeholder braces"):
+        render(text, {"value": "1k"})
+
+
+def test_render_deck_without_a_value():
+    with pytest.raises(DeckError, match=f"{DIVIDER}: no value for temp"):
+        render_deck(DIVIDER, {"title": "divider"})
+
+
+def test_render_deck_missing_template():
+    with pytest.raises(DeckError, match="absent.sp is missing"):
+        render_deck("absent.sp", VALUES)
+
+
+# ---------------------------------------------------------------------------
+# Deck rules
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text", [
+    "title\n.temp 25\n.option gmin=1e-18\n",
+    "title\n.TEMP 25\n.OPTION GMIN=1E-18\n",
+    "title\n.temp 25\n.options reltol=1e-4 gmin=1e-18 method=gear\n",
+])
+def test_deck_passes(text):
+    check_deck(text, "deck.sp")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("title\n.option gmin=1e-18\n",                       "deck.sp: deck has no .temp"),
+    ("title\n* .temp 25\n.option gmin=1e-18\n",           "deck.sp: deck has no .temp"),
+    ("title\n.temp 25\n",                                 r"deck.sp: deck has no \.option gmin=1e-18"),
+    ("title\n.temp 25\n.option gmin=1e-17\n",             r"deck.sp: deck has no \.option gmin=1e-18"),
+    ("title\n.temp 25\n.option gmin=1e-12\n* gmin=1e-18", r"deck.sp: deck has no \.option gmin=1e-18"),
+])
+def test_deck_fails(text, message):
+    with pytest.raises(DeckError, match=message):
+        check_deck(text, "deck.sp")
+
+
+@pytest.mark.parametrize("value", ["1e-180", "1e-181"])
+def test_deck_with_gmin_one_digit_longer(value):
+    with pytest.raises(DeckError, match="gmin"):
+        check_deck(f"title\n.temp 25\n.option gmin={value}\n", "deck.sp")
+
+
+def test_render_deck_checks_the_rules(monkeypatch, tmp_path):
+    (tmp_path / "bare.sp").write_text("* {{title}}\nr1 a 0 1k\n.end\n")
+    monkeypatch.setattr(ngspice, "DECKS", tmp_path)
+    with pytest.raises(DeckError, match="bare.sp: deck has no .temp"):
+        render_deck("bare.sp", VALUES)
+
+
+# ---------------------------------------------------------------------------
+# Cache key
+# ---------------------------------------------------------------------------
+
+def test_key_is_stable(divider):
+    assert cache_key(divider) == cache_key(render_deck(DIVIDER, dict(VALUES)))
+
+
+def test_key_follows_one_character(divider):
+    assert cache_key(divider) != cache_key(divider.replace(".temp 25", ".temp 26"))
+    assert cache_key(divider) != cache_key(divider + " ")
+
+
+def test_key_free_of_project_location(divider, tmp_path, monkeypatch):
+    keys = []
+    for place in ("here", "there"):
+        folder = tmp_path / place
+        folder.mkdir()
+        monkeypatch.setenv("ROCKBOTTOM_BUILD", str(folder / "build"))
+        monkeypatch.chdir(folder)
+        keys.append(cache_key(divider))
+    assert keys[0] == keys[1]
+
+
+def test_key_covers_version_and_models(divider, monkeypatch):
+    monkeypatch.setattr(ngspice, "ngspice_version", lambda: "ngspice-45")
+    monkeypatch.setattr(kit, "models_digest", lambda: "0" * 64)
+    base = cache_key(divider)
+
+    monkeypatch.setattr(ngspice, "ngspice_version", lambda: "ngspice-44")
+    other_version = cache_key(divider)
+
+    monkeypatch.setattr(ngspice, "ngspice_version", lambda: "ngspice-45")
+    monkeypatch.setattr(kit, "models_digest", lambda: "1" + "0" * 63)
+    other_models = cache_key(divider)
+
+    assert len({base, other_version, other_models}) == 3
+
+
+# ---------------------------------------------------------------------------
+# Runs
+# ---------------------------------------------------------------------------
+
+def test_second_run_is_cached(divider, build, monkeypatch):
+    job = Job("divider", divider, [RAW])
+    key = cache_key(divider)
+
+    first = run(job)
+    assert not first.cached
+    assert first.folder == build / "runs" / f"divider-{key[:12]}"
+    assert first.files[RAW] == build / "cache" / key / RAW
+    assert raw.read(first.files[RAW])[0]["v(mid)"][0] == pytest.approx(MID_VOLTS, rel=1e-12, abs=0)
+
+    commands = spy_on_subprocess(monkeypatch)
+    second = run(job)
+    assert second.cached
+    assert second.seconds == 0.0
+    assert second.files[RAW].read_bytes() == (first.folder / RAW).read_bytes()
+    assert not any("-b" in command for command in commands)
+
+
+def test_run_without_cache(divider, monkeypatch):
+    job = Job("divider", divider, [RAW])
+    run(job)
+
+    commands = spy_on_subprocess(monkeypatch)
+    again = run(job, use_cache=False)
+    assert not again.cached
+    assert [command for command in commands if "-b" in command] == [["ngspice", "-b", "deck.sp"]]
+
+
+def test_failing_deck(divider, build):
+    deck = divider.replace("r2    mid  0    2k", "x1    mid  0    nosuch")
+    folder = build / "runs" / f"broken-{cache_key(deck)[:12]}"
+
+    with pytest.raises(NgspiceError) as caught:
+        run(Job("broken", deck, [RAW]))
+
+    log = (folder / "deck.log").read_text().splitlines()
+    errors = [line.strip() for line in log if line.strip().lower().startswith("error")]
+    assert errors[0] == "Error: unknown subckt: x1 mid 0 nosuch"
+    assert str(folder) in str(caught.value)
+    assert errors[0] in str(caught.value)
+    assert not (build / "cache" / cache_key(deck)).exists()
+
+
+def test_deck_writing_no_output(divider):
+    with pytest.raises(NgspiceError, match="wrote no other.raw"):
+        run(Job("divider", divider, [RAW, "other.raw"]))
+
+
+def test_run_all_keeps_job_order(simulator):
+    jobs = [Job(f"divider_{temp}", render_deck(DIVIDER, {**VALUES, "temp": temp}), [RAW]) for temp in (85, 25, -40)]
+    results = run_all(jobs, workers=2, label="test")
+
+    assert [result.job.name for result in results] == ["divider_85", "divider_25", "divider_-40"]
+    assert all(not result.cached for result in results)
+    assert all(result.files[RAW].is_file() for result in results)
+
+
+def test_run_all_needs_a_worker():
+    with pytest.raises(ValueError, match="at least 1"):
+        run_all([], workers=0)
+
+
+# ---------------------------------------------------------------------------
+# Log errors
+# ---------------------------------------------------------------------------
+
+def test_first_error_in_either_order():
+    subckt = "Error: unknown subckt: x1 mid 0 nosuch"
+    netlist = "Error: incomplete or empty netlist"
+    head = "Circuit: divider\nNote: no errors so far\n"
+
+    assert first_error(head + f"{subckt}\n{netlist}\n") == subckt
+    assert first_error(head + f"{netlist}\n{subckt}\n") == netlist
+    assert first_error(head + "doAnalyses: TRAN:  Timestep too small; time = 1e-9\n").startswith("doAnalyses")
+    assert first_error(head) is None

@@ -1,0 +1,62 @@
+# rock-bottom
+
+rock-bottom characterises length-biased variants of sky130_fd_sc_hd cells for sub-threshold supplies. Each variant keeps the kit cell's layout, extracted by Magic, and draws its nMOS at a chosen length (Ln), which moves the nMOS/pMOS leakage imbalance towards the energy optimum of the asymmetric length biasing method ("Optimum NMOS/PMOS Imbalance for Energy Efficient Digital Circuits", sections II and IV). Every figure comes from the project's own ngspice runs on sky130A's combined models and is measured in NumPy from the raw files. The Liberty it writes is read by OpenSTA and Yosys and judged by `signoff`.
+
+## 1 What is built
+
+The first slice of the flow is built: the raw reader, the ngspice runner with its cache, the cell netlists of inv_1 and nand2_1, and their Liberty at 0.40 V and at the kit's own corner. The device tables, fits, energy model, energy benches and adder timing are not built yet, and each one stands as a row of `signoff/pending`.
+
+The libraries written by the default configuration are listed below.
+
+| file | cells | corner |
+|---|---|---|
+| rb_hd_ln150__tt_025C_0v40.lib | rb_hd__inv_1_ln150, rb_hd__nand2_1_ln150 | tt, 25 °C, 0.40 V |
+| rb_hd_ln180__tt_025C_0v40.lib | rb_hd__inv_1_ln180, rb_hd__nand2_1_ln180 | tt, 25 °C, 0.40 V |
+| rb_hd_ref__tt_025C_1v80.lib | sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1 (Ln 0.15 µm) | tt, 25 °C, 1.80 V |
+
+They are written to `build/lib/`. A sample, `libs/rb_hd_ln180__tt_025C_0v40.lib`, is committed and must equal the one just built.
+
+## 2 Set-up
+
+The machine needs Python 3.10 or newer, ngspice 45, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` is signed off. `SIGNOFF OPEN` means that every failing item stands on `signoff/pending` with its reason.
+
+The main job on the default configuration (`configs/default.toml`) is installed and run with:
+
+    python3 -m pip install -e . && rockbottom all && signoff run signoff/subvt.toml && signoff run signoff/hd_reference.toml
+
+The tests are installed and run with the command that CI calls:
+
+    python3 -m pip install -e '.[test]' && python3 -m rockbottom.gate
+
+The test command runs pytest, builds the CI sample afresh (`rockbottom ci`), runs `signoff run` whole on `signoff/subvt_ci.toml` and `signoff/hd_reference.toml`, prints `signoff/pending` and the wall time of each step. It fails unless each sign-off run ends in SIGNOFF PASS or SIGNOFF OPEN, and it fails if a pending row names an accuracy check.
+
+## 3 Commands
+
+The `rockbottom` command has one subcommand per stage. Stages that are not built yet stop with an error that names their pending row.
+
+| command | does |
+|---|---|
+| `rockbottom raw FILE` | lists the plots and vectors of an ngspice raw file |
+| `rockbottom cells [--extract]` | writes variant netlists under build/netlists/, or regenerates cells/*.spice from `signoff extract` |
+| `rockbottom liberty [--config F] [--jobs N]` | characterises and writes Liberty, its measurement record and PNG plots |
+| `rockbottom check pincap\|leakage` | compares Liberty with direct runs; `signoff` runs these as benches |
+| `rockbottom tables`, `fit`, `energy`, `timing`, `report` | not built yet |
+| `rockbottom all` | the main job on configs/default.toml |
+| `rockbottom ci` | the CI sample on configs/ci.toml, built afresh |
+
+`--jobs` sets the number of ngspice workers. Each worker runs one single-threaded ngspice session in its own folder under `build/runs/`. Raw files are cached under `build/cache/`, keyed by the rendered deck, the ngspice version and the model files' contents.
+
+## 4 Layout
+
+The repository is laid out as follows.
+
+| path | holds |
+|---|---|
+| rockbottom/ | the Python package |
+| decks/ | SPICE deck templates, with `{{name}}` placeholders |
+| cells/ | cell netlist templates generated from `signoff extract` |
+| configs/ | run configurations |
+| signoff/ | sign-off configurations and the pending list |
+| libs/ | the committed Liberty sample |
+| doc/ | datasheet and design review table |
+| tests/ | pytest files, cases/ (inputs the project writes), fixtures/ (files from elsewhere), faults/ (planted bugs) |
