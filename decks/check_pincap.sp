@@ -5,9 +5,9 @@
 {{netlist}}
 {{instances}}
 .control
-set filetype=binary
+set numdgt=12
 save {{saves}}
 tran {{tmax}} {{tstop}} 0 {{tmax}}
-write pincap.raw {{saves}}
+{{measures}}
 .endc
 .end

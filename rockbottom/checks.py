@@ -2,6 +2,7 @@
 # checks.py  pin capacitance and state leakage against direct runs
 # ---------------------------------------------------------------------------
 
+import itertools
 import os
 import re
 import sys
@@ -11,12 +12,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cells, kit, libparse, liberty, measure, ngspice, raw
-from .measure import FALL, RISE
+from . import cells, kit, libparse, liberty, ngspice, raw
 
 ROOT = ngspice.ROOT
 SPEC_FILE = ROOT / "signoff" / "subvt.common.toml"
-STOP_TRIES = 3
 
 
 class CheckError(Exception):
@@ -208,124 +207,247 @@ def measure_direct_leakage(path: Path, cell: cells.Cell, vdd: float) -> dict:
 # Pin capacitance
 # ---------------------------------------------------------------------------
 
+SETTLE_BAND = 0.01                   # output settled within 1% of VDD of its rail
+FIRST_STOP_RAMPS = 4                 # first stop time, in input ramps after the edge starts
+PINCAP_TRIES = 6                     # a run may double its stop time this often
+# The pin current is a few tens of picoamperes, far below abstol, so the step
+# limit rather than the error control sets the accuracy of the charge.
+STEPS_PER_RAMP = 1000
+SUPPLY_PORTS = ("VPWR", "VPB", "VGND", "VNB")
+RESULT_LINE = re.compile(r"(\w+)\s*=\s*(\S+)")
+
+
 @dataclass
 class PinCase:
     pin: str
     edge: str
     side: dict
-    slew: float
-    load: float
-    stop_hint: float
+    out_high: bool
 
 
-def pincap_cases(group: libparse.Group, cell: cells.Cell, time_unit: float, cap_unit: float) -> list:
-    """One case per input pin, input edge and sensitising side state, at the capacitance point."""
-    output = group.child("pin", cell.output)
+@dataclass
+class CapPoint:
+    transition: float                # s
+    load: float                      # F
+
+
+def subckt_ports(subckt: str, netlist: str) -> list:
+    match = re.search(rf"^\.subckt\s+{re.escape(subckt)}\s+(.*)$", netlist, re.M | re.I)
+    if not match:
+        raise CheckError(f"netlist of {subckt} has no .subckt line for it")
+    return [word for word in match.group(1).split() if "=" not in word]
+
+
+def pin_roles(group: libparse.Group) -> tuple:
+    """Input pins and the one output pin with its function, as the Liberty states them."""
+    inputs, outputs = [], []
+    for pin in group.children("pin"):
+        direction = pin.attributes.get("direction")
+        if direction == "input":
+            inputs.append(pin.name)
+        elif direction == "output":
+            outputs.append(pin)
+        else:
+            raise CheckError(f"{group.name}: pin {pin.name} has direction {direction!r}")
+    if not inputs or len(outputs) != 1:
+        raise CheckError(f"{group.name}: {len(inputs)} inputs and {len(outputs)} outputs, not one output and some inputs")
+    function = outputs[0].attributes.get("function")
+    if not function:
+        raise CheckError(f"{group.name}: output {outputs[0].name} has no function")
+    return inputs, outputs[0].name, function
+
+
+def sensitising_cases(group: libparse.Group) -> list:
+    """Every input pin, edge and side state that switches the output, from the pin function."""
+    inputs, _, function = pin_roles(group)
     cases = []
-    for timing in output.children("timing"):
-        pin = timing.attributes.get("related_pin")
-        tables = {table.kind: table for table in timing.groups}
-        for arc in (item for item in liberty.arcs(cell) if item.pin == pin):
-            out_edge = "rise" if arc.out_direction == RISE else "fall"
-            delay_table = tables.get(f"cell_{out_edge}")
-            slew_table = tables.get(f"{out_edge}_transition")
-            if delay_table is None or slew_table is None:
-                raise CheckError(f"{group.name}: arc {pin} has no cell_{out_edge} or {out_edge}_transition")
-            slews = libparse.floats(delay_table.complex["index_1"][0][0])
-            loads = libparse.floats(delay_table.complex["index_2"][0][0])
-            row, column = liberty.CAP_POINT
-            delay = libparse.floats(delay_table.complex["values"][0][row])[column] * time_unit
-            transition = libparse.floats(slew_table.complex["values"][0][row])[column] * time_unit
-            cases.append(PinCase(pin, "rise" if arc.in_direction == RISE else "fall", dict(arc.side),
-                                 slews[row] * time_unit, loads[column] * cap_unit, abs(delay) + 4 * transition))
-    pins = {case.pin for case in cases}
-    if pins != set(cell.inputs):
-        raise CheckError(f"{group.name}: timing arcs cover pins {sorted(pins)}, not {sorted(cell.inputs)}")
+    for pin in inputs:
+        others = [name for name in inputs if name != pin]
+        found = False
+        for bits in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, bits))
+            low = cells.evaluate(function, {**side, pin: 0})
+            high = cells.evaluate(function, {**side, pin: 1})
+            if low == high:
+                continue
+            found = True
+            cases.append(PinCase(pin, "rise", side, high))
+            cases.append(PinCase(pin, "fall", side, low))
+        if not found:
+            raise CheckError(f"{group.name}: no side state lets {pin} switch {function!r}")
     return cases
 
 
-def pincap_job(setting: Setting, subckt: str, cell: cells.Cell, cases: list, limits: dict, factor: float) -> ngspice.Job:
-    order = cells.ports(cell.name)
-    ramps = [measure.ramp_duration(case.slew, setting.vdd, limits, case.edge) for case in cases]
+def cap_point(top: libparse.Group, group: libparse.Group, time_unit: float, cap_unit: float) -> CapPoint:
+    """Third transition and third load of the template that the cell's tables name."""
+    _, output, _ = pin_roles(group)
+    names = {table.name for timing in group.child("pin", output).children("timing") for table in timing.groups}
+    if len(names) != 1:
+        raise CheckError(f"{group.name}: timing tables name templates {sorted(names)}, not exactly one")
+    name = names.pop()
+    template = top.child("lu_table_template", name)
+    variables = (template.attributes.get("variable_1"), template.attributes.get("variable_2"))
+    if variables != ("input_net_transition", "total_output_net_capacitance"):
+        raise CheckError(f"template {name} indexes {variables}, not input transition and output load")
+    try:
+        transitions = libparse.floats(template.complex["index_1"][0][0])
+        loads = libparse.floats(template.complex["index_2"][0][0])
+    except (KeyError, IndexError) as error:
+        raise CheckError(f"template {name} lacks index_1 or index_2") from error
+    if len(transitions) < 3 or len(loads) < 3:
+        raise CheckError(f"template {name} has fewer than three index points")
+    return CapPoint(transitions[2] * time_unit, loads[2] * cap_unit)
+
+
+def ramp_length(top: libparse.Group, transition: float, edge: str) -> float:
+    """Full-swing duration of a straight input ramp with the given Liberty transition."""
+    lower = top.number(f"slew_lower_threshold_pct_{edge}")
+    upper = top.number(f"slew_upper_threshold_pct_{edge}")
+    derate = top.number("slew_derate_from_library")
+    if not 0 <= lower < upper <= 100 or derate <= 0:
+        raise CheckError(f"library {top.name}: slew thresholds {lower}/{upper}% with derate {derate} are unusable")
+    return transition * derate / ((upper - lower) / 100)
+
+
+def pincap_job(setting: Setting, subckt: str, ports: list, output: str, cases: list, point: CapPoint,
+               ramps: list, tstop: float) -> ngspice.Job:
+    vdd = setting.vdd
     start = min(ramps)
-    tstop = start + max(ramp + case.stop_hint for ramp, case in zip(ramps, cases)) * factor
-    tmax = min(min(ramps), min(case.stop_hint for case in cases)) / 50
-    lines, saves = [], []
+    band = SETTLE_BAND * vdd
+    lines, saves, measures = [], [], []
     for k, (case, ramp) in enumerate(zip(cases, ramps)):
-        nodes = _ports_for(cell, str(k))
-        lines += [f"v{nodes['VPWR']} {nodes['VPWR']} 0 {_number(setting.vdd)}",
-                  f"v{nodes['VPB']} {nodes['VPB']} 0 {_number(setting.vdd)}",
-                  f"v{nodes['VGND']} {nodes['VGND']} 0 0", f"v{nodes['VNB']} {nodes['VNB']} 0 0"]
-        v0, v1 = (0.0, setting.vdd) if case.edge == "rise" else (setting.vdd, 0.0)
-        lines.append(f"v{nodes[case.pin]} {nodes[case.pin]} 0 pwl(0 {_number(v0)} {_number(start)} {_number(v0)} "
+        nodes = {port: f"{port.lower()}_{k}" for port in ports}
+        source = f"v{nodes[case.pin]}"
+        out = f"v({nodes[output]})"
+        levels = {"VPWR": vdd, "VPB": vdd, "VGND": 0.0, "VNB": 0.0}
+        levels.update({pin: vdd if value else 0.0 for pin, value in case.side.items()})
+        for port, level in levels.items():
+            lines.append(f"v{nodes[port]} {nodes[port]} 0 {_number(level)}")
+        v0, v1 = (0.0, vdd) if case.edge == "rise" else (vdd, 0.0)
+        lines.append(f"{source} {nodes[case.pin]} 0 pwl(0 {_number(v0)} {_number(start)} {_number(v0)} "
                      f"{_number(start + ramp)} {_number(v1)})")
-        for pin, value in case.side.items():
-            lines.append(f"v{nodes[pin]} {nodes[pin]} 0 {_number(setting.vdd if value else 0.0)}")
-        lines.append(f"c{k} {nodes[cell.output]} 0 {_number(case.load)}")
-        lines.append(f"x{k} " + " ".join(nodes[port] for port in order) + f" {subckt}")
-        saves += [f"i(v{nodes[case.pin]})", f"v({nodes[cell.output]})"]
+        lines.append(f"c{k} {nodes[output]} 0 {_number(point.load)}")
+        lines.append(f"x{k} " + " ".join(nodes[port] for port in ports) + f" {subckt}")
+        saves += [f"i({source})", out]
+
+        rail = vdd if case.out_high else 0.0
+        inner = rail - band if case.out_high else rail + band
+        far = f"max {out}" if case.out_high else f"min {out}"
+        # The window ends at the ramp's end or at settling, whichever is later.
+        measures += [
+            f"meas tran final{k} find {out} at={_number(tstop)}",
+            f"if abs(final{k} - {_number(rail)}) <= {_number(band)}",
+            f"  meas tran settle{k} when {out}={_number(inner)} cross=last",
+            f"  meas tran far{k} {far} from=$&settle{k} to={_number(tstop)}",
+            f"  if settle{k} > {_number(start + ramp)}",
+            f"    meas tran charge{k} integ i({source}) from={_number(start)} to=$&settle{k}",
+            "  else",
+            f"    meas tran charge{k} integ i({source}) from={_number(start)} to={_number(start + ramp)}",
+            "  end",
+            f"  print settle{k} far{k} charge{k} >> pincap.txt",
+            "end",
+            f"print final{k} >> pincap.txt",
+        ]
     values = {"title": f"pin capacitance check {subckt} at {setting.corner}", "header": setting.header,
               "temp": _number(setting.temp), "netlist": variant_netlist(subckt).strip(),
-              "instances": "\n".join(lines), "saves": " ".join(saves),
-              "tstop": _number(tstop), "tmax": _number(tmax)}
+              "instances": "\n".join(lines), "saves": " ".join(saves), "measures": "\n".join(measures),
+              "tstop": _number(tstop), "tmax": _number(min(ramps) / STEPS_PER_RAMP)}
     deck = ngspice.render_deck("check_pincap.sp", values)
-    job = ngspice.Job(f"check-pincap-{subckt}-{setting.corner}", deck, ["pincap.raw"])
-    job.tag = {"start": start, "ramps": ramps}
-    return job
+    return ngspice.Job(f"check-pincap-{subckt}-{setting.corner}", deck, ["pincap.txt"])
 
 
-def measure_pin_charge(path: Path, cell: cells.Cell, cases: list, vdd: float, start: float, ramps: list):
-    """Charge over swing (F) of each case, or None when an output has not settled."""
-    plot = raw.read(path)[0]
-    time = plot.scale
-    values = []
+def read_results(path: Path) -> dict:
+    """Every "name = number" line that the deck printed; anything else is an error."""
+    if not Path(path).is_file():
+        raise CheckError(f"measurement file {path} is missing")
+    results = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        match = RESULT_LINE.fullmatch(line.strip())
+        if not match:
+            raise CheckError(f"{path}:{number}: cannot read {line.strip()!r}")
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError as error:
+            raise CheckError(f"{path}:{number}: {name} = {text!r} is no number") from error
+        if not np.isfinite(value):
+            raise CheckError(f"{path}:{number}: {name} = {text} is not finite")
+        if name in results:
+            raise CheckError(f"{path}:{number}: {name} is given twice")
+        results[name] = value
+    return results
+
+
+def pin_capacitances(results: dict, cases: list, vdd: float, where: str):
+    """Charge over swing (F) of each case, or None when an output has not settled by the stop time."""
+    band = SETTLE_BAND * vdd
+
+    def value(name):
+        if name not in results:
+            raise CheckError(f"{where}: measure {name} is missing")
+        return results[name]
+
+    capacitances = []
     for k, case in enumerate(cases):
-        nodes = _ports_for(cell, str(k))
-        state = {**case.side, case.pin: 1 if case.edge == "rise" else 0}
-        rail = vdd if cell.evaluate(state) else 0.0
-        v_out = plot[f"v({nodes[cell.output]})"]
-        if not measure.settled(v_out, rail, vdd):
+        rail = vdd if case.out_high else 0.0
+        if abs(value(f"final{k}") - rail) > band:
             return None
-        delivered = liberty.charge_over_edge(time, plot[f"i(v{nodes[case.pin]})"], v_out, rail, vdd, start,
-                                             start + ramps[k], f"{cell.name} case {k}")
-        values.append(delivered / vdd * (1 if case.edge == "rise" else -1))
-    return values
+        settle, far, charge = (value(f"{name}{k}") for name in ("settle", "far", "charge"))
+        if abs(far - rail) > band:
+            raise CheckError(f"{where}: case {k} output reaches {far:.6g} V after settling at {settle:.6g} s, "
+                             f"outside 1% of {rail:g} V")
+        capacitances.append(-charge / vdd * (1 if case.edge == "rise" else -1))
+    return capacitances
 
 
 def pincap_points(setting: Setting, path: Path, workers: int) -> list:
     top = libparse.read(path)
     header = library_header(top)
-    limits = liberty.thresholds(header)
     time_unit, cap_unit = header.unit("time_unit"), header.capacitance_unit()
+    voltage = top.number("nom_voltage")
+    if abs(voltage - setting.vdd) > 1e-6 * setting.vdd:
+        raise CheckError(f"{path}: nom_voltage {voltage:g} V is not the corner's {setting.vdd:g} V")
 
     work = []
     for group in top.children("cell"):
-        cell = cells.cell(cell_of(group.name))
-        work.append((group, cell, pincap_cases(group, cell, time_unit, cap_unit)))
+        netlist = variant_netlist(group.name)
+        ports = subckt_ports(group.name, netlist)
+        inputs, output, _ = pin_roles(group)
+        if sorted(ports) != sorted([*SUPPLY_PORTS, *inputs, output]):
+            raise CheckError(f"{group.name}: netlist ports {ports} are not the Liberty pins and supplies")
+        cases = sensitising_cases(group)
+        point = cap_point(top, group, time_unit, cap_unit)
+        ramps = [ramp_length(top, point.transition, case.edge) for case in cases]
+        written = {(pin, edge): group.child("pin", pin).number(f"{edge}_capacitance") * cap_unit
+                   for pin in inputs for edge in ("rise", "fall")}
+        work.append((group, ports, output, cases, point, ramps, written))
+    if not work:
+        raise CheckError(f"{path}: holds no cell")
 
     points = []
-    factor = 1.0
     pending = work
-    for _ in range(STOP_TRIES + 1):
-        jobs = [pincap_job(setting, group.name, cell, cases, limits, factor) for group, cell, cases in pending]
+    for attempt in range(PINCAP_TRIES + 1):
+        jobs = []
+        for group, ports, output, cases, point, ramps, _ in pending:
+            tstop = min(ramps) + max(ramps) * FIRST_STOP_RAMPS * 2 ** attempt
+            jobs.append(pincap_job(setting, group.name, ports, output, cases, point, ramps, tstop))
         unsettled = []
-        for (group, cell, cases), result in zip(pending, ngspice.run_all(jobs, workers, label="pin capacitance check")):
-            charges = measure_pin_charge(result.files["pincap.raw"], cell, cases, setting.vdd, result.job.tag["start"],
-                                         result.job.tag["ramps"])
+        for item, result in zip(pending, ngspice.run_all(jobs, workers, label="pin capacitance check")):
+            group, _, _, cases, _, _, written = item
+            charges = pin_capacitances(read_results(result.files["pincap.txt"]), cases, setting.vdd, result.job.name)
             if charges is None:
-                unsettled.append((group, cell, cases))
+                unsettled.append(item)
                 continue
-            for pin in cell.inputs:
-                pin_group = group.child("pin", pin)
-                for edge in ("rise", "fall"):
-                    direct = max(charge for charge, case in zip(charges, cases) if case.pin == pin and case.edge == edge)
-                    points.append(Point(f"{path.name} {group.name} {pin} {edge}",
-                                        pin_group.number(f"{edge}_capacitance") * cap_unit, direct))
+            for (pin, edge), value in written.items():
+                direct = max(charge for charge, case in zip(charges, cases) if case.pin == pin and case.edge == edge)
+                points.append(Point(f"{path.name} {group.name} {pin} {edge}", value, direct))
         if not unsettled:
             return points
         pending = unsettled
-        factor *= 2
-    raise CheckError(f"{path}: outputs of {', '.join(group.name for group, _, _ in pending)} did not settle")
+    names = ", ".join(item[0].name for item in pending)
+    raise CheckError(f"{path}: outputs of {names} did not settle within {PINCAP_TRIES} doublings of the stop time")
 
 
 def library_header(top: libparse.Group) -> kit.LibertyHeader:
@@ -357,7 +479,7 @@ def main(args) -> int:
             points += measure_points(setting, path, workers)
         heaviest = worst(points)
     except (CheckError, libparse.LibertyParseError, cells.CellError, kit.KitError, ngspice.NgspiceError,
-            ngspice.DeckError, raw.RawError, measure.MeasureError, KeyError) as error:
+            ngspice.DeckError, raw.RawError, KeyError) as error:
         print(f"rockbottom check {args.what}: {error}", file=sys.stderr)
         return 1
 

@@ -11,8 +11,8 @@ import time
 import tomllib
 from pathlib import Path
 
-from . import cells, kit, liberty, measure, ngspice, plots, raw
-from .deliver import DeliverError, check_delivered, delivered_text, read_omissions
+from . import cells, kit, liberty, measure, ngspice, plots, raw, refine
+from .deliver import DeliverError, arc_key, check_delivered, delivered_text, read_omissions
 
 ROOT = ngspice.ROOT
 DEFAULT_CONFIG = ROOT / "configs" / "default.toml"
@@ -93,11 +93,26 @@ def stage_liberty(args) -> None:
             cells.write_variant(variant.cell, variant.lnmos, folders["netlists"],
                                 kit_named=variant.subckt.startswith(kit.KIT_PREFIX))
         data = liberty.characterise(spec, header, workers)
+        for cell_data in data.cells:
+            for group in cell_data.groups:
+                worst = group.rounds[-1]["worst"]
+                state = f"MISSED, worst centre {group.missed.error_pct:+.2f}%" if group.missed else "met"
+                _say(f"{spec.name}: {group.label} index {len(group.slews)} by {len(group.loads)} after "
+                     f"{len(group.rounds)} rounds, worst centre {worst.table} {worst.error_pct:+.2f}%, {state}")
         candidate = liberty.liberty_text(data, header)
         (folders["lib/candidate"] / spec.file_name).write_text(candidate)
         (folders["liberty"] / f"{spec.name}.json").write_text(json.dumps(liberty.record(data), indent=1))
         picture = plots.library_tables(data, build() / "reports" / "liberty" / f"{spec.name}.png")
         _say(f"{spec.name}: tables plotted in {_shown(picture)}")
+
+        unlisted = [group for group in data.misses() if not _listed(group, spec.corner.name, omissions)]
+        if unlisted:
+            (folders["lib"] / spec.file_name).unlink(missing_ok=True)
+            rows = "; ".join(f"{_miss_key(group, spec.corner.name)} ({group.missed.table} "
+                             f"{group.missed.error_pct:+.2f}% at {group.missed.at[0]:.4g} s, {group.missed.at[1]:.4g} F)"
+                             for group in unlisted)
+            raise liberty.LibertyError(f"{spec.name}: {len(unlisted)} tables miss bilinear interpolation at "
+                                       f"{refine.MAX_POINTS} index points and are not listed in signoff/pending: {rows}")
 
         text, left_out = delivered_text(candidate, spec.corner.name, omissions)
         if text is None:
@@ -111,12 +126,28 @@ def stage_liberty(args) -> None:
         _say(f"{spec.name}: done in {time.monotonic() - start:.0f} s")
 
 
+def _miss_key(group: liberty.TableGroup, corner: str) -> str:
+    output = cells.cell(group.variant.cell).output
+    edge = "rise" if group.out_direction == measure.RISE else "fall"
+    return arc_key(group.variant.subckt, group.pin, output, edge, corner)
+
+
+def _listed(group: liberty.TableGroup, corner: str, omissions) -> bool:
+    output = cells.cell(group.variant.cell).output
+    edge = "rise" if group.out_direction == measure.RISE else "fall"
+    return (corner in omissions.corners or (group.variant.subckt, corner) in omissions.cells
+            or (group.variant.subckt, group.pin, output, edge, corner) in omissions.arcs)
+
+
 def stage_not_built(args) -> None:
     raise SystemExit(f"rockbottom {args.stage}: this stage is not built yet; "
                      f"signoff/pending lists it as {NOT_BUILT[args.stage]}")
 
 
 def stage_check(args) -> None:
+    if args.what == "offgrid":
+        from . import offgrid
+        sys.exit(offgrid.main(args))
     from . import checks
     sys.exit(checks.main(args))
 
@@ -170,7 +201,7 @@ def parser() -> argparse.ArgumentParser:
         command.set_defaults(func=stage_not_built, stage=name)
 
     command = sub.add_parser("check", help="own checks that signoff runs as benches")
-    command.add_argument("what", choices=["pincap", "leakage"])
+    command.add_argument("what", choices=["pincap", "leakage", "offgrid"])
     command.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     command.add_argument("--jobs", type=int)
     command.set_defaults(func=stage_check)

@@ -100,7 +100,7 @@ ACCURACY = (
     # name  check        items holding an accuracy figure
     ("*",   "reference", ("*",)),
     ("*",   "arcs",      ("+/+/delay/*", "+/+/slew/*")),
-    ("*",   "spec",      ("offgrid*", "path*")),
+    ("*",   "spec",      ("offgrid*", "liberty_offgrid*", "path*")),
     ("rb",  "offgrid",   ("*",)),
     ("rb",  "paths",     ("*",)),
 )

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cells, kit, measure, ngspice, raw
+from . import cells, kit, measure, ngspice, raw, refine
 from .measure import FALL, RISE, MeasureError
 
 
@@ -260,67 +260,75 @@ def timing_sense(cell: cells.Cell, pin: str) -> str:
 # Table transients
 # ---------------------------------------------------------------------------
 
-def table_job(spec: LibrarySpec, variant: Variant, arc: Arc, slews: list, tstop: float, tmax: float,
-              start: float, limits: dict) -> ngspice.Job:
+def points_job(spec: LibrarySpec, variant: Variant, arc: Arc, points: list, tstop: float, tmax: float,
+               start: float, limits: dict, tag: str = "grid", charge_point: int | None = None) -> ngspice.Job:
+    """One transient of one arc, one copy of the cell per (transition, load) point.
+
+    Only the outputs are saved, and the input current of the copy that gives
+    pin capacitance, because the raw files of a refined table otherwise fill
+    the cache that every signoff fault copy carries.
+    """
     cell = cells.cell(variant.cell)
     order = cells.ports(variant.cell)
     vdd = spec.corner.vdd
     edge_name = "rise" if arc.in_direction == RISE else "fall"
     v_from, v_to = (0.0, vdd) if arc.in_direction == RISE else (vdd, 0.0)
     lines, saves = [], []
-    for i, slew in enumerate(slews):
+    for k, (slew, load) in enumerate(points):
         ramp = measure.ramp_duration(slew, vdd, limits, edge_name)
-        for j, load in enumerate(LOAD_INDEX_F):
-            k = i * TABLE_SIZE + j
-            supply = f"vpwr{k}"
-            nodes = {**_supply_nodes(cell, supply), arc.pin: f"in{k}", cell.output: f"out{k}"}
-            for pin, value in arc.side:
-                nodes[pin] = supply if value else "0"
-            lines += [
-                f"v{supply} {supply} 0 {_number(vdd)}",
-                f"vin{k} in{k} 0 pwl(0 {_number(v_from)} {_number(start)} {_number(v_from)} "
-                f"{_number(start + ramp)} {_number(v_to)})",
-                _instance(str(k), variant.subckt, nodes, order),
-                f"cl{k} out{k} 0 {_number(load)}",
-            ]
-            saves += [f"v(in{k})", f"v(out{k})", f"i(vin{k})"]
+        supply = f"vpwr{k}"
+        nodes = {**_supply_nodes(cell, supply), arc.pin: f"in{k}", cell.output: f"out{k}"}
+        for pin, value in arc.side:
+            nodes[pin] = supply if value else "0"
+        lines += [
+            f"v{supply} {supply} 0 {_number(vdd)}",
+            f"vin{k} in{k} 0 pwl(0 {_number(v_from)} {_number(start)} {_number(v_from)} "
+            f"{_number(start + ramp)} {_number(v_to)})",
+            _instance(str(k), variant.subckt, nodes, order),
+            f"cl{k} out{k} 0 {_number(load)}",
+        ]
+        saves += [f"v(out{k})"] + ([f"i(vin{k})"] if k == charge_point else [])
     values = _deck_values(spec.corner, cells.netlist(variant.cell, variant.lnmos, variant.subckt),
-                          f"{variant.subckt} {arc.label} at {spec.corner.name}")
+                          f"{variant.subckt} {arc.label} at {spec.corner.name}, {len(points)} {tag} points")
     values.update(copies="\n".join(lines), saves=" ".join(saves), tstop=_number(tstop), tmax=_number(tmax))
     deck = ngspice.render_deck("liberty_table.sp", values)
-    return ngspice.Job(f"table-{variant.subckt}-{spec.corner.name}-{arc.label}", deck, ["table.raw"])
+    return ngspice.Job(f"table-{variant.subckt}-{spec.corner.name}-{arc.label}-{tag}", deck, ["table.raw"])
 
 
 @dataclass
-class ArcResult:
-    arc: Arc
-    delay: np.ndarray
-    transition: np.ndarray
-    pin_charge: float
+class Measured:
+    delay: list
+    transition: list
+    pin_charge: float | None
 
 
-def measure_table(path: Path, spec: LibrarySpec, arc: Arc, slews: list, limits: dict, start: float, name: str):
-    """Delay, transition and the reference copy's input charge; None when unsettled."""
+def measure_points(path: Path, spec: LibrarySpec, arc: Arc, points: list, limits: dict, start: float, name: str,
+                   charge_point: int | None = None):
+    """Delay and transition of every copy, and one copy's input charge; None when unsettled."""
     plot = raw.read(path)[0]
     time = plot.scale
     vdd = spec.corner.vdd
     rail = vdd if arc.out_direction == RISE else 0.0
-    delay = np.empty((TABLE_SIZE, TABLE_SIZE))
-    transition = np.empty((TABLE_SIZE, TABLE_SIZE))
-    for i in range(TABLE_SIZE):
-        for j in range(TABLE_SIZE):
-            k = i * TABLE_SIZE + j
-            v_out = plot[f"v(out{k})"]
-            if not measure.settled(v_out, rail, vdd):
-                return None
-            delay[i, j], transition[i, j] = measure.edge(
-                time, plot[f"v(in{k})"], v_out, vdd, arc.in_direction, arc.out_direction, limits,
-                name=f"{name} point ({i}, {j})")
-    k = CAP_POINT[0] * TABLE_SIZE + CAP_POINT[1]
     edge_name = "rise" if arc.in_direction == RISE else "fall"
-    ramp_end = start + measure.ramp_duration(slews[CAP_POINT[0]], vdd, limits, edge_name)
-    pin_charge = charge_over_edge(time, plot[f"i(vin{k})"], plot[f"v(out{k})"], rail, vdd, start, ramp_end, name)
-    return ArcResult(arc, delay, transition, pin_charge * arc.in_direction)
+    v_from, v_to = (0.0, vdd) if arc.in_direction == RISE else (vdd, 0.0)
+    delays, transitions = [], []
+    for k, (slew, load) in enumerate(points):
+        v_out = plot[f"v(out{k})"]
+        if not measure.settled(v_out, rail, vdd):
+            return None
+        ramp = measure.ramp_duration(slew, vdd, limits, edge_name)
+        v_in = np.interp(time, [0.0, start, start + ramp], [v_from, v_from, v_to])
+        delay, transition = measure.edge(time, v_in, v_out, vdd, arc.in_direction, arc.out_direction,
+                                         limits, name=f"{name} point {slew:.4g} s, {load:.4g} F")
+        delays.append(delay)
+        transitions.append(transition)
+    pin_charge = None
+    if charge_point is not None:
+        k = charge_point
+        ramp_end = start + measure.ramp_duration(points[k][0], vdd, limits, edge_name)
+        pin_charge = charge_over_edge(time, plot[f"i(vin{k})"], plot[f"v(out{k})"], rail, vdd, start, ramp_end, name)
+        pin_charge = pin_charge * arc.in_direction
+    return Measured(delays, transitions, pin_charge)
 
 
 def charge_over_edge(time, current, v_out, rail, vdd, start, ramp_end, name):
@@ -375,10 +383,71 @@ def measure_leakage(path: Path, corner: Corner, variant: Variant) -> dict:
 # ---------------------------------------------------------------------------
 
 @dataclass
+class ArcResult:
+    arc: Arc
+    slews: list
+    loads: list
+    delay: np.ndarray
+    transition: np.ndarray
+    pin_charge: float
+
+
+@dataclass
+class TableGroup:
+    """The tables of one variant, input pin and output edge, which share one index."""
+    variant: Variant
+    pin: str
+    out_direction: int
+    arcs: list
+    slews: list
+    loads: list
+    values: dict = field(default_factory=dict)        # arc -> {(slew, load): (delay, transition)}
+    pin_charge: dict = field(default_factory=dict)    # arc -> charge at CAP_POINT
+    tstop: dict = field(default_factory=dict)         # arc -> stop time that settled
+    rounds: list = field(default_factory=list)
+    missed: refine.Miss | None = None
+    done: bool = False
+
+    @property
+    def label(self) -> str:
+        edge = "rise" if self.out_direction == RISE else "fall"
+        return f"{self.variant.subckt} {self.pin}-{cells.cell(self.variant.cell).output}/{edge}"
+
+    def axes(self, where: str) -> tuple:
+        """Transitions and loads of the grid or of the cell centres."""
+        if where == "centre":
+            return refine.centres(self.slews), refine.centres(self.loads)
+        return self.slews, self.loads
+
+    def wanted(self) -> list:
+        return [(slew, load) for where in ("grid", "centre") for slews, loads in [self.axes(where)]
+                for slew in slews for load in loads]
+
+    def missing(self, arc: Arc) -> list:
+        known = self.values.setdefault(arc, {})
+        return [point for point in self.wanted() if point not in known]
+
+    def table(self, kind: int, where: str = "grid") -> np.ndarray:
+        """Slowest side state at each point of one point set; kind 0 is delay, 1 transition."""
+        slews, loads = self.axes(where)
+        return np.max([[[self.values[arc][(slew, load)][kind] for load in loads] for slew in slews]
+                       for arc in self.arcs], axis=0)
+
+    def results(self) -> list:
+        out = []
+        for arc in self.arcs:
+            own = [[self.values[arc][(slew, load)] for load in self.loads] for slew in self.slews]
+            out.append(ArcResult(arc, list(self.slews), list(self.loads), np.array([[point[0] for point in row] for row in own]),
+                                 np.array([[point[1] for point in row] for row in own]), self.pin_charge[arc]))
+        return out
+
+
+@dataclass
 class CellData:
     variant: Variant
     arcs: list = field(default_factory=list)
     leakage: dict = field(default_factory=dict)
+    groups: list = field(default_factory=list)
 
 
 @dataclass
@@ -389,6 +458,9 @@ class LibraryData:
     loads: list
     cells: list
 
+    def misses(self) -> list:
+        return [group for cell_data in self.cells for group in cell_data.groups if group.missed]
+
 
 def _first_stop(calibration: Calibration, slews: list, limits: dict, vdd: float, start: float) -> float:
     ramp = max(measure.ramp_duration(slew, vdd, limits, edge) for slew in slews for edge in ("rise", "fall"))
@@ -396,40 +468,106 @@ def _first_stop(calibration: Calibration, slews: list, limits: dict, vdd: float,
     return start + ramp + per_load * (max(LOAD_INDEX_F) + FO1_LOAD_F) * 2
 
 
+def table_groups(spec: LibrarySpec, slews: list) -> list:
+    groups = []
+    for variant in spec.variants:
+        found = {}
+        for arc in arcs(cells.cell(variant.cell)):
+            found.setdefault((arc.pin, arc.out_direction), []).append(arc)
+        for (pin, out_direction), members in found.items():
+            groups.append(TableGroup(variant, pin, out_direction, members, list(slews), list(LOAD_INDEX_F)))
+    return groups
+
+
+def _simulate(spec: LibrarySpec, requests: list, settings: dict, workers: int, label: str) -> None:
+    """Run (group, arc, points, charge point) requests, doubling the stop time of any that do not settle."""
+    pending = [request for request in requests if request[2]]
+    for attempt in range(STOP_TRIES + 1):
+        jobs = [points_job(spec, group.variant, arc, points, group.tstop[arc], settings["tmax"], settings["start"],
+                           settings["limits"], f"{label}-{len(group.rounds)}", charge_point)
+                for group, arc, points, charge_point in pending]
+        done = ngspice.run_all(jobs, workers, label=f"{spec.name} {label}")
+        unsettled = []
+        for request, result in zip(pending, done):
+            group, arc, points, charge_point = request
+            measured = measure_points(result.files["table.raw"], spec, arc, points, settings["limits"],
+                                      settings["start"], result.job.name, charge_point)
+            if measured is None:
+                unsettled.append(request)
+                continue
+            for point, delay, transition in zip(points, measured.delay, measured.transition):
+                group.values[arc][point] = (delay, transition)
+            if charge_point is not None:
+                group.pin_charge[arc] = measured.pin_charge
+        if not unsettled:
+            return
+        if attempt == STOP_TRIES:
+            names = ", ".join(f"{group.label} {arc.label}" for group, arc, _, _ in unsettled)
+            raise LibertyError(f"{spec.name}: outputs did not settle within {STOP_TRIES} doublings of the stop time: "
+                               f"{names}")
+        for group, arc, _, _ in unsettled:
+            group.tstop[arc] *= 2
+        pending = unsettled
+
+
+def _judge(group: TableGroup) -> None:
+    """Split the intervals whose centres miss, or end the group as met or missed."""
+    checked = [(name, group.table(kind), group.table(kind, "centre")) for kind, name in enumerate(("cell", "transition"))]
+    found = refine.plan(group.slews, group.loads, checked)
+    worst = refine.worst([miss for name, table, centres in checked
+                          for miss in refine.centre_errors(name, group.slews, group.loads, table, centres)])
+    group.rounds.append({"slews": len(group.slews), "loads": len(group.loads), "worst": worst,
+                         "slew_splits": found.slew_splits, "load_splits": found.load_splits})
+    if found.done:
+        group.done = True
+    elif found.exhausted or not (found.slew_splits or found.load_splits):
+        group.done = True
+        group.missed = refine.worst(found.misses)
+    else:
+        group.slews = refine.split(group.slews, found.slew_splits)
+        group.loads = refine.split(group.loads, found.load_splits)
+
+
+def refine_groups(spec: LibrarySpec, groups: list, settings: dict, workers: int) -> None:
+    """Judge every group and simulate the points its splits need, until each is met or missed."""
+    for _ in range(2 * (refine.MAX_POINTS - TABLE_SIZE) + 1):
+        for group in groups:
+            if not group.done:
+                _judge(group)
+        active = [group for group in groups if not group.done]
+        if not active:
+            return
+        _simulate(spec, [(group, arc, group.missing(arc), None) for group in active for arc in group.arcs],
+                  settings, workers, "refine")
+    raise LibertyError(f"{spec.name}: index refinement did not end within its round count")
+
+
 def characterise(spec: LibrarySpec, header: kit.LibertyHeader, workers: int) -> LibraryData:
     limits = thresholds(header)
     calibration = calibrate(spec.corner, spec.reference_lnmos, limits)
     slews = transition_index(calibration)
-    tmax = calibration.delay / STEPS_PER_DELAY
-    start = calibration.delay
-    tstop = _first_stop(calibration, slews, limits, spec.corner.vdd, start)
+    settings = {"limits": limits, "tmax": calibration.delay / STEPS_PER_DELAY, "start": calibration.delay}
+    first_stop = _first_stop(calibration, slews, limits, spec.corner.vdd, settings["start"])
 
-    pending = [(variant, arc) for variant in spec.variants for arc in arcs(cells.cell(variant.cell))]
-    results = {}
-    for attempt in range(STOP_TRIES + 1):
-        jobs = [table_job(spec, variant, arc, slews, tstop, tmax, start, limits) for variant, arc in pending]
-        done = ngspice.run_all(jobs, workers, label=f"{spec.name} tables")
-        unsettled = []
-        for (variant, arc), result in zip(pending, done):
-            measured = measure_table(result.files["table.raw"], spec, arc, slews, limits, start, result.job.name)
-            if measured is None:
-                unsettled.append((variant, arc))
-            else:
-                results[(variant.subckt, arc)] = measured
-        if not unsettled:
-            break
-        if attempt == STOP_TRIES:
-            names = ", ".join(f"{variant.subckt} {arc.label}" for variant, arc in unsettled)
-            raise LibertyError(f"{spec.name}: outputs did not settle within {STOP_TRIES} doublings of the stop time: {names}")
-        pending = unsettled
-        tstop *= 2
+    # Base grid and its centres, then index points where a centre misses
+    groups = table_groups(spec, slews)
+    requests = []
+    for group in groups:
+        for arc in group.arcs:
+            group.tstop[arc] = first_stop
+            points = group.missing(arc)
+            requests.append((group, arc, points, points.index((slews[CAP_POINT[0]], LOAD_INDEX_F[CAP_POINT[1]]))))
+    _simulate(spec, requests, settings, workers, "tables")
+    refine_groups(spec, groups, settings, workers)
 
     leakage_runs = ngspice.run_all([leakage_job(spec.corner, variant) for variant in spec.variants], workers,
                                    label=f"{spec.name} leakage")
     data = []
-    for variant, result in zip(spec.variants, leakage_runs):
-        cell_arcs = [results[(variant.subckt, arc)] for arc in arcs(cells.cell(variant.cell))]
-        data.append(CellData(variant, cell_arcs, measure_leakage(result.files["leakage.raw"], spec.corner, variant)))
+    for variant, leakage_run in zip(spec.variants, leakage_runs):
+        own = [group for group in groups if group.variant == variant]
+        results = [result for group in own for result in group.results()]
+        leakage = measure_leakage(leakage_run.files["leakage.raw"], spec.corner, variant)
+        data.append(CellData(variant, results, leakage, own))
     return LibraryData(spec, calibration, slews, list(LOAD_INDEX_F), data)
 
 
@@ -438,7 +576,7 @@ def characterise(spec: LibrarySpec, header: kit.LibertyHeader, workers: int) -> 
 # ---------------------------------------------------------------------------
 
 def reduce_cell(data: CellData) -> dict:
-    """Slowest side state per table point, pin capacitance per edge."""
+    """Slowest side state per table point, the index of each output edge, pin capacitance per edge."""
     cell = cells.cell(data.variant.cell)
     timing = {}
     capacitance = {}
@@ -446,6 +584,9 @@ def reduce_cell(data: CellData) -> dict:
         group = {}
         for result in (item for item in data.arcs if item.arc.pin == pin):
             edge = "rise" if result.arc.out_direction == RISE else "fall"
+            index = (tuple(result.slews), tuple(result.loads))
+            if group.setdefault(f"index_{edge}", index) != index:
+                raise LibertyError(f"{data.variant.subckt} {pin}: side states of the {edge} output have other indexes")
             for kind, table in (("cell", result.delay), ("transition", result.transition)):
                 key = f"{kind}_{edge}"
                 group[key] = table.copy() if key not in group else np.maximum(group[key], table)
@@ -580,8 +721,10 @@ def liberty_text(data: LibraryData, header: kit.LibertyHeader, omit: set = froze
                       f"        timing_sense : {group['sense']};", "        timing_type : combinational;"]
             for kind in ("cell_rise", "cell_fall", "transition_rise", "transition_fall"):
                 if kind in group:
-                    name = kind if kind.startswith("cell") else f"{kind.split('_')[1]}_transition"
-                    lines += _table(name, template, data.slews, data.loads, group[kind], time_unit, cap_unit, 8)
+                    edge = kind.split("_")[1]
+                    name = kind if kind.startswith("cell") else f"{edge}_transition"
+                    slews, loads = group[f"index_{edge}"]
+                    lines += _table(name, template, slews, loads, group[kind], time_unit, cap_unit, 8)
             lines.append("      }")
         lines += ["    }", "  }"]
     lines.append("}")
@@ -616,11 +759,28 @@ def record(data: LibraryData) -> dict:
                 {"pin": item.arc.pin, "in": "rise" if item.arc.in_direction == RISE else "fall",
                  "out": "rise" if item.arc.out_direction == RISE else "fall",
                  "side": dict(item.arc.side), "pin_charge_c": item.pin_charge,
+                 "slews_s": list(item.slews), "loads_f": list(item.loads),
                  "delay_s": item.delay.tolist(), "transition_s": item.transition.tolist()}
                 for item in cell_data.arcs
             ],
+            "refinement": [_refinement_record(group) for group in cell_data.groups],
         }
     return out
+
+
+def _miss_record(miss) -> dict | None:
+    if miss is None:
+        return None
+    return {"table": miss.table, "slew_s": miss.at[0], "load_f": miss.at[1], "direct_s": miss.direct,
+            "interpolated_s": miss.interpolated, "error_pct": miss.error_pct, "excess": miss.excess}
+
+
+def _refinement_record(group: TableGroup) -> dict:
+    return {"table": group.label, "slews": len(group.slews), "loads": len(group.loads),
+            "missed": _miss_record(group.missed),
+            "rounds": [{"slews": item["slews"], "loads": item["loads"], "worst": _miss_record(item["worst"]),
+                        "slew_splits": item["slew_splits"], "load_splits": item["load_splits"]}
+                       for item in group.rounds]}
 
 
 def cells_in(text: str) -> list:

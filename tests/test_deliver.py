@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from rockbottom.deliver import (DeliverError, Omissions, cell_spans, check_delivered, delivered_text,
+from rockbottom.deliver import (DeliverError, Omissions, arc_key, cell_spans, check_delivered, delivered_text,
                                 read_omissions)
 from rockbottom.libparse import parse
 
@@ -166,3 +166,91 @@ def test_check_delivered_listed_corner(tmp_path):
     write(tmp_path, "delivered.lib", HEAD + NOR + TAIL)
     with pytest.raises(DeliverError, match="yet the file exists"):
         check_delivered(path, "ff_n40C_0v40", omissions)
+
+
+# ---------------------------------------------------------------------------
+# Arcs left out
+# ---------------------------------------------------------------------------
+
+def table(kind):
+    return (f'        {kind} ("delay_7x7") {{\n'
+            '          index_1 ("1, 2");\n'
+            '          index_2 ("1, 2");\n'
+            '          values ("1, 2", "3, 4");\n'
+            '        }\n')
+
+
+def inverter(kinds=("cell_rise", "rise_transition", "cell_fall", "fall_transition")):
+    return ('  cell ("rb_hd__inv_1_ln150") {\n'
+            '    area : 3.7536;\n'
+            '    pin ("Y") {\n'
+            '      function : "(!A)";\n'
+            '      timing () {\n'
+            '        related_pin : "A";\n'
+            + "".join(table(kind) for kind in kinds) +
+            '      }\n'
+            '    }\n'
+            '  }\n')
+
+
+ARC_ROW = "rb:liberty:rb_hd__inv_1_ln150/A-Y/fall/tt_025C_0v40/present"
+
+
+def test_read_arc_row(tmp_path):
+    omissions = read_omissions(write(tmp_path, "pending", f"{ARC_ROW}  fall table misses at 13 points\n"))
+    assert omissions.arcs == {("rb_hd__inv_1_ln150", "A", "Y", "fall", "tt_025C_0v40")}
+    assert omissions.cells == set()
+    assert arc_key("rb_hd__inv_1_ln150", "A", "Y", "fall", "tt_025C_0v40") == ARC_ROW
+
+
+@pytest.mark.parametrize("key", [
+    "rb:liberty:rb_hd__inv_1_ln150/A-Y/up/tt_025C_0v40/present",
+    "rb:liberty:rb_hd__inv_1_ln150/A-/fall/tt_025C_0v40/present",
+    "rb:liberty:rb_hd__inv_1_ln150/A-Y/fall/present",
+])
+def test_garbled_arc_row(tmp_path, key):
+    with pytest.raises(DeliverError, match="is not CONFIG:liberty"):
+        read_omissions(write(tmp_path, "pending", f"{key}  reason of some words\n"))
+
+
+def test_delivered_text_leaves_out_one_edge(tmp_path):
+    omissions = read_omissions(write(tmp_path, "pending", f"{ARC_ROW}  fall table misses\n"))
+    text, left_out = delivered_text(HEAD + inverter() + NOR + TAIL, CORNER, omissions)
+
+    assert text == HEAD + inverter(("cell_rise", "rise_transition")) + NOR + TAIL
+    assert left_out == ["rb_hd__inv_1_ln150 A-Y/fall"]
+    timing = parse(text).child("cell", "rb_hd__inv_1_ln150").child("pin", "Y").children("timing")[0]
+    assert [group.kind for group in timing.groups] == ["cell_rise", "rise_transition"]
+
+
+def test_delivered_text_drops_an_emptied_timing_group(tmp_path):
+    rows = f"{ARC_ROW}  fall table misses\n{ARC_ROW.replace('/fall/', '/rise/')}  rise table misses\n"
+    text, left_out = delivered_text(HEAD + inverter() + TAIL, CORNER, read_omissions(write(tmp_path, "pending", rows)))
+
+    assert "timing" not in text
+    assert sorted(left_out) == ["rb_hd__inv_1_ln150 A-Y/fall", "rb_hd__inv_1_ln150 A-Y/rise"]
+    parse(text)
+
+
+def test_delivered_text_keeps_the_arc_at_another_corner(tmp_path):
+    omissions = read_omissions(write(tmp_path, "pending", f"{ARC_ROW}  fall table misses\n"))
+    candidate = HEAD + inverter() + TAIL
+    assert delivered_text(candidate, "tt_025C_0v30", omissions) == (candidate, [])
+
+
+def test_check_delivered_finds_a_listed_arc(tmp_path):
+    omissions = read_omissions(write(tmp_path, "pending", f"{ARC_ROW}  fall table misses\n"))
+    for kinds in (("cell_fall",), ("fall_transition",), ("cell_rise", "cell_fall")):
+        path = write(tmp_path, "delivered.lib", HEAD + inverter(kinds) + TAIL)
+        with pytest.raises(DeliverError, match="holds rb_hd__inv_1_ln150 A-Y/fall"):
+            check_delivered(path, CORNER, omissions)
+
+    path = write(tmp_path, "delivered.lib", HEAD + inverter(("cell_rise", "rise_transition")) + TAIL)
+    check_delivered(path, CORNER, omissions)
+
+
+def test_check_delivered_garbled_file_with_a_listed_arc(tmp_path):
+    omissions = read_omissions(write(tmp_path, "pending", f"{ARC_ROW}  fall table misses\n"))
+    path = write(tmp_path, "delivered.lib", HEAD + inverter(("cell_rise",)).replace("  }\n", "", 1) + TAIL)
+    with pytest.raises(DeliverError):
+        check_delivered(path, CORNER, omissions)

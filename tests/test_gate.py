@@ -63,7 +63,7 @@ def test_allowed_rows():
 
 def test_accuracy_rows():
     rows = gate.parse_pending((CASES / "pending_accuracy").read_text())
-    assert len(rows) == 13
+    assert len(rows) == 14
     assert gate.accuracy_rows(rows) == rows
 
 
@@ -76,6 +76,11 @@ def test_accuracy_rows():
     ("subvt_ci:liberty:rb_hd__inv_1_ln150/tt_025C_0v40/present", False),
     ("subvt_ci:liberty", False),
     ("subvt_ci:spec:offgrid", True),
+    ("subvt_ci:spec:liberty_offgrid_delay_worst", True),
+    ("hd_reference:spec:liberty_offgrid_slew_worst", True),
+    ("subvt:spec:liberty_offgrid*", True),
+    ("subvt_ci:spec:liberty_pincap", False),
+    ("rb:liberty:rb_hd__inv_1_ln150/A-Y/fall/tt_025C_0v40/present", False),
     ("subvt_ci:spec:grid_off", False),
     ("subvt_ci:spec:pathway*", True),
     ("subvt_ci:spec:leak_path", False),

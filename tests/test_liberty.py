@@ -37,9 +37,14 @@ def test_non_unate_sense():
 # Slowest side state
 # ---------------------------------------------------------------------------
 
-def _result(pin, side, delay, transition, charge):
+SLEWS = [1e-9 * 2 ** k for k in range(7)]
+LOADS = list(liberty.LOAD_INDEX_F)
+
+
+def _result(pin, side, delay, transition, charge, slews=SLEWS):
     arc = liberty.Arc(pin, RISE, side, RISE)
-    return liberty.ArcResult(arc, np.full((7, 7), delay), np.full((7, 7), transition), charge)
+    shape = (len(slews), len(LOADS))
+    return liberty.ArcResult(arc, list(slews), LOADS, np.full(shape, delay), np.full(shape, transition), charge)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
@@ -119,3 +124,120 @@ def test_transition_index_spans_the_fan_out_range():
 def test_when_strings():
     assert liberty.when_string({"A": 0, "B": 1}) == "!A&B"
     assert liberty.when_string({"A": 1}) == "A"
+
+
+# ---------------------------------------------------------------------------
+# Index of each output edge
+# ---------------------------------------------------------------------------
+
+def _inverter_data(rise_slews, fall_slews):
+    variant = liberty.Variant("inv_1", 0.15, "rb_hd__inv_1_ln150")
+    rise = liberty.Arc("A", FALL, (), RISE)
+    fall = liberty.Arc("A", RISE, (), FALL)
+    results = []
+    for arc, slews in ((rise, rise_slews), (fall, fall_slews)):
+        grid = np.array([[slew + load * 1e6 for load in LOADS] for slew in slews])
+        results.append(liberty.ArcResult(arc, list(slews), LOADS, grid, 2 * grid, 1e-15))
+    return liberty.CellData(variant, results, {"!A": 1e-15, "A": 2e-15})
+
+
+def test_side_states_of_one_edge_must_share_an_index():
+    xor = cells.Cell("xor2_1", ("A", "B"), "X", "A ^ B")
+    data = liberty.CellData(liberty.Variant("xor2_1", 0.15, "rb_hd__xor2_1_ln150"),
+                            [_result("A", (("B", 0),), 1e-6, 1e-6, 1e-15),
+                             _result("A", (("B", 1),), 1e-6, 1e-6, 1e-15, SLEWS[:3] + SLEWS[4:])], {})
+    original = cells.CELLS.get("xor2_1")
+    cells.CELLS["xor2_1"] = xor
+    try:
+        with pytest.raises(liberty.LibertyError, match="other indexes"):
+            liberty.reduce_cell(data)
+    finally:
+        if original is None:
+            del cells.CELLS["xor2_1"]
+
+
+def test_each_edge_writes_its_own_index():
+    from rockbottom import kit, libparse
+    rise_slews = sorted(SLEWS + [3e-9])
+    data = _inverter_data(rise_slews, SLEWS)
+    header = kit.read_liberty_header(kit.kit_liberty())
+    calibration = liberty.Calibration(2e-9, 1e-9, {"rise": 2e-9, "fall": 2e-9}, {"rise": 1e-9, "fall": 1e-9})
+    library = liberty.LibraryData(liberty.LibrarySpec("rb_hd_ln150__tt_025C_0v40", liberty.Corner(0.4), [data.variant]),
+                                  calibration, SLEWS, LOADS, [data])
+    top = libparse.parse(liberty.liberty_text(library, header))
+    timing = top.child("cell", "rb_hd__inv_1_ln150").child("pin", "Y").children("timing")[0]
+    tables = {table.kind: table for table in timing.groups}
+    for kind, slews in (("cell_rise", rise_slews), ("rise_transition", rise_slews), ("cell_fall", SLEWS),
+                        ("fall_transition", SLEWS)):
+        index = libparse.floats(tables[kind].complex["index_1"][0][0])
+        np.testing.assert_allclose(index, np.array(slews) / 1e-9, rtol=1e-5)
+        assert len(tables[kind].complex["values"][0]) == len(slews)
+    template = libparse.floats(top.child("lu_table_template", "delay_7x7").complex["index_1"][0][0])
+    np.testing.assert_allclose(template, np.array(SLEWS) / 1e-9, rtol=1e-5)
+
+
+# ---------------------------------------------------------------------------
+# Refinement loop on a stand-in simulator
+# ---------------------------------------------------------------------------
+
+def _group(function):
+    arc = liberty.Arc("A", RISE, (), FALL)
+    group = liberty.TableGroup(liberty.Variant("inv_1", 0.15, "rb_hd__inv_1_ln150"), "A", FALL, [arc],
+                               list(SLEWS), list(LOADS))
+    group.values[arc] = {}
+    return group, arc
+
+
+def _stand_in(function, rounds):
+    def simulate(spec, requests, settings, workers, label):
+        rounds.append(sum(len(points) for _, _, points, _ in requests))
+        for group, arc, points, _ in requests:
+            for point in points:
+                group.values[arc][point] = (function(*point), function(*point))
+    return simulate
+
+
+def _spec():
+    return liberty.LibrarySpec("rb_hd_ln150__tt_025C_0v40", liberty.Corner(0.4), [])
+
+
+def test_straight_table_stays_seven_by_seven(monkeypatch):
+    rounds = []
+    function = lambda slew, load: 1e-9 + 2 * slew + 1e3 * load
+    monkeypatch.setattr(liberty, "_simulate", _stand_in(function, rounds))
+    group, arc = _group(function)
+    liberty._simulate(_spec(), [(group, arc, group.missing(arc), None)], {}, 1, "tables")
+    liberty.refine_groups(_spec(), [group], {}, 1)
+
+    assert rounds == [49 + 36]
+    assert (len(group.slews), len(group.loads)) == (7, 7)
+    assert group.done and group.missed is None
+
+
+def test_bend_gains_points_until_met(monkeypatch):
+    rounds = []
+    function = lambda slew, load: 1e-6 * (1 + (slew / 20e-9) ** 8) ** 0.125 + 1e3 * load
+    monkeypatch.setattr(liberty, "_simulate", _stand_in(function, rounds))
+    group, arc = _group(function)
+    liberty._simulate(_spec(), [(group, arc, group.missing(arc), None)], {}, 1, "tables")
+    liberty.refine_groups(_spec(), [group], {}, 1)
+
+    assert group.done and group.missed is None
+    assert 7 < len(group.slews) <= 13 and len(group.loads) == 7
+    assert group.rounds[0]["worst"].excess > 1 >= group.rounds[-1]["worst"].excess
+    assert len(rounds) == len(group.rounds)
+    # A centre that a split turns into a grid point is not simulated again
+    assert set(group.values[arc]) >= {(slew, load) for slew in group.slews for load in group.loads}
+
+
+def test_kink_that_13_points_cannot_meet_is_a_miss(monkeypatch):
+    rounds = []
+    function = lambda slew, load: 1e-9 * max(slew / 1e-9, load / 1e-15, 1.0)
+    monkeypatch.setattr(liberty, "_simulate", _stand_in(function, rounds))
+    group, arc = _group(function)
+    liberty._simulate(_spec(), [(group, arc, group.missing(arc), None)], {}, 1, "tables")
+    liberty.refine_groups(_spec(), [group], {}, 1)
+
+    assert group.done and group.missed is not None
+    assert group.missed.excess > 1
+    assert len(group.slews) <= 13 and len(group.loads) <= 13

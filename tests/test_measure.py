@@ -202,6 +202,45 @@ def test_edge_output_crossing_back():
 
 
 # ---------------------------------------------------------------------------
+# Edges with unequal rise and fall thresholds
+# ---------------------------------------------------------------------------
+
+# Each threshold differs between rise and fall, so a measurement that takes the
+# input's edge for the output's (or the reverse) lands on another crossing.
+UNEQUAL = {"input": {"rise": 0.40, "fall": 0.60}, "output": {"rise": 0.45, "fall": 0.55},
+           "slew_lower": {"rise": 0.30, "fall": 0.20}, "slew_upper": {"rise": 0.70, "fall": 0.80},
+           "derate": 0.5}
+
+
+def test_unequal_thresholds_rising_input_falling_output():
+    # Input rises over 1 to 2 ns, output falls over 2 to 6 ns
+    time = np.array([0.0, 1.0, 2.0, 6.0, 8.0]) * NS
+    v_in = np.array([0.0, 0.0, VDD, VDD, VDD])
+    v_out = np.array([VDD, VDD, VDD, 0.0, 0.0])
+
+    delay, transition = edge(time, v_in, v_out, VDD, RISE, FALL, UNEQUAL)
+
+    # 40% of the input at 1.4 ns, 55% of the output at 3.8 ns
+    assert delay == pytest.approx(2.4 * NS, rel=RTOL, abs=0)
+    # 80% at 2.8 ns and 20% at 5.2 ns, over derate 0.5
+    assert transition == pytest.approx(4.8 * NS, rel=RTOL, abs=0)
+
+
+def test_unequal_thresholds_falling_input_rising_output():
+    # Input falls over 1 to 2 ns, output rises over 2 to 7 ns
+    time = np.array([0.0, 1.0, 2.0, 7.0, 8.0]) * NS
+    v_in = np.array([VDD, VDD, 0.0, 0.0, 0.0])
+    v_out = np.array([0.0, 0.0, 0.0, VDD, VDD])
+
+    delay, transition = edge(time, v_in, v_out, VDD, FALL, RISE, UNEQUAL)
+
+    # 60% of the input at 1.4 ns, 45% of the output at 4.25 ns
+    assert delay == pytest.approx(2.85 * NS, rel=RTOL, abs=0)
+    # 30% at 3.5 ns and 70% at 5.5 ns, over derate 0.5
+    assert transition == pytest.approx(4.0 * NS, rel=RTOL, abs=0)
+
+
+# ---------------------------------------------------------------------------
 # Ramp duration
 # ---------------------------------------------------------------------------
 

@@ -1,0 +1,12 @@
+* {{title}}: one copy of the cell per off-grid point
+{{header}}
+.temp {{temp}}
+.option gmin=1e-18 reltol=1e-4 method=gear
+{{netlist}}
+{{instances}}
+.control
+set numdgt=12
+tran {{tmax}} {{tstop}} 0 {{tmax}}
+{{measures}}
+.endc
+.end

@@ -1,6 +1,6 @@
 # rock-bottom
 
-rock-bottom characterises length-biased variants of sky130_fd_sc_hd cells for sub-threshold supplies. Each variant keeps the kit cell's layout, extracted by Magic, and draws its nMOS at a chosen length (Ln), which moves the nMOS/pMOS leakage imbalance towards the energy optimum of the asymmetric length biasing method ("Optimum NMOS/PMOS Imbalance for Energy Efficient Digital Circuits", sections II and IV). Every figure comes from the project's own ngspice runs on sky130A's combined models and is measured in NumPy from the raw files. The Liberty it writes is read by OpenSTA and Yosys and judged by `signoff`.
+rock-bottom characterises length-biased variants of sky130_fd_sc_hd cells for sub-threshold supplies. Each variant keeps the kit cell's layout, extracted by Magic, and draws its nMOS at a chosen length (Ln), which moves the nMOS/pMOS leakage imbalance towards the energy optimum of the asymmetric length biasing method ("Optimum NMOS/PMOS Imbalance for Energy Efficient Digital Circuits", sections II and IV). Every figure comes from the project's own ngspice runs on sky130A's combined models. The characteriser measures in NumPy from the raw files, while the project's own checks of pin capacitance and of delay between index points measure with ngspice's `meas` in decks of their own, so they share no measurement code with the Liberty writer. The Liberty it writes is read by OpenSTA and Yosys and judged by `signoff`.
 
 ## 1 What is built
 
@@ -14,7 +14,9 @@ The libraries written by the default configuration are listed below.
 | rb_hd_ln180__tt_025C_0v40.lib | rb_hd__inv_1_ln180, rb_hd__nand2_1_ln180 | tt, 25 °C, 0.40 V |
 | rb_hd_ref__tt_025C_1v80.lib | sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1 (Ln 0.15 µm) | tt, 25 °C, 1.80 V |
 
-They are written to `build/lib/`. A sample, `libs/rb_hd_ln180__tt_025C_0v40.lib`, is committed and must equal the one just built.
+Each delay and transition table starts on a 7 by 7 grid and gains index points, up to 13 an axis, wherever a grid cell's centre misses bilinear interpolation by more than 2.5%. The index of each output edge is therefore written inline in its tables. A table that still misses at 13 points is left out of the delivered library and listed in `signoff/pending`, and at 0.40 V this holds for the falling output of inv_1 (`doc/datasheet.rst` section 5).
+
+Candidates are written to `build/lib/candidate/` and the delivered libraries to `build/lib/`. A sample, `libs/rb_hd_ln180__tt_025C_0v40.lib`, is committed and must equal the one just built.
 
 ## 2 Set-up
 
@@ -39,7 +41,7 @@ The `rockbottom` command has one subcommand per stage. Stages that are not built
 | `rockbottom raw FILE` | lists the plots and vectors of an ngspice raw file |
 | `rockbottom cells [--extract]` | writes variant netlists under build/netlists/, or regenerates cells/*.spice from `signoff extract` |
 | `rockbottom liberty [--config F] [--jobs N]` | characterises and writes Liberty, its measurement record and PNG plots |
-| `rockbottom check pincap\|leakage` | compares Liberty with direct runs; `signoff` runs these as benches |
+| `rockbottom check pincap\|leakage\|offgrid` | compares Liberty with direct runs (offgrid: at fixed points between index points); `signoff` runs these as benches |
 | `rockbottom tables`, `fit`, `energy`, `timing`, `report` | not built yet |
 | `rockbottom all` | the main job on configs/default.toml |
 | `rockbottom ci` | the CI sample on configs/ci.toml, built afresh |
