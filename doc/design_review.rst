@@ -12,7 +12,9 @@ rock-bottom design review table
 
 The architecture was reviewed in one round for ordinary operation, for limits,
 errors and mode changes, and for budgets, and an extension (per-cell chains) was
-reviewed once more. A second reading of the plan added four cases (R1 to R4). Each
+reviewed once more. A second reading of the plan added four cases (R1 to R4), a
+probe of the first built library added R5, and the index refinement that answers
+R5 was reviewed by one reviewer who had no part in it (V1 to V7). Each
 finding below names its fix and the test, run or pending row that covers it. A
 finding whose stage is not built yet names its row in ``signoff/pending``, and the
 row stays until the stage and its test exist.
@@ -269,3 +271,119 @@ reader. The result of each is given in the following table.
      - holds
      - The CI test command accepts only a last line of SIGNOFF PASS or SIGNOFF
        OPEN with exit status 0 from each run.
+
+7 First review of the built library
+===================================
+
+A probe compared the written 0.40 V libraries with direct single-cell runs at
+off-grid points. The finding is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 30 8 35
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix and cover
+   * - R5
+     - The bound between index points was unproved, and signoff checks only
+       one point between them per arc.
+     - 11 of 72 probe points missed 5% on the output transition, all falling
+       outputs at slow input transitions, worst +9.2% (inv_1 at Ln 0.15 µm,
+       134 µs and 97 fF), while the table corners agreed within 2.4%. The
+       project's own check, run on the 7 by 7 libraries of the first slice,
+       gives a worst transition of +8.73% at 0.40 V and a worst delay of
+       −6.09% (−4.3 ps) at 1.80 V.
+     - high
+     - Every table gains index points, up to 13 an axis, where a cell centre
+       misses bilinear interpolation by more than 2.5% or 1 ps, whichever is
+       larger (``rockbottom/refine.py``, ``tests/test_refine.py``,
+       ``tests/test_liberty.py::test_bend_gains_points_until_met``). Spec rows
+       ``liberty_offgrid_delay_worst`` and ``liberty_offgrid_slew_worst`` hold 12
+       fixed points per table pair to 5% or 2 ps in all three configurations
+       (``rockbottom/offgrid.py``, ``tests/test_offgrid.py``), with the
+       interpolation checked against OpenSTA's own look-up
+       (``tests/test_interp.py::test_opensta_table_values``). The
+       ``no_index_points`` fault must fail both rows.
+
+8 Review of the index refinement
+================================
+
+The index refinement and the off-grid check were reviewed by one reviewer who
+had no part in them. The reviewer re-simulated the refined inv_1 grids, ran
+OpenSTA and Yosys on the written libraries, and called the delivery code
+directly. The findings and their fixes are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 30 8 35
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix and cover
+   * - V1
+     - ABC refuses a table whose index length differs from its template's, so
+       ``abc -liberty`` could not map onto the refined library.
+     - ``yosys-abc`` stopped on an assertion in ``Scl_LibertyScanTable`` for
+       both 0.40 V candidate libraries.
+     - high
+     - One ``lu_table_template`` per index size, the base 7 by 7 first, and
+       the Liberty stage reads every delivered library back with ``yosys-abc``
+       (``tests/test_liberty.py::test_each_edge_writes_its_own_index``,
+       ``tests/test_deliver.py::test_abc_refuses_a_table_longer_than_its_template``).
+   * - V2
+     - Leaving out one output edge of an arc removed every path through the
+       cell, with no warning from OpenSTA.
+     - A chain of three ``rb_hd__inv_1_ln150`` reported "No paths found" on
+       the delivered library, and 37.35 µs on the candidate.
+     - high
+     - A cell with a missed table leaves the library whole, under signoff's
+       own ``NAME:liberty:CELL/CORNER/present`` row, so OpenSTA warns of a
+       black box. Arc rows were removed.
+   * - V3
+     - The two listed misses are within the 5% arc limit, and a larger cap does
+       not reliably meet 2.5% either.
+     - inv_1 at Ln 0.18 µm still missed at 15 by 15 points (+2.54%), and a
+       uniform 13 by 13 grid missed by +2.74%.
+     - medium
+     - The 2.5% rule stands as written, so both inv_1 variants are left out at
+       0.40 V and listed with their errors in ``signoff/pending``. The off-grid
+       error of their candidate tables is given in ``doc/datasheet.rst``
+       section 5.
+   * - V4
+     - Refinement multiplies the table simulation five to six times.
+     - 294 copies and about 105 s per 0.40 V library before, 1,472 to 1,533
+       copies and 612 to 718 s after. A round could ask for 228 copies in one
+       transient.
+     - high
+     - No transient holds more than 85 copies
+       (``tests/test_liberty.py::test_large_requests_are_cut_into_pieces``).
+       The CI wall time is measured in ``doc/datasheet.rst`` section 5, and the
+       cost for fa_1 stands in ``rb:cells:fa_1``.
+   * - V5
+     - The 1 ps floor lets a centre pass above 2.5%.
+     - The reference inv_1 ``cell_fall`` centre at 1.06 ns and 0.81 fF passes
+       at −4.70% (−0.76 ps on 16.3 ps).
+     - low
+     - Kept and stated in ``doc/datasheet.rst`` section 3.2. Such centres lie
+       within the simulator's step at 1.80 V, and the arc limit itself has a
+       2 ps floor.
+   * - V6
+     - No planted fault showed that the new spec rows can fail.
+     - The check gave +8.61% on the 7 by 7 Ln 0.18 µm library, but no entry
+       of ``signoff/subvt_ci.toml`` ran it.
+     - medium
+     - ``tests/faults/no_index_points.patch`` must fail
+       ``spec:liberty_offgrid_slew_worst`` in ``signoff/subvt_ci.toml`` and
+       ``spec:liberty_offgrid_delay_worst`` in ``signoff/hd_reference.toml``.
+   * - V7
+     - A stale or mistyped arc row passed silently.
+     - An arc row for a table that met still dropped that edge, and a row
+       naming a pin that does not exist dropped nothing.
+     - low
+     - Arc rows no longer exist. The Liberty stage notes a listed cell that
+       met every index, and fails on a missed cell that is not listed.

@@ -278,22 +278,49 @@ def sensitising_cases(group: libparse.Group) -> list:
     return cases
 
 
+def _table_index(table: libparse.Group, top: libparse.Group, key: str) -> list:
+    if key in table.complex:
+        return libparse.floats(table.complex[key][0][0])
+    return libparse.floats(top.child("lu_table_template", table.name).complex[key][0][0])
+
+
 def cap_point(top: libparse.Group, group: libparse.Group, time_unit: float, cap_unit: float) -> CapPoint:
-    """Third transition and third load of the template that the cell's tables name."""
+    """Third transition and third load of the base index, which every table of the cell contains.
+
+    Tables that gained index points name templates of their own size, so the base
+    is the smallest template whose points all stand in every table's index.
+    """
     _, output, _ = pin_roles(group)
-    names = {table.name for timing in group.child("pin", output).children("timing") for table in timing.groups}
-    if len(names) != 1:
-        raise CheckError(f"{group.name}: timing tables name templates {sorted(names)}, not exactly one")
-    name = names.pop()
-    template = top.child("lu_table_template", name)
-    variables = (template.attributes.get("variable_1"), template.attributes.get("variable_2"))
-    if variables != ("input_net_transition", "total_output_net_capacitance"):
-        raise CheckError(f"template {name} indexes {variables}, not input transition and output load")
-    try:
-        transitions = libparse.floats(template.complex["index_1"][0][0])
-        loads = libparse.floats(template.complex["index_2"][0][0])
-    except (KeyError, IndexError) as error:
-        raise CheckError(f"template {name} lacks index_1 or index_2") from error
+    tables = [table for timing in group.child("pin", output).children("timing") for table in timing.groups]
+    if not tables:
+        raise CheckError(f"{group.name}: output {output} has no timing table")
+    for table in tables:
+        named = top.child("lu_table_template", table.name)
+        for key in ("index_1", "index_2"):
+            if key not in named.complex:
+                raise CheckError(f"template {named.name} lacks {key}")
+            if len(_table_index(table, top, key)) != len(libparse.floats(named.complex[key][0][0])):
+                raise CheckError(f"{group.name}: {table.kind} has another {key} length than its template {named.name}")
+
+    def within(values, index):
+        return all(any(abs(value - entry) <= 1e-6 * abs(entry) for entry in index) for value in values)
+
+    found = []
+    for template in top.children("lu_table_template"):
+        variables = (template.attributes.get("variable_1"), template.attributes.get("variable_2"))
+        if variables != ("input_net_transition", "total_output_net_capacitance"):
+            raise CheckError(f"template {template.name} indexes {variables}, not input transition and output load")
+        try:
+            transitions = libparse.floats(template.complex["index_1"][0][0])
+            loads = libparse.floats(template.complex["index_2"][0][0])
+            indexes = [(_table_index(table, top, "index_1"), _table_index(table, top, "index_2")) for table in tables]
+        except (KeyError, IndexError) as error:
+            raise CheckError(f"{group.name}: template {template.name} or a table lacks index_1 or index_2") from error
+        if all(within(transitions, first) and within(loads, second) for first, second in indexes):
+            found.append((len(transitions) * len(loads), template.name, transitions, loads))
+    if not found:
+        raise CheckError(f"{group.name}: no lu_table_template has its points in every table's index")
+    _, name, transitions, loads = min(found)
     if len(transitions) < 3 or len(loads) < 3:
         raise CheckError(f"template {name} has fewer than three index points")
     return CapPoint(transitions[2] * time_unit, loads[2] * cap_unit)

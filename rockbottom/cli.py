@@ -12,7 +12,7 @@ import tomllib
 from pathlib import Path
 
 from . import cells, kit, liberty, measure, ngspice, plots, raw, refine
-from .deliver import DeliverError, arc_key, check_delivered, delivered_text, read_omissions
+from .deliver import DeliverError, check_abc_reads, check_delivered, delivered_text, read_omissions
 
 ROOT = ngspice.ROOT
 DEFAULT_CONFIG = ROOT / "configs" / "default.toml"
@@ -96,47 +96,48 @@ def stage_liberty(args) -> None:
         for cell_data in data.cells:
             for group in cell_data.groups:
                 worst = group.rounds[-1]["worst"]
-                state = f"MISSED, worst centre {group.missed.error_pct:+.2f}%" if group.missed else "met"
                 _say(f"{spec.name}: {group.label} index {len(group.slews)} by {len(group.loads)} after "
-                     f"{len(group.rounds)} rounds, worst centre {worst.table} {worst.error_pct:+.2f}%, {state}")
+                     f"{len(group.rounds)} rounds, worst centre {worst.table} {worst.error_pct:+.2f}%"
+                     + (", MISSED" if group.missed else ""))
         candidate = liberty.liberty_text(data, header)
         (folders["lib/candidate"] / spec.file_name).write_text(candidate)
         (folders["liberty"] / f"{spec.name}.json").write_text(json.dumps(liberty.record(data), indent=1))
         picture = plots.library_tables(data, build() / "reports" / "liberty" / f"{spec.name}.png")
         _say(f"{spec.name}: tables plotted in {_shown(picture)}")
 
-        unlisted = [group for group in data.misses() if not _listed(group, spec.corner.name, omissions)]
+        # A cell whose table misses leaves the library whole, so no path loses an edge silently
+        corner = spec.corner.name
+        missed = {group.variant.subckt: group for group in data.misses()}
+        unlisted = {name: group for name, group in missed.items()
+                    if corner not in omissions.corners and (name, corner) not in omissions.cells}
         if unlisted:
             (folders["lib"] / spec.file_name).unlink(missing_ok=True)
-            rows = "; ".join(f"{_miss_key(group, spec.corner.name)} ({group.missed.table} "
+            rows = "; ".join(f"subvt*:liberty:{name}/{corner}/present ({group.label} {group.missed.table} "
                              f"{group.missed.error_pct:+.2f}% at {group.missed.at[0]:.4g} s, {group.missed.at[1]:.4g} F)"
-                             for group in unlisted)
-            raise liberty.LibertyError(f"{spec.name}: {len(unlisted)} tables miss bilinear interpolation at "
-                                       f"{refine.MAX_POINTS} index points and are not listed in signoff/pending: {rows}")
+                             for name, group in unlisted.items())
+            raise liberty.LibertyError(f"{spec.name}: tables of {len(unlisted)} cells miss bilinear interpolation at "
+                                       f"{refine.MAX_POINTS} index points and signoff/pending does not list them: {rows}")
+        for name in sorted({name for name, listed in omissions.cells if listed == corner} & set(spec_cells(spec))):
+            if name not in missed:
+                _say(f"{spec.name}: note: {name} is listed as left out but met every index this run; "
+                     "its row stands only if another check misses")
 
-        text, left_out = delivered_text(candidate, spec.corner.name, omissions)
+        text, left_out = delivered_text(candidate, corner, omissions)
         if text is None:
-            _say(f"{spec.name}: corner {spec.corner.name} is left out by signoff/pending; no delivered file")
+            _say(f"{spec.name}: corner {corner} is left out by signoff/pending; no delivered file")
             (folders["lib"] / spec.file_name).unlink(missing_ok=True)
         else:
             (folders["lib"] / spec.file_name).write_text(text)
-        check_delivered(folders["lib"] / spec.file_name, spec.corner.name, omissions)
+        check_delivered(folders["lib"] / spec.file_name, corner, omissions)
+        if text is not None:
+            check_abc_reads(folders["lib"] / spec.file_name)
         for name in left_out:
             _say(f"{spec.name}: {name} left out, as signoff/pending lists it")
         _say(f"{spec.name}: done in {time.monotonic() - start:.0f} s")
 
 
-def _miss_key(group: liberty.TableGroup, corner: str) -> str:
-    output = cells.cell(group.variant.cell).output
-    edge = "rise" if group.out_direction == measure.RISE else "fall"
-    return arc_key(group.variant.subckt, group.pin, output, edge, corner)
-
-
-def _listed(group: liberty.TableGroup, corner: str, omissions) -> bool:
-    output = cells.cell(group.variant.cell).output
-    edge = "rise" if group.out_direction == measure.RISE else "fall"
-    return (corner in omissions.corners or (group.variant.subckt, corner) in omissions.cells
-            or (group.variant.subckt, group.pin, output, edge, corner) in omissions.arcs)
+def spec_cells(spec: liberty.LibrarySpec) -> list:
+    return [variant.subckt for variant in spec.variants]
 
 
 def stage_not_built(args) -> None:

@@ -32,6 +32,7 @@ CALIBRATION_GROWTH = 8
 CALIBRATION_TRIES = 8
 STEPS_PER_DELAY = 50                 # maximum step is a fiftieth of the stage delay
 STOP_TRIES = 4                       # a table run may double its stop time this often
+MAX_COPIES = 85                      # copies in one table transient: the base grid and its centres
 FO1_LOAD_F = 4e-15                   # rough inv_1 fan-out-of-one node, for the first stop time
 
 
@@ -479,13 +480,24 @@ def table_groups(spec: LibrarySpec, slews: list) -> list:
     return groups
 
 
+def _pieces(requests: list) -> list:
+    """Requests cut to at most MAX_COPIES points, so no transient outgrows its memory."""
+    pieces = []
+    for group, arc, points, charge_point in requests:
+        for first in range(0, len(points), MAX_COPIES):
+            chunk = points[first:first + MAX_COPIES]
+            inside = charge_point is not None and first <= charge_point < first + len(chunk)
+            pieces.append((group, arc, chunk, charge_point - first if inside else None))
+    return pieces
+
+
 def _simulate(spec: LibrarySpec, requests: list, settings: dict, workers: int, label: str) -> None:
     """Run (group, arc, points, charge point) requests, doubling the stop time of any that do not settle."""
-    pending = [request for request in requests if request[2]]
+    pending = _pieces([request for request in requests if request[2]])
     for attempt in range(STOP_TRIES + 1):
         jobs = [points_job(spec, group.variant, arc, points, group.tstop[arc], settings["tmax"], settings["start"],
-                           settings["limits"], f"{label}-{len(group.rounds)}", charge_point)
-                for group, arc, points, charge_point in pending]
+                           settings["limits"], f"{label}-{len(group.rounds)}-{number}", charge_point)
+                for number, (group, arc, points, charge_point) in enumerate(pending)]
         done = ngspice.run_all(jobs, workers, label=f"{spec.name} {label}")
         unsettled = []
         for request, result in zip(pending, done):
@@ -505,8 +517,11 @@ def _simulate(spec: LibrarySpec, requests: list, settings: dict, workers: int, l
             names = ", ".join(f"{group.label} {arc.label}" for group, arc, _, _ in unsettled)
             raise LibertyError(f"{spec.name}: outputs did not settle within {STOP_TRIES} doublings of the stop time: "
                                f"{names}")
+        doubled = set()
         for group, arc, _, _ in unsettled:
-            group.tstop[arc] *= 2
+            if (id(group), arc) not in doubled:
+                doubled.add((id(group), arc))
+                group.tstop[arc] *= 2
         pending = unsettled
 
 
@@ -627,7 +642,6 @@ def liberty_text(data: LibraryData, header: kit.LibertyHeader, omit: set = froze
     cap_unit = header.capacitance_unit()
     power_unit = header.unit("leakage_power_unit")
     vdd = spec.corner.vdd
-    template = f"delay_{TABLE_SIZE}x{TABLE_SIZE}"
     amount, load_name = header.capacitive_load_unit
     a = header.attributes
 
@@ -666,19 +680,34 @@ def liberty_text(data: LibraryData, header: kit.LibertyHeader, omit: set = froze
         f"  voltage_map (VPB, {vdd:g});",
         "  voltage_map (VGND, 0);",
         "  voltage_map (VNB, 0);",
-        f'  lu_table_template ("{template}") {{',
-        "    variable_1 : input_net_transition;",
-        "    variable_2 : total_output_net_capacitance;",
-        f'    index_1 ("{_row(data.slews, time_unit)}");',
-        f'    index_2 ("{_row(data.loads, cap_unit)}");',
-        "  }",
     ]
+
+    # One template per index size, the base grid first, because ABC refuses a table
+    # whose own index differs in length from the template it names
+    reduced_cells = {cell_data.variant.subckt: reduce_cell(cell_data) for cell_data in data.cells
+                     if cell_data.variant.subckt not in omit}
+    templates = {(len(data.slews), len(data.loads)): (data.slews, data.loads)}
+    for reduced in reduced_cells.values():
+        for group in reduced["timing"].values():
+            for edge in ("rise", "fall"):
+                if f"index_{edge}" in group:
+                    slews, loads = group[f"index_{edge}"]
+                    templates.setdefault((len(slews), len(loads)), (slews, loads))
+    for (rows, columns), (slews, loads) in templates.items():
+        lines += [
+            f'  lu_table_template ("delay_{rows}x{columns}") {{',
+            "    variable_1 : input_net_transition;",
+            "    variable_2 : total_output_net_capacitance;",
+            f'    index_1 ("{_row(slews, time_unit)}");',
+            f'    index_2 ("{_row(loads, cap_unit)}");',
+            "  }",
+        ]
 
     for cell_data in data.cells:
         if cell_data.variant.subckt in omit:
             continue
         cell = cells.cell(cell_data.variant.cell)
-        reduced = reduce_cell(cell_data)
+        reduced = reduced_cells[cell_data.variant.subckt]
         leakage = cell_data.leakage
         lines += [
             f'  cell ("{cell_data.variant.subckt}") {{',
@@ -724,6 +753,7 @@ def liberty_text(data: LibraryData, header: kit.LibertyHeader, omit: set = froze
                     edge = kind.split("_")[1]
                     name = kind if kind.startswith("cell") else f"{edge}_transition"
                     slews, loads = group[f"index_{edge}"]
+                    template = f"delay_{len(slews)}x{len(loads)}"
                     lines += _table(name, template, slews, loads, group[kind], time_unit, cap_unit, 8)
             lines.append("      }")
         lines += ["    }", "  }"]

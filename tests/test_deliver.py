@@ -2,11 +2,13 @@
 # test_deliver.py  pending list and delivered Liberty tests
 # ---------------------------------------------------------------------------
 
+import re
 from pathlib import Path
 
 import pytest
 
-from rockbottom.deliver import (DeliverError, Omissions, arc_key, cell_spans, check_delivered, delivered_text,
+from rockbottom import deliver
+from rockbottom.deliver import (DeliverError, Omissions, cell_spans, check_abc_reads, check_delivered, delivered_text,
                                 read_omissions)
 from rockbottom.libparse import parse
 
@@ -169,88 +171,31 @@ def test_check_delivered_listed_corner(tmp_path):
 
 
 # ---------------------------------------------------------------------------
-# Arcs left out
+# Read back by ABC
 # ---------------------------------------------------------------------------
 
-def table(kind):
-    return (f'        {kind} ("delay_7x7") {{\n'
-            '          index_1 ("1, 2");\n'
-            '          index_2 ("1, 2");\n'
-            '          values ("1, 2", "3, 4");\n'
-            '        }\n')
+def test_abc_reads_a_small_library(tmp_path):
+    path = write(tmp_path, "small.lib", (CASES / "libparse_small.lib").read_text())
+    check_abc_reads(path)
 
 
-def inverter(kinds=("cell_rise", "rise_transition", "cell_fall", "fall_transition")):
-    return ('  cell ("rb_hd__inv_1_ln150") {\n'
-            '    area : 3.7536;\n'
-            '    pin ("Y") {\n'
-            '      function : "(!A)";\n'
-            '      timing () {\n'
-            '        related_pin : "A";\n'
-            + "".join(table(kind) for kind in kinds) +
-            '      }\n'
-            '    }\n'
-            '  }\n')
+def test_abc_refuses_a_table_longer_than_its_template(tmp_path):
+    text = (CASES / "offgrid_interp.lib").read_text()
+    template = re.search(r'lu_table_template\s*\(\s*"?(\w+)"?\s*\)\s*\{[^}]*index_1\s*\("([^"]*)"\)', text)
+    assert template, "the case library names a template with index_1"
+    shorter = ", ".join(template.group(2).split(",")[:-1])
+    path = write(tmp_path, "short_template.lib", text.replace(template.group(2), shorter, 1))
+    with pytest.raises(DeliverError, match="yosys-abc cannot read"):
+        check_abc_reads(path)
 
 
-ARC_ROW = "rb:liberty:rb_hd__inv_1_ln150/A-Y/fall/tt_025C_0v40/present"
+def test_abc_on_a_garbled_file(tmp_path):
+    path = write(tmp_path, "garbled.lib", HEAD + INV[:-4])
+    with pytest.raises(DeliverError, match="yosys-abc cannot read"):
+        check_abc_reads(path)
 
 
-def test_read_arc_row(tmp_path):
-    omissions = read_omissions(write(tmp_path, "pending", f"{ARC_ROW}  fall table misses at 13 points\n"))
-    assert omissions.arcs == {("rb_hd__inv_1_ln150", "A", "Y", "fall", "tt_025C_0v40")}
-    assert omissions.cells == set()
-    assert arc_key("rb_hd__inv_1_ln150", "A", "Y", "fall", "tt_025C_0v40") == ARC_ROW
-
-
-@pytest.mark.parametrize("key", [
-    "rb:liberty:rb_hd__inv_1_ln150/A-Y/up/tt_025C_0v40/present",
-    "rb:liberty:rb_hd__inv_1_ln150/A-/fall/tt_025C_0v40/present",
-    "rb:liberty:rb_hd__inv_1_ln150/A-Y/fall/present",
-])
-def test_garbled_arc_row(tmp_path, key):
-    with pytest.raises(DeliverError, match="is not CONFIG:liberty"):
-        read_omissions(write(tmp_path, "pending", f"{key}  reason of some words\n"))
-
-
-def test_delivered_text_leaves_out_one_edge(tmp_path):
-    omissions = read_omissions(write(tmp_path, "pending", f"{ARC_ROW}  fall table misses\n"))
-    text, left_out = delivered_text(HEAD + inverter() + NOR + TAIL, CORNER, omissions)
-
-    assert text == HEAD + inverter(("cell_rise", "rise_transition")) + NOR + TAIL
-    assert left_out == ["rb_hd__inv_1_ln150 A-Y/fall"]
-    timing = parse(text).child("cell", "rb_hd__inv_1_ln150").child("pin", "Y").children("timing")[0]
-    assert [group.kind for group in timing.groups] == ["cell_rise", "rise_transition"]
-
-
-def test_delivered_text_drops_an_emptied_timing_group(tmp_path):
-    rows = f"{ARC_ROW}  fall table misses\n{ARC_ROW.replace('/fall/', '/rise/')}  rise table misses\n"
-    text, left_out = delivered_text(HEAD + inverter() + TAIL, CORNER, read_omissions(write(tmp_path, "pending", rows)))
-
-    assert "timing" not in text
-    assert sorted(left_out) == ["rb_hd__inv_1_ln150 A-Y/fall", "rb_hd__inv_1_ln150 A-Y/rise"]
-    parse(text)
-
-
-def test_delivered_text_keeps_the_arc_at_another_corner(tmp_path):
-    omissions = read_omissions(write(tmp_path, "pending", f"{ARC_ROW}  fall table misses\n"))
-    candidate = HEAD + inverter() + TAIL
-    assert delivered_text(candidate, "tt_025C_0v30", omissions) == (candidate, [])
-
-
-def test_check_delivered_finds_a_listed_arc(tmp_path):
-    omissions = read_omissions(write(tmp_path, "pending", f"{ARC_ROW}  fall table misses\n"))
-    for kinds in (("cell_fall",), ("fall_transition",), ("cell_rise", "cell_fall")):
-        path = write(tmp_path, "delivered.lib", HEAD + inverter(kinds) + TAIL)
-        with pytest.raises(DeliverError, match="holds rb_hd__inv_1_ln150 A-Y/fall"):
-            check_delivered(path, CORNER, omissions)
-
-    path = write(tmp_path, "delivered.lib", HEAD + inverter(("cell_rise", "rise_transition")) + TAIL)
-    check_delivered(path, CORNER, omissions)
-
-
-def test_check_delivered_garbled_file_with_a_listed_arc(tmp_path):
-    omissions = read_omissions(write(tmp_path, "pending", f"{ARC_ROW}  fall table misses\n"))
-    path = write(tmp_path, "delivered.lib", HEAD + inverter(("cell_rise",)).replace("  }\n", "", 1) + TAIL)
-    with pytest.raises(DeliverError):
-        check_delivered(path, CORNER, omissions)
+def test_abc_missing(tmp_path, monkeypatch):
+    monkeypatch.setattr(deliver.shutil, "which", lambda name: None)
+    with pytest.raises(DeliverError, match="not on PATH"):
+        check_abc_reads(write(tmp_path, "small.lib", HEAD + TAIL))

@@ -156,15 +156,16 @@ def test_side_states_of_one_edge_must_share_an_index():
             del cells.CELLS["xor2_1"]
 
 
-def test_each_edge_writes_its_own_index():
-    from rockbottom import kit, libparse
+def test_each_edge_writes_its_own_index(tmp_path):
+    from rockbottom import deliver, kit, libparse
     rise_slews = sorted(SLEWS + [3e-9])
     data = _inverter_data(rise_slews, SLEWS)
     header = kit.read_liberty_header(kit.kit_liberty())
     calibration = liberty.Calibration(2e-9, 1e-9, {"rise": 2e-9, "fall": 2e-9}, {"rise": 1e-9, "fall": 1e-9})
     library = liberty.LibraryData(liberty.LibrarySpec("rb_hd_ln150__tt_025C_0v40", liberty.Corner(0.4), [data.variant]),
                                   calibration, SLEWS, LOADS, [data])
-    top = libparse.parse(liberty.liberty_text(library, header))
+    text = liberty.liberty_text(library, header)
+    top = libparse.parse(text)
     timing = top.child("cell", "rb_hd__inv_1_ln150").child("pin", "Y").children("timing")[0]
     tables = {table.kind: table for table in timing.groups}
     for kind, slews in (("cell_rise", rise_slews), ("rise_transition", rise_slews), ("cell_fall", SLEWS),
@@ -174,6 +175,13 @@ def test_each_edge_writes_its_own_index():
         assert len(tables[kind].complex["values"][0]) == len(slews)
     template = libparse.floats(top.child("lu_table_template", "delay_7x7").complex["index_1"][0][0])
     np.testing.assert_allclose(template, np.array(SLEWS) / 1e-9, rtol=1e-5)
+    assert tables["cell_rise"].name == "delay_8x7" and tables["cell_fall"].name == "delay_7x7"
+    assert len(libparse.floats(top.child("lu_table_template", "delay_8x7").complex["index_1"][0][0])) == 8
+
+    # ABC, which Yosys maps with, refuses a table whose index length differs from its template's
+    path = tmp_path / "refined.lib"
+    path.write_text(text)
+    deliver.check_abc_reads(path)
 
 
 # ---------------------------------------------------------------------------
@@ -241,3 +249,12 @@ def test_kink_that_13_points_cannot_meet_is_a_miss(monkeypatch):
     assert group.done and group.missed is not None
     assert group.missed.excess > 1
     assert len(group.slews) <= 13 and len(group.loads) <= 13
+
+
+def test_large_requests_are_cut_into_pieces():
+    group, arc = _group(None)
+    points = [(float(k), 1.0) for k in range(2 * liberty.MAX_COPIES + 3)]
+    pieces = liberty._pieces([(group, arc, points, liberty.MAX_COPIES + 5), (group, arc, points[:4], None)])
+    assert [len(piece[2]) for piece in pieces] == [liberty.MAX_COPIES, liberty.MAX_COPIES, 3, 4]
+    assert [piece[3] for piece in pieces] == [None, 5, None, None]
+    assert sum((piece[2] for piece in pieces[:3]), []) == points

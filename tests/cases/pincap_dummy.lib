@@ -1,8 +1,9 @@
 /* ---------------------------------------------------------------------------
  * pincap_dummy.lib  hand-written Liberty of the 2 fF dummy inverter
  * ---------------------------------------------------------------------------
- * The template's third points (2 ns, 0.004 pF) set the capacitance point. The
- * inline tables carry an extra first index point, so their third entries differ.
+ * The base template's third points (2 ns, 0.004 pF) set the capacitance point.
+ * The tables carry an extra first index point and name a template of their own
+ * size, whose third entries differ.
  */
 library ("rb_hd_ln150__tt_025C_0v40") {
   technology ("cmos");
@@ -29,6 +30,12 @@ library ("rb_hd_ln150__tt_025C_0v40") {
     index_1 ("0.5, 1, 2, 4, 8, 16, 32");
     index_2 ("0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
   }
+  lu_table_template ("delay_8x8") {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.25, 0.5, 1, 2, 4, 8, 16, 32");
+    index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
+  }
   cell ("rb_hd__dummy_1_ln150") {
     area : 1;
     pg_pin ("VPWR") {
@@ -47,7 +54,7 @@ library ("rb_hd_ln150__tt_025C_0v40") {
       timing () {
         related_pin : "A";
         timing_sense : negative_unate;
-        cell_rise ("delay_7x7") {
+        cell_rise ("delay_8x8") {
           index_1 ("0.25, 0.5, 1, 2, 4, 8, 16, 32");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ("0, 0, 0, 0, 0, 0, 0, 0", "0, 0, 0, 0, 0, 0, 0, 0", \
@@ -55,7 +62,7 @@ library ("rb_hd_ln150__tt_025C_0v40") {
                   "0, 0, 0, 0, 0, 0, 0, 0", "0, 0, 0, 0, 0, 0, 0, 0", \
                   "0, 0, 0, 0, 0, 0, 0, 0", "0, 0, 0, 0, 0, 0, 0, 0");
         }
-        cell_fall ("delay_7x7") {
+        cell_fall ("delay_8x8") {
           index_1 ("0.25, 0.5, 1, 2, 4, 8, 16, 32");
           index_2 ("0.0005, 0.001, 0.002, 0.004, 0.008, 0.016, 0.032, 0.064");
           values ("0, 0, 0, 0, 0, 0, 0, 0", "0, 0, 0, 0, 0, 0, 0, 0", \
