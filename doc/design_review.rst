@@ -314,7 +314,8 @@ off-grid points. The finding is given in the following table.
 The index refinement and the off-grid check were reviewed by one reviewer who
 had no part in them. The reviewer re-simulated the refined inv_1 grids, ran
 OpenSTA and Yosys on the written libraries, and called the delivery code
-directly. The findings and their fixes are listed in the following table.
+directly. The fixes in the last column were made after the review and were not
+reviewed again. The findings and their fixes are listed in the following table.
 
 .. list-table::
    :header-rows: 1

@@ -105,22 +105,14 @@ def stage_liberty(args) -> None:
         picture = plots.library_tables(data, build() / "reports" / "liberty" / f"{spec.name}.png")
         _say(f"{spec.name}: tables plotted in {_shown(picture)}")
 
-        # A cell whose table misses leaves the library whole, so no path loses an edge silently
         corner = spec.corner.name
-        missed = {group.variant.subckt: group for group in data.misses()}
-        unlisted = {name: group for name, group in missed.items()
-                    if corner not in omissions.corners and (name, corner) not in omissions.cells}
-        if unlisted:
-            (folders["lib"] / spec.file_name).unlink(missing_ok=True)
-            rows = "; ".join(f"subvt*:liberty:{name}/{corner}/present ({group.label} {group.missed.table} "
-                             f"{group.missed.error_pct:+.2f}% at {group.missed.at[0]:.4g} s, {group.missed.at[1]:.4g} F)"
-                             for name, group in unlisted.items())
-            raise liberty.LibertyError(f"{spec.name}: tables of {len(unlisted)} cells miss bilinear interpolation at "
-                                       f"{refine.MAX_POINTS} index points and signoff/pending does not list them: {rows}")
-        for name in sorted({name for name, listed in omissions.cells if listed == corner} & set(spec_cells(spec))):
-            if name not in missed:
+        try:
+            for name in index_misses(data, omissions):
                 _say(f"{spec.name}: note: {name} is listed as left out but met every index this run; "
                      "its row stands only if another check misses")
+        except liberty.LibertyError:
+            (folders["lib"] / spec.file_name).unlink(missing_ok=True)
+            raise
 
         text, left_out = delivered_text(candidate, corner, omissions)
         if text is None:
@@ -136,8 +128,26 @@ def stage_liberty(args) -> None:
         _say(f"{spec.name}: done in {time.monotonic() - start:.0f} s")
 
 
-def spec_cells(spec: liberty.LibrarySpec) -> list:
-    return [variant.subckt for variant in spec.variants]
+def index_misses(data: liberty.LibraryData, omissions) -> list:
+    """Fails on a cell whose table missed at 13 points unless it is listed; returns listed cells that met.
+
+    A cell with a missed table leaves the library whole, so no path through it
+    loses one edge without a warning.
+    """
+    corner = data.spec.corner.name
+    missed = {}
+    for group in data.misses():
+        missed.setdefault(group.variant.subckt, group)
+    unlisted = {name: group for name, group in missed.items()
+                if corner not in omissions.corners and (name, corner) not in omissions.cells}
+    if unlisted:
+        rows = "; ".join(f"subvt*:liberty:{name}/{corner}/present ({group.label} {group.missed.table} "
+                         f"{group.missed.error_pct:+.2f}% at {group.missed.at[0]:.4g} s, {group.missed.at[1]:.4g} F)"
+                         for name, group in unlisted.items())
+        raise liberty.LibertyError(f"{data.spec.name}: tables of {len(unlisted)} cells miss bilinear interpolation "
+                                   f"at {refine.MAX_POINTS} index points and signoff/pending does not list them: {rows}")
+    listed = {name for name, listed_corner in omissions.cells if listed_corner == corner}
+    return sorted(name for name in listed & {variant.subckt for variant in data.spec.variants} if name not in missed)
 
 
 def stage_not_built(args) -> None:

@@ -2,7 +2,6 @@
 # liberty.py  cell characterisation and Liberty writer
 # ---------------------------------------------------------------------------
 
-import json
 import math
 import re
 from dataclasses import dataclass, field
@@ -11,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import cells, kit, measure, ngspice, raw, refine
-from .measure import FALL, RISE, MeasureError
+from .measure import FALL, RISE
 
 
 class LibertyError(Exception):

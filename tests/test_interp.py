@@ -28,7 +28,7 @@ VALUES  = [[1.0, 2.0,  4.0,  5.0],
 # ---------------------------------------------------------------------------
 
 # Each value is (1-u)(1-v) a + u(1-v) b + (1-u) v c + u v d over the corners of
-# its interval, worked out by hand from the shares u and v given alongside.
+# its interval, with the shares u and v and the corners given alongside.
 @pytest.mark.parametrize("x, y, expected", [
     (1.5,  15.0,  2.625),    # first interval of both, u 0.5, v 0.25, corners 1 3 2 7
     (4.25, 50.0, 14.375),    # last interval of both, u 0.75, v 0.25, corners 8 15 11 20

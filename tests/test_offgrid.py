@@ -326,25 +326,9 @@ def test_transition_that_is_not_positive(edge):
 # Whole check on the ideal dummy
 # ---------------------------------------------------------------------------
 
-@pytest.fixture(scope="module")
-def build(tmp_path_factory):
-    # One build folder for the module, so the ngspice runs are cached across tests
-    folder = tmp_path_factory.mktemp("build")
-    netlist = ngspice.render((CASES / "dummy_1.spice").read_text(), {"cell": SUBCKT, "lnmos": "0.15"})
-    (folder / "netlists").mkdir()
-    (folder / "netlists" / f"{SUBCKT}.spice").write_text(netlist)
-    (folder / "lib").mkdir()
-    (folder / "header.spice").write_text(SETTING.header + "\n")
-    return folder
-
-
 @pytest.fixture
-def library(build, monkeypatch):
-    monkeypatch.setenv("ROCKBOTTOM_BUILD", str(build))
-    monkeypatch.setenv("SIGNOFF_HEADER", str(build / "header.spice"))
-    for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER"):
-        monkeypatch.delenv(name, raising=False)
-    path = build / "lib" / LIBRARY
+def library(dummy_environment):
+    path = dummy_environment / "lib" / LIBRARY
     path.write_text(dummy_text())
     return path
 
