@@ -278,10 +278,14 @@ def sensitising_cases(group: libparse.Group) -> list:
     return cases
 
 
-def _table_index(table: libparse.Group, top: libparse.Group, key: str) -> list:
+def table_index(table: libparse.Group, top: libparse.Group, key: str) -> list:
+    """A table's own index_1 or index_2, else its template's."""
     if key in table.complex:
         return libparse.floats(table.complex[key][0][0])
-    return libparse.floats(top.child("lu_table_template", table.name).complex[key][0][0])
+    template = top.child("lu_table_template", table.name)
+    if key not in template.complex:
+        raise CheckError(f"table {table.kind} and its template {table.name} give no {key}")
+    return libparse.floats(template.complex[key][0][0])
 
 
 def cap_point(top: libparse.Group, group: libparse.Group, time_unit: float, cap_unit: float) -> CapPoint:
@@ -299,7 +303,7 @@ def cap_point(top: libparse.Group, group: libparse.Group, time_unit: float, cap_
         for key in ("index_1", "index_2"):
             if key not in named.complex:
                 raise CheckError(f"template {named.name} lacks {key}")
-            if len(_table_index(table, top, key)) != len(libparse.floats(named.complex[key][0][0])):
+            if len(table_index(table, top, key)) != len(libparse.floats(named.complex[key][0][0])):
                 raise CheckError(f"{group.name}: {table.kind} has another {key} length than its template {named.name}")
 
     def within(values, index):
@@ -313,7 +317,7 @@ def cap_point(top: libparse.Group, group: libparse.Group, time_unit: float, cap_
         try:
             transitions = libparse.floats(template.complex["index_1"][0][0])
             loads = libparse.floats(template.complex["index_2"][0][0])
-            indexes = [(_table_index(table, top, "index_1"), _table_index(table, top, "index_2")) for table in tables]
+            indexes = [(table_index(table, top, "index_1"), table_index(table, top, "index_2")) for table in tables]
         except (KeyError, IndexError) as error:
             raise CheckError(f"{group.name}: template {template.name} or a table lacks index_1 or index_2") from error
         if all(within(transitions, first) and within(loads, second) for first, second in indexes):
@@ -429,13 +433,19 @@ def pin_capacitances(results: dict, cases: list, vdd: float, where: str):
     return capacitances
 
 
-def pincap_points(setting: Setting, path: Path, workers: int) -> list:
+def corner_library(setting: Setting, path: Path) -> libparse.Group:
+    """A delivered library, which must be written for the corner's supply."""
     top = libparse.read(path)
-    header = library_header(top)
-    time_unit, cap_unit = header.unit("time_unit"), header.capacitance_unit()
     voltage = top.number("nom_voltage")
     if abs(voltage - setting.vdd) > 1e-6 * setting.vdd:
         raise CheckError(f"{path}: nom_voltage {voltage:g} V is not the corner's {setting.vdd:g} V")
+    return top
+
+
+def pincap_points(setting: Setting, path: Path, workers: int) -> list:
+    top = corner_library(setting, path)
+    header = library_header(top)
+    time_unit, cap_unit = header.unit("time_unit"), header.capacitance_unit()
 
     work = []
     for group in top.children("cell"):

@@ -72,15 +72,6 @@ class TablePair:
         return f"{self.library} {self.cell} {self.pin}-{self.output}/{self.edge}"
 
 
-def _index(table: libparse.Group, top: libparse.Group, key: str) -> list:
-    if key in table.complex:
-        return libparse.floats(table.complex[key][0][0])
-    template = top.child("lu_table_template", table.name)
-    if key not in template.complex:
-        raise CheckError(f"table {table.kind} and its template {table.name} give no {key}")
-    return libparse.floats(template.complex[key][0][0])
-
-
 def _values(table: libparse.Group, rows: int, columns: int, where: str) -> np.ndarray:
     entries = table.complex.get("values")
     if not entries:
@@ -113,7 +104,8 @@ def table_pairs(top: libparse.Group, path: Path) -> list:
                 where = f"{path.name} {group.name} {pin}-{output}/{edge}"
                 if delay is None or slew is None:
                     raise CheckError(f"{where}: cell_{edge} and {edge}_transition must come together")
-                index = [(_index(table, top, "index_1"), _index(table, top, "index_2")) for table in (delay, slew)]
+                index = [(checks.table_index(table, top, "index_1"), checks.table_index(table, top, "index_2"))
+                         for table in (delay, slew)]
                 if index[0] != index[1]:
                     raise CheckError(f"{where}: cell_{edge} and {edge}_transition have different indexes")
                 slews, loads = index[0]
@@ -322,10 +314,7 @@ def compare(setting: checks.Setting, plans: list, workers: int) -> list:
 
 
 def library_plans(setting: checks.Setting, path: Path) -> list:
-    top = libparse.read(path)
-    voltage = top.number("nom_voltage")
-    if abs(voltage - setting.vdd) > 1e-6 * setting.vdd:
-        raise CheckError(f"{path}: nom_voltage {voltage:g} V is not the corner's {setting.vdd:g} V")
+    top = checks.corner_library(setting, path)
     return [plan_pair(top, pair) for pair in table_pairs(top, path)]
 
 
