@@ -162,7 +162,7 @@ The findings on budgets are listed in the following table.
      - high
      - One off-grid session per flavour, a small Liberty sample, and the wall
        time of each step printed.
-     - Step times: ``python3 -m rockbottom.gate`` prints them. Off-grid
+     - Step times: ``python3 tools/gate.py`` prints them. Off-grid
        sessions: ``rb:tables:devices``.
    * - B3
      - signoff judges libraries CI never builds

@@ -13,6 +13,7 @@ from .ngspice import ROOT, render
 
 CELLS_DIR = ROOT / "cells"
 EXTRACT_CONFIG = "signoff/hd_reference.toml"
+LNMOS_RANGE_UM = (0.15, 1.0)
 
 
 class CellError(Exception):
@@ -61,7 +62,10 @@ def cell(name: str) -> Cell:
 def variant_name(name: str, lnmos: float, kit_named: bool = False) -> str:
     if kit_named:
         return kit.KIT_PREFIX + name
-    return f"rb_hd__{name}_ln{round(lnmos * 1000):d}"
+    nanometres = round(lnmos * 1000)
+    if abs(nanometres - lnmos * 1000) > 1e-6:
+        raise CellError(f"lnmos {lnmos!r} um is not a whole number of nanometres, so no variant name keeps it")
+    return f"rb_hd__{name}_ln{nanometres:d}"
 
 
 # ---------------------------------------------------------------------------
@@ -147,10 +151,28 @@ def ports(name: str) -> list:
     return [word for word in match.group(1).split() if "=" not in word]
 
 
+def length_devices(name: str) -> list:
+    """(model, width in um) of every device drawn at lnmos."""
+    devices = []
+    for line in template(name).splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("X") or "l={lnmos}" not in words:
+            continue
+        model = next((word for word in words if word.startswith("sky130_fd_pr__")), None)
+        width = next((word[2:] for word in words if word.startswith("w=")), None)
+        if model is None or width is None:
+            raise CellError(f"{template_path(name)}: device line {line.strip()!r} has no model or w=")
+        devices.append((model, float(width)))
+    if not devices:
+        raise CellError(f"{template_path(name)} draws no device at l={{lnmos}}")
+    return devices
+
+
 def netlist(name: str, lnmos: float, subckt: str | None = None) -> str:
     """One variant's subcircuit, named subckt, with its nMOS at lnmos um."""
-    if not 0.15 <= lnmos <= 1.0:
-        raise CellError(f"lnmos {lnmos} um is outside 0.15 to 1.0 um")
+    low, high = LNMOS_RANGE_UM
+    if not low <= lnmos <= high:
+        raise CellError(f"lnmos {lnmos} um is outside {low} to {high} um")
     return render(template(name), {"cell": subckt or variant_name(name, lnmos), "lnmos": f"{lnmos:g}"},
                   str(template_path(name)))
 

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cells, kit, libparse, liberty, ngspice, raw
+from . import cells, config, kit, libparse, liberty, ngspice, raw
 
 ROOT = ngspice.ROOT
 SPEC_FILE = ROOT / "signoff" / "subvt.common.toml"
@@ -81,11 +81,14 @@ def setting_from_environment(corner: str | None) -> Setting:
     corner = corner or os.environ.get("SIGNOFF_CORNER")
     if not corner:
         raise CheckError("no corner: give --corner or run under signoff (SIGNOFF_CORNER)")
-    match = re.fullmatch(r"tt_(\d{3})C_(\d)v(\d\d)", corner)
-    if not match:
-        raise CheckError(f"corner {corner!r} is not tt_TTTC_VvVV")
-    vdd = float(os.environ.get("SIGNOFF_VDD", f"{match.group(2)}.{match.group(3)}"))
-    temp = float(os.environ.get("SIGNOFF_TEMP", match.group(1)))
+    try:
+        process, named_temp, named_vdd = config.parse_corner(corner)
+    except config.ConfigError as error:
+        raise CheckError(str(error)) from error
+    if process != kit.MODEL_SECTION:
+        raise CheckError(f"corner {corner!r} is not of the {kit.MODEL_SECTION} models")
+    vdd = float(os.environ.get("SIGNOFF_VDD", named_vdd))
+    temp = float(os.environ.get("SIGNOFF_TEMP", named_temp))
     header_path = os.environ.get("SIGNOFF_HEADER")
     if header_path:
         path = Path(header_path)

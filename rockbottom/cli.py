@@ -3,15 +3,15 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import contextlib
 import json
 import os
 import shutil
 import sys
 import time
-import tomllib
 from pathlib import Path
 
-from . import cells, kit, liberty, measure, ngspice, plots, raw, refine
+from . import cells, config, kit, liberty, lock, measure, ngspice, plots, raw, refine
 from .deliver import DeliverError, check_abc_reads, check_delivered, delivered_text, read_omissions
 
 ROOT = ngspice.ROOT
@@ -31,14 +31,18 @@ def _workers(value: int | None) -> int:
     return value or len(os.sched_getaffinity(0))
 
 
-def _config(path: Path) -> dict:
-    if not path.is_file():
-        raise SystemExit(f"rockbottom: configuration {path} is missing")
-    with open(path, "rb") as handle:
-        try:
-            return tomllib.load(handle)
-        except tomllib.TOMLDecodeError as error:
-            raise SystemExit(f"rockbottom: {path}: {error}")
+def _specs(path: Path) -> list:
+    return liberty.library_specs(config.load(path))
+
+
+def _write(path: Path, text: str) -> None:
+    """Writes beside the target and renames, so a reader never sees half a file."""
+    partial = path.with_name(f".{path.name}.{os.getpid()}.partial")
+    try:
+        partial.write_text(text)
+        os.replace(partial, path)
+    finally:
+        partial.unlink(missing_ok=True)
 
 
 def _shown(path: Path) -> str:
@@ -68,8 +72,7 @@ def stage_cells(args) -> None:
         for path in cells.extract(args.cell or None):
             _say(f"wrote {_shown(path)}")
         return
-    config = _config(args.config)
-    for spec in liberty.library_specs(config):
+    for spec in _specs(args.config):
         for variant in spec.variants:
             cells.write_variant(variant.cell, variant.lnmos, build() / "netlists",
                                 kit_named=variant.subckt.startswith(kit.KIT_PREFIX))
@@ -77,8 +80,7 @@ def stage_cells(args) -> None:
 
 
 def stage_liberty(args) -> None:
-    config = _config(args.config)
-    specs = liberty.library_specs(config)
+    specs = _specs(args.config)
     header = kit.read_liberty_header(kit.kit_liberty())
     omissions = read_omissions(ROOT / "signoff" / "pending")
     workers = _workers(args.jobs)
@@ -100,31 +102,32 @@ def stage_liberty(args) -> None:
                      f"{len(group.rounds)} rounds, worst centre {worst.table} {worst.error_pct:+.2f}%"
                      + (", MISSED" if group.missed else ""))
         candidate = liberty.liberty_text(data, header)
-        (folders["lib/candidate"] / spec.file_name).write_text(candidate)
-        (folders["liberty"] / f"{spec.name}.json").write_text(json.dumps(liberty.record(data), indent=1))
+        _write(folders["lib/candidate"] / spec.file_name, candidate)
+        _write(folders["liberty"] / f"{spec.name}.json", json.dumps(liberty.record(data), indent=1))
         picture = plots.library_tables(data, build() / "reports" / "liberty" / f"{spec.name}.png")
         _say(f"{spec.name}: tables plotted in {_shown(picture)}")
 
         corner = spec.corner.name
+        listed = omissions.of(spec.signoff)
         try:
-            for name in index_misses(data, omissions):
+            for name in index_misses(data, listed):
                 _say(f"{spec.name}: note: {name} is listed as left out but met every index this run; "
                      "its row stands only if another check misses")
         except liberty.LibertyError:
             (folders["lib"] / spec.file_name).unlink(missing_ok=True)
             raise
 
-        text, left_out = delivered_text(candidate, corner, omissions)
+        text, left_out = delivered_text(candidate, corner, listed)
         if text is None:
-            _say(f"{spec.name}: corner {corner} is left out by signoff/pending; no delivered file")
+            _say(f"{spec.name}: corner {corner} is left out of {spec.signoff} by signoff/pending; no delivered file")
             (folders["lib"] / spec.file_name).unlink(missing_ok=True)
         else:
-            (folders["lib"] / spec.file_name).write_text(text)
-        check_delivered(folders["lib"] / spec.file_name, corner, omissions)
+            _write(folders["lib"] / spec.file_name, text)
+        check_delivered(folders["lib"] / spec.file_name, corner, listed)
         if text is not None:
             check_abc_reads(folders["lib"] / spec.file_name)
         for name in left_out:
-            _say(f"{spec.name}: {name} left out, as signoff/pending lists it")
+            _say(f"{spec.name}: {name} left out of {spec.signoff}, as signoff/pending lists it")
         _say(f"{spec.name}: done in {time.monotonic() - start:.0f} s")
 
 
@@ -141,7 +144,7 @@ def index_misses(data: liberty.LibraryData, omissions) -> list:
     unlisted = {name: group for name, group in missed.items()
                 if corner not in omissions.corners and (name, corner) not in omissions.cells}
     if unlisted:
-        rows = "; ".join(f"subvt*:liberty:{name}/{corner}/present ({group.label} {group.missed.table} "
+        rows = "; ".join(f"{data.spec.signoff or 'CONFIG'}:liberty:{name}/{corner}/present ({group.label} {group.missed.table} "
                          f"{group.missed.error_pct:+.2f}% at {group.missed.at[0]:.4g} s, {group.missed.at[1]:.4g} F)"
                          for name, group in unlisted.items())
         raise liberty.LibertyError(f"{data.spec.name}: tables of {len(unlisted)} cells miss bilinear interpolation "
@@ -171,11 +174,12 @@ def build() -> Path:
 # Jobs
 # ---------------------------------------------------------------------------
 
-def job(args, config: Path, fresh: bool) -> None:
+def job(args, path: Path, fresh: bool) -> None:
+    _specs(path)
     if fresh:
         for name in ("netlists", "lib", "liberty"):
             shutil.rmtree(build() / name, ignore_errors=True)
-    args.config = config
+    args.config = path
     steps = [("liberty", stage_liberty)]
     for name, step in steps:
         start = time.monotonic()
@@ -227,12 +231,26 @@ def parser() -> argparse.ArgumentParser:
     return top
 
 
+WRITERS = {"liberty", "all", "ci"}
+READERS = {"check"}
+
+
+def holding(args):
+    """The build lock that a command takes: alone for stages that write, shared for checks."""
+    if args.command in WRITERS or (args.command == "cells" and not args.extract):
+        return lock.hold(build(), shared=False, what=f"rockbottom {args.command}")
+    if args.command in READERS:
+        return lock.hold(build(), shared=True, what=f"rockbottom {args.command}")
+    return contextlib.nullcontext()
+
+
 def main(argv=None) -> int:
     args = parser().parse_args(argv)
     try:
-        args.func(args)
-    except (cells.CellError, kit.KitError, liberty.LibertyError, ngspice.NgspiceError, ngspice.DeckError,
-            raw.RawError, measure.MeasureError, DeliverError) as error:
+        with holding(args):
+            args.func(args)
+    except (cells.CellError, config.ConfigError, kit.KitError, liberty.LibertyError, lock.LockError,
+            ngspice.NgspiceError, ngspice.DeckError, raw.RawError, measure.MeasureError, DeliverError) as error:
         print(f"rockbottom {args.command}: {error}", file=sys.stderr)
         return 1
     return 0

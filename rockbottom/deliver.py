@@ -2,6 +2,7 @@
 # deliver.py  delivered Liberty without listed misses
 # ---------------------------------------------------------------------------
 
+import fnmatch
 import re
 import shutil
 import subprocess
@@ -14,14 +15,31 @@ class DeliverError(Exception):
 
 
 # Rows that leave a part out, as signoff names them: NAME:liberty:CELL/CORNER/present
-# for a cell and NAME:liberty:CORNER/present for a whole corner.
-PRESENT = re.compile(r"^[\w*.-]+:liberty:(?:(?P<cell>[\w]+)/)?(?P<corner>\w+)/present$")
+# for a cell and NAME:liberty:CORNER/present for a whole corner. NAME is the stem of
+# a signoff configuration and may hold *.
+PRESENT = re.compile(r"^(?P<config>[\w*.-]+):liberty:(?:(?P<cell>[\w]+)/)?(?P<corner>\w+)/present$")
 
 
 @dataclass
 class Omissions:
     cells: set = field(default_factory=set)      # (cell, corner)
     corners: set = field(default_factory=set)
+    rows: list = field(default_factory=list)     # (configuration pattern, cell or None, corner)
+
+    def of(self, config: str) -> "Omissions":
+        """The rows whose configuration pattern matches one signoff configuration."""
+        if not config:
+            raise DeliverError("a library names no signoff configuration, so its pending rows cannot be chosen")
+        chosen = Omissions()
+        for pattern, cell, corner in self.rows:
+            if not fnmatch.fnmatchcase(config, pattern):
+                continue
+            chosen.rows.append((pattern, cell, corner))
+            if cell:
+                chosen.cells.add((cell, corner))
+            else:
+                chosen.corners.add(corner)
+        return chosen
 
 
 def read_omissions(path: Path) -> Omissions:
@@ -38,6 +56,7 @@ def read_omissions(path: Path) -> Omissions:
         match = PRESENT.match(key)
         if not match:
             raise DeliverError(f"{path}:{number}: {key} is not CONFIG:liberty:[CELL/]CORNER/present")
+        omissions.rows.append((match.group("config"), match.group("cell"), match.group("corner")))
         if match.group("cell"):
             omissions.cells.add((match.group("cell"), match.group("corner")))
         else:

@@ -55,29 +55,100 @@ def kit_lef() -> Path:
 
 
 # ---------------------------------------------------------------------------
-# Model files of one section
+# Model files reached from one section
 # ---------------------------------------------------------------------------
 
-def model_files(section: str = MODEL_SECTION) -> list[Path]:
-    """The library file and every file its section includes, in order."""
-    library = model_library()
-    text = library.read_text()
-    match = re.search(rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl", text, re.M | re.S)
-    if not match:
-        raise KitError(f"{library} has no section '{section}'")
-    files = [library]
-    for line in match.group(1).splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".include":
-            path = library.parent / words[1].strip("\"'")
-            if not path.is_file():
-                raise KitError(f"{library} section {section} includes {path}, which is missing")
-            files.append(path)
-    return files
+DIRECTIVE = re.compile(r"^\s*(\.include|\.inc|\.lib|\.endl)\b(.*)$", re.I)
+WORD      = re.compile(r"\"([^\"]*)\"|'([^']*)'|(\S+)")
+
+
+@dataclass(frozen=True)
+class Reference:
+    number: int
+    line: str
+    file: str
+    section: str | None
+
+
+# Parses and digests are cached by size, mtime and inode, so an edited file is read again.
+def _stamp(path: Path) -> tuple:
+    status = path.stat()
+    return status.st_size, status.st_mtime_ns, status.st_ino
 
 
 @lru_cache(maxsize=None)
-def _file_digest(path: str, size: int, mtime: float) -> str:
+def _references(path: str, stamp: tuple) -> tuple:
+    """(references outside any section, {section: references}) of one file."""
+    outside, sections, current = [], {}, None
+    with open(path, errors="replace") as handle:
+        for number, line in enumerate(handle, 1):
+            match = DIRECTIVE.match(line)
+            if not match:
+                continue
+            name = match.group(1).lower()
+            words = ["".join(found) for found in WORD.findall(match.group(2))]
+            if name == ".endl":
+                if current is None:
+                    raise KitError(f"{path} line {number}: .endl outside a section")
+                current = None
+            elif name == ".lib" and len(words) == 1:
+                if current is not None:
+                    raise KitError(f"{path} line {number}: section {words[0]} opens inside section {current}")
+                current = words[0].lower()
+                if current in sections:
+                    raise KitError(f"{path} line {number}: section {words[0]} is defined twice")
+                sections[current] = []
+            elif not words:
+                raise KitError(f"{path} line {number}: {match.group(1)} names no file")
+            else:
+                section = words[1].lower() if name == ".lib" else None
+                reference = Reference(number, line.strip(), words[0], section)
+                (outside if current is None else sections[current]).append(reference)
+    if current is not None:
+        raise KitError(f"{path}: section {current} has no .endl")
+    return tuple(outside), sections
+
+
+def _parsed(path: Path) -> tuple:
+    return _references(str(path), _stamp(path))
+
+
+@lru_cache(maxsize=None)
+def _resolved(path: str) -> Path:
+    return Path(os.path.realpath(path))
+
+
+def _reach(path: Path, section: str | None, reached: dict) -> None:
+    if (path, section) in reached:
+        return
+    reached[path, section] = path
+    outside, sections = _parsed(path)
+    for reference in outside if section is None else sections[section]:
+        target = _resolved(str(path.parent / reference.file))
+        where = f"{path} line {reference.number}"
+        if not target.is_file():
+            raise KitError(f"{where}: {reference.line} reaches {target}, which is missing")
+        if reference.section is not None and reference.section not in _parsed(target)[1]:
+            raise KitError(f"{where}: {target} has no section '{reference.section}'")
+        _reach(target, reference.section, reached)
+
+
+def model_files(section: str = MODEL_SECTION) -> list[Path]:
+    """The library and every file its section reaches, each once, in the order reached.
+
+    An .include reaches the whole file and a .lib FILE SECTION only that
+    section, as ngspice reads them.
+    """
+    library = _resolved(str(model_library()))
+    if section.lower() not in _parsed(library)[1]:
+        raise KitError(f"{library} has no section '{section}'")
+    reached = {}
+    _reach(library, section.lower(), reached)
+    return list(dict.fromkeys(reached.values()))
+
+
+@lru_cache(maxsize=None)
+def _file_digest(path: str, stamp: tuple) -> str:
     digest = hashlib.sha256()
     with open(path, "rb") as handle:
         for block in iter(lambda: handle.read(1 << 20), b""):
@@ -86,11 +157,10 @@ def _file_digest(path: str, size: int, mtime: float) -> str:
 
 
 def models_digest(section: str = MODEL_SECTION) -> str:
-    """Hash of the model files' contents, free of their paths."""
+    """Hash of the model files' contents in the order reached, free of their paths."""
     digest = hashlib.sha256()
     for path in model_files(section):
-        status = path.stat()
-        digest.update(_file_digest(str(path), status.st_size, status.st_mtime).encode())
+        digest.update(_file_digest(str(path), _stamp(path)).encode())
     return digest.hexdigest()
 
 

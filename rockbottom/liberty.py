@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cells, kit, measure, ngspice, raw, refine
+from . import cells, config, kit, measure, ngspice, raw, refine
 from .measure import FALL, RISE
 
 
@@ -47,8 +47,7 @@ class Corner:
 
     @property
     def name(self) -> str:
-        millivolts = round(self.vdd * 100)
-        return f"{self.process}_{round(self.temp):03d}C_{millivolts // 100}v{millivolts % 100:02d}"
+        return f"{self.process}_{config.temperature_name(self.temp)}_{config.supply_name(self.vdd)}"
 
 
 @dataclass(frozen=True)
@@ -64,42 +63,35 @@ class LibrarySpec:
     corner: Corner
     variants: list
     reference_lnmos: float = 0.15
+    signoff: str = ""
 
     @property
     def file_name(self) -> str:
         return f"{self.name}.lib"
 
 
-def library_specs(config: dict) -> list:
-    """Libraries named by a run configuration's [liberty] table."""
-    section = config.get("liberty")
-    if not isinstance(section, dict):
-        raise LibertyError("configuration has no [liberty] table")
-    try:
-        names = list(section["cells"])
-        lengths = [float(value) for value in section["lengths_um"]]
-        supplies = [float(value) for value in section["supplies_v"]]
-        temp = float(section["temperature_c"])
-    except (KeyError, TypeError, ValueError) as error:
-        raise LibertyError(f"[liberty] needs cells, lengths_um, supplies_v and temperature_c: {error}") from error
-    for name in names:
-        cells.cell(name)
-
+def library_specs(run: config.RunConfig) -> list:
+    """Libraries named by a checked run configuration."""
     specs = []
-    for vdd in supplies:
-        for lnmos in lengths:
-            corner = Corner(vdd, temp)
-            variants = [Variant(name, lnmos, cells.variant_name(name, lnmos)) for name in names]
-            specs.append(LibrarySpec(f"rb_hd_ln{round(lnmos * 1000)}__{corner.name}", corner, variants))
+    for vdd in run.supplies:
+        for lnmos in run.lengths:
+            corner = Corner(vdd, run.temperature)
+            variants = [Variant(name, lnmos, cells.variant_name(name, lnmos)) for name in run.cells]
+            specs.append(LibrarySpec(f"rb_hd_ln{config.nanometres(lnmos)}__{corner.name}", corner, variants,
+                                     signoff=run.signoff))
 
-    reference = section.get("reference")
+    reference = run.reference
     if reference:
-        corner = Corner(float(reference["vdd_v"]), temp)
-        if corner.name != reference["corner"]:
-            raise LibertyError(f"reference corner {reference['corner']} does not match {corner.name}")
-        lnmos = float(reference["length_um"])
-        variants = [Variant(name, lnmos, cells.variant_name(name, lnmos, kit_named=True)) for name in names]
-        specs.append(LibrarySpec(f"rb_hd_ref__{corner.name}", corner, variants))
+        corner = Corner(reference.vdd, run.temperature)
+        if corner.name != reference.corner:
+            raise LibertyError(f"reference corner {reference.corner} does not match {corner.name}")
+        variants = [Variant(name, reference.length, cells.variant_name(name, reference.length, kit_named=True))
+                    for name in run.cells]
+        specs.append(LibrarySpec(f"rb_hd_ref__{corner.name}", corner, variants, signoff=reference.signoff))
+
+    names = [spec.file_name for spec in specs]
+    if len(set(names)) != len(names):
+        raise LibertyError(f"{run.source}: two libraries would share one file name: {sorted(names)}")
     return specs
 
 

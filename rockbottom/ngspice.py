@@ -2,7 +2,9 @@
 # ngspice.py  deck rendering, runs, raw-file cache and worker pool
 # ---------------------------------------------------------------------------
 
+import fcntl
 import hashlib
+import json
 import os
 import re
 import shutil
@@ -11,6 +13,7 @@ import sys
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
 from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
@@ -106,13 +109,14 @@ def ngspice_version() -> str:
 def cache_key(deck: str) -> str:
     digest = hashlib.sha256()
     digest.update(deck.encode())
+    digest.update(b"\0" + SPICEINIT.encode())
     digest.update(b"\0" + ngspice_version().encode())
     digest.update(b"\0" + kit.models_digest().encode())
     return digest.hexdigest()
 
 
 # ---------------------------------------------------------------------------
-# One run
+# Jobs
 # ---------------------------------------------------------------------------
 
 @dataclass
@@ -143,14 +147,8 @@ def first_error(log: str) -> str | None:
     return None
 
 
-def run(job: Job, use_cache: bool = True) -> Result:
-    key = cache_key(job.deck)
-    cache = build_dir() / "cache" / key
-    if use_cache and (cache / "done").is_file():
-        files = {name: cache / name for name in job.outputs}
-        if all(path.is_file() for path in files.values()):
-            return Result(job, cache, files, 0.0, True)
-
+def simulate(job: Job, key: str) -> tuple:
+    """Runs the deck in the job's own folder under runs/ and returns the folder and seconds taken."""
     folder = build_dir() / "runs" / f"{job.name}-{key[:12]}"
     if folder.exists():
         shutil.rmtree(folder)
@@ -181,13 +179,127 @@ def run(job: Job, use_cache: bool = True) -> Result:
     missing = [name for name in job.outputs if not (folder / name).is_file()]
     if missing:
         raise NgspiceError(f"{job.name}: deck {folder / 'deck.sp'} wrote no {', '.join(missing)}")
+    return folder, seconds
 
-    cache.mkdir(parents=True, exist_ok=True)
-    for name in job.outputs:
-        shutil.copy2(folder / name, cache / name)
-    shutil.copy2(folder / "deck.sp", cache / "deck.sp")
-    (cache / "done").write_text(job.name + "\n")
-    files = {name: cache / name for name in job.outputs}
+
+# ---------------------------------------------------------------------------
+# Cache entries
+# ---------------------------------------------------------------------------
+
+MANIFEST = "manifest.json"
+
+
+def file_sha256(path: Path) -> str:
+    digest = hashlib.sha256()
+    with open(path, "rb") as handle:
+        for block in iter(lambda: handle.read(1 << 20), b""):
+            digest.update(block)
+    return digest.hexdigest()
+
+
+def entry_problem(entry: Path, outputs: list) -> str | None:
+    """What is wrong with a cache entry, or None when every file matches its manifest."""
+    if not (entry / MANIFEST).is_file():
+        return f"{MANIFEST} missing"
+    try:
+        listed = json.loads((entry / MANIFEST).read_text())["files"]
+        expected = {name: (int(listed[name]["size"]), str(listed[name]["sha256"])) for name in listed}
+    except (OSError, ValueError, KeyError, TypeError):
+        return f"{MANIFEST} unreadable"
+    for name in outputs:
+        if name not in expected:
+            return f"{name} not in {MANIFEST}"
+    for name, (size, sha256) in expected.items():
+        path = entry / name
+        if not path.is_file():
+            return f"{name} missing"
+        found = path.stat().st_size
+        if found != size:
+            return f"{name} size {found} of {size} bytes"
+        if file_sha256(path) != sha256:
+            return f"{name} sha256 differs"
+    return None
+
+
+def report(entry: Path, problem: str, action: str) -> None:
+    print(f"cache entry {entry}: {problem}; {action}", file=sys.stderr, flush=True)
+
+
+def scratch_name(purpose: str, key: str) -> str:
+    """A folder name in cache/ that is never a key and is unique per process and thread."""
+    return f".{purpose}-{key[:12]}-{os.getpid()}-{threading.get_ident()}"
+
+
+def discard(path: Path, key: str) -> None:
+    # Moved aside first, so the entry vanishes in one step even if rmtree stops half way.
+    trash = path.parent / scratch_name("trash", key)
+    if trash.exists():
+        shutil.rmtree(trash)
+    os.rename(path, trash)
+    shutil.rmtree(trash)
+
+
+def place(entry: Path, folder: Path, job: Job, key: str) -> None:
+    """Write the entry whole in a scratch folder, then rename it into place."""
+    scratch = entry.parent / scratch_name("new", key)
+    if scratch.exists():
+        shutil.rmtree(scratch)
+    scratch.mkdir(parents=True)
+    try:
+        files = {}
+        for name in job.outputs:
+            shutil.copy2(folder / name, scratch / name)
+            files[name] = {"size": (scratch / name).stat().st_size, "sha256": file_sha256(scratch / name)}
+        shutil.copy2(folder / "deck.sp", scratch / "deck.sp")
+        (scratch / MANIFEST).write_text(json.dumps({"job": job.name, "files": files}, indent=2) + "\n")
+
+        # Entry already present
+        if entry.exists():
+            problem = entry_problem(entry, job.outputs)
+            if problem is None:
+                return
+            report(entry, problem, f"replaced by the run of {job.name}")
+            discard(entry, key)
+        os.rename(scratch, entry)
+    finally:
+        if scratch.exists():
+            shutil.rmtree(scratch)
+
+
+@contextmanager
+def key_lock(key: str):
+    """Hold one key against other threads and processes sharing the build folder."""
+    folder = build_dir() / "locks"
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / f"{key}.lock", "a") as handle:
+        fcntl.flock(handle, fcntl.LOCK_EX)
+        yield
+
+
+# ---------------------------------------------------------------------------
+# One run
+# ---------------------------------------------------------------------------
+
+def run(job: Job, use_cache: bool = True) -> Result:
+    reserved = {"deck.sp", MANIFEST} & set(job.outputs)
+    if reserved:
+        raise NgspiceError(f"{job.name}: output {', '.join(sorted(reserved))} is a name the cache entry keeps")
+    key = cache_key(job.deck)
+    entry = build_dir() / "cache" / key
+    files = {name: entry / name for name in job.outputs}
+
+    # The lock is held through the ngspice run, so a second run of one key
+    # waits and then reads the entry instead of sharing the run folder.
+    with key_lock(key):
+        if use_cache and entry.exists():
+            problem = entry_problem(entry, job.outputs)
+            if problem is None:
+                return Result(job, entry, files, 0.0, True)
+            report(entry, problem, f"removed, running {job.name} again")
+            discard(entry, key)
+
+        folder, seconds = simulate(job, key)
+        place(entry, folder, job, key)
     return Result(job, folder, files, seconds, False)
 
 

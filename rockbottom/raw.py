@@ -29,6 +29,13 @@ VARIABLE_PARAMETERS = frozenset({"min", "max", "color", "grid", "plot",
                                  "dims"})
 PLOT_START          = b"Title:"
 
+# Smallest possible variable line ("0 v t\n") and ASCII tokens, used to
+# reject header counts the file cannot hold before anything is allocated.
+VARIABLE_LINE_BYTES = 6
+ASCII_REAL_BYTES    = 1
+ASCII_COMPLEX_BYTES = 3
+ASCII_INDEX_BYTES   = 1
+
 # ngspice writes doubles in host byte order, and every supported host is
 # little-endian.
 REAL_TYPE           = np.dtype("<f8")
@@ -157,6 +164,7 @@ class _Source:
 @dataclass
 class _Header:
     fields: dict[str, str] = field(default_factory=dict)
+    field_offsets: dict[str, int] = field(default_factory=dict)
     commands: list[str] = field(default_factory=list)
     options: list[str] = field(default_factory=list)
     flags: set[str] = field(default_factory=set)
@@ -241,6 +249,7 @@ def _read_header(source: _Source, offset: int) -> tuple[_Header, int]:
                 raise source.at_line(line_offset, f"repeated header line "
                                      f"'{text}'")
             header.fields[key] = value.strip()
+            header.field_offsets[key] = line_offset
             if key == "flags":
                 header.flags = _parse_flags(source, line_offset, value)
             elif key == "no. variables":
@@ -280,6 +289,15 @@ def _read_header(source: _Source, offset: int) -> tuple[_Header, int]:
                                  f"{header.fields['dimensions']} disagree "
                                  f"with No. Points {header.npoints}")
 
+    available = len(source.buffer) - offset
+    needed = header.nvars * VARIABLE_LINE_BYTES
+    if needed > available:
+        raise source.at_line(header.field_offsets["no. variables"],
+                             f"No. Variables {header.nvars} asks for at "
+                             f"least {needed} bytes of variable lines, but "
+                             f"the file holds only {available} bytes after "
+                             "'Variables:'")
+
     # Variable list
     for position in range(header.nvars):
         line_offset = offset
@@ -309,6 +327,36 @@ def _title_case(key: str) -> str:
 # Data
 # ---------------------------------------------------------------------------
 
+def _check_size(source: _Source, header: _Header, offset: int) -> None:
+    """Reject a No. Points that the bytes after the data marker cannot hold."""
+    if "unpadded" in header.flags:
+        count = sum(header.lengths)
+    else:
+        count = header.npoints * header.nvars
+    is_complex = "complex" in header.flags
+
+    if header.encoding == "binary":
+        dtype = COMPLEX_TYPE if is_complex else REAL_TYPE
+        needed = count * dtype.itemsize
+        amount = f"{needed}"
+    else:
+        # Tokens are separated by at least one byte of white space.
+        width = ASCII_COMPLEX_BYTES if is_complex else ASCII_REAL_BYTES
+        tokens = header.npoints + count
+        needed = (header.npoints * ASCII_INDEX_BYTES + count * width
+                  + max(tokens - 1, 0))
+        amount = f"at least {needed}"
+
+    available = len(source.buffer) - offset
+    if needed > available:
+        marker = "Binary:" if header.encoding == "binary" else "Values:"
+        raise source.at_line(header.field_offsets["no. points"],
+                             f"No. Points {header.npoints} asks for {amount} "
+                             f"data bytes, but the file holds only "
+                             f"{available} bytes after '{marker}' "
+                             f"({needed - available} bytes short)")
+
+
 def _present(header: _Header) -> np.ndarray:
     """Mask of the (point, variable) values actually stored in the file."""
     shape = (header.npoints, header.nvars)
@@ -323,14 +371,6 @@ def _read_binary(source: _Source, header: _Header, mask: np.ndarray,
     dtype = COMPLEX_TYPE if "complex" in header.flags else REAL_TYPE
     count = int(mask.sum())
     size = count * dtype.itemsize
-    available = len(source.buffer) - offset
-    if available < size:
-        raise source.at_byte(len(source.buffer), f"file ends "
-                             f"{size - available} bytes short of the {size} "
-                             f"data bytes that "
-                             f"start at byte {offset} for No. Points "
-                             f"{header.npoints}")
-
     values = np.frombuffer(source.buffer, dtype=dtype, count=count,
                            offset=offset)
     end = offset + size
@@ -348,42 +388,58 @@ def _read_ascii(source: _Source, header: _Header, mask: np.ndarray,
     next_plot = buffer.find(b"\n" + PLOT_START, offset - 1)
     end = len(buffer) if next_plot < 0 else next_plot + 1
 
-    # Tokens with the line each sits on
-    tokens = []
-    line_offsets = []
+    # Non-blank lines with their offsets
+    lines = []
     for line in buffer[offset:end].splitlines(keepends=True):
-        words = line.split()
-        tokens.extend(words)
-        line_offsets.extend([offset] * len(words))
+        if line.strip():
+            lines.append((offset, line))
         offset += len(line)
+    remaining = iter(lines)
 
-    row_counts = mask.sum(axis=1)
-    expected = header.npoints + int(row_counts.sum())
-    if len(tokens) < expected:
-        raise source.at_line(end, f"values end after {len(tokens)} of the "
-                             f"{expected} entries for No. Points "
-                             f"{header.npoints}")
-    if len(tokens) > expected:
-        raise source.at_line(line_offsets[expected], f"entries continue past "
-                             f"the {expected} expected for No. Points "
-                             f"{header.npoints}")
+    def take(point: int, expected: int, content: str) -> tuple[int, list]:
+        found = next(remaining, None)
+        if found is None:
+            raise source.at_line(end, f"values end inside point {point}, but "
+                                 f"No. Points is {header.npoints}")
+        line_offset, line = found
+        words = line.split()
+        if len(words) != expected:
+            raise source.at_line(line_offset, f"expected {content} on this "
+                                 f"line, found {len(words)} entries in "
+                                 f"'{_shown(line.strip())}'")
+        return line_offset, words
 
+    # One line per value, the first behind the point index
     is_complex = "complex" in header.flags
+    row_counts = mask.sum(axis=1)
     values = np.empty(int(row_counts.sum()),
                       dtype=COMPLEX_TYPE if is_complex else REAL_TYPE)
-    position = 0
     filled = 0
     for point, row_count in enumerate(row_counts):
-        token = tokens[position]
-        if token != b"%d" % point:
-            raise source.at_line(line_offsets[position], f"expected point "
-                                 f"index {point}, found '{_shown(token)}'")
-        for token in tokens[position + 1:position + 1 + row_count]:
-            position += 1
-            values[filled] = _ascii_value(source, line_offsets[position],
-                                          token, is_complex)
+        if row_count:
+            line_offset, words = take(point, 2, "a point index and a value")
+        else:
+            line_offset, words = take(point, 1, "a point index alone")
+        index, *first = words
+        if index != b"%d" % point:
+            raise source.at_line(line_offset, f"expected point index "
+                                 f"{point}, found '{_shown(index)}'")
+        for word in first:
+            values[filled] = _ascii_value(source, line_offset, word,
+                                          is_complex)
             filled += 1
-        position += 1
+        for _ in range(row_count - 1):
+            line_offset, [word] = take(point, 1, "one value")
+            values[filled] = _ascii_value(source, line_offset, word,
+                                          is_complex)
+            filled += 1
+
+    extra = next(remaining, None)
+    if extra is not None:
+        line_offset, line = extra
+        raise source.at_line(line_offset, f"entries continue past the "
+                             f"{header.npoints} points in No. Points, found "
+                             f"'{_shown(line.strip())}'")
     return values, end
 
 
@@ -412,6 +468,7 @@ def _shown(token: bytes) -> str:
 def _read_plot(source: _Source, offset: int) -> tuple[Plot, int]:
     start = offset
     header, offset = _read_header(source, offset)
+    _check_size(source, header, offset)
     mask = _present(header)
     if header.encoding == "binary":
         values, offset = _read_binary(source, header, mask, offset)

@@ -50,8 +50,42 @@ def test_read_omissions():
 
     assert omissions.cells == {("rb_hd__nand2_1_ln150", "tt_025C_0v40"),
                                ("rb_hd__inv_1_ln150", "tt_025C_0v40"),
-                               ("rb_hd__inv_1_ln150", "ss_100C_0v40")}
+                               ("rb_hd__inv_1_ln150", "ss_100C_0v40"),
+                               ("rb_hd__nand2_1_ln180", "tt_025C_0v40")}
     assert omissions.corners == {"ff_n40C_0v40"}
+
+
+def test_rows_of_the_ci_configuration():
+    listed = read_omissions(PENDING).of("subvt_ci")
+
+    assert listed.cells == {("rb_hd__nand2_1_ln150", "tt_025C_0v40"), ("rb_hd__inv_1_ln150", "tt_025C_0v40"),
+                            ("rb_hd__inv_1_ln150", "ss_100C_0v40")}
+    assert listed.corners == {"ff_n40C_0v40"}
+
+
+def test_rows_of_the_main_configuration():
+    listed = read_omissions(PENDING).of("subvt")
+
+    assert listed.cells == {("rb_hd__nand2_1_ln180", "tt_025C_0v40")}
+    assert listed.corners == set()
+
+
+def test_ci_row_keeps_the_cell_in_the_main_library():
+    candidate = HEAD + INV + NAND + TAIL
+    text, left_out = delivered_text(candidate, CORNER, read_omissions(PENDING).of("subvt"))
+
+    assert text == candidate and left_out == []
+    text, left_out = delivered_text(candidate, CORNER, read_omissions(PENDING).of("subvt_ci"))
+    assert text == HEAD + TAIL and left_out == ["rb_hd__inv_1_ln150", "rb_hd__nand2_1_ln150"]
+
+
+def test_rows_of_a_configuration_with_none():
+    assert read_omissions(PENDING).of("hd_reference").rows == []
+
+
+def test_rows_of_no_configuration():
+    with pytest.raises(DeliverError, match="no signoff configuration"):
+        read_omissions(PENDING).of("")
 
 
 def test_empty_pending_list(tmp_path):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from rockbottom import gate
+import gate
 
 CASES = Path(__file__).parent / "cases" / "gate"
 

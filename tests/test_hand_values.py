@@ -13,7 +13,7 @@ from rockbottom import cells, checks, kit, libparse, liberty, ngspice
 CASES = Path(__file__).parent / "cases"
 VDD = 0.4
 PIN_F = 2e-15
-LEAK_OHM = 1e9
+LEAK_SIEMENS = {"!A": 1e-9, "A": 3e-9}     # supply conductance of the dummy in each state
 
 
 # ---------------------------------------------------------------------------
@@ -87,9 +87,9 @@ def test_pin_charge_is_c_times_v(dummy):
 
 def test_leakage_is_v_times_i(dummy):
     _, _, leakage, _ = _characterise(*dummy)
-    assert set(leakage) == {"!A", "A"}
-    for power in leakage.values():
-        assert power == pytest.approx(VDD * VDD / LEAK_OHM, rel=1e-6, abs=0)
+    assert set(leakage) == set(LEAK_SIEMENS)
+    for when, power in leakage.items():
+        assert power == pytest.approx(VDD * VDD * LEAK_SIEMENS[when], rel=1e-6, abs=0)
 
 
 def test_written_units(dummy):
@@ -100,8 +100,11 @@ def test_written_units(dummy):
     pin = group.child("pin", "A")
     assert pin.number("rise_capacitance") == pytest.approx(PIN_F / 1e-12, rel=2e-3, abs=0)
     assert pin.number("fall_capacitance") == pytest.approx(PIN_F / 1e-12, rel=2e-3, abs=0)
-    for leak in group.children("leakage_power"):
-        assert leak.number("value") == pytest.approx(VDD * VDD / LEAK_OHM / 1e-9, rel=1e-5, abs=0)
+    leaks = group.children("leakage_power")
+    assert sorted(leak.attributes["when"].strip('"') for leak in leaks) == sorted(LEAK_SIEMENS)
+    for leak in leaks:
+        assert leak.number("value") == pytest.approx(VDD * VDD * LEAK_SIEMENS[leak.attributes["when"].strip('"')] / 1e-9,
+                                                     rel=1e-5, abs=0)
     timing = group.child("pin", "Y").children("timing")[0]
     fall = timing.groups[[table.kind for table in timing.groups].index("fall_transition")]
     assert libparse.floats(fall.complex["index_1"][0][0])[3] == pytest.approx(slews[3] / 1e-9, rel=1e-5, abs=0)
@@ -129,7 +132,8 @@ def test_leakage_check_on_dummy(dummy):
     points = checks.leakage_points(setting, path, 1)
     assert len(points) == 2
     for point in points:
-        assert point.direct == pytest.approx(VDD * VDD / LEAK_OHM, rel=1e-6, abs=0)
+        when = point.where.split()[-1]
+        assert point.direct == pytest.approx(VDD * VDD * LEAK_SIEMENS[when], rel=1e-6, abs=0)
         assert point.error_pct < 1e-3
 
 

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from rockbottom import cells, liberty
+from rockbottom import cells, config, liberty
 from rockbottom.measure import FALL, RISE
 
 
@@ -70,40 +70,25 @@ def test_slowest_side_state_in_both_orders(order):
 # Corners and library names
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("vdd, name", [(0.4, "tt_025C_0v40"), (1.8, "tt_025C_1v80"), (0.3, "tt_025C_0v30"),
-                                       (0.5, "tt_025C_0v50")])
-def test_corner_names(vdd, name):
-    assert liberty.Corner(vdd).name == name
+@pytest.mark.parametrize("vdd, temp, name", [(0.4, 25, "tt_025C_0v40"), (1.8, 25, "tt_025C_1v80"),
+                                             (0.3, 25, "tt_025C_0v30"), (0.404, 25, "tt_025C_0v404"),
+                                             (0.5, -40, "tt_n40C_0v50"), (0.45, 125, "tt_125C_0v45")])
+def test_corner_names(vdd, temp, name):
+    assert liberty.Corner(vdd, temp).name == name
+    assert config.parse_corner(name) == ("tt", temp, pytest.approx(vdd, abs=1e-12))
 
 
 def test_library_specs():
-    config = {"liberty": {"cells": ["inv_1", "nand2_1"], "lengths_um": [0.15, 0.18], "supplies_v": [0.4],
-                          "temperature_c": 25,
-                          "reference": {"corner": "tt_025C_1v80", "vdd_v": 1.8, "length_um": 0.15}}}
-    specs = liberty.library_specs(config)
+    run = config.check({"liberty": {"signoff": "subvt_ci", "cells": ["inv_1", "nand2_1"], "lengths_um": [0.15, 0.18],
+                                    "supplies_v": [0.4], "temperature_c": 25,
+                                    "reference": {"signoff": "hd_reference", "corner": "tt_025C_1v80", "vdd_v": 1.8,
+                                                  "length_um": 0.15}}})
+    specs = liberty.library_specs(run)
     assert [spec.name for spec in specs] == ["rb_hd_ln150__tt_025C_0v40", "rb_hd_ln180__tt_025C_0v40",
                                              "rb_hd_ref__tt_025C_1v80"]
+    assert [spec.signoff for spec in specs] == ["subvt_ci", "subvt_ci", "hd_reference"]
     assert [variant.subckt for variant in specs[1].variants] == ["rb_hd__inv_1_ln180", "rb_hd__nand2_1_ln180"]
     assert [variant.subckt for variant in specs[2].variants] == ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"]
-
-
-@pytest.mark.parametrize("section", [
-    None,
-    {"cells": ["inv_1"], "lengths_um": [0.15], "supplies_v": [0.4]},
-    {"cells": ["inv_1"], "lengths_um": ["short"], "supplies_v": [0.4], "temperature_c": 25},
-    {"cells": ["nokit_1"], "lengths_um": [0.15], "supplies_v": [0.4], "temperature_c": 25},
-])
-def test_library_specs_refuse_garbled_configurations(section):
-    config = {} if section is None else {"liberty": section}
-    with pytest.raises((liberty.LibertyError, cells.CellError)):
-        liberty.library_specs(config)
-
-
-def test_reference_corner_must_match_its_supply():
-    config = {"liberty": {"cells": ["inv_1"], "lengths_um": [0.15], "supplies_v": [0.4], "temperature_c": 25,
-                          "reference": {"corner": "tt_025C_1v80", "vdd_v": 1.75, "length_um": 0.15}}}
-    with pytest.raises(liberty.LibertyError):
-        liberty.library_specs(config)
 
 
 # ---------------------------------------------------------------------------

@@ -2,6 +2,8 @@
 # test_ngspice.py  deck rendering, runs and raw-file cache tests
 # ---------------------------------------------------------------------------
 
+import hashlib
+import json
 import shutil
 import subprocess
 from pathlib import Path
@@ -12,10 +14,11 @@ from rockbottom import kit, ngspice, raw
 from rockbottom.ngspice import (DeckError, Job, NgspiceError, cache_key, check_deck, first_error, render,
                                 render_deck, run, run_all)
 
-CASES   = Path(__file__).parent / "cases"
-DIVIDER = "ngspice_divider.sp"
-VALUES  = {"title": "divider", "temp": 25}
-RAW     = "divider.raw"
+CASES    = Path(__file__).parent / "cases"
+DIVIDER  = "ngspice_divider.sp"
+VALUES   = {"title": "divider", "temp": 25}
+RAW      = "divider.raw"
+MANIFEST = "manifest.json"
 
 # 1.8 V over 1k and 2k
 MID_VOLTS = 1.2
@@ -160,6 +163,83 @@ def test_key_covers_version_and_models(divider, monkeypatch):
     assert len({base, other_version, other_models}) == 3
 
 
+def test_key_covers_spiceinit(divider, monkeypatch):
+    base = cache_key(divider)
+    monkeypatch.setattr(ngspice, "SPICEINIT", ngspice.SPICEINIT.replace("set ngbehavior=hsa\n", ""))
+    assert cache_key(divider) != base
+
+
+# ---------------------------------------------------------------------------
+# Model files of a small fake kit
+# ---------------------------------------------------------------------------
+
+# The tt section reaches devices.spice through a nested .include (twice, so it
+# is listed once) and typical.spice through a nested .lib. Neither ff.spice nor
+# slow.spice is reached.
+FAKE_KIT = {
+    "sky130.lib.spice":             ".lib tt\n.include corners/tt.spice\n.endl tt\n\n"
+                                    ".lib ff\n.include corners/ff.spice\n.endl ff\n",
+    "corners/tt.spice":             "* tt corner\n.INCLUDE \"nested/devices.spice\"\n"
+                                    ".Lib '../models/sections.spice' typical\n",
+    "corners/ff.spice":             ".param corner=2\n",
+    "corners/nested/devices.spice": ".param device=1\n",
+    "models/sections.spice":        ".lib typical\n.include typical.spice\n"
+                                    ".include ../corners/nested/devices.spice\n.endl typical\n\n"
+                                    ".lib slow\n.include slow.spice\n.endl slow\n",
+    "models/typical.spice":         ".param speed=1\n",
+    "models/slow.spice":            ".param speed=0.8\n",
+}
+REACHED = ["sky130.lib.spice", "corners/tt.spice", "corners/nested/devices.spice", "models/sections.spice",
+           "models/typical.spice"]
+
+
+def write_fake_kit(root: Path) -> Path:
+    combined = root / "sky130A" / "libs.tech" / "combined"
+    for name, text in FAKE_KIT.items():
+        (combined / name).parent.mkdir(parents=True, exist_ok=True)
+        (combined / name).write_text(text)
+    return combined
+
+
+@pytest.fixture()
+def fake_kit(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "pdk"))
+    return write_fake_kit(tmp_path / "pdk")
+
+
+def test_model_files_of_fake_kit(fake_kit):
+    assert kit.model_files() == [(fake_kit / name).resolve() for name in REACHED]
+
+
+@pytest.mark.parametrize("name", ["corners/nested/devices.spice", "models/typical.spice"])
+def test_digest_follows_nested_files(fake_kit, name):
+    base = kit.models_digest()
+    with open(fake_kit / name, "a") as handle:
+        handle.write(".param edited=1\n")
+    assert kit.models_digest() != base
+
+
+@pytest.mark.parametrize("name", ["corners/ff.spice", "models/slow.spice"])
+def test_digest_ignores_sections_not_reached(fake_kit, name):
+    base = kit.models_digest()
+    with open(fake_kit / name, "a") as handle:
+        handle.write(".param edited=1\n")
+    assert kit.models_digest() == base
+
+
+def test_digest_free_of_pdk_location(fake_kit, tmp_path, monkeypatch):
+    base = kit.models_digest()
+    write_fake_kit(tmp_path / "elsewhere")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "elsewhere"))
+    assert kit.models_digest() == base
+
+
+def test_missing_model_file(fake_kit):
+    (fake_kit / "corners/nested/devices.spice").unlink()
+    with pytest.raises(kit.KitError, match=r"corners/tt.spice line 2: .*devices.spice, which is missing"):
+        kit.models_digest()
+
+
 # ---------------------------------------------------------------------------
 # Runs
 # ---------------------------------------------------------------------------
@@ -224,6 +304,110 @@ def test_run_all_keeps_job_order(simulator):
 def test_run_all_needs_a_worker():
     with pytest.raises(ValueError, match="at least 1"):
         run_all([], workers=0)
+
+
+def test_run_all_with_one_job_twice(divider, build, monkeypatch):
+    commands = spy_on_subprocess(monkeypatch)
+    results = run_all([Job("divider", divider, [RAW])] * 4, workers=4, label="test")
+
+    assert [command for command in commands if "-b" in command] == [["ngspice", "-b", "deck.sp"]]
+    assert [result.cached for result in results].count(False) == 1
+    for result in results:
+        assert raw.read(result.files[RAW])[0]["v(mid)"][0] == pytest.approx(MID_VOLTS, rel=1e-12, abs=0)
+    assert sorted(path.name for path in (build / "cache").iterdir()) == [cache_key(divider)]
+
+
+# ---------------------------------------------------------------------------
+# Cache entries
+# ---------------------------------------------------------------------------
+
+def sha256(path: Path) -> str:
+    return hashlib.sha256(path.read_bytes()).hexdigest()
+
+
+def test_entry_has_a_manifest(divider, build):
+    run(Job("divider", divider, [RAW]))
+    entry = build / "cache" / cache_key(divider)
+
+    manifest = json.loads((entry / MANIFEST).read_text())
+    size = (entry / RAW).stat().st_size
+    assert manifest == {"job": "divider", "files": {RAW: {"size": size, "sha256": sha256(entry / RAW)}}}
+    assert sorted(path.name for path in (build / "cache").iterdir()) == [entry.name]
+    assert sorted(path.name for path in entry.iterdir()) == sorted(["deck.sp", MANIFEST, RAW])
+
+
+def cut_in_half(entry: Path) -> str:
+    data = (entry / RAW).read_bytes()
+    (entry / RAW).write_bytes(data[:len(data) // 2])
+    return f"{RAW} size {len(data) // 2} of {len(data)} bytes"
+
+
+def change_one_byte(entry: Path) -> str:
+    data = bytearray((entry / RAW).read_bytes())
+    data[-1] ^= 0x40
+    (entry / RAW).write_bytes(bytes(data))
+    return f"{RAW} sha256 differs"
+
+
+def drop_manifest(entry: Path) -> str:
+    (entry / MANIFEST).unlink()
+    return f"{MANIFEST} missing"
+
+
+def drop_output(entry: Path) -> str:
+    (entry / RAW).unlink()
+    return f"{RAW} missing"
+
+
+def old_format(entry: Path) -> str:
+    (entry / MANIFEST).unlink()
+    (entry / "done").write_text("divider\n")
+    return f"{MANIFEST} missing"
+
+
+@pytest.mark.parametrize("damage", [cut_in_half, change_one_byte, drop_manifest, drop_output, old_format])
+def test_damaged_entry_is_run_again(divider, build, capsys, damage):
+    job = Job("divider", divider, [RAW])
+    entry = build / "cache" / cache_key(divider)
+    run(job)
+    problem = damage(entry)
+    capsys.readouterr()
+
+    again = run(job)
+    report = [line for line in capsys.readouterr().err.splitlines() if str(entry) in line]
+    assert len(report) == 1 and problem in report[0]
+    assert not again.cached
+    assert raw.read(again.files[RAW])[0]["v(mid)"][0] == pytest.approx(MID_VOLTS, rel=1e-12, abs=0)
+    assert not (entry / "done").exists()
+    assert run(job).cached
+    assert capsys.readouterr().err == ""
+
+
+@pytest.mark.parametrize("theirs_good", [True, False])
+def test_entry_placed_by_another_process(divider, build, monkeypatch, theirs_good):
+    entry = build / "cache" / cache_key(divider)
+    theirs = build / "theirs"
+    run(Job("other", divider, [RAW]))
+    shutil.move(entry, theirs)
+    if not theirs_good:
+        cut_in_half(theirs)
+
+    real = subprocess.run
+
+    def other_process_first(command, *args, **options):
+        finished = real(command, *args, **options)
+        if "-b" in command:
+            shutil.copytree(theirs, entry)
+        return finished
+
+    monkeypatch.setattr(ngspice.subprocess, "run", other_process_first)
+    result = run(Job("divider", divider, [RAW]))
+
+    assert not result.cached
+    assert json.loads((entry / MANIFEST).read_text())["job"] == ("other" if theirs_good else "divider")
+    assert raw.read(result.files[RAW])[0]["v(mid)"][0] == pytest.approx(MID_VOLTS, rel=1e-12, abs=0)
+    assert sorted(path.name for path in (build / "cache").iterdir()) == [entry.name]
+    assert run(Job("divider", divider, [RAW])).cached
 
 
 # ---------------------------------------------------------------------------

@@ -427,3 +427,62 @@ def test_real_value_in_complex_plot(simulate, tmp_path):
     target = edit(run.path("raw_ac_ascii.raw"), rb"\n\t(\S+),(\S+)\n",
                   rb"\n\t\1\n", tmp_path)
     assert_rejected(target, "complex 're,im' pair")
+
+
+# ---------------------------------------------------------------------------
+# Header sizes beyond the file
+# ---------------------------------------------------------------------------
+
+def header_line(path: Path, key: bytes) -> int:
+    data = path.read_bytes()
+    return data.count(b"\n", 0, data.index(key)) + 1
+
+
+@pytest.mark.parametrize("name", ["raw_dc_binary.raw", "raw_dc_ascii.raw"])
+def test_huge_point_count(simulate, tmp_path, name):
+    run = simulate("raw_dc.sp")
+    target = edit(run.path(name), rb"No\. Points: \d+",
+                  b"No. Points: 99999999999", tmp_path)
+    line = header_line(target, b"No. Points:")
+    assert_rejected(target, f"line {line} ", "No. Points 99999999999",
+                    "bytes")
+
+
+def test_huge_variable_count(simulate, tmp_path):
+    run = simulate("raw_dc.sp")
+    target = edit(run.path("raw_dc_binary.raw"), rb"No\. Variables: \d+",
+                  b"No. Variables: 99999999999", tmp_path)
+    line = header_line(target, b"No. Variables:")
+    assert_rejected(target, f"line {line} ", "No. Variables 99999999999",
+                    "bytes")
+
+
+# ---------------------------------------------------------------------------
+# ASCII values split by a space
+# ---------------------------------------------------------------------------
+
+def split_middle_line(path: Path, pattern: bytes, replacement: bytes,
+                      folder: Path) -> tuple[Path, int, bytes]:
+    """Edit the first line past the middle of the file that matches."""
+    lines = path.read_bytes().split(b"\n")
+    for index in range(len(lines) // 2, len(lines)):
+        edited, count = re.subn(pattern, replacement, lines[index], count=1)
+        if count:
+            break
+    assert count == 1, f"{pattern!r} not found in {path}"
+    lines[index] = edited
+    target = folder / f"split_{path.name}"
+    target.write_bytes(b"\n".join(lines))
+    return target, index + 1, edited
+
+
+@pytest.mark.parametrize("name, pattern, replacement", [
+    ("raw_dc_ascii.raw", rb"^(\t-?\d\.\d{6})", rb"\1 "),
+    ("raw_dc_ascii.raw", rb"^( \d+\t-?\d\.\d{6})", rb"\1 "),
+    ("raw_ac_ascii.raw", rb"^(\t\S+),", rb"\1, "),
+], ids=["value-line", "index-line", "complex-comma"])
+def test_split_ascii_value(simulate, tmp_path, name, pattern, replacement):
+    run = simulate(f"{name.rsplit('_', 1)[0]}.sp")
+    target, line, text = split_middle_line(run.path(name), pattern,
+                                           replacement, tmp_path)
+    assert_rejected(target, f"line {line} ", text.strip().decode())

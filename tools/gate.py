@@ -304,7 +304,7 @@ def table(results):
 # ---------------------------------------------------------------------------
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m rockbottom.gate", description="Runs the CI steps and judges them.")
+    parser = argparse.ArgumentParser(prog="tools/gate.py", description="Runs the CI steps and judges them.")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="parallel simulations in the build")
     options = parser.parse_args(argv)
     if options.jobs < 1:

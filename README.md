@@ -28,7 +28,7 @@ The main job on the default configuration (`configs/default.toml`) is installed 
 
 The tests are installed and run with the command that CI calls:
 
-    python3 -m pip install -e '.[test]' && python3 -m rockbottom.gate
+    python3 -m pip install -e '.[test]' && python3 tools/gate.py
 
 The test command runs pytest, builds the CI sample afresh (`rockbottom ci`), runs `signoff run` whole on `signoff/subvt_ci.toml` and `signoff/hd_reference.toml`, prints `signoff/pending` and the wall time of each step. It fails unless each sign-off run ends in SIGNOFF PASS or SIGNOFF OPEN, and it fails if a pending row names an accuracy check.
 
@@ -46,15 +46,35 @@ The `rockbottom` command has one subcommand per stage. Stages that are not built
 | `rockbottom all` | the main job on configs/default.toml |
 | `rockbottom ci` | the CI sample on configs/ci.toml, built afresh |
 
-`--jobs` sets the number of ngspice workers. Each worker runs one single-threaded ngspice session in its own folder under `build/runs/`. Raw files are cached under `build/cache/`, keyed by the rendered deck, the ngspice version and the model files' contents.
+`--jobs` sets the number of ngspice workers. Each worker runs one single-threaded ngspice session in its own folder under `build/runs/`.
 
-## 4 Layout
+A run holds its build folder (`build/`, or `$ROCKBOTTOM_BUILD`) through a lock file. `cells`, `liberty`, `all` and `ci` hold it alone, and `check` shares it with other checks, since `signoff` may run two benches at once. A second run that cannot take the lock stops at once and names the process that holds it.
+
+Raw files are cached under `build/cache/`, keyed by the rendered deck, the ngspice version, the `.spiceinit` text and the contents of every model file reached through `.include` and `.lib` from the combined library's tt section. An entry is written to a temporary folder and renamed into place whole, with a manifest of each file's size and sha256. Every read checks the manifest, and an entry with a missing, short or changed file is reported, removed and simulated again.
+
+## 4 Run configuration
+
+A run configuration holds one `[liberty]` table and an optional `[liberty.reference]` table. It is read whole before any ngspice run, and an unknown key or table, an empty list or a value out of range stops the command with an error naming the file and the key. Nothing under `build/` changes before the configuration has been read.
+
+| key | holds | rule |
+|---|---|---|
+| `signoff` | the signoff configuration (a stem under `signoff/`) that judges these libraries | the file must exist; the reference names another one |
+| `cells` | cell names | built cells only, each once |
+| `lengths_um` | nMOS lengths | whole nanometres, 0.15 to 1.0 µm and inside a model bin of every device drawn at that length |
+| `supplies_v` | supplies | whole millivolts in (0, 1.95] V |
+| `temperature_c` | temperature | whole degrees from −40 to 125 °C |
+| `reference.corner`, `vdd_v`, `length_um` | the kit-named reference library | the corner name must match its supply and temperature |
+
+Corner names keep the supply to the millivolt: 0.40 V is `0v40` and 0.404 V is `0v404`. Two values that would give one file or corner name are refused. A pending row `NAME:liberty:CELL/CORNER/present` leaves a cell out only of the libraries whose `signoff` key matches NAME (which may hold `*`).
+
+## 5 Layout
 
 The repository is laid out as follows.
 
 | path | holds |
 |---|---|
 | rockbottom/ | the Python package |
+| tools/ | the CI gate (`tools/gate.py`), which is not part of the package |
 | decks/ | SPICE deck templates, with `{{name}}` placeholders |
 | cells/ | cell netlist templates generated from `signoff extract` |
 | configs/ | run configurations |
