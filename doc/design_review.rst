@@ -14,7 +14,9 @@ The architecture was reviewed in one round for ordinary operation, for limits,
 errors and mode changes, and for budgets, and an extension (per-cell chains) was
 reviewed once more. A second reading of the plan added four cases (R1 to R4), a
 probe of the first built library added R5, and the index refinement that answers
-R5 was reviewed by one reviewer who had no part in it (V1 to V7). Each
+R5 was reviewed by one reviewer who had no part in it (V1 to V7). The build lock,
+the checked cache and the strict run configuration were reviewed in the same way
+(W1 to W9). Each
 finding below names its fix and the test, run or pending row that covers it. A
 finding whose stage is not built yet names its row in ``signoff/pending``, and the
 row stays until the stage and its test exist.
@@ -388,3 +390,86 @@ reviewed again. The findings and their fixes are listed in the following table.
      - low
      - Arc rows no longer exist. The Liberty stage notes a listed cell that
        met every index, and fails on a missed cell that is not listed.
+
+9 Review of the robust runs
+===========================
+
+The build lock, the checked cache, the strict run configuration, the raw reader
+limits and the omissions by configuration were reviewed by one reviewer who had
+no part in them. The reviewer read the change, ran pytest, the planted
+``leakage_state_shifted`` patch and the old raw reader against the new tests,
+tried two mutations of the CLI, and killed a running Liberty stage. The fixes in
+the last column were made after the review and were not reviewed again. The
+findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 30 8 35
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix and cover
+   * - W1
+     - An unpadded raw file still reached the NumPy MemoryError.
+     - No. Points 99999999999 with both vectors at ``dims=1`` allocated
+       745 GiB.
+     - medium
+     - No. Points of an unpadded plot must equal its longest vector
+       (``tests/test_raw.py::test_unpadded_point_count_beyond_its_vectors``).
+   * - W2
+     - No test ran the stage with rows of one configuration.
+     - Reverting the stage to all rows left every test passing.
+     - medium
+     - ``tests/test_cli.py::test_row_leaves_the_cell_out_of_its_configuration_only``
+       and ``test_reference_row_acts_on_the_reference_library``.
+   * - W3
+     - No test showed that checks share the lock.
+     - An exclusive lock for ``rockbottom check`` left every test passing.
+     - medium
+     - ``tests/test_lock.py::test_check_runs_beside_another_check``.
+   * - W4
+     - A killed stage left ngspice running in a run folder that the next run
+       reuses.
+     - After SIGTERM to ``rockbottom liberty`` its ngspice ran on under
+       process 1.
+     - medium
+     - ngspice gets SIGKILL when its parent ends (``PR_SET_PDEATHSIG``),
+       ``tests/test_ngspice.py::test_ngspice_dies_with_its_runner``.
+   * - W5
+     - A delivered library replaced the old one before its checks.
+     - A library that ``yosys-abc`` refuses would have stood in ``build/lib``.
+     - medium
+     - The library is checked beside its target and renamed only after
+       ``check_delivered`` and ``yosys-abc`` pass
+       (``tests/test_cli.py::test_library_that_abc_refuses_keeps_the_old_one``).
+   * - W6
+     - The datasheet still described the dummy cell's 1 GΩ resistor.
+     - ``doc/datasheet.rst`` section 4.
+     - low
+     - Reworded to the 1 nS and 3 nS states.
+   * - W7
+     - The README said nothing under ``build/`` changes before the
+       configuration is read, but the lock file is made first.
+     - ``tests/test_config.py::test_bad_configuration_leaves_build_alone``
+       finds ``.lock`` and ``.holders``.
+     - low
+     - Reworded to except the lock file.
+   * - W8
+     - Scratch folders of a process killed while placing a cache entry stay.
+     - ``.new-*`` and ``.trash-*`` folders in ``build/cache``.
+     - low
+     - The first run of a process removes those of ended processes
+       (``tests/test_ngspice.py::test_scratch_of_a_dead_process_is_swept``).
+       Run folders stay one per job and key, and the key lock keeps two
+       workers out of one folder.
+   * - W9
+     - A lock marker could name an unrelated process that reused its id, and a
+       ``w=`` that is no plain number raised a bare ValueError.
+     - Reasoning, and ``w={wn}`` in a template.
+     - low
+     - Markers hold the process start time
+       (``tests/test_lock.py::test_marker_of_a_reused_process_id_is_dropped``),
+       and ``cells.length_devices`` raises CellError
+       (``tests/test_cells.py::test_length_devices_of_a_garbled_template``).

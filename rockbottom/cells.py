@@ -162,7 +162,11 @@ def length_devices(name: str) -> list:
         width = next((word[2:] for word in words if word.startswith("w=")), None)
         if model is None or width is None:
             raise CellError(f"{template_path(name)}: device line {line.strip()!r} has no model or w=")
-        devices.append((model, float(width)))
+        try:
+            devices.append((model, float(width)))
+        except ValueError:
+            raise CellError(f"{template_path(name)}: device line {line.strip()!r} has w={width}, "
+                            "which is no plain number of um") from None
     if not devices:
         raise CellError(f"{template_path(name)} draws no device at l={{lnmos}}")
     return devices

@@ -17,6 +17,7 @@ from .deliver import DeliverError, check_abc_reads, check_delivered, delivered_t
 ROOT = ngspice.ROOT
 DEFAULT_CONFIG = ROOT / "configs" / "default.toml"
 CI_CONFIG = ROOT / "configs" / "ci.toml"
+PENDING = ROOT / "signoff" / "pending"
 
 NOT_BUILT = {
     "tables": "rb:tables:devices",
@@ -35,11 +36,31 @@ def _specs(path: Path) -> list:
     return liberty.library_specs(config.load(path))
 
 
+def _partial(path: Path) -> Path:
+    return path.with_name(f".{path.stem}.{os.getpid()}.partial{path.suffix}")
+
+
 def _write(path: Path, text: str) -> None:
     """Writes beside the target and renames, so a reader never sees half a file."""
-    partial = path.with_name(f".{path.name}.{os.getpid()}.partial")
+    partial = _partial(path)
     try:
         partial.write_text(text)
+        os.replace(partial, path)
+    finally:
+        partial.unlink(missing_ok=True)
+
+
+def _deliver(path: Path, text: str | None, corner: str, listed) -> None:
+    """Checks the delivered library beside its target, and only then replaces the old one."""
+    if text is None:
+        path.unlink(missing_ok=True)
+        check_delivered(path, corner, listed)
+        return
+    partial = _partial(path)
+    try:
+        partial.write_text(text)
+        check_delivered(partial, corner, listed)
+        check_abc_reads(partial)
         os.replace(partial, path)
     finally:
         partial.unlink(missing_ok=True)
@@ -82,7 +103,7 @@ def stage_cells(args) -> None:
 def stage_liberty(args) -> None:
     specs = _specs(args.config)
     header = kit.read_liberty_header(kit.kit_liberty())
-    omissions = read_omissions(ROOT / "signoff" / "pending")
+    omissions = read_omissions(PENDING)
     workers = _workers(args.jobs)
     folders = {name: build() / name for name in ("netlists", "lib", "lib/candidate", "liberty")}
     for folder in folders.values():
@@ -120,12 +141,7 @@ def stage_liberty(args) -> None:
         text, left_out = delivered_text(candidate, corner, listed)
         if text is None:
             _say(f"{spec.name}: corner {corner} is left out of {spec.signoff} by signoff/pending; no delivered file")
-            (folders["lib"] / spec.file_name).unlink(missing_ok=True)
-        else:
-            _write(folders["lib"] / spec.file_name, text)
-        check_delivered(folders["lib"] / spec.file_name, corner, listed)
-        if text is not None:
-            check_abc_reads(folders["lib"] / spec.file_name)
+        _deliver(folders["lib"] / spec.file_name, text, corner, listed)
         for name in left_out:
             _say(f"{spec.name}: {name} left out of {spec.signoff}, as signoff/pending lists it")
         _say(f"{spec.name}: done in {time.monotonic() - start:.0f} s")

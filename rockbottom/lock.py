@@ -15,25 +15,29 @@ class LockError(Exception):
     pass
 
 
-def _alive(pid: int) -> bool:
+def started(pid: int) -> str | None:
+    """Start time of a process in clock ticks since boot, or None when it has ended."""
     try:
-        os.kill(pid, 0)
-    except ProcessLookupError:
-        return False
-    except PermissionError:
-        return True
-    return True
+        fields = Path(f"/proc/{pid}/stat").read_text().rsplit(")", 1)[1].split()
+    except (OSError, IndexError):
+        return None
+    return fields[19]
 
 
 def holders(folder: Path) -> list:
-    """Process ids that hold the folder, from their marker files; markers of dead processes are removed."""
+    """Process ids that hold the folder, from their marker files; markers of ended processes are removed.
+
+    A marker holds its process's start time, so a process id that the
+    system has given to another process since is not named.
+    """
     found = []
     for marker in sorted((Path(folder) / HOLDERS).glob("*")):
         try:
             pid = int(marker.name)
-        except ValueError:
+            recorded = marker.read_text().split()[0]
+        except (ValueError, IndexError, OSError):
             continue
-        if _alive(pid):
+        if started(pid) == recorded:
             found.append(pid)
         else:
             marker.unlink(missing_ok=True)
@@ -60,7 +64,7 @@ def hold(folder: Path, shared: bool = False, what: str = "run"):
             raise LockError(f"{folder} is in use by another rockbottom run (process {named}); "
                             f"this {what} waits for nobody, so start it again when that run has ended") from None
         marker = folder / HOLDERS / str(os.getpid())
-        marker.write_text(what + "\n")
+        marker.write_text(f"{started(os.getpid())} {what}\n")
         try:
             yield
         finally:

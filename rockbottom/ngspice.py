@@ -2,12 +2,14 @@
 # ngspice.py  deck rendering, runs, raw-file cache and worker pool
 # ---------------------------------------------------------------------------
 
+import ctypes
 import fcntl
 import hashlib
 import json
 import os
 import re
 import shutil
+import signal
 import subprocess
 import sys
 import threading
@@ -147,6 +149,16 @@ def first_error(log: str) -> str | None:
     return None
 
 
+LIBC = ctypes.CDLL(None, use_errno=True)
+PR_SET_PDEATHSIG = 1
+
+
+def _die_with_parent() -> None:
+    # ngspice is killed with the rockbottom process that started it, so no
+    # orphan goes on writing into a run folder that the next run reuses.
+    LIBC.prctl(PR_SET_PDEATHSIG, signal.SIGKILL)
+
+
 def simulate(job: Job, key: str) -> tuple:
     """Runs the deck in the job's own folder under runs/ and returns the folder and seconds taken."""
     folder = build_dir() / "runs" / f"{job.name}-{key[:12]}"
@@ -160,7 +172,7 @@ def simulate(job: Job, key: str) -> tuple:
     try:
         process = subprocess.run(
             ["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-            timeout=HANG_SECONDS, env={**os.environ, "OMP_NUM_THREADS": "1"},
+            timeout=HANG_SECONDS, env={**os.environ, "OMP_NUM_THREADS": "1"}, preexec_fn=_die_with_parent,
         )
     except FileNotFoundError as error:
         raise NgspiceError(f"{job.name}: ngspice is not on PATH") from error
@@ -230,6 +242,36 @@ def scratch_name(purpose: str, key: str) -> str:
     return f".{purpose}-{key[:12]}-{os.getpid()}-{threading.get_ident()}"
 
 
+SCRATCH = re.compile(r"\.(new|trash)-[0-9a-f]{12}-(\d+)-\d+")
+
+
+def _process_alive(pid: int) -> bool:
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    except PermissionError:
+        return True
+    return True
+
+
+def sweep_scratch(cache: Path) -> list:
+    """Removes scratch folders left in cache/ by processes that were killed while placing an entry."""
+    removed = []
+    if not cache.is_dir():
+        return removed
+    for path in sorted(cache.iterdir()):
+        match = SCRATCH.fullmatch(path.name)
+        if match and path.is_dir() and not _process_alive(int(match.group(2))):
+            shutil.rmtree(path, ignore_errors=True)
+            removed.append(path)
+    return removed
+
+
+_swept = set()
+_swept_lock = threading.Lock()
+
+
 def discard(path: Path, key: str) -> None:
     # Moved aside first, so the entry vanishes in one step even if rmtree stops half way.
     trash = path.parent / scratch_name("trash", key)
@@ -287,6 +329,12 @@ def run(job: Job, use_cache: bool = True) -> Result:
     key = cache_key(job.deck)
     entry = build_dir() / "cache" / key
     files = {name: entry / name for name in job.outputs}
+    with _swept_lock:
+        if entry.parent not in _swept:
+            _swept.add(entry.parent)
+            for path in sweep_scratch(entry.parent):
+                print(f"cache: removed {path.name}, left by a process that ended while placing an entry",
+                      file=sys.stderr, flush=True)
 
     # The lock is held through the ngspice run, so a second run of one key
     # waits and then reads the entry instead of sharing the run folder.

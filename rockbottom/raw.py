@@ -330,6 +330,13 @@ def _title_case(key: str) -> str:
 def _check_size(source: _Source, header: _Header, offset: int) -> None:
     """Reject a No. Points that the bytes after the data marker cannot hold."""
     if "unpadded" in header.flags:
+        # ngspice sets No. Points to its longest vector, so any other value is garbled.
+        longest = max(header.lengths)
+        if longest != header.npoints:
+            raise source.at_line(header.field_offsets["no. points"],
+                                 f"No. Points {header.npoints} of an unpadded "
+                                 f"plot differs from its longest vector, "
+                                 f"which holds {longest}")
         count = sum(header.lengths)
     else:
         count = header.npoints * header.nvars

@@ -167,3 +167,25 @@ def test_built_templates_hold_their_pins():
         pins = ports(name)
         assert set(built.inputs) | {built.output} <= set(pins)
         assert {"VGND", "VNB", "VPB", "VPWR"} <= set(pins)
+
+
+# ---------------------------------------------------------------------------
+# Devices drawn at lnmos
+# ---------------------------------------------------------------------------
+
+def test_length_devices(nand2_template):
+    assert cells.length_devices("nand2_1") == [("sky130_fd_pr__nfet_01v8", 0.65), ("sky130_fd_pr__nfet_01v8", 0.65)]
+
+
+@pytest.mark.parametrize("old, new, message", [("w=0.65 l={lnmos}", "w={wn} l={lnmos}", "no plain number"),
+                                               ("l={lnmos}", "l=0.15", "no device at")])
+def test_length_devices_of_a_garbled_template(nand2_template, tmp_path, old, new, message):
+    (tmp_path / "nand2_1.spice").write_text(nand2_template.replace(old, new))
+    with pytest.raises(CellError, match=message):
+        cells.length_devices("nand2_1")
+
+
+@pytest.mark.parametrize("lnmos", [0.1804, 0.15001])
+def test_variant_name_refuses_a_length_it_cannot_keep(lnmos):
+    with pytest.raises(CellError, match="whole number of nanometres"):
+        variant_name("inv_1", lnmos)

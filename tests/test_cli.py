@@ -84,3 +84,67 @@ def test_failed_write_keeps_the_old_library(tmp_path, monkeypatch):
     monkeypatch.undo()
     assert path.read_text() == "old\n"
     assert [item.name for item in tmp_path.iterdir()] == ["rb.lib"]
+
+
+# ---------------------------------------------------------------------------
+# Pending rows act on their own configuration
+# ---------------------------------------------------------------------------
+
+def _stage_without_simulation(monkeypatch, tmp_path, pending_rows):
+    """Runs stage_liberty on the CI configuration with characterisation replaced by named cells."""
+    from rockbottom import cli as stage
+    from rockbottom import plots
+
+    def characterise(spec, header, workers):
+        return liberty.LibraryData(spec, None, [], [], [liberty.CellData(variant, [], {}, [])
+                                                        for variant in spec.variants])
+
+    def text(data, header):
+        cells = "".join(f'  cell ("{variant.subckt}") {{\n    area : 1;\n  }}\n' for variant in data.spec.variants)
+        return f'library ("{data.spec.name}") {{\n{cells}}}\n'
+
+    pending = tmp_path / "pending"
+    pending.write_text("# rows\n" + pending_rows)
+    monkeypatch.setenv("ROCKBOTTOM_BUILD", str(tmp_path / "build"))
+    monkeypatch.setattr(stage, "PENDING", pending)
+    monkeypatch.setattr(liberty, "characterise", characterise)
+    monkeypatch.setattr(liberty, "liberty_text", text)
+    monkeypatch.setattr(liberty, "record", lambda data: {})
+    monkeypatch.setattr(plots, "library_tables", lambda data, path: path)
+    monkeypatch.setattr(stage, "check_abc_reads", lambda path: None)
+    return tmp_path / "build" / "lib"
+
+
+@pytest.mark.parametrize("config, left_out", [("subvt_ci", True), ("subvt", False), ("subvt*", True),
+                                              ("hd_reference", False)])
+def test_row_leaves_the_cell_out_of_its_configuration_only(monkeypatch, tmp_path, config, left_out):
+    lib = _stage_without_simulation(
+        monkeypatch, tmp_path, f"{config}:liberty:rb_hd__inv_1_ln150/{CORNER}/present  inv_1 misses\n")
+    assert cli.main(["liberty", "--config", str(cli.CI_CONFIG), "--jobs", "1"]) == 0
+    text = (lib / "rb_hd_ln150__tt_025C_0v40.lib").read_text()
+    assert ("rb_hd__inv_1_ln150" not in text) is left_out
+    assert "rb_hd__nand2_1_ln150" in text
+    assert "rb_hd__inv_1_ln180" in (lib / "rb_hd_ln180__tt_025C_0v40.lib").read_text()
+
+
+def test_reference_row_acts_on_the_reference_library(monkeypatch, tmp_path):
+    lib = _stage_without_simulation(
+        monkeypatch, tmp_path, "hd_reference:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present  inv_1 misses\n")
+    assert cli.main(["liberty", "--config", str(cli.CI_CONFIG), "--jobs", "1"]) == 0
+    assert "sky130_fd_sc_hd__inv_1\"" not in (lib / "rb_hd_ref__tt_025C_1v80.lib").read_text()
+    assert "rb_hd__inv_1_ln150" in (lib / "rb_hd_ln150__tt_025C_0v40.lib").read_text()
+
+
+def test_library_that_abc_refuses_keeps_the_old_one(monkeypatch, tmp_path):
+    lib = _stage_without_simulation(monkeypatch, tmp_path, "")
+    lib.mkdir(parents=True)
+    (lib / "rb_hd_ln150__tt_025C_0v40.lib").write_text("old library\n")
+
+    def refuse(path):
+        assert path.read_text().startswith('library ("rb_hd_ln150__tt_025C_0v40")')
+        raise cli.DeliverError(f"yosys-abc cannot read {path}")
+
+    monkeypatch.setattr(cli, "check_abc_reads", refuse)
+    assert cli.main(["liberty", "--config", str(cli.CI_CONFIG), "--jobs", "1"]) == 1
+    assert (lib / "rb_hd_ln150__tt_025C_0v40.lib").read_text() == "old library\n"
+    assert sorted(path.name for path in lib.iterdir()) == ["candidate", "rb_hd_ln150__tt_025C_0v40.lib"]

@@ -62,9 +62,20 @@ def test_lock_is_released_after_an_error(tmp_path):
 def test_marker_of_a_dead_process_is_dropped(tmp_path):
     finished = subprocess.run([sys.executable, "-c", "import os; print(os.getpid())"], capture_output=True, text=True)
     (tmp_path / lock.HOLDERS).mkdir()
-    (tmp_path / lock.HOLDERS / finished.stdout.strip()).write_text("gone\n")
+    (tmp_path / lock.HOLDERS / finished.stdout.strip()).write_text("1 gone\n")
     assert lock.holders(tmp_path) == []
     assert not list((tmp_path / lock.HOLDERS).iterdir())
+
+
+def test_marker_of_a_reused_process_id_is_dropped(tmp_path):
+    import os
+
+    (tmp_path / lock.HOLDERS).mkdir()
+    living = tmp_path / lock.HOLDERS / str(os.getpid())
+    living.write_text(f"{int(lock.started(os.getpid())) - 1} an earlier process\n")
+    assert lock.holders(tmp_path) == []
+    living.write_text(f"{lock.started(os.getpid())} this process\n")
+    assert lock.holders(tmp_path) == [os.getpid()]
 
 
 # ---------------------------------------------------------------------------
@@ -87,3 +98,14 @@ def test_check_waits_for_nobody_while_a_stage_writes(tmp_path, monkeypatch, caps
     with other_process(tmp_path, "alone") as pid:
         assert cli.main(["check", "leakage", "--corner", "tt_025C_0v40"]) == 1
     assert f"process {pid}" in capsys.readouterr().err
+
+
+def test_check_runs_beside_another_check(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("ROCKBOTTOM_BUILD", str(tmp_path))
+    with other_process(tmp_path, "shared"):
+        with pytest.raises(SystemExit) as stopped:
+            cli.main(["check", "leakage", "--corner", "tt_025C_0v40"])
+    assert stopped.value.code != 0
+    error = capsys.readouterr().err
+    assert "in use by another rockbottom run" not in error
+    assert "no delivered Liberty for tt_025C_0v40" in error

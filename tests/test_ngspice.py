@@ -4,6 +4,7 @@
 
 import hashlib
 import json
+import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -423,3 +424,90 @@ def test_first_error_in_either_order():
     assert first_error(head + f"{netlist}\n{subckt}\n") == netlist
     assert first_error(head + "doAnalyses: TRAN:  Timestep too small; time = 1e-9\n").startswith("doAnalyses")
     assert first_error(head) is None
+
+
+# ---------------------------------------------------------------------------
+# No orphan ngspice
+# ---------------------------------------------------------------------------
+
+# The wait writes nothing, so a broken output pipe cannot end ngspice either.
+SLOW = """\
+* quiet wait
+r1 in 0 1k
+.control
+shell sleep 12
+.endc
+.end
+"""
+
+
+RUNNER = """\
+import sys
+from rockbottom import ngspice
+ngspice.run(ngspice.Job("slow", sys.stdin.read(), ["never.raw"]))
+"""
+
+
+def children(pid: int) -> list:
+    found = []
+    for status in Path("/proc").glob("[0-9]*/stat"):
+        try:
+            fields = status.read_text().rsplit(")", 1)[1].split()
+        except OSError:
+            continue
+        if int(fields[1]) == pid:
+            found.append(int(status.parent.name))
+    return found
+
+
+def alive(pid: int) -> bool:
+    try:
+        return "zombie" not in Path(f"/proc/{pid}/status").read_text()
+    except OSError:
+        return False
+
+
+def test_ngspice_dies_with_its_runner(simulator, build):
+    import signal
+    import sys
+    import time
+
+    runner = subprocess.Popen([sys.executable, "-c", RUNNER], stdin=subprocess.PIPE, text=True,
+                              cwd=ngspice.ROOT, stderr=subprocess.PIPE)
+    runner.stdin.write(SLOW)
+    runner.stdin.close()
+    for _ in range(200):
+        started = children(runner.pid)
+        if started:
+            break
+        time.sleep(0.05)
+    else:
+        runner.kill()
+        pytest.fail(f"the runner started no ngspice within 10 s: {runner.stderr.read()[-1500:]}")
+
+    runner.send_signal(signal.SIGKILL)
+    runner.wait(timeout=30)
+    for _ in range(200):
+        if not any(alive(pid) for pid in started):
+            break
+        time.sleep(0.05)
+    else:
+        pytest.fail(f"ngspice {started} outlived its runner")
+
+
+# ---------------------------------------------------------------------------
+# Scratch folders of killed processes
+# ---------------------------------------------------------------------------
+
+def test_scratch_of_a_dead_process_is_swept(build):
+    import sys
+
+    finished = subprocess.run([sys.executable, "-c", "import os; print(os.getpid())"], capture_output=True, text=True)
+    dead, living = int(finished.stdout), os.getpid()
+    cache = build / "cache"
+    names = [f".new-{'a' * 12}-{dead}-1", f".trash-{'b' * 12}-{dead}-2", f".new-{'c' * 12}-{living}-3",
+             "a" * 64, ".new-garbled"]
+    for name in names:
+        (cache / name).mkdir(parents=True)
+    assert [path.name for path in ngspice.sweep_scratch(cache)] == sorted(names[:2])
+    assert sorted(path.name for path in cache.iterdir()) == sorted(names[2:])

@@ -448,6 +448,16 @@ def test_huge_point_count(simulate, tmp_path, name):
                     "bytes")
 
 
+@pytest.mark.parametrize("points, shown", [(99999999999, "99999999999"), (3, "3")])
+def test_unpadded_point_count_beyond_its_vectors(tmp_path, points, shown):
+    header = ("Title: short vectors\nDate: today\nPlotname: DC transfer characteristic\n"
+              f"Flags: real unpadded\nNo. Variables: 2\nNo. Points: {points}\n"
+              "Variables:\n\t0\tv-sweep\tvoltage dims=2\n\t1\tv(out)\tvoltage dims=1\nBinary:\n")
+    target = tmp_path / "short.raw"
+    target.write_bytes(header.encode() + np.array([0.0, 1.0, 0.5]).astype("<f8").tobytes())
+    assert_rejected(target, "line 6 ", f"No. Points {shown}", "longest vector")
+
+
 def test_huge_variable_count(simulate, tmp_path):
     run = simulate("raw_dc.sp")
     target = edit(run.path("raw_dc_binary.raw"), rb"No\. Variables: \d+",

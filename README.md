@@ -54,11 +54,13 @@ Raw files are cached under `build/cache/`, keyed by the rendered deck, the ngspi
 
 ## 4 Run configuration
 
-A run configuration holds one `[liberty]` table and an optional `[liberty.reference]` table. It is read whole before any ngspice run, and an unknown key or table, an empty list or a value out of range stops the command with an error naming the file and the key. Nothing under `build/` changes before the configuration has been read.
+A run configuration holds one `[liberty]` table and an optional `[liberty.reference]` table. It is read whole before any ngspice run, and an unknown key or table, an empty list or a value out of range stops the command with an error naming the file and the key. Apart from the lock file, nothing under `build/` changes before the configuration has been read. A delivered library replaces the one in `build/lib/` only after it has passed its own checks, so a failed run leaves the previous library whole.
+
+The keys are listed in the following table.
 
 | key | holds | rule |
 |---|---|---|
-| `signoff` | the signoff configuration (a stem under `signoff/`) that judges these libraries | the file must exist; the reference names another one |
+| `signoff` | the signoff configuration (a stem under `signoff/`) that judges these libraries | the file must exist, and the reference names another one |
 | `cells` | cell names | built cells only, each once |
 | `lengths_um` | nMOS lengths | whole nanometres, 0.15 to 1.0 µm and inside a model bin of every device drawn at that length |
 | `supplies_v` | supplies | whole millivolts in (0, 1.95] V |
