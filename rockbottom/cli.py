@@ -160,7 +160,7 @@ def index_misses(data: liberty.LibraryData, omissions) -> list:
     unlisted = {name: group for name, group in missed.items()
                 if corner not in omissions.corners and (name, corner) not in omissions.cells}
     if unlisted:
-        rows = "; ".join(f"{data.spec.signoff or 'CONFIG'}:liberty:{name}/{corner}/present ({group.label} {group.missed.table} "
+        rows = "; ".join(f"{data.spec.signoff}:liberty:{name}/{corner}/present ({group.label} {group.missed.table} "
                          f"{group.missed.error_pct:+.2f}% at {group.missed.at[0]:.4g} s, {group.missed.at[1]:.4g} F)"
                          for name, group in unlisted.items())
         raise liberty.LibertyError(f"{data.spec.name}: tables of {len(unlisted)} cells miss bilinear interpolation "

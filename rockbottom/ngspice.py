@@ -20,7 +20,7 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
-from . import kit
+from . import kit, lock
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "decks"
@@ -245,16 +245,6 @@ def scratch_name(purpose: str, key: str) -> str:
 SCRATCH = re.compile(r"\.(new|trash)-[0-9a-f]{12}-(\d+)-\d+")
 
 
-def _process_alive(pid: int) -> bool:
-    try:
-        os.kill(pid, 0)
-    except ProcessLookupError:
-        return False
-    except PermissionError:
-        return True
-    return True
-
-
 def sweep_scratch(cache: Path) -> list:
     """Removes scratch folders left in cache/ by processes that were killed while placing an entry."""
     removed = []
@@ -262,7 +252,7 @@ def sweep_scratch(cache: Path) -> list:
         return removed
     for path in sorted(cache.iterdir()):
         match = SCRATCH.fullmatch(path.name)
-        if match and path.is_dir() and not _process_alive(int(match.group(2))):
+        if match and path.is_dir() and lock.started(int(match.group(2))) is None:
             shutil.rmtree(path, ignore_errors=True)
             removed.append(path)
     return removed

@@ -54,7 +54,7 @@ Raw files are cached under `build/cache/`, keyed by the rendered deck, the ngspi
 
 ## 4 Run configuration
 
-A run configuration holds one `[liberty]` table and an optional `[liberty.reference]` table. It is read whole before any ngspice run, and an unknown key or table, an empty list or a value out of range stops the command with an error naming the file and the key. Apart from the lock file, nothing under `build/` changes before the configuration has been read. A delivered library replaces the one in `build/lib/` only after it has passed its own checks, so a failed run leaves the previous library whole.
+A run configuration holds one `[liberty]` table and an optional `[liberty.reference]` table. It is read whole before any ngspice run, and an unknown key or table, an empty list or a value out of range stops the command with an error naming the file and the key. Apart from the lock file, nothing under `build/` changes before the configuration has been read. A delivered library replaces the one in `build/lib/` only after it has passed its own checks. A library whose tables miss without a pending row is removed instead, so that no stale library can be signed off.
 
 The keys are listed in the following table.
 
