@@ -11,7 +11,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import cells, config, kit, liberty, lock, measure, ngspice, plots, raw, refine
+from . import cells, config, interp, kit, liberty, lock, measure, ngspice, plots, raw, refine, tables
 from .deliver import DeliverError, check_abc_reads, check_delivered, delivered_text, read_omissions
 
 ROOT = ngspice.ROOT
@@ -20,7 +20,6 @@ CI_CONFIG = ROOT / "configs" / "ci.toml"
 PENDING = ROOT / "signoff" / "pending"
 
 NOT_BUILT = {
-    "tables": "rb:tables:devices",
     "fit": "rb:fit",
     "energy": "rb:energy:model",
     "timing": "rb:timing:adder",
@@ -98,6 +97,26 @@ def stage_cells(args) -> None:
             cells.write_variant(variant.cell, variant.lnmos, build() / "netlists",
                                 kit_named=variant.subckt.startswith(kit.KIT_PREFIX))
     _say(f"wrote cell netlists under {_shown(build() / 'netlists')}")
+
+
+def stage_tables(args) -> None:
+    chosen = [tables.flavour(name) for name in (args.flavour or tables.FLAVOURS)]
+    workers = _workers(args.jobs)
+    folder = tables.tables_dir()
+    _say(f"sweeping {len(chosen)} device flavours on {workers} workers")
+    grid = tables.GRID
+    jobs = [tables.sweep_job(item, grid) for item in chosen]
+    results = ngspice.run_all(jobs, workers, label="tables")
+
+    # One flavour in memory at a time; a table takes up to 0.6 GB
+    for item, job, result in zip(chosen, jobs, results):
+        table = tables.derive(item, result.files, grid)
+        written = tables.write(table, ngspice.cache_key(job.deck), folder)
+        picture = plots.device_curves(table, build() / "reports" / "tables" / f"{item.name}.png")
+        points = table.stored["id_w"].size
+        _say(f"{item.name}: {len(table.lengths)} lengths by {len(item.widths)} widths, {points} points, "
+             f"described in {', '.join(_shown(path) for path in written)}, curves in {_shown(picture)}")
+        del table
 
 
 def stage_liberty(args) -> None:
@@ -178,6 +197,9 @@ def stage_check(args) -> None:
     if args.what == "offgrid":
         from . import offgrid
         sys.exit(offgrid.main(args))
+    if args.what == "devices":
+        from . import tablecheck
+        sys.exit(tablecheck.main(args))
     from . import checks
     sys.exit(checks.main(args))
 
@@ -193,10 +215,11 @@ def build() -> Path:
 def job(args, path: Path, fresh: bool) -> None:
     _specs(path)
     if fresh:
-        for name in ("netlists", "lib", "liberty"):
+        for name in ("tables", "netlists", "lib", "liberty"):
             shutil.rmtree(build() / name, ignore_errors=True)
     args.config = path
-    steps = [("liberty", stage_liberty)]
+    args.flavour = []
+    steps = [("tables", stage_tables), ("liberty", stage_liberty)]
     for name, step in steps:
         start = time.monotonic()
         step(args)
@@ -222,6 +245,11 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("cell", nargs="*")
     command.set_defaults(func=stage_cells)
 
+    command = sub.add_parser("tables", help="sweep the device flavours and write gm/ID and C-V tables")
+    command.add_argument("--jobs", type=int)
+    command.add_argument("flavour", nargs="*", help=f"one of {', '.join(tables.FLAVOURS)}; all when none is given")
+    command.set_defaults(func=stage_tables)
+
     command = sub.add_parser("liberty", help="characterise and write Liberty")
     command.add_argument("--config", type=Path, default=DEFAULT_CONFIG)
     command.add_argument("--jobs", type=int)
@@ -232,9 +260,11 @@ def parser() -> argparse.ArgumentParser:
         command.set_defaults(func=stage_not_built, stage=name)
 
     command = sub.add_parser("check", help="own checks that signoff runs as benches")
-    command.add_argument("what", choices=["pincap", "leakage", "offgrid"])
+    command.add_argument("what", choices=["pincap", "leakage", "offgrid", "devices"])
     command.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     command.add_argument("--jobs", type=int)
+    command.add_argument("--summary", type=Path, default=None,
+                         help="also write the committed summary of the device check here")
     command.set_defaults(func=stage_check)
 
     command = sub.add_parser("all", help="the main job on configs/default.toml")
@@ -247,7 +277,7 @@ def parser() -> argparse.ArgumentParser:
     return top
 
 
-WRITERS = {"liberty", "all", "ci"}
+WRITERS = {"tables", "liberty", "all", "ci"}
 READERS = {"check"}
 
 
@@ -266,7 +296,8 @@ def main(argv=None) -> int:
         with holding(args):
             args.func(args)
     except (cells.CellError, config.ConfigError, kit.KitError, liberty.LibertyError, lock.LockError,
-            ngspice.NgspiceError, ngspice.DeckError, raw.RawError, measure.MeasureError, DeliverError) as error:
+            ngspice.NgspiceError, ngspice.DeckError, raw.RawError, measure.MeasureError, DeliverError,
+            tables.TableError, interp.InterpolationError) as error:
         print(f"rockbottom {args.command}: {error}", file=sys.stderr)
         return 1
     return 0

@@ -69,6 +69,14 @@ def render(template: str, values: dict, name: str = "template") -> str:
     return text
 
 
+def save_lines(vectors: list, per_line: int = 40) -> str:
+    """save commands of a control block; a single line of thousands of vectors is ignored by ngspice."""
+    if not vectors:
+        raise DeckError("no vector to save")
+    return "\n".join("save " + " ".join(vectors[start:start + per_line])
+                     for start in range(0, len(vectors), per_line))
+
+
 def template(name: str) -> str:
     path = DECKS / name
     if not path.is_file():
@@ -338,6 +346,11 @@ def run(job: Job, use_cache: bool = True) -> Result:
 
         folder, seconds = simulate(job, key)
         place(entry, folder, job, key)
+
+        # The run folder keeps its deck and log; the outputs live in the cache
+        # only, so a copy of build/ for a planted fault stays small.
+        for name in job.outputs:
+            (folder / name).unlink(missing_ok=True)
     return Result(job, folder, files, seconds, False)
 
 

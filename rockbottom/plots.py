@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import liberty  # noqa: E402
+from . import liberty, tables  # noqa: E402
 
 
 def library_tables(data: "liberty.LibraryData", path: Path) -> Path:
@@ -71,6 +71,81 @@ def offgrid_errors(points: list, limits: dict, title: str, path: Path) -> Path:
         figure.colorbar(shown, ax=axis)
     figure.suptitle(title)
     figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+    return path
+
+
+FLAVOUR_COLOURS = ("tab:blue", "tab:orange", "tab:green", "tab:red", "tab:purple", "tab:brown")
+
+
+def device_errors(counts: dict, edges: tuple, limit: float, title: str, path: Path) -> Path:
+    """Points per error bin, one bar per flavour side by side, on equal-width bins labelled by their edges.
+
+    counts maps each flavour to its counts in the bins of edges and one more
+    bin above the last edge.
+    """
+    bins = len(edges)
+    for flavour, values in counts.items():
+        if len(values) != bins:
+            raise ValueError(f"{flavour}: {len(values)} bin counts for {bins} bins")
+    figure, axis = plt.subplots(figsize=(10, 4.6), layout="constrained")
+    share = 0.84 / max(len(counts), 1)
+    for number, (flavour, values) in enumerate(counts.items()):
+        shown = np.array(values, dtype=float)
+        axis.bar(np.arange(bins) + 0.08 + share * (number + 0.5), np.where(shown > 0, shown, np.nan), share,
+                 color=FLAVOUR_COLOURS[number % len(FLAVOUR_COLOURS)], label=flavour)
+
+    # Limit placed on the equal-width scale between the edges around it
+    position = float(np.interp(limit, edges, np.arange(len(edges)))) if limit <= edges[-1] else float(bins)
+    axis.axvline(position, color="k", linestyle="--", lw=1.2, label=f"limit {limit:g}%")
+
+    axis.set_yscale("log")
+    axis.yaxis.set_major_formatter(matplotlib.ticker.FormatStrFormatter("%g"))
+    axis.set_ylim(0.6, None)
+    axis.set_xlim(0, bins)
+    axis.set_xticks(np.arange(bins + 1), [f"{edge:g}" for edge in edges] + [""])
+    axis.set_xlabel(f"error (%), the last bar holds errors over {edges[-1]:g}%")
+    axis.set_ylabel("points")
+    axis.grid(True, axis="y", which="both", alpha=0.3)
+    axis.legend(fontsize=8, loc="upper left", bbox_to_anchor=(1.01, 1))
+    axis.set_title(title, fontsize=10)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+    return path
+
+
+def device_curves(table, path: Path, vds: float = 0.4, vsb: float = 0.0) -> Path:
+    """gm/ID and drain current per um against gate bias, one column per width and one line per length."""
+    for name, value, axis in (("VDS", vds, table.vds), ("VSB", vsb, table.vsb)):
+        if np.min(np.abs(np.asarray(axis) - value)) > 1e-9:
+            raise tables.TableError(f"{table.flavour.name}: {name} {value:g} V is not a grid point of the table")
+    flavour = table.flavour
+    widths = flavour.widths
+    pmos = flavour.polarity == "p"
+    gate, drain, body = ("VSG", "VSD", "VBS") if pmos else ("VGS", "VDS", "VSB")
+
+    figure, axes = plt.subplots(2, len(widths), figsize=(4.2 * len(widths), 7.4), squeeze=False,
+                                layout="constrained", sharex=True)
+    norm = matplotlib.colors.Normalize(float(table.lengths[0]), float(table.lengths[-1]))
+    for column, width in enumerate(widths):
+        for length in table.lengths:
+            colour = plt.cm.viridis(norm(length))
+            gm_id = table.lookup("gm_id", length, width, table.vgs, vds, vsb)
+            current = table.lookup("id_w", length, width, table.vgs, vds, vsb)
+            axes[0][column].plot(table.vgs, gm_id, color=colour, lw=1)
+            axes[1][column].plot(table.vgs, np.abs(current), color=colour, lw=1)
+        axes[0][column].set_title(f"W {width:g} um")
+        axes[0][column].set_ylabel("gm/ID (1/V)")
+        axes[1][column].set_yscale("log")
+        axes[1][column].set_ylabel(f"{'|ID|' if pmos else 'ID'}/W (A/um)")
+        axes[1][column].set_xlabel(f"{gate} (V)")
+        for row in (0, 1):
+            axes[row][column].grid(True, which="both", alpha=0.3)
+    figure.colorbar(plt.cm.ScalarMappable(cmap="viridis", norm=norm), ax=axes, label="L (um)", shrink=0.6)
+    figure.suptitle(f"{flavour.name} at {drain} {vds:g} V, {body} {vsb:g} V")
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=110)
     plt.close(figure)

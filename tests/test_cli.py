@@ -2,9 +2,11 @@
 # test_cli.py  cells whose tables miss the index rule
 # ---------------------------------------------------------------------------
 
+import json
+
 import pytest
 
-from rockbottom import cli, liberty, refine
+from rockbottom import cli, liberty, ngspice, refine, tables
 from rockbottom.deliver import Omissions
 from rockbottom.measure import FALL, RISE
 
@@ -148,3 +150,42 @@ def test_library_that_abc_refuses_keeps_the_old_one(monkeypatch, tmp_path):
     assert cli.main(["liberty", "--config", str(cli.CI_CONFIG), "--jobs", "1"]) == 1
     assert (lib / "rb_hd_ln150__tt_025C_0v40.lib").read_text() == "old library\n"
     assert sorted(path.name for path in lib.iterdir()) == ["candidate", "rb_hd_ln150__tt_025C_0v40.lib"]
+
+
+# ---------------------------------------------------------------------------
+# Device tables stage
+# ---------------------------------------------------------------------------
+
+SMALL_GRID = tables.Grid((-0.2, 0.4, 0.2), ((0.0, 0.4, 0.2), (0.005, 0.015, 0.005)), (0.0, 0.1),
+                         lengths=(0.15, 0.18))
+
+
+def test_tables_stage_writes_description_and_curves(monkeypatch, tmp_path):
+    monkeypatch.setenv("ROCKBOTTOM_BUILD", str(tmp_path / "build"))
+    monkeypatch.setattr(tables, "GRID", SMALL_GRID)
+    assert cli.main(["tables", "--jobs", "1", "nfet_01v8"]) == 0
+
+    folder = tmp_path / "build" / "tables"
+    description = json.loads((folder / "nfet_01v8.json").read_text())
+    assert description["lengths_um"] == [0.15, 0.18]
+    assert description["widths_um"] == [0.42, 0.65, 1.0]
+    job = tables.sweep_job(tables.FLAVOURS["nfet_01v8"], SMALL_GRID)
+    assert description["sweep_key"] == ngspice.cache_key(job.deck)
+    rows = (folder / "nfet_01v8_junction.csv").read_text().splitlines()
+    assert rows[0].startswith("reverse_v,") and len(rows) == 1 + SMALL_GRID.vds.size
+    assert (tmp_path / "build" / "reports" / "tables" / "nfet_01v8.png").stat().st_size > 0
+
+    # The look-up derives the same table again from the cache
+    monkeypatch.setattr(tables, "_derived", {})
+    derived = tables.derive(tables.FLAVOURS["nfet_01v8"], ngspice.run(job).files, SMALL_GRID)
+    for quantity in tables.QUANTITIES:
+        assert tables.lookup("nfet_01v8", quantity, L=0.165, W=0.65, VGS=0.1, VDS=0.3, VSB=0.05) == \
+            derived.lookup(quantity, 0.165, 0.65, 0.1, 0.3, 0.05)
+
+
+def test_tables_stage_refuses_an_unknown_flavour(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("ROCKBOTTOM_BUILD", str(tmp_path / "build"))
+    assert cli.main(["tables", "nokit"]) == 1
+    assert "no device flavour 'nokit'" in capsys.readouterr().err
+    assert not (tmp_path / "build" / "tables").exists()
+    assert not (tmp_path / "build" / "cache").exists()

@@ -8,10 +8,11 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from rockbottom import libparse
-from rockbottom.interp import InterpolationError, bilinear, interval
+from rockbottom.interp import InterpolationError, bilinear, brackets, interval, multilinear
 
 CASES = Path(__file__).parent / "cases"
 
@@ -181,3 +182,112 @@ def test_opensta_table_values(tmp_path):
         expected = bilinear(index_1, index_2, values, STA_SLEW, STA_LOAD)
         rounding = 0.5 * 10 ** -DIGITS + STA_FLOAT_RTOL * abs(expected)
         assert reported[key] == pytest.approx(expected, rel=0, abs=rounding), name
+
+
+# ---------------------------------------------------------------------------
+# Device tables: brackets and multilinear look-up
+# ---------------------------------------------------------------------------
+
+AXIS = [0.15, 0.18, 0.25, 0.40]
+
+# Corners t[i, j, k] of one cell, distinct primes
+CELL = np.array([[[1.0, 2.0], [3.0, 5.0]], [[7.0, 11.0], [13.0, 17.0]]])
+CELL_AXES = [[0.0, 4.0], [10.0, 20.0], [-1.0, 1.0]]
+
+
+def test_brackets_hand_values():
+    lower, share = brackets(AXIS, [0.15, 0.165, 0.18, 0.2325, 0.25, 0.3625, 0.40], "L")
+    assert list(lower) == [0, 0, 1, 1, 2, 2, 2]
+    assert share == pytest.approx([0.0, 0.5, 0.0, 0.75, 0.0, 0.75, 1.0], rel=1e-12, abs=1e-15)
+
+
+def test_brackets_keep_the_query_shape():
+    lower, share = brackets(AXIS, [[0.165], [0.3625]], "L")
+    assert lower.shape == share.shape == (2, 1)
+    assert lower[:, 0].tolist() == [0, 2]
+
+
+@pytest.mark.parametrize("value", [0.15 - 1e-12, 0.40 + 1e-12, -math.inf, math.inf])
+def test_brackets_outside_the_axis(value):
+    with pytest.raises(InterpolationError, match="^L: "):
+        brackets(AXIS, [0.2, value], "L")
+
+
+def test_brackets_query_not_finite():
+    with pytest.raises(InterpolationError, match="L: a query is not finite"):
+        brackets(AXIS, [0.2, math.nan], "L")
+
+
+def test_edge_on_a_grid_point_closes_both_brackets():
+    edges = (0.18, 0.25)
+    lower, share = brackets(AXIS, [0.179, 0.18, 0.181, 0.249, 0.25, 0.251], "L", edges)
+    assert list(lower) == [0, 1, 1, 1, 2, 2]
+    assert share[1] == share[4] == 0.0
+
+
+@pytest.mark.parametrize("value", [0.18 + 1e-9, 0.2, 0.25 - 1e-9])
+def test_edge_inside_a_bracket_is_refused(value):
+    with pytest.raises(InterpolationError, match="across the model bin edge at 0.2"):
+        brackets(AXIS, [0.16, value], "L", (0.2,))
+
+
+def test_edge_inside_a_bracket_leaves_its_grid_points():
+    lower, share = brackets(AXIS, [0.18, 0.25, 0.16, 0.3], "L", (0.2,))
+    assert list(lower) == [1, 2, 0, 2]
+    assert share[0] == share[1] == 0.0
+
+
+def test_edge_inside_the_last_bracket_leaves_the_top_point():
+    lower, share = brackets(AXIS, [0.25, 0.40], "L", (0.3,))
+    assert list(lower) == [2, 2]
+    assert list(share) == [0.0, 1.0]
+
+
+def test_edges_beyond_the_axis_are_ignored():
+    lower, share = brackets(AXIS, [0.16, 0.39], "L", (0.1, 0.5))
+    assert list(lower) == [0, 2]
+
+
+def test_multilinear_hand_value():
+    # Shares 0.25, 0.5 and 0.75: along k 1.75 4.5 10 16, along j 3.125 13, along i 5.59375
+    assert multilinear(CELL, CELL_AXES, [1.0, 15.0, 0.5], ["i", "j", "k"]) == pytest.approx(5.59375, rel=1e-12)
+
+
+@pytest.mark.parametrize("x, y", [(1.5, 15.0), (4.25, 50.0), (1.25, 70.0), (3.5, 20.0), (5.0, 80.0)])
+def test_multilinear_in_two_axes_is_bilinear(x, y):
+    expected = bilinear(INDEX_1, INDEX_2, VALUES, x, y)
+    found = multilinear(VALUES, [INDEX_1, INDEX_2], [x, y], ["index_1", "index_2"])
+    assert found == pytest.approx(expected, rel=1e-12, abs=0)
+
+
+def test_multilinear_broadcasts():
+    x = np.array([[1.5], [4.25], [5.0]])
+    y = np.array([15.0, 80.0])
+    found = multilinear(VALUES, [INDEX_1, INDEX_2], [x, y], ["index_1", "index_2"])
+    assert found.shape == (3, 2)
+    for i in range(3):
+        for j in range(2):
+            assert found[i, j] == pytest.approx(bilinear(INDEX_1, INDEX_2, VALUES, x[i, 0], y[j]), rel=1e-12)
+
+
+def test_multilinear_edges_per_axis():
+    with pytest.raises(InterpolationError, match="j: .*bin edge"):
+        multilinear(CELL, CELL_AXES, [1.0, 15.0, 0.5], ["i", "j", "k"], [(), (12.0,), ()])
+    assert multilinear(CELL, CELL_AXES, [1.0, 10.0, 0.5], ["i", "j", "k"], [(), (12.0,), ()]) \
+        == pytest.approx(0.75 * 1.75 + 0.25 * 10.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("table, axes", [
+    (CELL[:, :, :1], CELL_AXES),
+    (CELL, [[0.0, 4.0], [10.0, 20.0], [-1.0, 0.0, 1.0]]),
+    (CELL[0], CELL_AXES),
+    (CELL, CELL_AXES[:2]),
+    (np.where(CELL == 13.0, math.nan, CELL), CELL_AXES),
+    (np.where(CELL == 17.0, math.inf, CELL), CELL_AXES),
+    (CELL, [[0.0, 4.0], [20.0, 10.0], [-1.0, 1.0]]),
+    (CELL, [[0.0, 4.0], [10.0, 10.0], [-1.0, 1.0]]),
+    (CELL, [[0.0, 4.0], [10.0, 20.0], [-1.0, math.nan]]),
+])
+def test_multilinear_garbled_input(table, axes):
+    with pytest.raises(InterpolationError):
+        multilinear(table, axes, [1.0, 15.0, 0.5], ["i", "j", "k"])

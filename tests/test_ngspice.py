@@ -254,12 +254,17 @@ def test_second_run_is_cached(divider, build, monkeypatch):
     assert first.folder == build / "runs" / f"divider-{key[:12]}"
     assert first.files[RAW] == build / "cache" / key / RAW
     assert raw.read(first.files[RAW])[0]["v(mid)"][0] == pytest.approx(MID_VOLTS, rel=1e-12, abs=0)
+    placed = first.files[RAW].read_bytes()
+
+    # The run folder keeps deck and log; its outputs live in the cache only
+    assert (first.folder / "deck.log").is_file()
+    assert not (first.folder / RAW).exists()
 
     commands = spy_on_subprocess(monkeypatch)
     second = run(job)
     assert second.cached
     assert second.seconds == 0.0
-    assert second.files[RAW].read_bytes() == (first.folder / RAW).read_bytes()
+    assert second.files[RAW].read_bytes() == placed
     assert not any("-b" in command for command in commands)
 
 

@@ -1,0 +1,436 @@
+# ---------------------------------------------------------------------------
+# test_tablecheck.py  device off-grid check against hand values
+# ---------------------------------------------------------------------------
+
+import csv
+import dataclasses
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from rockbottom import cli, plots, tablecheck, tables
+from rockbottom.checks import CheckError
+from rockbottom.tablecheck import LAST, Bias, Outcome, Point, Route
+
+LIMITS = {quantity: 5.0 for quantity in tablecheck.COMPARED}
+BIAS   = Bias(0.175, 1, 0.31, 0.41, 0.15)
+
+
+def point(table: float, direct: float, quantity: str = "gm_id", flavour: str = "nfet_01v8",
+          bias: Bias = BIAS) -> Point:
+    return Point(flavour, quantity, bias, 0.65, table, direct)
+
+
+# ---------------------------------------------------------------------------
+# Points
+# ---------------------------------------------------------------------------
+
+def flavour_axes(name: str) -> dict:
+    return tablecheck.grid_axes(tables.flavour(name))
+
+
+@pytest.mark.parametrize("name", list(tables.FLAVOURS))
+def test_drawn_points(name):
+    axes = flavour_axes(name)
+    points = tablecheck.draw_points(axes)
+    assert points == tablecheck.draw_points(axes)
+    assert len(points) == tablecheck.POINTS
+    tablecheck.check_points(points, axes)
+
+    for axis_name in tablecheck.AXES:
+        axis = axes[axis_name]
+        values = np.array([getattr(item, axis_name) for item in points])
+        assert np.all((values > axis[0]) & (values < axis[-1]))
+        upper = np.searchsorted(axis, values)
+        share = (values - axis[upper - 1]) / (axis[upper] - axis[upper - 1])
+        assert np.all((share >= tablecheck.MARGIN - 1e-9) & (share <= 1 - tablecheck.MARGIN + 1e-9))
+        assert np.count_nonzero(values > axis[-2]) >= LAST
+    assert sum(item.VGS < tablecheck.SUBTHRESHOLD_VGS for item in points) >= len(points) / 2
+    assert {item.width for item in points} == {0, 1, 2}
+
+
+def test_other_seed_other_points():
+    axes = flavour_axes("nfet_01v8")
+    assert tablecheck.draw_points(axes, seed=2) != tablecheck.draw_points(axes)
+
+
+def test_too_few_points():
+    axes = flavour_axes("nfet_01v8")
+    least = len(tablecheck.AXES) * LAST + tablecheck.SUBTHRESHOLD_EXTRA
+    tablecheck.check_points(tablecheck.draw_points(axes, count=least), axes)
+    with pytest.raises(CheckError, match="cannot hold"):
+        tablecheck.draw_points(axes, count=least - 1)
+
+
+SMALL = {"L": np.array([0.15, 0.2, 0.3]), "VGS": np.array([0.0, 0.5, 1.0]), "VDS": np.array([0.0, 0.4, 1.2]),
+         "VSB": np.array([0.0, 0.1, 0.3])}
+
+
+def placed(in_last: dict, count: int = 2 * LAST) -> list:
+    """Points at the middle of the last interval of each axis for the first in_last[axis], else of the first."""
+    points = []
+    for number in range(count):
+        values = {}
+        for name, axis in SMALL.items():
+            low = axis.size - 2 if number < in_last.get(name, LAST) else 0
+            values[name] = float((axis[low] + axis[low + 1]) / 2)
+        points.append(Bias(values["L"], 0, values["VGS"], values["VDS"], values["VSB"]))
+    return points
+
+
+@pytest.mark.parametrize("name", tablecheck.AXES)
+def test_last_interval_count(name):
+    tablecheck.check_points(placed({}), SMALL)
+    with pytest.raises(CheckError, match=f"{LAST - 1} off-grid points lie in the last {name} interval"):
+        tablecheck.check_points(placed({name: LAST - 1}), SMALL)
+
+
+@pytest.mark.parametrize("name", tablecheck.AXES)
+@pytest.mark.parametrize("value, message", [
+    (lambda axis: axis[1], "on a"),
+    (lambda axis: axis[1] + 1e-10, "on a"),
+    (lambda axis: axis[0], "outside"),
+    (lambda axis: axis[-1], "outside"),
+    (lambda axis: axis[0] - 0.01, "outside"),
+    (lambda axis: axis[-1] + 0.01, "outside"),
+])
+def test_point_on_or_outside_the_grid(name, value, message):
+    points = placed({})
+    points[-1] = dataclasses.replace(points[-1], **{name: float(value(SMALL[name]))})
+    with pytest.raises(CheckError, match=f"{message} .*{name} grid"):
+        tablecheck.check_points(points, SMALL)
+
+
+# ---------------------------------------------------------------------------
+# Error of a point
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("quantity, table, direct, expected", [
+    ("id_w",     1.05e-9,   1e-9,      5.0),
+    ("id_w",     -1.05e-9,  -1e-9,     5.0),
+    ("id_w",     1.09e-17,  0.99e-17,  10.0),             # below the 0.01 fA floor
+    ("id_w",     1.11e-17,  1.01e-17,  10 / 1.01),        # above it
+    ("junction", 1.09e-17,  0.99e-17,  10.0),
+    ("junction", 1.11e-17,  1.01e-17,  10 / 1.01),
+    ("junction", 1e-18,     0.0,       10.0),
+    ("cgg",      5.445e-17, 4.95e-17,  100 * 0.495 / 5),  # below the 0.05 fF floor
+    ("cgd",      5.555e-17, 5.05e-17,  10.0),             # above it
+    ("cgs",      -4.95e-17, 0.0,       99.0),
+    ("cdd",      1.1e-15,   1e-15,     10.0),
+    ("gm_id",    1.1e-20,   1e-20,     10.0),             # no floor
+    ("gds",      0.9e-20,   1e-20,     10.0),
+    ("gds",      2e-30,     1e-30,     100.0),
+])
+def test_error_against_hand_values(quantity, table, direct, expected):
+    assert point(table, direct, quantity).error_pct == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("quantity", ["gm_id", "gds"])
+def test_no_reference_without_a_floor(quantity):
+    with pytest.raises(CheckError, match="cannot serve as a reference"):
+        point(1e-20, 0.0, quantity).error_pct
+
+
+@pytest.mark.parametrize("table, direct", [(math.nan, 1.0), (1.0, math.nan), (math.inf, 1.0), (1.0, -math.inf)])
+def test_non_finite_value(table, direct):
+    with pytest.raises(CheckError, match="not finite"):
+        point(table, direct).error_pct
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_of_unequal_errors(order):
+    points = [point(1.03, 1.0, "gm_id", "nfet_01v8"), point(0.96, 1.0, "gm_id", "nfet_01v8"),
+              point(1.02, 1.0, "gm_id", "pfet_01v8"), point(1.5, 1.0, "gds", "nfet_01v8"),
+              point(1.01, 1.0, "gds", "pfet_01v8")][::order]
+    assert tablecheck.worst(points, "gm_id").error_pct == pytest.approx(4.0, rel=1e-9, abs=0)
+    assert tablecheck.worst(points, "gm_id", "pfet_01v8").error_pct == pytest.approx(2.0, rel=1e-9, abs=0)
+    assert tablecheck.worst(points, "gds").error_pct == pytest.approx(50.0, rel=1e-9, abs=0)
+    assert tablecheck.worst(points, "gds", "pfet_01v8").error_pct == pytest.approx(1.0, rel=1e-9, abs=0)
+    assert tablecheck.worst(points, flavour="pfet_01v8").quantity == "gm_id"
+    assert tablecheck.worst(points).quantity == "gds"
+
+
+def test_worst_of_nothing():
+    points = [point(1.03, 1.0, "gm_id", "nfet_01v8")]
+    with pytest.raises(CheckError, match="no cgg point"):
+        tablecheck.worst(points, "cgg")
+    with pytest.raises(CheckError, match="of pfet_01v8"):
+        tablecheck.worst(points, "gm_id", "pfet_01v8")
+    with pytest.raises(CheckError, match="was compared"):
+        tablecheck.worst([])
+
+
+def test_worst_of_a_non_finite_point():
+    with pytest.raises(CheckError, match="not finite"):
+        tablecheck.worst([point(1.03, 1.0), point(math.nan, 1.0)], "gm_id")
+
+
+# ---------------------------------------------------------------------------
+# Direct values
+# ---------------------------------------------------------------------------
+
+# Device values of one instance as ngspice reports them (A, S, F)
+READ = {"id": 2e-9, "gm": 5e-8, "gds": 3e-10, "cgg": 4e-16, "cgs": -1e-16, "cgd": -5e-17, "cdd": 2e-16,
+        "cgso": 2e-17, "cgdo": 3e-17, "cgbo": 1e-17, "capbd": 6e-17, "ibd": -4e-15}
+HAND = {"id_w": 2e-9, "gm_id": 25.0, "gds": 3e-10, "cgg": 4.6e-16, "cgs": 1.2e-16, "cgd": 8e-17, "cdd": 2.9e-16,
+        "junction": 4e-15}
+
+
+def raw_file(path: Path, flavour: tables.Flavour, left_out: str | None = None) -> Path:
+    """ASCII raw file of one operating point holding instance x000, without one vector if asked."""
+    names = []
+    for name in tablecheck.SAVED:
+        if name != left_out:
+            vector = f"@m.x000.m{flavour.device}[{name}]"
+            names.append((f"i({vector})" if name in ("id", "ibd") else vector, READ[name]))
+    lines = ["Title: hand", "Date: none", "Plotname: Operating Point", "Flags: real",
+             f"No. Variables: {len(names)}", "No. Points: 1", "Variables:"]
+    lines += [f"\t{number}\t{name}\tnotype" for number, (name, _) in enumerate(names)]
+    lines += ["Values:", f" 0\t{names[0][1]:.15e}"] + [f"\t{value:.15e}" for _, value in names[1:]]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("name", ["nfet_01v8", "pfet_01v8_hvt"])
+def test_direct_values_by_hand(tmp_path, name):
+    flavour = tables.flavour(name)
+    found = tablecheck.direct_values(flavour, raw_file(tmp_path / "direct.raw", flavour), "000")
+    assert found == pytest.approx(HAND, rel=1e-12, abs=0)
+
+
+@pytest.mark.parametrize("name", tablecheck.SAVED)
+def test_direct_values_lacking_a_vector(tmp_path, name):
+    flavour = tables.flavour("nfet_01v8")
+    path = raw_file(tmp_path / "direct.raw", flavour, left_out=name)
+    with pytest.raises(CheckError, match=rf"lacks .*\[{name}\]"):
+        tablecheck.direct_values(flavour, path, "000")
+
+
+def test_direct_values_of_another_instance(tmp_path):
+    flavour = tables.flavour("nfet_01v8")
+    with pytest.raises(CheckError, match="lacks"):
+        tablecheck.direct_values(flavour, raw_file(tmp_path / "direct.raw", flavour), "001")
+
+
+# ---------------------------------------------------------------------------
+# Second routes
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("table, second, expected", [(1.05e-15, 1e-15, 5.0), (0.95e-9, 1e-9, 5.0),
+                                                     (3e-9, 2e-9, 50.0), (2e-9, 3e-9, 100 / 3)])
+def test_route_error(table, second, expected):
+    assert Route("nfet_01v8", "cgg_ac", table, second).error_pct == pytest.approx(expected, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("table, second", [(1e-15, 0.0), (1e-15, -1e-15), (1e-15, math.nan), (math.inf, 1e-15)])
+def test_route_without_a_value(table, second):
+    with pytest.raises(CheckError, match="second route gave"):
+        Route("pfet_01v8", "gm_difference", table, second).error_pct
+
+
+# ---------------------------------------------------------------------------
+# Report
+# ---------------------------------------------------------------------------
+
+# Errors in % of the hand-made points, one list per flavour, given to every
+# quantity.  The direct value is 100 and the errors are exact binary
+# fractions, so 5.0 and 100.0 land exactly on their bin edges.
+ERRORS = {"nfet_01v8": [0.0, 0.0625, 0.09375, 0.125, 5.0, 6.25], "pfet_01v8": [0.75, 5.0, 100.0, 150.0]}
+HAND_BINS = {"0 to 0.1": 3, "0.1 to 0.2": 1, "0.5 to 1": 1, "4 to 5": 2, "5 to 10": 1, "50 to 100": 1,
+             "over 100": 1}
+
+
+def outcome(errors: dict = ERRORS, quantities=tablecheck.COMPARED) -> Outcome:
+    points, routes = [], []
+    for flavour, values in errors.items():
+        for number, error in enumerate(values):
+            bias = Bias(0.16 + 0.01 * number, number % 3, 0.1 * number, 0.3, 0.05)
+            for quantity in quantities:
+                points.append(Point(flavour, quantity, bias, 0.42, 100.0 + error, 100.0))
+        routes += [Route(flavour, "cgg_ac", 1.01e-15, 1e-15), Route(flavour, "gm_difference", 2e-9, 2.02e-9)]
+    return Outcome(points, routes, {flavour: [BIAS] for flavour in errors}, {flavour: 3 for flavour in errors})
+
+
+def test_hand_errors_as_meant():
+    for item in outcome().points:
+        assert item.error_pct == pytest.approx(ERRORS[item.flavour][int(round((item.bias.L - 0.16) / 0.01))],
+                                               rel=1e-12, abs=0)
+        if item.error_pct in (5.0, 100.0):
+            assert tablecheck.bin_index(item.error_pct) in (7, 11)
+
+
+@pytest.mark.parametrize("number", range(1, len(tablecheck.EDGES_PCT)))
+def test_bin_edges(number):
+    edge = tablecheck.EDGES_PCT[number]
+    assert tablecheck.bin_index(edge) == number - 1
+    assert tablecheck.bin_index(math.nextafter(edge, math.inf)) == number
+    assert tablecheck.bin_index(math.nextafter(edge, -math.inf)) == number - 1
+
+
+def test_bin_of_no_error():
+    assert tablecheck.bin_index(0.0) == 0
+    assert tablecheck.bin_index(1e300) == len(tablecheck.EDGES_PCT) - 1
+
+
+def markdown_table(text: str, heading: str) -> list:
+    lines = text.split(heading, 1)[1].splitlines()
+    start = next(number for number, line in enumerate(lines) if line.startswith("|"))
+    rows = []
+    for line in lines[start:]:
+        if not line.startswith("|"):
+            break
+        rows.append([cell.strip() for cell in line.strip("|").split("|")])
+    return [rows[0]] + rows[2:]
+
+
+def test_report_files(tmp_path):
+    folder = tmp_path / "reports" / "devices"
+    summary = tmp_path / "committed" / "device_tables.md"
+    made = outcome()
+    written = tablecheck.write_report(made, LIMITS, folder, summary)
+    names = ["points.csv", *(f"{quantity}.png" for quantity in tablecheck.COMPARED), "summary.md"]
+    assert written == [folder / name for name in names] + [summary]
+    for path in written:
+        assert path.stat().st_size > 0
+
+    with open(folder / "points.csv", newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    assert len(rows) == len(made.points)
+    assert list(rows[0]) == ["flavour", "quantity", "L", "W", "VGS", "VDS", "VSB", "table", "direct", "error_pct"]
+    for row, item in zip(rows, made.points):
+        assert float(row["table"]) == item.table and float(row["direct"]) == item.direct
+        assert float(row["L"]) == item.bias.L and float(row["error_pct"]) == item.error_pct
+
+    text = (folder / "summary.md").read_text()
+    assert summary.read_text() == text
+    lines = text.splitlines()
+    assert lines[0].startswith("# ")
+    assert tablecheck.COMMAND in lines[2] and "not edited by hand" in lines[2]
+
+    bins = markdown_table(text, "Error distribution")
+    assert bins[0] == ["Error (%)", *tablecheck.COMPARED]
+    assert [row[0] for row in bins[1:]] == tablecheck.bin_labels()
+    for row in bins[1:]:
+        assert row[1:] == [str(HAND_BINS.get(row[0], 0))] * len(tablecheck.COMPARED)
+
+    quantities = markdown_table(text, "Errors per quantity")
+    assert quantities[1][:6] == ["id_w", "10", "2.8750", "150.0000", "5", "pfet_01v8"]
+    flavours = markdown_table(text, "Worst error per flavour")
+    assert flavours[1:] == [["nfet_01v8"] + ["6.2500"] * 8, ["pfet_01v8"] + ["150.0000"] * 8]
+    routes = markdown_table(text, "Second routes")
+    assert [row[:2] for row in routes[1:]] == [["nfet_01v8", "0.65"], ["pfet_01v8", "0.64"]]
+    assert [row[4] for row in routes[1:]] == ["1.0000"] * 2
+    counts = markdown_table(text, "Point counts")
+    assert counts[1:] == [["nfet_01v8", "6", "3", "1"], ["pfet_01v8", "4", "3", "1"]]
+
+
+def test_summary_holds_no_date(tmp_path):
+    first = tablecheck.summary_text(outcome(), LIMITS)
+    assert first == tablecheck.summary_text(outcome(), LIMITS)
+    assert not any(word in first.lower() for word in ("date", "time", "/tmp", str(tmp_path)))
+
+
+@pytest.mark.parametrize("made, message", [
+    pytest.param(outcome(quantities=tablecheck.COMPARED[:-1]), "no junction point", id="no junction"),
+    pytest.param(outcome({"nfet_01v8": [], "pfet_01v8": [1.0]}), "no id_w point of nfet_01v8",
+                 id="flavour without points"),
+    pytest.param(Outcome([], [], {}, {}), "no flavour", id="nothing"),
+    pytest.param(Outcome(outcome().points, outcome().routes, {"nfet_01v8": []}, {"nfet_01v8": 3}),
+                 "points of pfet_01v8 have no count", id="flavour without counts"),
+    pytest.param(Outcome(outcome().points, outcome().routes, {"nfet_01v8": [], "pfet_01v8": []},
+                         {"nfet_01v8": 3, "pfet_01v8": 3, "nfet_01v8_lvt": 0}),
+                 "nfet_01v8_lvt: no count of points beyond", id="flavour without the junction count"),
+    pytest.param(outcome({"nfet_01v8": [1.0, math.inf]}), "not finite", id="infinite"),
+    pytest.param(outcome({"nfet_01v8": [1.0, math.nan]}), "not finite", id="not a number"),
+])
+def test_report_that_cannot_be_made(tmp_path, made, message):
+    with pytest.raises(CheckError, match=message):
+        tablecheck.write_report(made, LIMITS, tmp_path / "devices", tmp_path / "summary.md")
+    assert not (tmp_path / "devices").exists() and not (tmp_path / "summary.md").exists()
+
+
+def test_report_without_a_route(tmp_path):
+    made = outcome()
+    made.routes = [route for route in made.routes if (route.flavour, route.name) != ("pfet_01v8", "cgg_ac")]
+    with pytest.raises(CheckError, match="pfet_01v8: 0 results of the second route cgg_ac"):
+        tablecheck.write_report(made, LIMITS, tmp_path)
+
+
+def test_report_without_a_limit(tmp_path):
+    limits = {quantity: limit for quantity, limit in LIMITS.items() if quantity != "cdd"}
+    with pytest.raises(CheckError, match="no limit was given for cdd"):
+        tablecheck.write_report(outcome(), limits, tmp_path)
+
+
+# ---------------------------------------------------------------------------
+# Device curves
+# ---------------------------------------------------------------------------
+
+def small_table(name: str) -> tables.Table:
+    """Table of two lengths over a coarse grid, with a drain current exponential in VGS."""
+    flavour = tables.flavour(name)
+    lengths, vsb, vds = np.array([0.15, 0.3]), np.array([0.0, 0.1]), np.array([0.0, 0.4, 0.8])
+    vgs = np.round(np.linspace(-0.2, 1.8, 21), 9)
+    shape = (len(flavour.widths), lengths.size, vsb.size, vds.size, vgs.size)
+    form = np.broadcast_to(np.log(1e-12) + vgs / 0.05, shape).copy()
+    stored = {quantity: np.full(shape, 1e-16) for quantity in tables.QUANTITIES}
+    stored.update(id_w=form, gds=form - 3, gm_id=np.full(shape, 20.0))
+    junction = tables.Junction(name, vds, np.zeros(vds.size), np.zeros(vds.size))
+    return tables.Table(flavour, lengths, vsb, vds, vgs, stored, junction,
+                        {width: () for width in flavour.widths})
+
+
+@pytest.mark.parametrize("name", ["nfet_01v8", "pfet_01v8_hvt"])
+def test_device_curves(tmp_path, name):
+    path = plots.device_curves(small_table(name), tmp_path / f"{name}.png", vds=0.4, vsb=0.1)
+    assert path.stat().st_size > 0
+
+
+@pytest.mark.parametrize("vds, vsb, message", [(0.41, 0.0, "VDS 0.41 V"), (0.4, 0.05, "VSB 0.05 V"),
+                                               (1.2, 0.0, "VDS 1.2 V")])
+def test_device_curves_off_the_grid(tmp_path, vds, vsb, message):
+    with pytest.raises(tables.TableError, match=f"{message} is not a grid point"):
+        plots.device_curves(small_table("nfet_01v8"), tmp_path / "curves.png", vds=vds, vsb=vsb)
+    assert not (tmp_path / "curves.png").exists()
+
+
+# ---------------------------------------------------------------------------
+# Bench command on a hand-made outcome
+# ---------------------------------------------------------------------------
+
+class Arguments:
+    what = "devices"
+    jobs = 2
+
+    def __init__(self, summary=None):
+        self.summary = summary
+
+
+def test_summary_argument():
+    assert cli.parser().parse_args(["check", "devices"]).summary is None
+    assert cli.parser().parse_args(["check", "devices", "--summary", "a.md"]).summary == Path("a.md")
+
+
+def test_main_writes_the_report(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("ROCKBOTTOM_BUILD", str(tmp_path / "build"))
+    made = outcome({name: [0.5, 2.0] for name in tables.FLAVOURS})
+    monkeypatch.setattr(tablecheck, "run_check", lambda **_: made)
+    assert tablecheck.main(Arguments(tmp_path / "device_tables.md")) == 0
+    output = capsys.readouterr().out
+    assert "id_w_worst_pct = 2.0000" in output
+    text = (tmp_path / "build" / "reports" / "devices" / "summary.md").read_text()
+    assert (tmp_path / "device_tables.md").read_text() == text
+
+
+def test_main_fails_without_a_report(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("ROCKBOTTOM_BUILD", str(tmp_path / "build"))
+    made = outcome({name: [0.5, 2.0] for name in tables.FLAVOURS})
+    made.routes = made.routes[1:]
+    monkeypatch.setattr(tablecheck, "run_check", lambda **_: made)
+    assert tablecheck.main(Arguments(tmp_path / "device_tables.md")) == 1
+    captured = capsys.readouterr()
+    assert "second route cgg_ac" in captured.err
+    assert "worst_pct" not in captured.out
+    assert not (tmp_path / "device_tables.md").exists()

@@ -4,7 +4,13 @@ rock-bottom characterises length-biased variants of sky130_fd_sc_hd cells for su
 
 ## 1 What is built
 
-The first slice of the flow is built: the raw reader, the ngspice runner with its cache, the cell netlists of inv_1 and nand2_1, and their Liberty at 0.40 V and at the kit's own corner. The device tables, fits, energy model, energy benches and adder timing are not built yet, and each one stands as a row of `signoff/pending`.
+The raw reader, the ngspice runner with its cache, the gm/ID, C-V and junction tables of nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_hvt with their off-grid check, the cell netlists of inv_1 and nand2_1, and their Liberty at 0.40 V and at the kit's own corner are built. The noise tables, fits, energy model, energy benches and adder timing are not built yet, and each one stands as a row of `signoff/pending`.
+
+The device tables are looked up as gm/ID users expect, with arrays accepted and pMOS biases given as magnitudes (`doc/datasheet.rst` section 6):
+
+    from rockbottom import tables
+    tables.lookup("nfet_01v8", "gm_id", L=0.18, W=0.65, VGS=[0.2, 0.3], VDS=0.4, VSB=0)
+    tables.vgs_for_gm_id("pfet_01v8_hvt", 20.0, L=0.15, W=1.0, VDS=0.4)
 
 The libraries written by the default configuration are listed below.
 
@@ -40,15 +46,17 @@ The `rockbottom` command has one subcommand per stage. Stages that are not built
 |---|---|
 | `rockbottom raw FILE` | lists the plots and vectors of an ngspice raw file |
 | `rockbottom cells [--extract]` | writes variant netlists under build/netlists/, or regenerates cells/*.spice from `signoff extract` |
+| `rockbottom tables [--jobs N] [FLAVOUR ...]` | sweeps the device flavours and writes build/tables/ with PNG plots of gm/ID and id_w against VGS |
 | `rockbottom liberty [--config F] [--jobs N]` | characterises and writes Liberty, its measurement record and PNG plots |
 | `rockbottom check pincap\|leakage\|offgrid` | compares Liberty with direct runs (offgrid: at fixed points between index points); `signoff` runs these as benches |
-| `rockbottom tables`, `fit`, `energy`, `timing`, `report` | not built yet |
+| `rockbottom check devices [--summary F]` | compares the device tables with direct runs at 200 fixed off-grid points per flavour; a `signoff` bench |
+| `rockbottom fit`, `energy`, `timing`, `report` | not built yet |
 | `rockbottom all` | the main job on configs/default.toml |
 | `rockbottom ci` | the CI sample on configs/ci.toml, built afresh |
 
 `--jobs` sets the number of ngspice workers. Each worker runs one single-threaded ngspice session in its own folder under `build/runs/`.
 
-A run holds its build folder (`build/`, or `$ROCKBOTTOM_BUILD`) through a lock file. `cells`, `liberty`, `all` and `ci` hold it alone, and `check` shares it with other checks, since `signoff` may run two benches at once. A second run that cannot take the lock stops at once and names the process that holds it.
+A run holds its build folder (`build/`, or `$ROCKBOTTOM_BUILD`) through a lock file. `cells`, `tables`, `liberty`, `all` and `ci` hold it alone, and `check` shares it with other checks, since `signoff` may run two benches at once. A second run that cannot take the lock stops at once and names the process that holds it.
 
 Raw files are cached under `build/cache/`, keyed by the rendered deck, the ngspice version, the `.spiceinit` text and the contents of every model file reached through `.include` and `.lib` from the combined library's tt section. An entry is written to a temporary folder and renamed into place whole, with a manifest of each file's size and sha256. Every read checks the manifest, and an entry with a missing, short or changed file is reported, removed and simulated again.
 
@@ -76,11 +84,12 @@ The repository is laid out as follows.
 | path | holds |
 |---|---|
 | rockbottom/ | the Python package |
-| tools/ | the CI gate (`tools/gate.py`), which is not part of the package |
+| tools/ | the CI gate (`tools/gate.py`) and the table grid study (`tools/grid_study.py`), which are not part of the package |
 | decks/ | SPICE deck templates, with `{{name}}` placeholders |
 | cells/ | cell netlist templates generated from `signoff extract` |
 | configs/ | run configurations |
 | signoff/ | sign-off configurations and the pending list |
 | libs/ | the committed Liberty sample |
+| reports/ | committed short reports, each naming the command that wrote it |
 | doc/ | datasheet and design review table |
 | tests/ | pytest files, cases/ (inputs the project writes), fixtures/ (files from elsewhere), faults/ (planted bugs) |
