@@ -16,7 +16,7 @@ reviewed once more. A second reading of the plan added four cases (R1 to R4), a
 probe of the first built library added R5, and the index refinement that answers
 R5 was reviewed by one reviewer who had no part in it (V1 to V7). The build lock,
 the checked cache and the strict run configuration were reviewed in the same way
-(W1 to W9). Each
+(W1 to W9), and so were the device tables of stage 2 (X1 to X10). Each
 finding below names its fix and the test, run or pending row that covers it. A
 finding whose stage is not built yet names its row in ``signoff/pending``, and the
 row stays until the stage and its test exist.
@@ -54,14 +54,20 @@ The findings on ordinary operation are listed in the following table.
      - high
      - W is a discrete table key, W_eff is leakage-equivalent, I_L is in amperes
        at the device's own width.
-     - ``rb:tables:devices`` (not built)
+     - W as a key: ``tests/test_tables.py::test_every_grid_point_of_every_width``,
+       ``test_width_not_in_the_table``, ``test_array_queries_over_mixed_widths``.
+       W_eff and I_L: ``rb:cells:states``, ``rb:fit:law`` (not built)
    * - O3
      - Stack solve asks for points the tables lack
      - nand2_1 with A = B = 0 holds its inner node at 16 to 30 mV.
      - high
      - VGS from −0.2 V, small VSB and VDS points, current interpolated as
        log(id/(1 − exp(−VDS/U_T))).
-     - ``rb:tables:devices``, ``rb:cells:states`` (not built)
+     - ``tests/test_tables.py::test_current_form_of_a_known_current``,
+       ``test_current_at_zero_drain_bias``, ``test_swept_current_at_zero_drain_bias``,
+       and the ``devices`` bench of ``signoff run``, whose points reach VGS
+       −0.2 V, VDS 5 mV and VSB 25 mV. Stack solve: ``rb:cells:states``
+       (not built)
    * - O4
      - Junction and gmin current left out of leakage
      - inv_1 with A = 1 at 0.40 V draws 2.05 fA against 0.98 fA of pMOS channel
@@ -73,7 +79,8 @@ The findings on ordinary operation are listed in the following table.
        ``tests/test_ngspice.py::test_deck_with_gmin_one_digit_longer`` and
        ``[spice] options`` in ``signoff/subvt.common.toml``. Liberty leakage
        is the power of every source, checked by the ``leakage_worst`` spec row.
-       Junction table: ``rb:tables:devices``.
+       Junction table: ``tests/test_tables.py::test_junction_current`` and spec
+       row ``offgrid_junction``. Its use in state leakage: ``rb:cells:states``.
    * - O5
      - Thermal noise read where Cgd feed-through dominates
      - At VGS 0.2 V gm is 1.2e-10 S against ωCgd of 1.0e-7 S at 100 MHz.
@@ -102,7 +109,10 @@ The findings on limits, errors and mode changes are listed in the following tabl
      - At VGS 1.005 V and VDS 12.5 mV the table gives 0 against 2.90 µA.
      - high
      - As O3, and gm_id stored at its limit at VDS = 0.
-     - ``rb:tables:devices`` (not built)
+     - ``tests/test_tables.py::test_limit_at_zero_of_a_parabola``,
+       ``test_swept_current_at_zero_drain_bias``, and spec rows
+       ``offgrid_id_w`` and ``offgrid_gm_id``, whose points include the first
+       VDS intervals
    * - L2
      - Faults not caught in signoff's copy
      - A patched derivation in a copy whose build/ holds clean tables passes.
@@ -112,7 +122,11 @@ The findings on limits, errors and mode changes are listed in the following tabl
      - Cache hash: ``tests/test_ngspice.py::test_key_free_of_project_location``,
        ``test_key_covers_version_and_models``, ``test_second_run_is_cached``.
        Benches run as ``python3 -m rockbottom`` from the copy's root.
-       Faults: ``rb:faults:*`` (not built).
+       ``rockbottom check devices`` derives the tables afresh, and its points
+       are off the grid in VSB (``tests/test_tablecheck.py::test_drawn_points``).
+       Faults ``gds_as_gm`` and ``pmos_vsb_sign`` with ``rockbottom tables`` as
+       build step, in ``signoff run signoff/subvt_ci.toml``. Others:
+       ``rb:faults:*`` (not built).
    * - L3
      - CI sample and full library share one configuration
      - CI builds a sample while the configuration names every variant, so each
@@ -127,7 +141,10 @@ The findings on limits, errors and mode changes are listed in the following tabl
      - A point at L = 0.175 µm has a bracket whose upper end is in the next bin.
      - medium
      - A bin edge that is a grid point closes both bins.
-     - ``rb:tables:devices`` (not built)
+     - ``tests/test_tables.py::test_edge_on_a_grid_point``,
+       ``test_edge_inside_a_bracket``,
+       ``test_grid_points_of_a_bracket_holding_an_edge`` and
+       ``tests/test_interp.py::test_edge_on_a_grid_point_closes_both_brackets``
    * - L5
      - Latch hold search has no pass test
      - A passing hold trial gives Q no edge to time.
@@ -165,7 +182,8 @@ The findings on budgets are listed in the following table.
      - One off-grid session per flavour, a small Liberty sample, and the wall
        time of each step printed.
      - Step times: ``python3 tools/gate.py`` prints them. Off-grid
-       sessions: ``rb:tables:devices``.
+       sessions: ``rockbottom check devices`` runs one direct session per
+       flavour (``rockbottom/tablecheck.py``, ``direct_job``).
    * - B3
      - signoff judges libraries CI never builds
      - As L3.
@@ -256,7 +274,9 @@ reader. The result of each is given in the following table.
        allows 50 pA of error at both points.
      - holds
      - The off-grid current floor is 0.01 fA, and a fixed share of the points
-       lies below 1 nA. ``rb:tables:devices``.
+       lies below 1 nA. Spec rows ``offgrid_id_w`` (floor 0.01 fA) and
+       ``offgrid_points_below_1na``, and
+       ``tests/test_tablecheck.py::test_error_against_hand_values``.
    * - R3
      - A cell or arc that misses stays in the written Liberty.
      - ``tests/test_deliver.py`` plants listed cells and corners.
@@ -473,3 +493,102 @@ findings are listed in the following table.
        (``tests/test_lock.py::test_marker_of_a_reused_process_id_is_dropped``),
        and ``cells.length_devices`` raises CellError
        (``tests/test_cells.py::test_length_devices_of_a_garbled_template``).
+
+10 Review of the device tables
+==============================
+
+The device tables of stage 2 and their off-grid check were reviewed by one
+reviewer who had no part in them, on the grid of commit 9f937a7. The reviewer
+read the stage's modules, decks, faults and spec rows in full, and ran the check
+at seeds 2 to 6, probes in the first VDS interval, junction currents at nine
+drain geometries, AC runs of all four capacitance sums, and the patched pMOS deck
+on a small grid. The fixes in the last column were made after the review and were
+not reviewed again. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 30 8 35
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix and cover
+   * - X1
+     - The gds proof held at seed 1 by less than one point and failed at seed 2.
+     - Seed 2 gave gds errors of 5.59% (pfet_01v8) and 5.15%
+       (pfet_01v8_hvt) at VDS 0.114 V and VSB 0.487 V, where the VDS and VSB
+       brackets add their errors.
+     - medium
+     - VDS gained 112.5 mV and VSB gained 0.5 V. Spec row ``offgrid_gds`` at
+       seed 1; seeds 2 to 5 were run once as a score (datasheet section 6.5).
+   * - X2
+     - pMOS Cgs in the first VDS interval was wrong by up to 9.4%, and stored
+       capacitances went negative.
+     - 600 points with VDS between 0.5 and 4.5 mV: pfet_01v8_hvt 9.38%,
+       pfet_01v8 8.72%.
+     - medium
+     - VDS gained 2.5 mV steps up to 20 mV, and the VDS = 0 limits are taken
+       from the three smallest positive VDS by value
+       (``tests/test_tables.py::test_limit_at_zero_needs_three_rows_above_zero``).
+       The negative totals are BSIM4's own and are stated in datasheet
+       section 6.2. Spec row ``offgrid_cgs``.
+   * - X3
+     - The nfet_01v8_lvt junction table was 5 to 10% low at cell drain
+       geometries, and the check compared only the tables' own geometry.
+     - nlowvt bins set ``dwc`` to 26 nm, so the sidewall is PD − W + 0.052 µm.
+       At 0.4 V, W 0.42 µm, AD 0.06 µm², PD 0.6 µm: −9.4%.
+     - medium
+     - A third junction device gives a current per drain, which also holds
+       gmin·V. Spec row ``offgrid_junction`` compares 60 probes per flavour of
+       their own area and sidewall
+       (``tests/test_tablecheck.py`` probe and session tests).
+   * - X4
+     - The junction comparison picked up drain series resistance and had 10
+       points in its last interval.
+     - nfet_01v8, W 1.00 µm, VGS 1.75 V, VDS 0.5 mV: 9.76% from the drop
+       across the drain resistance.
+     - low
+     - Probes have gate, source and bulk grounded, and 20 of 60 lie in the last
+       interval of reverse bias.
+   * - X5
+     - All four flavours met the same 200 biases.
+     - One ``integers`` call per axis, whatever its length.
+     - low
+     - Each flavour draws from its own stream of seed 1
+       (``tests/test_tablecheck.py`` stream tests).
+   * - X6
+     - Only Cgg had a second route, and the direct check repeats the sums.
+     - A wrong Cgs, Cgd or Cdd sum would pass both sides.
+     - low
+     - AC runs drive gate, drain and source of their own instances. Spec rows
+       ``device_cgs_ac``, ``device_cgd_ac`` and ``device_cdd_ac``.
+   * - X7
+     - The Cgg and gm routes sit at a grid point, so they test the sums only.
+     - Reasoning.
+     - low
+     - Kept, and stated in datasheet section 6.4. The interpolation is tested by
+       the off-grid points.
+   * - X8
+     - The VDS layout was hard-coded, and the grid study has no VDS axis.
+     - A 2.5 mV point could not be gained.
+     - low
+     - Rows by value (X2). The grid study still covers L and VSB only, and the
+       VDS points were gained from the off-grid check and the reviewer's probes.
+   * - X9
+     - Smaller items.
+     - Unused units, no row on the point count, semicolons in spec text, all
+       four tables held in memory by the look-up.
+     - low
+     - Units removed, spec rows ``offgrid_points`` and
+       ``offgrid_junction_probes``, spec text reworded, the look-up holds one
+       flavour.
+   * - X10
+     - The budget of architecture section 14 is stale, and nothing prunes the
+       cache.
+     - 276 table instances and 2.1 GB of table cache against 36 and 1.2 GB.
+     - low
+     - The measured cost and cache size are in datasheet section 6.5. No
+       pruning is built, so a long-lived ``build/`` can pass the 3 GB below
+       which ``signoff`` copies it whole into a fault copy.
+

@@ -27,13 +27,21 @@ FLOORS = {"id_w": FLOOR_A, "junction": FLOOR_A, "cgg": FLOOR_F, "cgs": FLOOR_F, 
           "gm_id": 0.0, "gds": 0.0}
 COMPARED = tables.QUANTITIES + ("junction",)
 
+# Junction probes: channel off, drain geometry of a cell's size
+JUNCTION_PROBES = 60
+JUNCTION_LAST = 20
+PROBE_AREA_UM2 = (0.05, 0.6)
+PROBE_SIDEWALL_UM = (0.1, 1.5)      # PD less W
+
 # Second routes at one grid point of every flavour
 REFERENCE = {"L": 0.18, "width": 1, "VGS": 0.3, "VDS": 0.4, "VSB": 0.1}
 STEP_V = 1e-3
 AC_HZ = 1e6
+AC_DRIVES = {"gate": "acg", "drain": "acd", "source": "acs"}
 
 ROWS = {quantity: f"offgrid_{quantity}" for quantity in COMPARED}
-ROUTE_ROWS = {"cgg_ac": "device_cgg_ac", "gm_difference": "device_gm_difference"}
+ROUTE_ROWS = {"cgg_ac": "device_cgg_ac", "cgs_ac": "device_cgs_ac", "cgd_ac": "device_cgd_ac",
+              "cdd_ac": "device_cdd_ac", "gm_difference": "device_gm_difference"}
 
 
 # ---------------------------------------------------------------------------
@@ -56,19 +64,20 @@ def grid_axes(flavour: tables.Flavour) -> dict:
     return {"L": np.array(flavour.lengths), "VGS": tables.VGS, "VDS": tables.VDS, "VSB": np.array(tables.VSB)}
 
 
-def draw_points(axes: dict, count: int = POINTS, last: int = LAST, seed: int = SEED) -> list:
+def draw_points(axes: dict, count: int = POINTS, last: int = LAST, seed: int | None = None, stream: int = 0) -> list:
     """Fixed points off the grid in every axis.
 
     The first LAST points sit in the last interval of L, the next LAST in
     that of VGS, then VDS and VSB.  Odd points outside the VGS group and the
     next SUBTHRESHOLD_EXTRA points keep VGS below SUBTHRESHOLD_VGS, so that
-    at least half the points lie below 1 nA.
+    at least half the points lie below 1 nA.  Each flavour draws from its
+    own stream of the seed, so the flavours meet different biases.
     """
     if count < len(AXES) * last + SUBTHRESHOLD_EXTRA:
         raise CheckError(f"{count} points cannot hold {last} in the last interval of {len(AXES)} axes "
                          f"and {SUBTHRESHOLD_EXTRA} more below {SUBTHRESHOLD_VGS} V")
     low_vgs = int(np.searchsorted(axes["VGS"], SUBTHRESHOLD_VGS))
-    generator = np.random.default_rng(seed)
+    generator = np.random.default_rng([SEED if seed is None else seed, stream])
     points = []
     for number in range(count):
         forced = AXES[number // last] if number < len(AXES) * last else None
@@ -104,11 +113,45 @@ def check_points(points: list, axes: dict, last: int = LAST) -> None:
             raise CheckError(f"{in_last} off-grid points lie in the last {name} interval, fewer than {last}")
 
 
+@dataclass(frozen=True)
+class Probe:
+    L: float
+    width: int
+    area: float             # um^2
+    perimeter: float        # um
+    VDB: float
+
+
+def draw_probes(reverse, lengths, count: int = JUNCTION_PROBES, last: int = JUNCTION_LAST, seed: int | None = None,
+                stream: int = 0) -> list:
+    """Fixed junction probes off the reverse-bias grid, the first ones in its last interval."""
+    reverse = np.asarray(reverse, dtype=float)
+    if not 0 <= last <= count or reverse.size < 2:
+        raise CheckError(f"{last} of {count} junction probes cannot lie in the last of {reverse.size - 1} intervals")
+    generator = np.random.default_rng([SEED if seed is None else seed, stream, 1])
+    probes = []
+    for number in range(count):
+        interval = reverse.size - 2 if number < last else int(generator.integers(reverse.size - 1))
+        share = generator.uniform(MARGIN, 1 - MARGIN)
+        vdb = float(reverse[interval] + share * (reverse[interval + 1] - reverse[interval]))
+        width = int(generator.integers(3))
+        area = float(generator.uniform(*PROBE_AREA_UM2))
+        sidewall = float(generator.uniform(*PROBE_SIDEWALL_UM))
+        length = float(generator.uniform(lengths[0], lengths[-1]))
+        probes.append((length, width, area, sidewall, vdb))
+    return [Probe(length, width, area, sidewall, vdb) for length, width, area, sidewall, vdb in probes]
+
+
+def probe_geometry(flavour: tables.Flavour, probe: Probe) -> dict:
+    width = flavour.widths[probe.width]
+    return {"ad": probe.area, "as": probe.area, "pd": probe.perimeter + width, "ps": probe.perimeter + width}
+
+
 # ---------------------------------------------------------------------------
 # Direct session
 # ---------------------------------------------------------------------------
 
-SAVED = ("id", "gm", "gds", "cgg", "cgs", "cgd", "cdd", "cgso", "cgdo", "cgbo", "capbd", "ibd")
+SAVED = ("id", "gm", "gds", "cgg", "cgs", "cgd", "cdd", "cgso", "cgdo", "cgbo", "capbd")
 
 
 def _number(value: float) -> str:
@@ -142,16 +185,45 @@ def reference_bias() -> Bias:
     return Bias(REFERENCE["L"], REFERENCE["width"], REFERENCE["VGS"], REFERENCE["VDS"], REFERENCE["VSB"])
 
 
-def direct_job(flavour: tables.Flavour, points: list) -> ngspice.Job:
+def node_voltages(flavour: tables.Flavour, bias: Bias) -> dict:
+    """Gate, drain and source against the grounded bulk; a pMOS sits below it."""
+    sign = 1 if flavour.polarity == "n" else -1
+    return {"gate": sign * (bias.VSB + bias.VGS), "drain": sign * (bias.VSB + bias.VDS), "source": sign * bias.VSB}
+
+
+def _driven(flavour: tables.Flavour, tag: str, bias: Bias, drive: str) -> list:
+    """An instance on sources to ground, one of which carries the AC drive."""
+    nodes = {"gate": f"g{tag}", "drain": f"d{tag}", "source": f"s{tag}"}
+    lines = [f"v{nodes[name]} {nodes[name]} 0 dc {_number(value)}" + (" ac 1" if name == drive else "")
+             for name, value in node_voltages(flavour, bias).items()]
+    return lines + [_instance(flavour, tag, bias)]
+
+
+def _probe(flavour: tables.Flavour, tag: str, probe: Probe) -> list:
+    """A drain junction at reverse bias with gate, source and bulk grounded, so the channel is off."""
+    width = flavour.widths[probe.width]
+    geometry = " ".join(f"{key}={_number(value)}" for key, value in probe_geometry(flavour, probe).items())
+    drain = f"vj{tag} dj{tag} 0 {_number(probe.VDB)}" if flavour.polarity == "n" else \
+        f"vj{tag} 0 dj{tag} {_number(probe.VDB)}"
+    return [drain, f"xj{tag} dj{tag} 0 0 0 {flavour.device} l={_number(probe.L)} w={_number(width)} nf=1 {geometry}"]
+
+
+def direct_job(flavour: tables.Flavour, points: list, probes: list) -> ngspice.Job:
     lines, saves = [], []
     for number, bias in enumerate(points):
         tag = f"{number:03d}"
         lines += _biasing(flavour, tag, bias) + [_instance(flavour, tag, bias)]
         saves += [f"{_device(flavour, 'x' + tag)}[{name}]" for name in SAVED]
+    for number, probe in enumerate(probes):
+        lines += _probe(flavour, f"{number:03d}", probe)
+        saves.append(f"{_device(flavour, f'xj{number:03d}')}[ibd]")
 
     reference = reference_bias()
-    lines += _biasing(flavour, "ref", reference, ac=True) + [_instance(flavour, "ref", reference)]
-    saves += [f"{_device(flavour, 'xref')}[{name}]" for name in SAVED] + ["vgref#branch"]
+    lines += _biasing(flavour, "ref", reference) + [_instance(flavour, "ref", reference)]
+    saves += [f"{_device(flavour, 'xref')}[{name}]" for name in SAVED]
+    for drive, tag in AC_DRIVES.items():
+        lines += _driven(flavour, tag, reference, drive)
+        saves += [f"vg{tag}#branch", f"vd{tag}#branch"]
     routes = [f"alter vgref dc = {_number(reference.VGS + STEP_V)}", "op", "write up.raw",
               f"alter vgref dc = {_number(reference.VGS - STEP_V)}", "op", "write down.raw",
               f"alter vgref dc = {_number(reference.VGS)}", f"ac lin 1 {_number(AC_HZ)} {_number(AC_HZ)}",
@@ -169,6 +241,8 @@ def _single(path: Path, kind: str):
     plots = raw.read(path)
     if len(plots) != 1 or plots[0].npoints != 1:
         raise CheckError(f"{path} holds {len(plots)} plots, not one {kind} point")
+    if ("complex" in plots[0].flags) != (kind == "AC"):
+        raise CheckError(f"{path} holds a {plots[0].plotname} plot, not an {kind} point")
     return plots[0]
 
 
@@ -185,7 +259,7 @@ def direct_values(flavour: tables.Flavour, path: Path, tag: str) -> dict:
     read = {}
     for name in SAVED:
         vector = f"{_device(flavour, 'x' + tag)}[{name}]"
-        read[name] = _vector(plot, f"i({vector})" if name in ("id", "ibd") else vector, path)
+        read[name] = _vector(plot, f"i({vector})" if name == "id" else vector, path)
     return {
         "id_w": read["id"],
         "gm_id": read["gm"] / read["id"],
@@ -194,7 +268,6 @@ def direct_values(flavour: tables.Flavour, path: Path, tag: str) -> dict:
         "cgs": -read["cgs"] + read["cgso"],
         "cgd": -read["cgd"] + read["cgdo"],
         "cdd": read["cdd"] + read["cgdo"] + read["capbd"],
-        "junction": -read["ibd"],
     }
 
 
@@ -210,6 +283,7 @@ class Point:
     width: float
     table: float
     direct: float
+    note: str = ""
 
     @property
     def error_pct(self) -> float:
@@ -224,6 +298,8 @@ class Point:
     @property
     def where(self) -> str:
         bias = self.bias
+        if self.quantity == "junction":
+            return f"{self.flavour} junction at L {bias.L:.4f} W {self.width:g} VDB {bias.VDS:.4f} {self.note}".strip()
         return (f"{self.flavour} {self.quantity} at L {bias.L:.4f} W {self.width:g} VGS {bias.VGS:.4f} "
                 f"VDS {bias.VDS:.4f} VSB {bias.VSB:.4f}")
 
@@ -243,24 +319,26 @@ def table_value(table: tables.Table, quantity: str, bias: Bias) -> float:
     return value if quantity == "gm_id" else value * width
 
 
-def compare_flavour(table: tables.Table, points: list, path: Path) -> tuple:
-    """Points compared, and points whose reverse drain bias lies beyond the junction table."""
-    compared, beyond = [], []
-    top = float(table.junction.reverse[-1])
+def compare_flavour(table: tables.Table, points: list, probes: list, path: Path) -> list:
+    """Every table quantity at every point, and the junction table at every probe."""
+    compared = []
     for number, bias in enumerate(points):
         direct = direct_values(table.flavour, path, f"{number:03d}")
         width = table.flavour.widths[bias.width]
         for quantity in tables.QUANTITIES:
             compared.append(Point(table.flavour.name, quantity, bias, width, table_value(table, quantity, bias),
                                   direct[quantity]))
-        vdb = bias.VDS + bias.VSB
-        if vdb > top:
-            beyond.append(bias)
-            continue
-        geometry = tables.diffusion(width)
-        junction = float(table.junction.current(vdb, geometry["ad"], geometry["pd"], width))
-        compared.append(Point(table.flavour.name, "junction", bias, width, junction, direct["junction"]))
-    return compared, beyond
+
+    plot = _single(path, "operating")
+    for number, probe in enumerate(probes):
+        width = table.flavour.widths[probe.width]
+        geometry = probe_geometry(table.flavour, probe)
+        junction = float(table.junction.current(probe.VDB, geometry["ad"], geometry["pd"], width))
+        direct = -_vector(plot, f"i({_device(table.flavour, f'xj{number:03d}')}[ibd])", path)
+        where = Bias(probe.L, probe.width, 0.0, probe.VDB, 0.0)
+        compared.append(Point(table.flavour.name, "junction", where, width, junction, direct,
+                              f"AD {probe.area:.4f} PD {geometry['pd']:.4f}"))
+    return compared
 
 
 @dataclass
@@ -286,16 +364,24 @@ def second_routes(table: tables.Table, files: dict) -> list:
     down = _vector(_single(files["down.raw"], "operating"), current, files["down.raw"])
     difference = (up - down) / (2 * STEP_V)
 
+    # A source's branch current is -j w dQ/dV of the node it drives, so a
+    # charge that rises with the driven node draws it negative.
     plot = _single(files["ac.raw"], "AC")
-    admittance = complex(_vector(plot, "i(vgref)", files["ac.raw"]))
-    # The source's branch current flows into its positive node, so charging the gate draws it negative.
-    capacitance = -admittance.imag / (2 * math.pi * AC_HZ)
+    omega = 2 * math.pi * AC_HZ
+
+    def susceptance(terminal: str, drive: str) -> float:
+        name = f"i(v{terminal[0]}{AC_DRIVES[drive]})"
+        return complex(_vector(plot, name, files["ac.raw"])).imag / omega
+
+    second = {"cgg": -susceptance("gate", "gate"), "cgd": susceptance("gate", "drain"),
+              "cdd": -susceptance("drain", "drain"), "cgs": susceptance("gate", "source")}
 
     width = flavour.widths[reference.width]
     gm = (table.lookup("gm_id", reference.L, width, reference.VGS, reference.VDS, reference.VSB)
           * table.lookup("id_w", reference.L, width, reference.VGS, reference.VDS, reference.VSB) * width)
-    return [Route(flavour.name, "cgg_ac", table_value(table, "cgg", reference), capacitance),
-            Route(flavour.name, "gm_difference", gm, difference)]
+    routes = [Route(flavour.name, f"{quantity}_ac", table_value(table, quantity, reference), second[quantity])
+              for quantity in ("cgg", "cgs", "cgd", "cdd")]
+    return routes + [Route(flavour.name, "gm_difference", gm, difference)]
 
 
 # ---------------------------------------------------------------------------
@@ -309,6 +395,9 @@ EDGES_PCT = (0, 0.1, 0.2, 0.5, 1, 2, 3, 4, 5, 10, 20, 50, 100)
 TITLE         = "Device tables against direct runs off the grid"
 COMMAND       = "python3 -m rockbottom check devices --jobs 2 --summary reports/device_tables.md"
 ROUTE_COLUMNS = {"cgg_ac": ("Cgg table", "Cgg AC", "fF", 1e15),
+                 "cgs_ac": ("Cgs table", "Cgs AC", "fF", 1e15),
+                 "cgd_ac": ("Cgd table", "Cgd AC", "fF", 1e15),
+                 "cdd_ac": ("Cdd table", "Cdd AC", "fF", 1e15),
                  "gm_difference": ("gm table", "gm difference", "nS", 1e9)}
 
 
@@ -340,8 +429,8 @@ def _flavours(outcome) -> list:
     if not flavours:
         raise CheckError("no flavour was checked")
     for flavour in flavours:
-        if flavour not in outcome.beyond:
-            raise CheckError(f"{flavour}: no count of points beyond the junction table")
+        if flavour not in outcome.probes:
+            raise CheckError(f"{flavour}: no count of junction probes")
     stray = sorted({point.flavour for point in outcome.points} - set(flavours))
     if stray:
         raise CheckError(f"points of {', '.join(stray)} have no count of points below 1 nA")
@@ -416,7 +505,7 @@ def summary_text(outcome, limits: dict) -> str:
             row += [f"{route.table * scale:.6g}", f"{route.second * scale:.6g}", _pct(route.error_pct)]
         route_rows.append(row)
         compared = sum(1 for point in outcome.points if point.flavour == flavour and point.quantity == "id_w")
-        count_rows.append([flavour, compared, outcome.below_1na[flavour], len(outcome.beyond[flavour])])
+        count_rows.append([flavour, compared, outcome.below_1na[flavour], outcome.probes[flavour]])
 
     reference = ", ".join(f"{name} {REFERENCE[name]:g} V" for name in ("VGS", "VDS", "VSB"))
     lines = [
@@ -452,19 +541,22 @@ def summary_text(outcome, limits: dict) -> str:
         "",
         "## 4. Second routes",
         "",
-        f"At one grid point of every flavour (L {REFERENCE['L']:g} um, {reference}) the table Cgg is compared "
-        f"with the gate admittance of an AC run at {AC_HZ / 1e6:g} MHz, and the table gm with a central "
-        f"difference of two operating points {STEP_V * 1e3:g} mV either side of VGS. Each error is taken over "
-        "the value of the second route.",
+        f"At one grid point of every flavour (L {REFERENCE['L']:g} um, {reference}) the table capacitances are "
+        f"compared with the admittances of an AC run at {AC_HZ / 1e6:g} MHz, driving gate, drain or source of "
+        f"its own instance, and the table gm with a central difference of two operating points "
+        f"{STEP_V * 1e3:g} mV either side of VGS. Each error is taken over the value of the second route.",
         "",
         *_markdown(route_header, route_rows),
         "",
         "## 5. Point counts",
         "",
-        f"The points of each flavour whose direct drain current is below {ONE_NA * 1e9:g} nA are counted below. "
-        "Points whose reverse drain bias (VDS + VSB) lies beyond the junction table have no junction comparison.",
+        f"The points of each flavour whose direct drain current is below {ONE_NA * 1e9:g} nA are counted below, "
+        f"with the junction probes. A probe is a drain junction of its own area and sidewall, drawn like a cell's "
+        f"({PROBE_AREA_UM2[0]:g} to {PROBE_AREA_UM2[1]:g} um2, sidewall {PROBE_SIDEWALL_UM[0]:g} to "
+        f"{PROBE_SIDEWALL_UM[1]:g} um), at a reverse bias off the grid with its gate off, and "
+        f"{JUNCTION_LAST} probes lie in the last interval.",
         "",
-        *_markdown(["Flavour", "Points", f"Below {ONE_NA * 1e9:g} nA", "Beyond junction table"], count_rows),
+        *_markdown(["Flavour", "Points", f"Below {ONE_NA * 1e9:g} nA", "Junction probes"], count_rows),
         "",
     ]
     return "\n".join(lines)
@@ -525,26 +617,29 @@ def write_report(outcome, limits: dict, folder: Path, summary: Path | None = Non
 class Outcome:
     points: list
     routes: list
-    beyond: dict            # flavour -> points beyond the junction table
+    probes: dict            # flavour -> junction probes compared
     below_1na: dict         # flavour -> points whose direct current is below 1 nA
 
 
 def run_check(names=None, workers: int = 1) -> Outcome:
     chosen = [tables.flavour(name) for name in (names or tables.FLAVOURS)]
-    drawn = {}
+    drawn, probes = {}, {}
     for item in chosen:
-        drawn[item.name] = draw_points(grid_axes(item))
+        stream = list(tables.FLAVOURS).index(item.name)
+        drawn[item.name] = draw_points(grid_axes(item), stream=stream)
         check_points(drawn[item.name], grid_axes(item))
+        probes[item.name] = draw_probes(tables.GRID.vds, item.lengths, stream=stream)
     sweeps = ngspice.run_all([tables.sweep_job(item) for item in chosen], workers, label="tables")
-    directs = ngspice.run_all([direct_job(item, drawn[item.name]) for item in chosen], workers, label="device check")
+    directs = ngspice.run_all([direct_job(item, drawn[item.name], probes[item.name]) for item in chosen], workers,
+                              label="device check")
 
     outcome = Outcome([], [], {}, {})
     for item, sweep, direct in zip(chosen, sweeps, directs):
         points = drawn[item.name]
         table = tables.derive(item, sweep.files)
-        compared, beyond = compare_flavour(table, points, direct.files["direct.raw"])
+        compared = compare_flavour(table, points, probes[item.name], direct.files["direct.raw"])
         outcome.points += compared
-        outcome.beyond[item.name] = beyond
+        outcome.probes[item.name] = sum(1 for point in compared if point.quantity == "junction")
         outcome.below_1na[item.name] = sum(1 for point in compared
                                            if point.quantity == "id_w" and point.direct < ONE_NA)
         outcome.routes += second_routes(table, direct.files)
@@ -562,15 +657,17 @@ def main(args) -> int:
                 point = worst(outcome.points, quantity, flavour)
                 lines.append(f"* {flavour} {quantity}: worst {point.error_pct:.3f}% at {point.where} "
                              f"(table {point.table:.6g}, direct {point.direct:.6g})")
-            lines.append(f"* {flavour}: {outcome.below_1na[flavour]} of {POINTS} points below 1 nA, "
-                         f"{len(outcome.beyond[flavour])} beyond the junction table's reverse bias")
+            count = sum(1 for point in outcome.points if point.flavour == flavour and point.quantity == "id_w")
+            lines.append(f"* {flavour}: {outcome.below_1na[flavour]} of {count} points below 1 nA, "
+                         f"{outcome.probes[flavour]} junction probes")
         for route in outcome.routes:
             lines.append(f"* {route.flavour} {route.name}: table {route.table:.6g}, second route "
                          f"{route.second:.6g}, {route.error_pct:.3f}%")
 
         compared = min(sum(1 for point in outcome.points if point.flavour == flavour and point.quantity == "id_w")
                        for flavour in tables.FLAVOURS)
-        figures = {"points": compared, "below_1na_least": min(outcome.below_1na.values())}
+        figures = {"points": compared, "below_1na_least": min(outcome.below_1na.values()),
+                   "junction_probes": min(outcome.probes.values())}
         for quantity in COMPARED:
             figures[f"{quantity}_worst_pct"] = f"{worst(outcome.points, quantity).error_pct:.4f}"
         for name in ROUTE_ROWS:

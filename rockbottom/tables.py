@@ -89,9 +89,11 @@ def _steps(start: float, stop: float, step: float) -> np.ndarray:
 # Biases of a pMOS are magnitudes (VSG, VSD, VBS) under the same names.
 VGS_SWEEP = (-0.2, 1.8, 0.01)
 # One dc sweep of VDS per row: the starting grid, the points near zero, and
-# the points gained where cgd and gds bend before saturation.
-VDS_SWEEPS = ((0.0, 1.8, 0.025), (0.005, 0.02, 0.005), (0.0375, 0.0875, 0.025))
-VSB       = (0.0, 0.025, 0.05, 0.1, 0.2, 0.4, 0.6)
+# the points gained where cgd and gds bend before saturation.  VSB gained 0.5 V
+# where gds misses in the VDS and VSB brackets at once.
+VDS_SWEEPS = ((0.0, 1.8, 0.025), (0.0025, 0.02, 0.0025), (0.0375, 0.1125, 0.025))
+VSB       = (0.0, 0.025, 0.05, 0.1, 0.2, 0.4, 0.5, 0.6)
+LIMIT_ROWS = 3               # smallest positive VDS values that set each VDS = 0 limit
 
 
 @dataclass(frozen=True)
@@ -104,8 +106,9 @@ class Grid:
 
     def __post_init__(self):
         vds = self.vds
-        if vds[0] != 0 or not np.allclose(vds[1:4], (0.005, 0.01, 0.015), rtol=0, atol=1e-12):
-            raise TableError("a grid's VDS axis must start 0, 5, 10, 15 mV, from which the VDS = 0 limits are taken")
+        if vds[0] != 0 or vds.size < LIMIT_ROWS + 1:
+            raise TableError(f"a grid's VDS axis must start at 0 and hold {LIMIT_ROWS} more points, "
+                             "from which the VDS = 0 limits are taken")
         if np.any(np.diff(vds) <= 0) or np.any(np.diff(self.vgs) <= 0) or np.any(np.diff(self.vsb) <= 0):
             raise TableError("a grid axis holds a repeated or falling value")
 
@@ -135,16 +138,17 @@ VDS = GRID.vds
 
 QUANTITIES = ("id_w", "gm_id", "gds", "cgg", "cgs", "cgd", "cdd")
 UNITS = {"id_w": "A/um", "gm_id": "1/V", "gds": "S/um", "cgg": "F/um", "cgs": "F/um", "cgd": "F/um",
-         "cdd": "F/um", "junction_area": "A/um^2", "junction_perimeter": "A/um"}
+         "cdd": "F/um"}
 
 # Drain and source diffusion drawn beside the gate of every table instance;
 # cdd holds the junction capacitance of this geometry.
 DIFFUSION_UM = 0.29
 
-# Two junction devices of different area and sidewall perimeter (um, um^2, um).
-# The kit's permod = 1 leaves the gate edge out of the sidewall, so the
-# perimeter of the junction table is PD less W.
-JUNCTION_DEVICES = (("xj1", 1.00, 0.29, 2.58), ("xj2", 0.42, 4.00, 4.42))
+# Junction devices (name, W, AD, PD in um and um^2).  The kit's permod = 1
+# leaves the gate edge out of the sidewall, so the sidewall perimeter is PD
+# less W.  A third device separates a current per drain, which holds gmin
+# times the bias and, in nfet_01v8_lvt, the sidewall that dwj adds back.
+JUNCTION_DEVICES = (("xj1", 1.00, 0.50, 2.20), ("xj2", 0.42, 4.00, 4.42), ("xj3", 1.00, 2.00, 1.20))
 JUNCTION_LENGTH = 0.15
 
 
@@ -282,9 +286,13 @@ def _grid(plots: list, name: str, grid: Grid) -> np.ndarray:
     return np.concatenate(parts)[grid.vds_order]
 
 
-def limit_at_zero(values: np.ndarray) -> np.ndarray:
-    """Value at VDS = 0 extrapolated from the 5, 10 and 15 mV rows by a parabola."""
-    return 3 * values[1] - 3 * values[2] + values[3]
+def limit_at_zero(values: np.ndarray, vds) -> np.ndarray:
+    """Value at VDS = 0 of the parabola through the rows of the three smallest positive VDS."""
+    points = np.asarray(vds, dtype=float)[1:LIMIT_ROWS + 1]
+    if points.size < LIMIT_ROWS or np.asarray(vds, dtype=float)[0] != 0 or np.any(points <= 0):
+        raise TableError(f"the limit at VDS = 0 needs VDS to start at 0 with {LIMIT_ROWS} positive points after it")
+    weights = [np.prod([other / (other - point) for other in points if other != point]) for point in points]
+    return sum(weight * values[row] for weight, row in zip(weights, range(1, LIMIT_ROWS + 1)))
 
 
 def current_form(current: np.ndarray, vds) -> np.ndarray:
@@ -295,7 +303,7 @@ def current_form(current: np.ndarray, vds) -> np.ndarray:
     factor = -np.expm1(-vds / UT).reshape(shape)
     with np.errstate(divide="ignore", invalid="ignore"):
         form = np.log(current / factor)
-    form[..., 0, :] = limit_at_zero(np.moveaxis(form, -2, 0))
+    form[..., 0, :] = limit_at_zero(np.moveaxis(form, -2, 0), vds)
     return form
 
 
@@ -311,23 +319,25 @@ def _positive(values: np.ndarray, what: str, grid: Grid, flavour: Flavour, lengt
 
 @dataclass
 class Junction:
-    """Drain-bulk diode current per um^2 of drain area and per um of sidewall (PD less W)."""
+    """Drain-bulk diode current per um^2 of drain area, per um of sidewall (PD less W) and per drain."""
     flavour: str
     reverse: np.ndarray                  # V
     area: np.ndarray                     # A/um^2
     perimeter: np.ndarray                # A/um
+    drain: np.ndarray                    # A
 
     def current(self, vdb, area, perimeter, width):
         """Reverse junction current in amperes of a drain at reverse bias vdb."""
         vdb = np.asarray(vdb, dtype=float)
         sidewall = np.asarray(perimeter, dtype=float) - np.asarray(width, dtype=float)
         factor = -np.expm1(-vdb / UT)
+        name = [f"{self.flavour} reverse bias"]
         values = []
         for density in (self.area, self.perimeter):
             form = current_form(density[:, None], self.reverse)[:, 0]
-            values.append(np.exp(multilinear(form, [self.reverse], [vdb], [f"{self.flavour} reverse bias"]))
-                          * factor)
-        return values[0] * np.asarray(area, dtype=float) + values[1] * sidewall
+            values.append(np.exp(multilinear(form, [self.reverse], [vdb], name)) * factor)
+        drain = multilinear(self.drain, [self.reverse], [vdb], name)
+        return values[0] * np.asarray(area, dtype=float) + values[1] * sidewall + drain
 
 
 def junction_from(plots: list, flavour: Flavour, grid: Grid = GRID) -> Junction:
@@ -335,16 +345,15 @@ def junction_from(plots: list, flavour: Flavour, grid: Grid = GRID) -> Junction:
     currents = []
     for number in range(len(JUNCTION_DEVICES)):
         currents.append(-_grid(plots, raw_written("ibd", number), grid)[:, zero])
-    matrix = np.array([[area, perimeter - width] for _, width, area, perimeter in JUNCTION_DEVICES])
-    densities = np.linalg.solve(matrix, np.vstack(currents))
-    area, perimeter = densities
+    matrix = np.array([[area, perimeter - width, 1.0] for _, width, area, perimeter in JUNCTION_DEVICES])
+    area, perimeter, drain = np.linalg.solve(matrix, np.vstack(currents))
     for what, values in (("area density", area), ("sidewall density", perimeter)):
         if np.any(~(values[1:] > 0)):
             index = int(np.argmax(~(values[1:] > 0))) + 1
             raise TableError(f"{flavour.name}: junction {what} is {values[index]:.3e} at {grid.vds[index]:g} V "
                              "reverse bias and must be positive")
-    area[0] = perimeter[0] = 0.0
-    return Junction(flavour.name, grid.vds, area, perimeter)
+    area[0] = perimeter[0] = drain[0] = 0.0
+    return Junction(flavour.name, grid.vds, area, perimeter, drain)
 
 
 @dataclass
@@ -451,7 +460,7 @@ def derive(flavour: Flavour, files: dict, grid: Grid = GRID) -> Table:
             stored["id_w"][w, l, v] = current_form(current, vds)
             gm_id = np.empty_like(current)
             gm_id[1:] = read["gm"][1:] / read["id"][1:]
-            gm_id[0] = limit_at_zero(gm_id)
+            gm_id[0] = limit_at_zero(gm_id, vds)
             stored["gm_id"][w, l, v] = gm_id
             stored["gds"][w, l, v] = np.log(read["gds"] / width)
             for quantity in ("cgg", "cgs", "cgd", "cdd"):
@@ -497,9 +506,9 @@ def write(table: Table, key: str, folder: Path) -> list:
     }
     described = folder / f"{item.name}.json"
     junction = folder / f"{item.name}_junction.csv"
-    rows = ["reverse_v,area_a_per_um2,sidewall_a_per_um"]
-    rows += [f"{volts:.6g},{area:.9e},{side:.9e}" for volts, area, side
-             in zip(table.junction.reverse, table.junction.area, table.junction.perimeter)]
+    rows = ["reverse_v,area_a_per_um2,sidewall_a_per_um,drain_a"]
+    rows += [f"{volts:.6g},{area:.9e},{side:.9e},{drain:.9e}" for volts, area, side, drain
+             in zip(table.junction.reverse, table.junction.area, table.junction.perimeter, table.junction.drain)]
     for path, text in ((described, json.dumps(description, indent=1) + "\n"), (junction, "\n".join(rows) + "\n")):
         partial = path.with_name(f".{path.name}.partial")
         partial.write_text(text)
@@ -507,6 +516,8 @@ def write(table: Table, key: str, folder: Path) -> list:
     return [described, junction]
 
 
+# The last table derived, kept so that repeated look-ups of one flavour are
+# quick; a table takes up to 0.6 GB, so only one is held.
 _derived = {}
 
 
@@ -515,8 +526,8 @@ def derived(name: str, workers: int = 1) -> Table:
     item = flavour(name)
     job = sweep_job(item, GRID)
     key = ngspice.cache_key(job.deck)
-    if name not in _derived or _derived[name][0] != key:
-        _derived.pop(name, None)
+    if _derived.get(name, (None,))[0] != key:
+        _derived.clear()
         result = ngspice.run_all([job], workers, label="tables")[0]
         _derived[name] = (key, derive(item, result.files, GRID))
     return _derived[name][1]

@@ -23,7 +23,7 @@ def table(lengths, vsb, value):
             cgg[:, l, v] = value(length, bias)
     stored = {quantity: np.ones(shape) for quantity in tables.QUANTITIES}
     stored["cgg"] = cgg
-    junction = tables.Junction(FLAVOUR.name, VDS, np.zeros(VDS.size), np.zeros(VDS.size))
+    junction = tables.Junction(FLAVOUR.name, VDS, np.zeros(VDS.size), np.zeros(VDS.size), np.zeros(VDS.size))
     return tables.Table(FLAVOUR, np.array(lengths), np.array(vsb), VDS, VGS, stored, junction,
                         {width: () for width in FLAVOUR.widths})
 
@@ -105,5 +105,7 @@ def test_midpoint_outside_the_base_grid_fails():
 
 def test_study_grids():
     assert study_grid(FLAVOUR, "L").lengths == midpoints(FLAVOUR.lengths)
-    assert study_grid(FLAVOUR, "VSB").vsb[0] == 0.0
+    assert study_grid(FLAVOUR, "VSB").vsb == (0.0,) + midpoints(tables.VSB)
+    for axis in ("L", "VSB"):
+        assert np.array_equal(study_grid(FLAVOUR, axis).vds, tables.VDS)
     assert grid_study.main(["--axis", "L", "nokit"]) == 1

@@ -10,9 +10,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rockbottom import cli, plots, tablecheck, tables
+from rockbottom import checks, cli, ngspice, plots, tablecheck, tables
 from rockbottom.checks import CheckError
-from rockbottom.tablecheck import LAST, Bias, Outcome, Point, Route
+from rockbottom.tablecheck import LAST, Bias, Outcome, Point, Probe, Route
 
 LIMITS = {quantity: 5.0 for quantity in tablecheck.COMPARED}
 BIAS   = Bias(0.175, 1, 0.31, 0.41, 0.15)
@@ -62,6 +62,103 @@ def test_too_few_points():
     tablecheck.check_points(tablecheck.draw_points(axes, count=least), axes)
     with pytest.raises(CheckError, match="cannot hold"):
         tablecheck.draw_points(axes, count=least - 1)
+
+
+def test_streams_of_one_seed():
+    axes = flavour_axes("nfet_01v8")
+    first = [item.VGS for item in tablecheck.draw_points(axes, stream=0)]
+    second = [item.VGS for item in tablecheck.draw_points(axes, stream=1)]
+    assert first != second
+    assert first == [item.VGS for item in tablecheck.draw_points(axes, stream=0)]
+    assert second == [item.VGS for item in tablecheck.draw_points(axes, stream=1)]
+    assert tablecheck.draw_points(axes, seed=tablecheck.SEED) == tablecheck.draw_points(axes)
+    tablecheck.check_points(tablecheck.draw_points(axes, stream=1), axes)
+
+
+class Stopped(Exception):
+    pass
+
+
+def test_each_flavour_draws_its_own_stream(monkeypatch):
+    streams = {"points": [], "probes": []}
+    draw_points, draw_probes = tablecheck.draw_points, tablecheck.draw_probes
+
+    def points(axes, **options):
+        streams["points"].append(options["stream"])
+        return draw_points(axes, **options)
+
+    def probes(reverse, lengths, **options):
+        streams["probes"].append(options["stream"])
+        return draw_probes(reverse, lengths, **options)
+
+    def stop(*_, **__):
+        raise Stopped
+
+    monkeypatch.setattr(tablecheck, "draw_points", points)
+    monkeypatch.setattr(tablecheck, "draw_probes", probes)
+    monkeypatch.setattr(tablecheck.ngspice, "run_all", stop)
+    with pytest.raises(Stopped):
+        tablecheck.run_check(["pfet_01v8_hvt", "nfet_01v8"])
+    order = list(tables.FLAVOURS)
+    assert streams == {"points": [order.index("pfet_01v8_hvt"), 0], "probes": [order.index("pfet_01v8_hvt"), 0]}
+
+
+# ---------------------------------------------------------------------------
+# Junction probes
+# ---------------------------------------------------------------------------
+
+def test_drawn_probes():
+    flavour = tables.flavour("pfet_01v8")
+    reverse = tables.GRID.vds
+    probes = tablecheck.draw_probes(reverse, flavour.lengths)
+    assert probes == tablecheck.draw_probes(reverse, flavour.lengths)
+    assert len(probes) == tablecheck.JUNCTION_PROBES
+
+    vdb = np.array([item.VDB for item in probes])
+    upper = np.searchsorted(reverse, vdb)
+    share = (vdb - reverse[upper - 1]) / (reverse[upper] - reverse[upper - 1])
+    assert np.all((upper >= 1) & (upper < reverse.size))
+    assert np.all((share >= tablecheck.MARGIN - 1e-9) & (share <= 1 - tablecheck.MARGIN + 1e-9))
+    assert np.all(vdb[:tablecheck.JUNCTION_LAST] > reverse[-2])
+    assert np.count_nonzero(vdb > reverse[-2]) >= tablecheck.JUNCTION_LAST
+
+    for item in probes:
+        assert tablecheck.PROBE_AREA_UM2[0] <= item.area <= tablecheck.PROBE_AREA_UM2[1]
+        assert tablecheck.PROBE_SIDEWALL_UM[0] <= item.perimeter <= tablecheck.PROBE_SIDEWALL_UM[1]
+        assert flavour.lengths[0] <= item.L <= flavour.lengths[-1]
+    assert {item.width for item in probes} == {0, 1, 2}
+
+
+def test_other_stream_other_probes():
+    reverse, lengths = tables.GRID.vds, tables.LENGTHS
+    probes = tablecheck.draw_probes(reverse, lengths)
+    assert tablecheck.draw_probes(reverse, lengths, stream=1) != probes
+    assert tablecheck.draw_probes(reverse, lengths, seed=2) != probes
+
+
+@pytest.mark.parametrize("reverse, count, last", [
+    ((0.0, 0.1, 0.2), 4, 5),            # one more than the probes
+    ((0.0, 0.1, 0.2), 4, -1),
+    ((0.0,), 4, 2),                     # no interval
+])
+def test_probes_that_cannot_be_drawn(reverse, count, last):
+    with pytest.raises(CheckError, match="junction probes cannot lie"):
+        tablecheck.draw_probes(reverse, (0.15, 0.3), count=count, last=last)
+
+
+def test_probes_all_in_the_last_interval():
+    probes = tablecheck.draw_probes((0.0, 0.1, 0.2), (0.15, 0.3), count=4, last=4)
+    assert all(0.1 < item.VDB < 0.2 for item in probes)
+
+
+def test_probe_geometry():
+    found = tablecheck.probe_geometry(tables.flavour("nfet_01v8"), Probe(0.2, 1, 0.3, 0.8, 0.5))
+    assert found == pytest.approx({"ad": 0.3, "as": 0.3, "pd": 1.45, "ps": 1.45}, rel=1e-12, abs=0)
+
+
+def test_where_of_a_junction_point():
+    found = Point("pfet_01v8", "junction", Bias(0.2, 1, 0.0, 0.35, 0.0), 0.64, 1e-16, 1e-16, "AD 0.3000 PD 1.4400")
+    assert found.where == "pfet_01v8 junction at L 0.2000 W 0.64 VDB 0.3500 AD 0.3000 PD 1.4400"
 
 
 SMALL = {"L": np.array([0.15, 0.2, 0.3]), "VGS": np.array([0.0, 0.5, 1.0]), "VDS": np.array([0.0, 0.4, 1.2]),
@@ -173,9 +270,8 @@ def test_worst_of_a_non_finite_point():
 
 # Device values of one instance as ngspice reports them (A, S, F)
 READ = {"id": 2e-9, "gm": 5e-8, "gds": 3e-10, "cgg": 4e-16, "cgs": -1e-16, "cgd": -5e-17, "cdd": 2e-16,
-        "cgso": 2e-17, "cgdo": 3e-17, "cgbo": 1e-17, "capbd": 6e-17, "ibd": -4e-15}
-HAND = {"id_w": 2e-9, "gm_id": 25.0, "gds": 3e-10, "cgg": 4.6e-16, "cgs": 1.2e-16, "cgd": 8e-17, "cdd": 2.9e-16,
-        "junction": 4e-15}
+        "cgso": 2e-17, "cgdo": 3e-17, "cgbo": 1e-17, "capbd": 6e-17}
+HAND = {"id_w": 2e-9, "gm_id": 25.0, "gds": 3e-10, "cgg": 4.6e-16, "cgs": 1.2e-16, "cgd": 8e-17, "cdd": 2.9e-16}
 
 
 def raw_file(path: Path, flavour: tables.Flavour, left_out: str | None = None) -> Path:
@@ -184,7 +280,7 @@ def raw_file(path: Path, flavour: tables.Flavour, left_out: str | None = None) -
     for name in tablecheck.SAVED:
         if name != left_out:
             vector = f"@m.x000.m{flavour.device}[{name}]"
-            names.append((f"i({vector})" if name in ("id", "ibd") else vector, READ[name]))
+            names.append((f"i({vector})" if name == "id" else vector, READ[name]))
     lines = ["Title: hand", "Date: none", "Plotname: Operating Point", "Flags: real",
              f"No. Variables: {len(names)}", "No. Points: 1", "Variables:"]
     lines += [f"\t{number}\t{name}\tnotype" for number, (name, _) in enumerate(names)]
@@ -231,6 +327,117 @@ def test_route_without_a_value(table, second):
 
 
 # ---------------------------------------------------------------------------
+# Direct session on a small grid
+# ---------------------------------------------------------------------------
+
+# The grid holds the reference bias, so the second routes meet the table at a grid point
+DIRECT_GRID     = tables.Grid((-0.2, 0.4, 0.1), ((0.0, 0.4, 0.1), (0.005, 0.015, 0.005)), (0.0, 0.1),
+                              lengths=(0.15, 0.18))
+DIRECT_FLAVOURS = ("nfet_01v8_lvt", "pfet_01v8_hvt")
+GRID_POINTS     = [Bias(0.18, 1, 0.2, 0.1, 0.1), Bias(0.15, 2, 0.0, 0.01, 0.0)]
+GRID_PROBES     = [Probe(0.18, 0, 0.3, 0.8, 0.3), Probe(0.15, 2, 0.05, 1.5, 0.1)]
+DRAWN_PROBES    = 4
+ON_GRID_PCT     = 1e-4
+
+
+@dataclasses.dataclass
+class Session:
+    table: tables.Table
+    probes: list
+    files: dict
+    sweep: dict
+    compared: list
+
+
+@pytest.fixture(scope="module")
+def session(tmp_path_factory):
+    chosen = [tables.flavour(name) for name in DIRECT_FLAVOURS]
+    probes = {item.name: GRID_PROBES + tablecheck.draw_probes(
+        DIRECT_GRID.vds, DIRECT_GRID.lengths, count=DRAWN_PROBES, last=DRAWN_PROBES // 2,
+        stream=list(tables.FLAVOURS).index(item.name)) for item in chosen}
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("ROCKBOTTOM_BUILD", str(tmp_path_factory.mktemp("direct_build")))
+        jobs = [tables.sweep_job(item, DIRECT_GRID) for item in chosen]
+        jobs += [tablecheck.direct_job(item, GRID_POINTS, probes[item.name]) for item in chosen]
+        results = ngspice.run_all(jobs, 2, label="test device check")
+    found = {}
+    for number, item in enumerate(chosen):
+        table = tables.derive(item, results[number].files, DIRECT_GRID)
+        files = results[len(chosen) + number].files
+        compared = tablecheck.compare_flavour(table, GRID_POINTS, probes[item.name], files["direct.raw"])
+        found[item.name] = Session(table, probes[item.name], files, results[number].files, compared)
+    return found
+
+
+def junction_points(found: Session) -> list:
+    return [item for item in found.compared if item.quantity == "junction"]
+
+
+@pytest.mark.parametrize("name", DIRECT_FLAVOURS)
+def test_direct_session_at_grid_points(session, name):
+    found = session[name]
+    channel = len(GRID_POINTS) * len(tables.QUANTITIES)
+    assert len(found.compared) == channel + len(found.probes)
+    assert [item.quantity for item in found.compared[:channel]] == list(tables.QUANTITIES) * len(GRID_POINTS)
+    for item in found.compared[:channel]:
+        assert item.error_pct < ON_GRID_PCT, item.where
+    direct = tablecheck.direct_values(tables.flavour(name), found.files["direct.raw"], "001")
+    assert set(direct) == set(tables.QUANTITIES)
+
+
+@pytest.mark.parametrize("name", DIRECT_FLAVOURS)
+def test_junction_probes_on_the_grid(session, name):
+    # Area, sidewall and per-drain terms are solved exactly, so any drain matches at a grid bias
+    found = junction_points(session[name])
+    for item, probe in zip(found, GRID_PROBES):
+        assert item.direct > 0
+        assert item.error_pct < ON_GRID_PCT, item.where
+        assert item.bias.VDS == probe.VDB and item.width == tables.flavour(name).widths[probe.width]
+        assert item.note == f"AD {probe.area:.4f} PD {probe.perimeter + item.width:.4f}"
+
+
+@pytest.mark.parametrize("name", DIRECT_FLAVOURS)
+def test_junction_probes_off_the_grid(session, name):
+    limit = checks.spec_limit("offgrid_junction")
+    found = junction_points(session[name])[len(GRID_PROBES):]
+    assert len(found) == DRAWN_PROBES
+    for item in found:
+        assert item.direct > 0
+        assert item.error_pct < limit, item.where
+
+
+@pytest.mark.parametrize("name", DIRECT_FLAVOURS)
+def test_second_routes_at_the_reference(session, name):
+    routes = tablecheck.second_routes(session[name].table, session[name].files)
+    assert [route.name for route in routes] == list(tablecheck.ROUTE_ROWS)
+    for route in routes:
+        assert route.flavour == name
+        assert route.error_pct < checks.spec_limit(tablecheck.ROUTE_ROWS[route.name]), route.name
+
+
+def test_second_routes_from_wrong_files(session):
+    found = session["nfet_01v8_lvt"]
+    with pytest.raises(CheckError, match=f"holds {len(DIRECT_GRID.vds_sweeps)} plots, not one AC point"):
+        tablecheck.second_routes(found.table, dict(found.files, **{"ac.raw": found.sweep["vsb000.raw"]}))
+
+    # An operating point in place of the AC run
+    with pytest.raises(CheckError, match="Operating Point plot, not an AC point"):
+        tablecheck.second_routes(found.table, dict(found.files, **{"ac.raw": found.files["up.raw"]}))
+
+    # Both operating points at one gate bias leave no difference
+    routes = tablecheck.second_routes(found.table, dict(found.files, **{"down.raw": found.files["up.raw"]}))
+    with pytest.raises(CheckError, match="gm_difference: second route gave 0"):
+        routes[-1].error_pct
+
+
+def test_probe_missing_from_the_session(session):
+    found = session["pfet_01v8_hvt"]
+    extra = found.probes + found.probes[:1]
+    with pytest.raises(CheckError, match=rf"lacks .*xj{len(found.probes):03d}"):
+        tablecheck.compare_flavour(found.table, GRID_POINTS, extra, found.files["direct.raw"])
+
+
+# ---------------------------------------------------------------------------
 # Report
 # ---------------------------------------------------------------------------
 
@@ -241,6 +448,14 @@ ERRORS = {"nfet_01v8": [0.0, 0.0625, 0.09375, 0.125, 5.0, 6.25], "pfet_01v8": [0
 HAND_BINS = {"0 to 0.1": 3, "0.1 to 0.2": 1, "0.5 to 1": 1, "4 to 5": 2, "5 to 10": 1, "50 to 100": 1,
              "over 100": 1}
 
+# Table and second-route values of each route, errors 1, 2, 3, 4 and 1/1.01 %
+ROUTES = {"cgg_ac": (1.01e-15, 1e-15), "cgs_ac": (1.02e-16, 1e-16), "cgd_ac": (0.97e-16, 1e-16),
+          "cdd_ac": (1.04e-15, 1e-15), "gm_difference": (2e-9, 2.02e-9)}
+
+# Junction probes compared and points below 1 nA, unequal per flavour
+PROBES    = {"nfet_01v8": 60, "pfet_01v8": 58, "nfet_01v8_lvt": 59, "pfet_01v8_hvt": 57}
+BELOW_1NA = {"nfet_01v8": 3, "pfet_01v8": 2, "nfet_01v8_lvt": 1, "pfet_01v8_hvt": 5}
+
 
 def outcome(errors: dict = ERRORS, quantities=tablecheck.COMPARED) -> Outcome:
     points, routes = [], []
@@ -249,8 +464,9 @@ def outcome(errors: dict = ERRORS, quantities=tablecheck.COMPARED) -> Outcome:
             bias = Bias(0.16 + 0.01 * number, number % 3, 0.1 * number, 0.3, 0.05)
             for quantity in quantities:
                 points.append(Point(flavour, quantity, bias, 0.42, 100.0 + error, 100.0))
-        routes += [Route(flavour, "cgg_ac", 1.01e-15, 1e-15), Route(flavour, "gm_difference", 2e-9, 2.02e-9)]
-    return Outcome(points, routes, {flavour: [BIAS] for flavour in errors}, {flavour: 3 for flavour in errors})
+        routes += [Route(flavour, name, table, second) for name, (table, second) in ROUTES.items()]
+    return Outcome(points, routes, {flavour: PROBES[flavour] for flavour in errors},
+                   {flavour: BELOW_1NA[flavour] for flavour in errors})
 
 
 def test_hand_errors_as_meant():
@@ -321,9 +537,14 @@ def test_report_files(tmp_path):
     assert flavours[1:] == [["nfet_01v8"] + ["6.2500"] * 8, ["pfet_01v8"] + ["150.0000"] * 8]
     routes = markdown_table(text, "Second routes")
     assert [row[:2] for row in routes[1:]] == [["nfet_01v8", "0.65"], ["pfet_01v8", "0.64"]]
-    assert [row[4] for row in routes[1:]] == ["1.0000"] * 2
+    for row in routes[1:]:
+        assert row[2:] == ["1.01", "1", "1.0000", "0.102", "0.1", "2.0000", "0.097", "0.1", "3.0000",
+                           "1.04", "1", "4.0000", "2", "2.02", "0.9901"]
+    assert routes[0][2:5] == ["Cgg table (fF)", "Cgg AC (fF)", "Error (%)"]
+    assert routes[0][-3:] == ["gm table (nS)", "gm difference (nS)", "Error (%)"]
     counts = markdown_table(text, "Point counts")
-    assert counts[1:] == [["nfet_01v8", "6", "3", "1"], ["pfet_01v8", "4", "3", "1"]]
+    assert counts[0] == ["Flavour", "Points", "Below 1 nA", "Junction probes"]
+    assert counts[1:] == [["nfet_01v8", "6", "3", "60"], ["pfet_01v8", "4", "2", "58"]]
 
 
 def test_summary_holds_no_date(tmp_path):
@@ -337,11 +558,11 @@ def test_summary_holds_no_date(tmp_path):
     pytest.param(outcome({"nfet_01v8": [], "pfet_01v8": [1.0]}), "no id_w point of nfet_01v8",
                  id="flavour without points"),
     pytest.param(Outcome([], [], {}, {}), "no flavour", id="nothing"),
-    pytest.param(Outcome(outcome().points, outcome().routes, {"nfet_01v8": []}, {"nfet_01v8": 3}),
+    pytest.param(Outcome(outcome().points, outcome().routes, {"nfet_01v8": 60}, {"nfet_01v8": 3}),
                  "points of pfet_01v8 have no count", id="flavour without counts"),
-    pytest.param(Outcome(outcome().points, outcome().routes, {"nfet_01v8": [], "pfet_01v8": []},
+    pytest.param(Outcome(outcome().points, outcome().routes, {"nfet_01v8": 60, "pfet_01v8": 60},
                          {"nfet_01v8": 3, "pfet_01v8": 3, "nfet_01v8_lvt": 0}),
-                 "nfet_01v8_lvt: no count of points beyond", id="flavour without the junction count"),
+                 "nfet_01v8_lvt: no count of junction probes", id="flavour without the junction count"),
     pytest.param(outcome({"nfet_01v8": [1.0, math.inf]}), "not finite", id="infinite"),
     pytest.param(outcome({"nfet_01v8": [1.0, math.nan]}), "not finite", id="not a number"),
 ])
@@ -351,10 +572,18 @@ def test_report_that_cannot_be_made(tmp_path, made, message):
     assert not (tmp_path / "devices").exists() and not (tmp_path / "summary.md").exists()
 
 
-def test_report_without_a_route(tmp_path):
+@pytest.mark.parametrize("name", list(tablecheck.ROUTE_ROWS))
+def test_report_without_a_route(tmp_path, name):
     made = outcome()
-    made.routes = [route for route in made.routes if (route.flavour, route.name) != ("pfet_01v8", "cgg_ac")]
-    with pytest.raises(CheckError, match="pfet_01v8: 0 results of the second route cgg_ac"):
+    made.routes = [route for route in made.routes if (route.flavour, route.name) != ("pfet_01v8", name)]
+    with pytest.raises(CheckError, match=f"pfet_01v8: 0 results of the second route {name}"):
+        tablecheck.write_report(made, LIMITS, tmp_path)
+
+
+def test_report_with_a_route_twice(tmp_path):
+    made = outcome()
+    made.routes.append(Route("nfet_01v8", "cdd_ac", 1e-15, 1e-15))
+    with pytest.raises(CheckError, match="nfet_01v8: 2 results of the second route cdd_ac"):
         tablecheck.write_report(made, LIMITS, tmp_path)
 
 
@@ -377,7 +606,7 @@ def small_table(name: str) -> tables.Table:
     form = np.broadcast_to(np.log(1e-12) + vgs / 0.05, shape).copy()
     stored = {quantity: np.full(shape, 1e-16) for quantity in tables.QUANTITIES}
     stored.update(id_w=form, gds=form - 3, gm_id=np.full(shape, 20.0))
-    junction = tables.Junction(name, vds, np.zeros(vds.size), np.zeros(vds.size))
+    junction = tables.Junction(name, vds, np.zeros(vds.size), np.zeros(vds.size), np.zeros(vds.size))
     return tables.Table(flavour, lengths, vsb, vds, vgs, stored, junction,
                         {width: () for width in flavour.widths})
 
@@ -413,13 +642,42 @@ def test_summary_argument():
     assert cli.parser().parse_args(["check", "devices", "--summary", "a.md"]).summary == Path("a.md")
 
 
-def test_main_writes_the_report(tmp_path, monkeypatch, capsys):
+# Errors per flavour, the least point count in pfet_01v8 and the worst error
+# in nfet_01v8_lvt.  Each route has its worst error in another flavour.
+MAIN_ERRORS = {"nfet_01v8": [0.5, 2.0, 1.0], "pfet_01v8": [0.5, 2.5], "nfet_01v8_lvt": [0.25, 3.0, 1.0],
+               "pfet_01v8_hvt": [0.5, 2.0, 1.0, 1.5]}
+WORST_ROUTE = {"cgg_ac": "pfet_01v8", "cgs_ac": "nfet_01v8_lvt", "cgd_ac": "pfet_01v8_hvt",
+               "cdd_ac": "nfet_01v8", "gm_difference": "pfet_01v8"}
+
+
+def main_outcome(order: int) -> Outcome:
+    made = outcome({name: MAIN_ERRORS[name] for name in list(tables.FLAVOURS)[::order]})
+    routes = []
+    for route in made.routes:
+        error = 5.0 if WORST_ROUTE[route.name] == route.flavour else 1.0
+        routes.append(Route(route.flavour, route.name, 1.0 + error / 100, 1.0))
+    made.routes = routes[::order]
+    made.points = made.points[::order]
+    return made
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_main_writes_the_report(tmp_path, monkeypatch, capsys, order):
     monkeypatch.setenv("ROCKBOTTOM_BUILD", str(tmp_path / "build"))
-    made = outcome({name: [0.5, 2.0] for name in tables.FLAVOURS})
+    made = main_outcome(order)
     monkeypatch.setattr(tablecheck, "run_check", lambda **_: made)
+
+    # Histograms are drawn in test_report_files; here they are left out to save time
+    monkeypatch.setattr(plots, "device_errors", lambda counts, edges, limit, title, path: path)
     assert tablecheck.main(Arguments(tmp_path / "device_tables.md")) == 0
     output = capsys.readouterr().out
-    assert "id_w_worst_pct = 2.0000" in output
+    figures = dict(line.split(" = ") for line in output.splitlines() if " = " in line)
+    expected = {"points": "2", "below_1na_least": "1", "junction_probes": "57"}
+    expected.update({f"{quantity}_worst_pct": "3.0000" for quantity in tablecheck.COMPARED})
+    expected.update({f"{name}_worst_pct": "5.0000" for name in tablecheck.ROUTE_ROWS})
+    assert figures == expected
+    compared = sum(1 for point in made.points if point.flavour == "pfet_01v8_hvt" and point.quantity == "id_w")
+    assert f"* pfet_01v8_hvt: 5 of {compared} points below 1 nA, 57 junction probes" in output
     text = (tmp_path / "build" / "reports" / "devices" / "summary.md").read_text()
     assert (tmp_path / "device_tables.md").read_text() == text
 
@@ -428,6 +686,7 @@ def test_main_fails_without_a_report(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("ROCKBOTTOM_BUILD", str(tmp_path / "build"))
     made = outcome({name: [0.5, 2.0] for name in tables.FLAVOURS})
     made.routes = made.routes[1:]
+    assert made.routes[0].name != "cgg_ac"
     monkeypatch.setattr(tablecheck, "run_check", lambda **_: made)
     assert tablecheck.main(Arguments(tmp_path / "device_tables.md")) == 1
     captured = capsys.readouterr()

@@ -2,8 +2,11 @@
 # test_tables.py  device tables against hand values and direct runs
 # ---------------------------------------------------------------------------
 
+import csv
+import json
 import math
 from dataclasses import dataclass
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -43,7 +46,7 @@ def stored_forms(seed: int = 7) -> dict:
 def flat_junction(flavour: tables.Flavour = NFET) -> Junction:
     reverse = np.array(VDS)
     return Junction(flavour.name, reverse, np.r_[0.0, np.full(reverse.size - 1, 1e-17)],
-                    np.r_[0.0, np.full(reverse.size - 1, 1e-18)])
+                    np.r_[0.0, np.full(reverse.size - 1, 1e-18)], np.r_[0.0, np.full(reverse.size - 1, 1e-20)])
 
 
 def hand_table(stored: dict | None = None, edges: dict | None = None, lengths=LENGTHS) -> Table:
@@ -251,19 +254,71 @@ def test_unknown_quantity():
 # Current form at VDS = 0
 # ---------------------------------------------------------------------------
 
-def test_limit_at_zero_of_a_parabola():
-    # 2 - 300 v + 5e4 v^2 at 5, 10 and 15 mV, with the unread VDS = 0 row left NaN
-    rows = np.array([math.nan, 1.75, 4.0, 8.75])
-    assert float(tables.limit_at_zero(rows)) == pytest.approx(2.0, rel=RTOL, abs=0)
-
-    # 2 - 3 n + 5 n^2 at n = 1, 2, 3 beside a constant column
-    columns = np.array([[math.nan, math.nan], [4.0, -1.0], [16.0, -1.0], [38.0, -1.0]])
-    assert tables.limit_at_zero(columns) == pytest.approx([2.0, -1.0], rel=RTOL, abs=0)
+def parabola(vds):
+    return 2 - 300 * vds + 5e4 * vds ** 2
 
 
-def test_current_form_of_a_known_current():
+@pytest.mark.parametrize("vds", [
+    (0.0, 0.005, 0.01, 0.015, 0.2),
+    (0.0, 0.004, 0.01, 0.025, 0.1),
+    tuple(tables.VDS),
+], ids=["even", "uneven", "default"])
+def test_limit_at_zero_of_a_parabola(vds):
+    # Rows other than the three smallest positive VDS are NaN, so reading one spoils the limit
+    vds = np.array(vds)
+    rows = np.full(vds.size, math.nan)
+    rows[1:4] = parabola(vds[1:4])
+    assert float(tables.limit_at_zero(rows, vds)) == pytest.approx(2.0, rel=RTOL, abs=0)
+
+    # Beside a constant column
+    columns = np.column_stack([rows, np.where(np.isnan(rows), math.nan, -1.0)])
+    assert tables.limit_at_zero(columns, vds) == pytest.approx([2.0, -1.0], rel=RTOL, abs=0)
+
+
+def test_limit_at_zero_weights_by_hand():
+    # Lagrange weights at 0 for 4, 10 and 25 mV: 10*25/(6*21), 4*25/(-6*15), 4*10/(21*15)
+    vds = np.array((0.0, 0.004, 0.01, 0.025, 0.1))
+    unit = np.vstack([np.full(3, math.nan), np.eye(3), np.full(3, math.nan)])
+    expected = (125 / 63, -10 / 9, 8 / 63)
+    assert tables.limit_at_zero(unit, vds) == pytest.approx(expected, rel=RTOL, abs=0)
+    assert float(tables.limit_at_zero(np.array([math.nan, 1.6, 4.0, 25.75, math.nan]), vds)) == \
+        pytest.approx(2.0, rel=RTOL, abs=0)
+
+
+# ---------------------------------------------------------------------------
+# Grid checks
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("vds_sweeps", [
+    ((0.0, 0.1, 0.05), (0.005, 0.005, 0.005)),      # exactly three points above 0
+    ((0.0, 0.015, 0.005),),
+])
+def test_grid_with_enough_limit_rows(vds_sweeps):
+    grid = tables.Grid((-0.2, 0.2, 0.1), vds_sweeps, (0.0, 0.1))
+    assert grid.vds[0] == 0 and grid.vds.size == tables.LIMIT_ROWS + 1
+
+
+@pytest.mark.parametrize("vds_sweeps, vsb, message", [
+    (((0.0, 0.1, 0.05),), (0.0, 0.1), "hold 3 more points"),
+    (((0.005, 0.02, 0.005),), (0.0, 0.1), "start at 0"),
+    (((0.0, 0.1, 0.05), (0.05, 0.07, 0.01)), (0.0, 0.1), "repeated or falling"),
+    (((0.0, 0.1, 0.025),), (0.0, 0.1, 0.1), "repeated or falling"),
+])
+def test_grid_refused(vds_sweeps, vsb, message):
+    with pytest.raises(TableError, match=message):
+        tables.Grid((-0.2, 0.2, 0.1), vds_sweeps, vsb)
+
+
+def test_default_grid():
+    assert tuple(tables.VDS[1:4]) == (0.0025, 0.005, 0.0075)
+    assert {0.0375, 0.0875, 0.1125} <= set(tables.VDS) and tables.VDS[-1] == 1.8
+    assert tables.VSB == (0.0, 0.025, 0.05, 0.1, 0.2, 0.4, 0.5, 0.6)
+
+
+@pytest.mark.parametrize("vds", [tuple(VDS), (0.0, 0.004, 0.01, 0.025, 0.1)], ids=["even", "uneven"])
+def test_current_form_of_a_known_current(vds):
     # i = I0 (1 - exp(-v/U_T)) exp(a v + b v^2), whose form is the parabola log I0 + a v + b v^2
-    vds = np.array(VDS)
+    vds = np.array(vds)
     start, slope, bend = 1e-12, 3.0, -40.0
     current = start * -np.expm1(-vds / UT) * np.exp(slope * vds + bend * vds ** 2)
     form = tables.current_form(np.column_stack([current, 2 * current]), vds)
@@ -348,53 +403,112 @@ def test_gate_bias_for_gm_id_refused(curve, wanted, message):
 # Junction current
 # ---------------------------------------------------------------------------
 
-REVERSE   = (0.0, 0.005, 0.01, 0.015, 0.1, 0.4)
+REVERSE   = (0.0, 0.004, 0.01, 0.025, 0.1, 0.4)
 AREA_J    = (0.0, 2e-18, 3.5e-18, 4.5e-18, 8e-18, 1.6e-17)     # A/um^2
 SIDEWALL  = (0.0, 7e-19, 1.3e-18, 1.8e-18, 3e-18, 9e-18)       # A/um
+DRAIN_J   = (0.0, 4e-21, 1e-20, 2.5e-20, 3e-19, 7e-19)         # A
 DRAIN     = {"area": 0.42 * 0.29, "perimeter": 2 * (0.42 + 0.29), "width": 0.42}
 
+# Parabola weights at 0 V of the 4, 10 and 25 mV rows
+LIMIT_WEIGHTS = (125 / 63, -10 / 9, 8 / 63)
 
-def junction() -> Junction:
-    return Junction("nfet_01v8", np.array(REVERSE), np.array(AREA_J), np.array(SIDEWALL))
+
+def junction(sign: float = 1.0) -> Junction:
+    return Junction("nfet_01v8", np.array(REVERSE), np.array(AREA_J), np.array(SIDEWALL), sign * np.array(DRAIN_J))
 
 
 def junction_form(density, index: int) -> float:
     if index == 0:
-        return 3 * junction_form(density, 1) - 3 * junction_form(density, 2) + junction_form(density, 3)
+        return sum(weight * junction_form(density, row) for weight, row in zip(LIMIT_WEIGHTS, (1, 2, 3)))
     return math.log(density[index] / -math.expm1(-REVERSE[index] / UT))
 
 
-def junction_hand(vdb: float, lower: int, share: float) -> float:
+def junction_hand(vdb: float, lower: int, share: float, sign: float = 1.0, drain=DRAIN) -> float:
     factor = -math.expm1(-vdb / UT)
     densities = [math.exp((1 - share) * junction_form(density, lower) + share * junction_form(density, lower + 1))
                  * factor for density in (AREA_J, SIDEWALL)]
-    return densities[0] * DRAIN["area"] + densities[1] * (DRAIN["perimeter"] - DRAIN["width"])
+    per_drain = sign * ((1 - share) * DRAIN_J[lower] + share * DRAIN_J[lower + 1])
+    return densities[0] * drain["area"] + densities[1] * (drain["perimeter"] - drain["width"]) + per_drain
 
 
+@pytest.mark.parametrize("sign", (1.0, -1.0))
 @pytest.mark.parametrize("vdb, lower, share", [
     (0.1,    4, 0.0),              # grid voltage
     (0.4,    4, 1.0),              # top grid voltage
     (0.01,   2, 0.0),
     (0.175,  4, 0.25),             # between grid voltages
-    (0.0125, 2, 0.5),
-    (0.002,  0, 0.4),              # below 5 mV, from the limit at zero
+    (0.0175, 2, 0.5),
+    (0.002,  0, 0.5),              # below 4 mV, from the limit at zero
 ])
-def test_junction_current(vdb, lower, share):
-    found = junction().current(vdb, DRAIN["area"], DRAIN["perimeter"], DRAIN["width"])
-    assert found == pytest.approx(junction_hand(vdb, lower, share), rel=RTOL, abs=0)
+def test_junction_current(vdb, lower, share, sign):
+    found = junction(sign).current(vdb, DRAIN["area"], DRAIN["perimeter"], DRAIN["width"])
+    assert found == pytest.approx(junction_hand(vdb, lower, share, sign), rel=RTOL, abs=0)
 
 
 def test_junction_current_at_grid_voltage_is_the_densities():
     found = junction().current(0.1, DRAIN["area"], DRAIN["perimeter"], DRAIN["width"])
-    expected = 8e-18 * DRAIN["area"] + 3e-18 * (DRAIN["perimeter"] - DRAIN["width"])
+    expected = 8e-18 * DRAIN["area"] + 3e-18 * (DRAIN["perimeter"] - DRAIN["width"]) + 3e-19
     assert found == pytest.approx(expected, rel=RTOL, abs=0)
     assert junction().current(0.0, DRAIN["area"], DRAIN["perimeter"], DRAIN["width"]) == 0.0
+
+
+@pytest.mark.parametrize("sign", (1.0, -1.0))
+def test_junction_per_drain_term(sign):
+    # No area and no sidewall leave the per-drain current, interpolated linearly
+    found = junction(sign).current(0.175, 0.0, 0.65, 0.65)
+    assert found == pytest.approx(sign * (0.75 * 3e-19 + 0.25 * 7e-19), rel=RTOL, abs=0)
+
+    # Added to the densities, by the same amount for any drain
+    for area, perimeter, width in ((DRAIN["area"], DRAIN["perimeter"], DRAIN["width"]), (0.5, 2.2, 1.0)):
+        with_drain = junction(sign).current(0.175, area, perimeter, width)
+        without = junction(0.0).current(0.175, area, perimeter, width)
+        assert with_drain - without == pytest.approx(found, rel=RTOL, abs=0)
+    assert junction(-1.0).current(0.175, 0.0, 1.0, 1.0) < 0 < junction().current(0.175, 0.0, 1.0, 1.0)
 
 
 @pytest.mark.parametrize("vdb", (-1e-9, 0.4 + 1e-9, math.nan))
 def test_junction_outside_its_table(vdb):
     with pytest.raises(InterpolationError, match="nfet_01v8 reverse bias"):
         junction().current(vdb, DRAIN["area"], DRAIN["perimeter"], DRAIN["width"])
+
+
+# ---------------------------------------------------------------------------
+# Written junction table and the kept table
+# ---------------------------------------------------------------------------
+
+def test_written_junction_columns(tmp_path):
+    table = hand_table()
+    table.junction = Junction(NFET.name, np.array(REVERSE), np.array(AREA_J), np.array(SIDEWALL),
+                              -np.array(DRAIN_J))
+    described, written = tables.write(table, "key", tmp_path)
+    with open(written, newline="") as handle:
+        rows = list(csv.reader(handle))
+    assert rows[0] == ["reverse_v", "area_a_per_um2", "sidewall_a_per_um", "drain_a"]
+    found = np.array(rows[1:], dtype=float)
+    assert found.shape == (len(REVERSE), 4)
+    for column, expected in enumerate((REVERSE, AREA_J, SIDEWALL, -np.array(DRAIN_J))):
+        assert found[:, column] == pytest.approx(expected, rel=1e-9, abs=0)
+    assert json.loads(described.read_text())["vds_v"] == list(VDS)
+
+
+def test_only_the_last_table_is_kept(monkeypatch):
+    runs = []
+
+    def run_all(jobs, workers, label=""):
+        runs.extend(job.tag["flavour"] for job in jobs)
+        return [SimpleNamespace(files={}) for _ in jobs]
+
+    monkeypatch.setattr(tables, "_derived", {})
+    monkeypatch.setattr(tables.ngspice, "run_all", run_all)
+    monkeypatch.setattr(tables, "derive", lambda item, files, grid: SimpleNamespace(name=item.name))
+
+    first = tables.derived("nfet_01v8")
+    assert tables.derived("nfet_01v8") is first
+    assert tables.derived("pfet_01v8").name == "pfet_01v8"
+    assert list(tables._derived) == ["pfet_01v8"]
+    assert tables.derived("nfet_01v8") is not first
+    assert list(tables._derived) == ["nfet_01v8"]
+    assert runs == ["nfet_01v8", "pfet_01v8", "nfet_01v8"]
 
 
 # ---------------------------------------------------------------------------
@@ -542,3 +656,11 @@ def test_derive_with_a_wrong_point_count(swept, tmp_path, short):
     write_raw(damaged, plots, short)
     with pytest.raises(TableError, match="points in a sweep of"):
         tables.derive(PFET, dict(files, **{"vsb100.raw": damaged}), SMALL_GRID)
+
+
+def test_limit_at_zero_needs_three_rows_above_zero():
+    rows = np.array([0.0, 1.0, 2.0, 3.0])
+    assert float(tables.limit_at_zero(rows, [0.0, 0.001, 0.002, 0.003])) == pytest.approx(0.0, abs=1e-12)
+    for vds in ([0.0, 0.001, 0.002], [0.001, 0.002, 0.003, 0.004], [0.0, 0.0, 0.001, 0.002]):
+        with pytest.raises(TableError):
+            tables.limit_at_zero(rows[:len(vds)], vds)

@@ -10,14 +10,14 @@ Every quantity is summarised below against its limit from the signoff spec, with
 
 | Quantity | Points | Median (%) | Worst (%) | Limit (%) | Flavour       | L (um) | W (um) | VGS (V) | VDS (V) | VSB (V) |
 | -------- | -----: | ---------: | --------: | --------: | ------------- | -----: | -----: | ------: | ------: | ------: |
-| id_w     |    800 |     0.2595 |    3.1508 |         5 | pfet_01v8     | 0.3366 |      1 |  0.0218 |  1.0082 |  0.3251 |
-| gm_id    |    800 |     0.0215 |    0.6974 |         5 | pfet_01v8     | 0.3384 |   0.42 |  0.9340 |  0.3051 |  0.2795 |
-| gds      |    800 |     0.4967 |    4.2515 |         5 | pfet_01v8_hvt | 0.2268 |   0.64 | -0.1355 |  0.0801 |  0.5281 |
-| cgg      |    800 |     0.0160 |    0.8911 |         5 | pfet_01v8_hvt | 0.2642 |      1 | -0.1789 |  1.6086 |  0.2458 |
-| cgs      |    800 |     0.0202 |    2.8685 |         5 | nfet_01v8_lvt | 0.4385 |      1 |  0.0248 |  0.0029 |  0.0751 |
-| cgd      |    800 |     0.0009 |    1.8509 |         5 | pfet_01v8     | 0.2225 |   0.42 |  0.7678 |  0.0818 |  0.5378 |
-| cdd      |    800 |     0.0153 |    0.5387 |         5 | pfet_01v8     | 0.2225 |   0.42 |  0.7678 |  0.0818 |  0.5378 |
-| junction |    648 |     0.0293 |    2.1145 |         5 | nfet_01v8     | 0.2287 |   0.65 |  1.7953 |  0.0340 |  0.0147 |
+| id_w     |    800 |     0.2334 |    3.1613 |         5 | pfet_01v8_hvt | 0.1725 |      1 | -0.0167 |  0.9931 |  0.2629 |
+| gm_id    |    800 |     0.0141 |    0.4512 |         5 | nfet_01v8     | 0.2907 |   0.65 |  0.9644 |  0.0179 |  0.3006 |
+| gds      |    800 |     0.3877 |    3.8645 |         5 | pfet_01v8_hvt | 0.1725 |      1 | -0.0167 |  0.9931 |  0.2629 |
+| cgg      |    800 |     0.0137 |    0.8372 |         5 | pfet_01v8_hvt | 0.2882 |      1 | -0.0689 |  0.0189 |  0.3161 |
+| cgs      |    800 |     0.0123 |    2.4097 |         5 | pfet_01v8     | 0.3790 |      1 |  0.5657 |  0.0017 |  0.0715 |
+| cgd      |    800 |     0.0008 |    1.2577 |         5 | pfet_01v8_hvt | 0.1743 |      1 |  0.4380 |  0.0307 |  0.0847 |
+| cdd      |    800 |     0.0085 |    0.4405 |         5 | nfet_01v8     | 0.2782 |   0.42 |  0.1445 |  0.0008 |  0.3376 |
+| junction |    240 |     0.0000 |    0.0579 |         5 | pfet_01v8_hvt | 0.1701 |   0.42 |  0.0000 |  0.0578 |  0.0000 |
 
 ## 2. Error distribution
 
@@ -25,14 +25,14 @@ The points of each quantity are counted below in bins of error. A bin holds the 
 
 | Error (%)  | id_w | gm_id | gds | cgg | cgs | cgd | cdd | junction |
 | ---------- | ---: | ----: | --: | --: | --: | --: | --: | -------: |
-| 0 to 0.1   |  240 |   753 | 157 | 624 | 677 | 741 | 721 |      485 |
-| 0.1 to 0.2 |  116 |    30 |  88 | 111 |  59 |  17 |  58 |       47 |
-| 0.2 to 0.5 |  143 |    16 | 156 |  54 |  53 |  21 |  20 |        2 |
-| 0.5 to 1   |  128 |     1 | 144 |  11 |   6 |  15 |   1 |       64 |
-| 1 to 2     |  104 |     0 | 142 |   0 |   4 |   6 |   0 |       49 |
-| 2 to 3     |   65 |     0 |  92 |   0 |   1 |   0 |   0 |        1 |
-| 3 to 4     |    4 |     0 |  19 |   0 |   0 |   0 |   0 |        0 |
-| 4 to 5     |    0 |     0 |   2 |   0 |   0 |   0 |   0 |        0 |
+| 0 to 0.1   |  279 |   778 | 162 | 730 | 725 | 750 | 758 |      240 |
+| 0.1 to 0.2 |   94 |    17 | 100 |  46 |  43 |  25 |  33 |        0 |
+| 0.2 to 0.5 |  193 |     5 | 191 |  21 |  25 |  17 |   9 |        0 |
+| 0.5 to 1   |  156 |     0 | 199 |   3 |   4 |   7 |   0 |        0 |
+| 1 to 2     |   58 |     0 | 106 |   0 |   2 |   1 |   0 |        0 |
+| 2 to 3     |   19 |     0 |  40 |   0 |   1 |   0 |   0 |        0 |
+| 3 to 4     |    1 |     0 |   2 |   0 |   0 |   0 |   0 |        0 |
+| 4 to 5     |    0 |     0 |   0 |   0 |   0 |   0 |   0 |        0 |
 | 5 to 10    |    0 |     0 |   0 |   0 |   0 |   0 |   0 |        0 |
 | 10 to 20   |    0 |     0 |   0 |   0 |   0 |   0 |   0 |        0 |
 | 20 to 50   |    0 |     0 |   0 |   0 |   0 |   0 |   0 |        0 |
@@ -45,29 +45,29 @@ The worst error of every flavour and quantity is given below in percent.
 
 | Flavour       |   id_w |  gm_id |    gds |    cgg |    cgs |    cgd |    cdd | junction |
 | ------------- | -----: | -----: | -----: | -----: | -----: | -----: | -----: | -------: |
-| nfet_01v8     | 2.9364 | 0.4524 | 2.9401 | 0.2066 | 1.4579 | 0.9331 | 0.4213 |   2.1145 |
-| pfet_01v8     | 3.1508 | 0.6974 | 3.8958 | 0.5734 | 1.0197 | 1.8509 | 0.5387 |   1.6151 |
-| nfet_01v8_lvt | 3.0650 | 0.3319 | 3.1488 | 0.2266 | 2.8685 | 1.0431 | 0.4880 |   1.7978 |
-| pfet_01v8_hvt | 2.9030 | 0.3441 | 4.2515 | 0.8911 | 0.9251 | 1.0377 | 0.3309 |   1.3836 |
+| nfet_01v8     | 2.1171 | 0.4512 | 2.1464 | 0.2179 | 0.5961 | 0.6149 | 0.4405 |   0.0523 |
+| pfet_01v8     | 2.8579 | 0.3943 | 3.0204 | 0.4995 | 2.4097 | 0.5321 | 0.2330 |   0.0397 |
+| nfet_01v8_lvt | 2.5796 | 0.1618 | 2.7998 | 0.2573 | 0.4361 | 0.4490 | 0.2042 |   0.0331 |
+| pfet_01v8_hvt | 3.1613 | 0.1325 | 3.8645 | 0.8372 | 1.1301 | 1.2577 | 0.2532 |   0.0579 |
 
 ## 4. Second routes
 
-At one grid point of every flavour (L 0.18 um, VGS 0.3 V, VDS 0.4 V, VSB 0.1 V) the table Cgg is compared with the gate admittance of an AC run at 1 MHz, and the table gm with a central difference of two operating points 1 mV either side of VGS. Each error is taken over the value of the second route.
+At one grid point of every flavour (L 0.18 um, VGS 0.3 V, VDS 0.4 V, VSB 0.1 V) the table capacitances are compared with the admittances of an AC run at 1 MHz, driving gate, drain or source of its own instance, and the table gm with a central difference of two operating points 1 mV either side of VGS. Each error is taken over the value of the second route.
 
-| Flavour       | W (um) | Cgg table (fF) | Cgg AC (fF) | Error (%) | gm table (nS) | gm difference (nS) | Error (%) |
-| ------------- | -----: | -------------: | ----------: | --------: | ------------: | -----------------: | --------: |
-| nfet_01v8     |   0.65 |       0.588286 |    0.588286 |    0.0000 |       1.22298 |            1.22315 |    0.0137 |
-| pfet_01v8     |   0.64 |       0.457467 |    0.457467 |    0.0000 |       5.07425 |            5.07441 |    0.0032 |
-| nfet_01v8_lvt |   0.65 |       0.584887 |    0.584887 |    0.0000 |       7.81594 |            7.81683 |    0.0114 |
-| pfet_01v8_hvt |   0.64 |       0.407168 |    0.407168 |    0.0000 |     0.0293087 |           0.029313 |    0.0146 |
+| Flavour       | W (um) | Cgg table (fF) | Cgg AC (fF) | Error (%) | Cgs table (fF) | Cgs AC (fF) | Error (%) | Cgd table (fF) | Cgd AC (fF) | Error (%) | Cdd table (fF) | Cdd AC (fF) | Error (%) | gm table (nS) | gm difference (nS) | Error (%) |
+| ------------- | -----: | -------------: | ----------: | --------: | -------------: | ----------: | --------: | -------------: | ----------: | --------: | -------------: | ----------: | --------: | ------------: | -----------------: | --------: |
+| nfet_01v8     |   0.65 |       0.588286 |    0.588286 |    0.0000 |        0.19234 |     0.19234 |    0.0000 |       0.159602 |    0.159602 |    0.0000 |       0.517271 |    0.517271 |    0.0000 |       1.22298 |            1.22315 |    0.0137 |
+| pfet_01v8     |   0.64 |       0.457467 |    0.457467 |    0.0000 |      0.0827131 |    0.082713 |    0.0001 |      0.0448477 |   0.0448477 |    0.0000 |       0.378179 |    0.378179 |    0.0000 |       5.07425 |            5.07441 |    0.0032 |
+| nfet_01v8_lvt |   0.65 |       0.584887 |    0.584887 |    0.0000 |       0.257428 |    0.257428 |    0.0000 |       0.152256 |    0.152256 |    0.0000 |       0.450506 |    0.450506 |    0.0000 |       7.81594 |            7.81683 |    0.0114 |
+| pfet_01v8_hvt |   0.64 |       0.407168 |    0.407168 |    0.0000 |      0.0662437 |   0.0662437 |    0.0000 |      0.0494081 |   0.0494081 |    0.0000 |       0.389287 |    0.389287 |    0.0000 |     0.0293087 |           0.029313 |    0.0146 |
 
 ## 5. Point counts
 
-The points of each flavour whose direct drain current is below 1 nA are counted below. Points whose reverse drain bias (VDS + VSB) lies beyond the junction table have no junction comparison.
+The points of each flavour whose direct drain current is below 1 nA are counted below, with the junction probes. A probe is a drain junction of its own area and sidewall, drawn like a cell's (0.05 to 0.6 um2, sidewall 0.1 to 1.5 um), at a reverse bias off the grid with its gate off, and 20 probes lie in the last interval.
 
-| Flavour       | Points | Below 1 nA | Beyond junction table |
-| ------------- | -----: | ---------: | --------------------: |
-| nfet_01v8     |    200 |        142 |                    38 |
-| pfet_01v8     |    200 |        144 |                    38 |
-| nfet_01v8_lvt |    200 |        140 |                    38 |
-| pfet_01v8_hvt |    200 |        147 |                    38 |
+| Flavour       | Points | Below 1 nA | Junction probes |
+| ------------- | -----: | ---------: | --------------: |
+| nfet_01v8     |    200 |        142 |              60 |
+| pfet_01v8     |    200 |        146 |              60 |
+| nfet_01v8_lvt |    200 |        144 |              60 |
+| pfet_01v8_hvt |    200 |        149 |              60 |
