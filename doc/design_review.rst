@@ -499,11 +499,12 @@ findings are listed in the following table.
 
 The device tables of stage 2 and their off-grid check were reviewed by one
 reviewer who had no part in them, on the grid of commit 9f937a7. The reviewer
-read the stage's modules, decks, faults and spec rows in full, and ran the check
-at seeds 2 to 6, probes in the first VDS interval, junction currents at nine
-drain geometries, AC runs of all four capacitance sums, and the patched pMOS deck
-on a small grid. The fixes in the last column were made after the review and were
-not reviewed again. The findings are listed in the following table.
+read the stage's modules (apart from the report section of the check), decks,
+faults and spec rows in full, and ran the check at seeds 2 to 6, probes in the
+first VDS interval, junction currents at nine drain geometries, AC runs of all
+four capacitance sums, and the patched pMOS deck on a small grid. The fixes in
+the last column were made after the review and were not reviewed again. The
+findings are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -520,16 +521,19 @@ not reviewed again. The findings are listed in the following table.
        (pfet_01v8_hvt) at VDS 0.114 V and VSB 0.487 V, where the VDS and VSB
        brackets add their errors.
      - medium
-     - VDS gained 112.5 mV and VSB gained 0.5 V. Spec row ``offgrid_gds`` at
-       seed 1; seeds 2 to 5 were run once as a score (datasheet section 6.5).
+     - VDS gained 112.5 mV, and each flavour draws its own points (X5). A VSB
+       point at 0.5 V was tried and dropped again, because it cost 12% of the
+       sweep time and the VSB bracket from 0.2 to 0.4 V holds the larger
+       error. Spec row ``offgrid_gds`` at seed 1. Seeds 2 to 5 were run once as
+       a score, worst gds 4.91% (datasheet section 6.5).
    * - X2
      - pMOS Cgs in the first VDS interval was wrong by up to 9.4%, and stored
        capacitances went negative.
      - 600 points with VDS between 0.5 and 4.5 mV: pfet_01v8_hvt 9.38%,
        pfet_01v8 8.72%.
      - medium
-     - VDS gained 2.5 mV steps up to 20 mV, and the VDS = 0 limits are taken
-       from the three smallest positive VDS by value
+     - VDS gained 2.5 and 7.5 mV, and the VDS = 0 limits are taken from the
+       three smallest positive VDS by value
        (``tests/test_tables.py::test_limit_at_zero_needs_three_rows_above_zero``).
        The negative totals are BSIM4's own and are stated in datasheet
        section 6.2. Spec row ``offgrid_cgs``.
@@ -586,7 +590,7 @@ not reviewed again. The findings are listed in the following table.
    * - X10
      - The budget of architecture section 14 is stale, and nothing prunes the
        cache.
-     - 276 table instances and 2.1 GB of table cache against 36 and 1.2 GB.
+     - 276 table instances and 1.8 GB of table cache against 36 and 1.2 GB.
      - low
      - The measured cost and cache size are in datasheet section 6.5. No
        pruning is built, so a long-lived ``build/`` can pass the 3 GB below

@@ -118,7 +118,7 @@ class Probe:
     L: float
     width: int
     area: float             # um^2
-    perimeter: float        # um
+    sidewall: float         # um, PD less W
     VDB: float
 
 
@@ -138,13 +138,13 @@ def draw_probes(reverse, lengths, count: int = JUNCTION_PROBES, last: int = JUNC
         area = float(generator.uniform(*PROBE_AREA_UM2))
         sidewall = float(generator.uniform(*PROBE_SIDEWALL_UM))
         length = float(generator.uniform(lengths[0], lengths[-1]))
-        probes.append((length, width, area, sidewall, vdb))
-    return [Probe(length, width, area, sidewall, vdb) for length, width, area, sidewall, vdb in probes]
+        probes.append(Probe(length, width, area, sidewall, vdb))
+    return probes
 
 
 def probe_geometry(flavour: tables.Flavour, probe: Probe) -> dict:
     width = flavour.widths[probe.width]
-    return {"ad": probe.area, "as": probe.area, "pd": probe.perimeter + width, "ps": probe.perimeter + width}
+    return {"ad": probe.area, "as": probe.area, "pd": probe.sidewall + width, "ps": probe.sidewall + width}
 
 
 # ---------------------------------------------------------------------------
@@ -162,15 +162,14 @@ def _device(flavour: tables.Flavour, name: str) -> str:
     return f"@m.{name}.m{flavour.device}"
 
 
-def _biasing(flavour: tables.Flavour, tag: str, bias: Bias, ac: bool = False) -> list:
+def _biasing(flavour: tables.Flavour, tag: str, bias: Bias) -> list:
     """Sources of one point on its own nodes, bulk at ground; pMOS biases are magnitudes."""
-    gate = f"dc {_number(bias.VGS)}" + (" ac 1" if ac else "")
     if flavour.polarity == "n":
         return [f"vs{tag} s{tag} 0 {_number(bias.VSB)}",
-                f"vg{tag} g{tag} s{tag} {gate}",
+                f"vg{tag} g{tag} s{tag} {_number(bias.VGS)}",
                 f"vd{tag} d{tag} s{tag} {_number(bias.VDS)}"]
     return [f"vs{tag} 0 s{tag} {_number(bias.VSB)}",
-            f"vg{tag} s{tag} g{tag} {gate}",
+            f"vg{tag} s{tag} g{tag} {_number(bias.VGS)}",
             f"vd{tag} s{tag} d{tag} {_number(bias.VDS)}"]
 
 
@@ -253,9 +252,8 @@ def _vector(plot, name: str, path: Path) -> float:
         raise CheckError(f"{path} lacks {name}") from error
 
 
-def direct_values(flavour: tables.Flavour, path: Path, tag: str) -> dict:
-    """Device totals of one instance in the direct run, in A, 1/V, S and F."""
-    plot = _single(path, "operating")
+def direct_values(flavour: tables.Flavour, plot, tag: str, path: Path) -> dict:
+    """Device totals of one instance in the direct run's plot, in A, 1/V, S and F."""
     read = {}
     for name in SAVED:
         vector = f"{_device(flavour, 'x' + tag)}[{name}]"
@@ -322,14 +320,14 @@ def table_value(table: tables.Table, quantity: str, bias: Bias) -> float:
 def compare_flavour(table: tables.Table, points: list, probes: list, path: Path) -> list:
     """Every table quantity at every point, and the junction table at every probe."""
     compared = []
+    plot = _single(path, "operating")
     for number, bias in enumerate(points):
-        direct = direct_values(table.flavour, path, f"{number:03d}")
+        direct = direct_values(table.flavour, plot, f"{number:03d}", path)
         width = table.flavour.widths[bias.width]
         for quantity in tables.QUANTITIES:
             compared.append(Point(table.flavour.name, quantity, bias, width, table_value(table, quantity, bias),
                                   direct[quantity]))
 
-    plot = _single(path, "operating")
     for number, probe in enumerate(probes):
         width = table.flavour.widths[probe.width]
         geometry = probe_geometry(table.flavour, probe)
@@ -584,11 +582,13 @@ def write_report(outcome, limits: dict, folder: Path, summary: Path | None = Non
     points = folder / "points.csv"
     with open(points, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["flavour", "quantity", "L", "W", "VGS", "VDS", "VSB", "table", "direct", "error_pct"])
+        writer.writerow(["flavour", "quantity", "L", "W", "VGS", "VDS", "VSB", "table", "direct", "error_pct",
+                         "note"])
         for point in outcome.points:
             bias = point.bias
             writer.writerow([point.flavour, point.quantity, *(repr(float(value)) for value in (
-                bias.L, point.width, bias.VGS, bias.VDS, bias.VSB, point.table, point.direct, point.error_pct))])
+                bias.L, point.width, bias.VGS, bias.VDS, bias.VSB, point.table, point.direct, point.error_pct)),
+                point.note])
 
     from . import plots
     written = [points]
@@ -597,10 +597,8 @@ def write_report(outcome, limits: dict, folder: Path, summary: Path | None = Non
         heaviest = worst(outcome.points, quantity)
         compared = sum(1 for point in outcome.points if point.quantity == quantity)
         counts = {flavour: bin_counts(outcome.points, quantity, flavour) for flavour in flavours}
-        bias = heaviest.bias
         title = (f"{quantity}: {compared} off-grid points against direct runs\n"
-                 f"worst {heaviest.error_pct:.3f}% in {heaviest.flavour} at L {bias.L:.4f} um, "
-                 f"W {heaviest.width:g} um, VGS {bias.VGS:.4f} V, VDS {bias.VDS:.4f} V, VSB {bias.VSB:.4f} V")
+                 f"worst {heaviest.error_pct:.3f}% in {heaviest.where}")
         written.append(plots.device_errors(counts, EDGES_PCT, limits[quantity], title, folder / f"{quantity}.png"))
 
     written.append(write_summary(text, folder / "summary.md"))

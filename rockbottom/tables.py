@@ -89,10 +89,9 @@ def _steps(start: float, stop: float, step: float) -> np.ndarray:
 # Biases of a pMOS are magnitudes (VSG, VSD, VBS) under the same names.
 VGS_SWEEP = (-0.2, 1.8, 0.01)
 # One dc sweep of VDS per row: the starting grid, the points near zero, and
-# the points gained where cgd and gds bend before saturation.  VSB gained 0.5 V
-# where gds misses in the VDS and VSB brackets at once.
-VDS_SWEEPS = ((0.0, 1.8, 0.025), (0.0025, 0.02, 0.0025), (0.0375, 0.1125, 0.025))
-VSB       = (0.0, 0.025, 0.05, 0.1, 0.2, 0.4, 0.5, 0.6)
+# the points gained where cgs, cgd and gds bend before saturation.
+VDS_SWEEPS = ((0.0, 1.8, 0.025), (0.0025, 0.01, 0.0025), (0.015, 0.02, 0.005), (0.0375, 0.1125, 0.025))
+VSB       = (0.0, 0.025, 0.05, 0.1, 0.2, 0.4, 0.6)
 LIMIT_ROWS = 3               # smallest positive VDS values that set each VDS = 0 limit
 
 

@@ -124,7 +124,7 @@ def test_drawn_probes():
 
     for item in probes:
         assert tablecheck.PROBE_AREA_UM2[0] <= item.area <= tablecheck.PROBE_AREA_UM2[1]
-        assert tablecheck.PROBE_SIDEWALL_UM[0] <= item.perimeter <= tablecheck.PROBE_SIDEWALL_UM[1]
+        assert tablecheck.PROBE_SIDEWALL_UM[0] <= item.sidewall <= tablecheck.PROBE_SIDEWALL_UM[1]
         assert flavour.lengths[0] <= item.L <= flavour.lengths[-1]
     assert {item.width for item in probes} == {0, 1, 2}
 
@@ -289,10 +289,16 @@ def raw_file(path: Path, flavour: tables.Flavour, left_out: str | None = None) -
     return path
 
 
+
+
+def direct_of(flavour, path, tag):
+    return tablecheck.direct_values(flavour, tablecheck._single(path, "operating"), tag, path)
+
+
 @pytest.mark.parametrize("name", ["nfet_01v8", "pfet_01v8_hvt"])
 def test_direct_values_by_hand(tmp_path, name):
     flavour = tables.flavour(name)
-    found = tablecheck.direct_values(flavour, raw_file(tmp_path / "direct.raw", flavour), "000")
+    found = direct_of(flavour, raw_file(tmp_path / "direct.raw", flavour), "000")
     assert found == pytest.approx(HAND, rel=1e-12, abs=0)
 
 
@@ -301,13 +307,13 @@ def test_direct_values_lacking_a_vector(tmp_path, name):
     flavour = tables.flavour("nfet_01v8")
     path = raw_file(tmp_path / "direct.raw", flavour, left_out=name)
     with pytest.raises(CheckError, match=rf"lacks .*\[{name}\]"):
-        tablecheck.direct_values(flavour, path, "000")
+        direct_of(flavour, path, "000")
 
 
 def test_direct_values_of_another_instance(tmp_path):
     flavour = tables.flavour("nfet_01v8")
     with pytest.raises(CheckError, match="lacks"):
-        tablecheck.direct_values(flavour, raw_file(tmp_path / "direct.raw", flavour), "001")
+        direct_of(flavour, raw_file(tmp_path / "direct.raw", flavour), "001")
 
 
 # ---------------------------------------------------------------------------
@@ -381,7 +387,7 @@ def test_direct_session_at_grid_points(session, name):
     assert [item.quantity for item in found.compared[:channel]] == list(tables.QUANTITIES) * len(GRID_POINTS)
     for item in found.compared[:channel]:
         assert item.error_pct < ON_GRID_PCT, item.where
-    direct = tablecheck.direct_values(tables.flavour(name), found.files["direct.raw"], "001")
+    direct = direct_of(tables.flavour(name), found.files["direct.raw"], "001")
     assert set(direct) == set(tables.QUANTITIES)
 
 
@@ -393,7 +399,7 @@ def test_junction_probes_on_the_grid(session, name):
         assert item.direct > 0
         assert item.error_pct < ON_GRID_PCT, item.where
         assert item.bias.VDS == probe.VDB and item.width == tables.flavour(name).widths[probe.width]
-        assert item.note == f"AD {probe.area:.4f} PD {probe.perimeter + item.width:.4f}"
+        assert item.note == f"AD {probe.area:.4f} PD {probe.sidewall + item.width:.4f}"
 
 
 @pytest.mark.parametrize("name", DIRECT_FLAVOURS)
@@ -514,7 +520,8 @@ def test_report_files(tmp_path):
     with open(folder / "points.csv", newline="") as handle:
         rows = list(csv.DictReader(handle))
     assert len(rows) == len(made.points)
-    assert list(rows[0]) == ["flavour", "quantity", "L", "W", "VGS", "VDS", "VSB", "table", "direct", "error_pct"]
+    assert list(rows[0]) == ["flavour", "quantity", "L", "W", "VGS", "VDS", "VSB", "table", "direct", "error_pct",
+                            "note"]
     for row, item in zip(rows, made.points):
         assert float(row["table"]) == item.table and float(row["direct"]) == item.direct
         assert float(row["L"]) == item.bias.L and float(row["error_pct"]) == item.error_pct

@@ -311,8 +311,9 @@ def test_grid_refused(vds_sweeps, vsb, message):
 
 def test_default_grid():
     assert tuple(tables.VDS[1:4]) == (0.0025, 0.005, 0.0075)
-    assert {0.0375, 0.0875, 0.1125} <= set(tables.VDS) and tables.VDS[-1] == 1.8
-    assert tables.VSB == (0.0, 0.025, 0.05, 0.1, 0.2, 0.4, 0.5, 0.6)
+    assert {0.015, 0.02, 0.0375, 0.0875, 0.1125} <= set(tables.VDS) and tables.VDS[-1] == 1.8
+    assert tables.VDS.size == 83
+    assert tables.VSB == (0.0, 0.025, 0.05, 0.1, 0.2, 0.4, 0.6)
 
 
 @pytest.mark.parametrize("vds", [tuple(VDS), (0.0, 0.004, 0.01, 0.025, 0.1)], ids=["even", "uneven"])
