@@ -183,7 +183,7 @@ The findings on budgets are listed in the following table.
        time of each step printed.
      - Step times: ``python3 tools/gate.py`` prints them. Off-grid
        sessions: ``rockbottom check devices`` runs one direct session per
-       flavour (``rockbottom/tablecheck.py``, ``direct_job``).
+       flavour (``rockbottom/devices/tablecheck.py``, ``direct_job``).
    * - B3
      - signoff judges libraries CI never builds
      - As L3.
@@ -321,11 +321,11 @@ off-grid points. The finding is given in the following table.
      - high
      - Every table gains index points, up to 13 an axis, where a cell centre
        misses bilinear interpolation by more than 2.5% or 1 ps, whichever is
-       larger (``rockbottom/refine.py``, ``tests/test_refine.py``,
+       larger (``rockbottom/liberty/refine.py``, ``tests/test_refine.py``,
        ``tests/test_liberty.py::test_bend_gains_points_until_met``). Spec rows
        ``liberty_offgrid_delay_worst`` and ``liberty_offgrid_slew_worst`` hold 12
        fixed points per table pair to 5% or 2 ps in all three configurations
-       (``rockbottom/offgrid.py``, ``tests/test_offgrid.py``), with the
+       (``rockbottom/liberty/offgrid.py``, ``tests/test_offgrid.py``), with the
        interpolation checked against OpenSTA's own look-up
        (``tests/test_interp.py::test_opensta_table_values``). The
        ``no_index_points`` fault must fail both rows.

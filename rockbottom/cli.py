@@ -11,8 +11,11 @@ import sys
 import time
 from pathlib import Path
 
-from . import cells, config, interp, kit, liberty, lock, measure, ngspice, plots, raw, refine, tables
-from .deliver import DeliverError, check_abc_reads, check_delivered, delivered_text, read_omissions
+from . import config, interp, kit, lock, measure, ngspice, plots, raw
+from .cells import netlists
+from .devices import tables
+from .liberty import characterise, refine
+from .liberty.deliver import DeliverError, check_abc_reads, check_delivered, delivered_text, read_omissions
 
 ROOT = ngspice.ROOT
 DEFAULT_CONFIG = ROOT / "configs" / "default.toml"
@@ -32,7 +35,7 @@ def _workers(value: int | None) -> int:
 
 
 def _specs(path: Path) -> list:
-    return liberty.library_specs(config.load(path))
+    return characterise.library_specs(config.load(path))
 
 
 def _partial(path: Path) -> Path:
@@ -89,12 +92,12 @@ def stage_raw(args) -> None:
 
 def stage_cells(args) -> None:
     if args.extract:
-        for path in cells.extract(args.cell or None):
+        for path in netlists.extract(args.cell or None):
             _say(f"wrote {_shown(path)}")
         return
     for spec in _specs(args.config):
         for variant in spec.variants:
-            cells.write_variant(variant.cell, variant.lnmos, build() / "netlists",
+            netlists.write_variant(variant.cell, variant.lnmos, build() / "netlists",
                                 kit_named=variant.subckt.startswith(kit.KIT_PREFIX))
     _say(f"wrote cell netlists under {_shown(build() / 'netlists')}")
 
@@ -132,18 +135,18 @@ def stage_liberty(args) -> None:
         start = time.monotonic()
         _say(f"{spec.name}: characterising {len(spec.variants)} cells on {workers} workers")
         for variant in spec.variants:
-            cells.write_variant(variant.cell, variant.lnmos, folders["netlists"],
+            netlists.write_variant(variant.cell, variant.lnmos, folders["netlists"],
                                 kit_named=variant.subckt.startswith(kit.KIT_PREFIX))
-        data = liberty.characterise(spec, header, workers)
+        data = characterise.characterise(spec, header, workers)
         for cell_data in data.cells:
             for group in cell_data.groups:
                 worst = group.rounds[-1]["worst"]
                 _say(f"{spec.name}: {group.label} index {len(group.slews)} by {len(group.loads)} after "
                      f"{len(group.rounds)} rounds, worst centre {worst.table} {worst.error_pct:+.2f}%"
                      + (", MISSED" if group.missed else ""))
-        candidate = liberty.liberty_text(data, header)
+        candidate = characterise.liberty_text(data, header)
         _write(folders["lib/candidate"] / spec.file_name, candidate)
-        _write(folders["liberty"] / f"{spec.name}.json", json.dumps(liberty.record(data), indent=1))
+        _write(folders["liberty"] / f"{spec.name}.json", json.dumps(characterise.record(data), indent=1))
         picture = plots.library_tables(data, build() / "reports" / "liberty" / f"{spec.name}.png")
         _say(f"{spec.name}: tables plotted in {_shown(picture)}")
 
@@ -153,7 +156,7 @@ def stage_liberty(args) -> None:
             for name in index_misses(data, listed):
                 _say(f"{spec.name}: note: {name} is listed as left out but met every index this run; "
                      "its row stands only if another check misses")
-        except liberty.LibertyError:
+        except characterise.LibertyError:
             (folders["lib"] / spec.file_name).unlink(missing_ok=True)
             raise
 
@@ -166,7 +169,7 @@ def stage_liberty(args) -> None:
         _say(f"{spec.name}: done in {time.monotonic() - start:.0f} s")
 
 
-def index_misses(data: liberty.LibraryData, omissions) -> list:
+def index_misses(data: characterise.LibraryData, omissions) -> list:
     """Fails on a cell whose table missed at 13 points unless it is listed; returns listed cells that met.
 
     A cell with a missed table leaves the library whole, so no path through it
@@ -182,7 +185,7 @@ def index_misses(data: liberty.LibraryData, omissions) -> list:
         rows = "; ".join(f"{data.spec.signoff}:liberty:{name}/{corner}/present ({group.label} {group.missed.table} "
                          f"{group.missed.error_pct:+.2f}% at {group.missed.at[0]:.4g} s, {group.missed.at[1]:.4g} F)"
                          for name, group in unlisted.items())
-        raise liberty.LibertyError(f"{data.spec.name}: tables of {len(unlisted)} cells miss bilinear interpolation "
+        raise characterise.LibertyError(f"{data.spec.name}: tables of {len(unlisted)} cells miss bilinear interpolation "
                                    f"at {refine.MAX_POINTS} index points and signoff/pending does not list them: {rows}")
     listed = {name for name, listed_corner in omissions.cells if listed_corner == corner}
     return sorted(name for name in listed & {variant.subckt for variant in data.spec.variants} if name not in missed)
@@ -200,7 +203,7 @@ def stage_check(args) -> None:
     if args.what == "devices":
         from . import tablecheck
         sys.exit(tablecheck.main(args))
-    from . import checks
+    from .liberty import checks
     sys.exit(checks.main(args))
 
 
@@ -295,7 +298,7 @@ def main(argv=None) -> int:
     try:
         with holding(args):
             args.func(args)
-    except (cells.CellError, config.ConfigError, kit.KitError, liberty.LibertyError, lock.LockError,
+    except (netlists.CellError, config.ConfigError, kit.KitError, characterise.LibertyError, lock.LockError,
             ngspice.NgspiceError, ngspice.DeckError, raw.RawError, measure.MeasureError, DeliverError,
             tables.TableError, interp.InterpolationError) as error:
         print(f"rockbottom {args.command}: {error}", file=sys.stderr)

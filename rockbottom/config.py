@@ -9,7 +9,8 @@ from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
 
-from . import cells, kit
+from . import kit
+from .cells import netlists
 
 ROOT = Path(__file__).resolve().parent.parent
 SIGNOFF_DIR = ROOT / "signoff"
@@ -148,11 +149,11 @@ def check_length(cell: str, length: float, where: str) -> None:
     """Every device drawn at lnmos in the cell has a model bin at this length."""
     if not length > 0:
         raise ConfigError(f"{where}: length {length!r} um must be positive")
-    low, high = cells.LNMOS_RANGE_UM
+    low, high = netlists.LNMOS_RANGE_UM
     if not low <= length <= high:
         raise ConfigError(f"{where}: length {length!r} um is outside the {low:g} to {high:g} um that cell "
                           "variants are drawn at")
-    for device, width in cells.length_devices(cell):
+    for device, width in netlists.length_devices(cell):
         if not length_covered(device, width, length):
             bins = length_bins(device)
             low, high = min(item[0] for item in bins), max(item[1] for item in bins)
@@ -188,8 +189,8 @@ def check(data: dict, source: str = "configuration") -> RunConfig:
     names = _list(section, "cells", str, where)
     for name in names:
         try:
-            cells.cell(name)
-        except cells.CellError as error:
+            netlists.cell(name)
+        except netlists.CellError as error:
             raise ConfigError(f"{where} cells: {error}") from error
     _distinct(names, lambda name: name, f"{where} cells")
 

@@ -10,16 +10,17 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from . import liberty, tables  # noqa: E402
+from .devices import tables  # noqa: E402
+from .liberty import characterise  # noqa: E402
 
 
-def library_tables(data: "liberty.LibraryData", path: Path) -> Path:
+def library_tables(data: "characterise.LibraryData", path: Path) -> Path:
     """Delay and transition against load, one line per input transition of each table's own index."""
     cells = data.cells
     figure, axes = plt.subplots(len(cells), 2, figsize=(11, 3.6 * len(cells)), squeeze=False, layout="constrained")
     norm = matplotlib.colors.LogNorm(data.slews[0] * 1e6, data.slews[-1] * 1e6)
     for row, cell_data in enumerate(cells):
-        reduced = liberty.reduce_cell(cell_data)
+        reduced = characterise.reduce_cell(cell_data)
         for column, kind in enumerate(("cell", "transition")):
             axis = axes[row][column]
             for pin, group in reduced["timing"].items():

@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from rockbottom import cells
-from rockbottom.cells import CellError, cell, evaluate, netlist, ports, template_from_extraction, variant_name
+from rockbottom.cells import netlists
+from rockbottom.cells.netlists import CellError, cell, evaluate, netlist, ports, template_from_extraction, variant_name
 
 FIXTURES   = Path(__file__).parent / "fixtures"
 EXTRACTION = FIXTURES / "sky130_fd_sc_hd__nand2_1.spice"
@@ -21,7 +21,7 @@ def nand2_template(tmp_path, monkeypatch):
     """The nand2_1 template made from the fixture, in a cell folder of its own."""
     text = template_from_extraction("nand2_1", EXTRACTION.read_text())
     (tmp_path / "nand2_1.spice").write_text(text)
-    monkeypatch.setattr(cells, "CELLS_DIR", tmp_path)
+    monkeypatch.setattr(netlists, "CELLS_DIR", tmp_path)
     return text
 
 
@@ -163,7 +163,7 @@ def test_missing_template(nand2_template):
 
 
 def test_built_templates_hold_their_pins():
-    for name, built in cells.CELLS.items():
+    for name, built in netlists.CELLS.items():
         pins = ports(name)
         assert set(built.inputs) | {built.output} <= set(pins)
         assert {"VGND", "VNB", "VPB", "VPWR"} <= set(pins)
@@ -174,7 +174,7 @@ def test_built_templates_hold_their_pins():
 # ---------------------------------------------------------------------------
 
 def test_length_devices(nand2_template):
-    assert cells.length_devices("nand2_1") == [("sky130_fd_pr__nfet_01v8", 0.65), ("sky130_fd_pr__nfet_01v8", 0.65)]
+    assert netlists.length_devices("nand2_1") == [("sky130_fd_pr__nfet_01v8", 0.65), ("sky130_fd_pr__nfet_01v8", 0.65)]
 
 
 @pytest.mark.parametrize("old, new, message", [("w=0.65 l={lnmos}", "w={wn} l={lnmos}", "no plain number"),
@@ -182,7 +182,7 @@ def test_length_devices(nand2_template):
 def test_length_devices_of_a_garbled_template(nand2_template, tmp_path, old, new, message):
     (tmp_path / "nand2_1.spice").write_text(nand2_template.replace(old, new))
     with pytest.raises(CellError, match=message):
-        cells.length_devices("nand2_1")
+        netlists.length_devices("nand2_1")
 
 
 @pytest.mark.parametrize("lnmos", [0.1804, 0.15001])

@@ -4,7 +4,8 @@
 
 import pytest
 
-from rockbottom import cells, checks
+from rockbottom.cells import netlists
+from rockbottom.liberty import checks
 
 
 # ---------------------------------------------------------------------------
@@ -67,14 +68,14 @@ def test_unusable_values(direct, value):
 # ---------------------------------------------------------------------------
 
 def test_when_strings_back_to_states():
-    nand = cells.cell("nand2_1")
+    nand = netlists.cell("nand2_1")
     assert checks.parse_when("!A&B", nand) == {"A": 0, "B": 1}
 
 
 @pytest.mark.parametrize("when", ["!A", "A&A", "A&C", "A&!B&B", ""])
 def test_garbled_when(when):
     with pytest.raises(checks.CheckError):
-        checks.parse_when(when, cells.cell("nand2_1"))
+        checks.parse_when(when, netlists.cell("nand2_1"))
 
 
 def test_no_library_for_the_corner(tmp_path):

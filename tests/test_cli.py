@@ -6,8 +6,10 @@ import json
 
 import pytest
 
-from rockbottom import cli, liberty, ngspice, refine, tables
-from rockbottom.deliver import Omissions
+from rockbottom import cli, ngspice
+from rockbottom.devices import tables
+from rockbottom.liberty import characterise, refine
+from rockbottom.liberty.deliver import Omissions
 from rockbottom.measure import FALL, RISE
 
 CORNER = "tt_025C_0v40"
@@ -15,19 +17,19 @@ CORNER = "tt_025C_0v40"
 
 def _data(missed: dict):
     """A library of inv_1 and nand2_1 whose listed cells missed on one table each."""
-    variants = [liberty.Variant("inv_1", 0.15, "rb_hd__inv_1_ln150"),
-                liberty.Variant("nand2_1", 0.15, "rb_hd__nand2_1_ln150")]
+    variants = [characterise.Variant("inv_1", 0.15, "rb_hd__inv_1_ln150"),
+                characterise.Variant("nand2_1", 0.15, "rb_hd__nand2_1_ln150")]
     cells = []
     for variant in variants:
         groups = []
         for direction in (RISE, FALL):
-            group = liberty.TableGroup(variant, "A", direction, [], [1.0, 2.0], [1.0, 2.0])
+            group = characterise.TableGroup(variant, "A", direction, [], [1.0, 2.0], [1.0, 2.0])
             if direction == FALL and variant.subckt in missed:
                 group.missed = refine.Miss("transition", (0, 0), (1.4e-4, 5e-14), 1e-5, 1e-5 * (1 + missed[variant.subckt]))
             groups.append(group)
-        cells.append(liberty.CellData(variant, [], {}, groups))
-    spec = liberty.LibrarySpec("rb_hd_ln150__tt_025C_0v40", liberty.Corner(0.4), variants, signoff="subvt_ci")
-    return liberty.LibraryData(spec, None, [], [], cells)
+        cells.append(characterise.CellData(variant, [], {}, groups))
+    spec = characterise.LibrarySpec("rb_hd_ln150__tt_025C_0v40", characterise.Corner(0.4), variants, signoff="subvt_ci")
+    return characterise.LibraryData(spec, None, [], [], cells)
 
 
 def test_no_miss_and_no_row():
@@ -35,7 +37,7 @@ def test_no_miss_and_no_row():
 
 
 def test_unlisted_miss_stops_the_stage_and_names_its_row():
-    with pytest.raises(liberty.LibertyError) as raised:
+    with pytest.raises(characterise.LibertyError) as raised:
         cli.index_misses(_data({"rb_hd__inv_1_ln150": 0.0262}), Omissions())
     assert f"subvt_ci:liberty:rb_hd__inv_1_ln150/{CORNER}/present" in str(raised.value)
     assert "+2.62%" in str(raised.value)
@@ -49,7 +51,7 @@ def test_listed_miss_passes(omissions):
 
 
 def test_row_at_another_corner_does_not_cover():
-    with pytest.raises(liberty.LibertyError):
+    with pytest.raises(characterise.LibertyError):
         cli.index_misses(_data({"rb_hd__inv_1_ln150": 0.0262}), Omissions(cells={("rb_hd__inv_1_ln150", "tt_025C_0v30")}))
 
 
@@ -97,8 +99,8 @@ def _stage_without_simulation(monkeypatch, tmp_path, pending_rows):
     from rockbottom import cli as stage
     from rockbottom import plots
 
-    def characterise(spec, header, workers):
-        return liberty.LibraryData(spec, None, [], [], [liberty.CellData(variant, [], {}, [])
+    def unsimulated(spec, header, workers):
+        return characterise.LibraryData(spec, None, [], [], [characterise.CellData(variant, [], {}, [])
                                                         for variant in spec.variants])
 
     def text(data, header):
@@ -109,9 +111,9 @@ def _stage_without_simulation(monkeypatch, tmp_path, pending_rows):
     pending.write_text("# rows\n" + pending_rows)
     monkeypatch.setenv("ROCKBOTTOM_BUILD", str(tmp_path / "build"))
     monkeypatch.setattr(stage, "PENDING", pending)
-    monkeypatch.setattr(liberty, "characterise", characterise)
-    monkeypatch.setattr(liberty, "liberty_text", text)
-    monkeypatch.setattr(liberty, "record", lambda data: {})
+    monkeypatch.setattr(characterise, "characterise", unsimulated)
+    monkeypatch.setattr(characterise, "liberty_text", text)
+    monkeypatch.setattr(characterise, "record", lambda data: {})
     monkeypatch.setattr(plots, "library_tables", lambda data, path: path)
     monkeypatch.setattr(stage, "check_abc_reads", lambda path: None)
     return tmp_path / "build" / "lib"

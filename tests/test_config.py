@@ -4,7 +4,8 @@
 
 import pytest
 
-from rockbottom import config, liberty
+from rockbottom import config
+from rockbottom.liberty import characterise
 
 GOOD = """\
 [liberty]
@@ -56,7 +57,7 @@ def test_good_configuration(tmp_path):
 
 def test_supplies_a_millivolt_apart_keep_their_names(tmp_path):
     run = _load(tmp_path, GOOD.replace("supplies_v     = [0.40]", "supplies_v     = [0.40, 0.404]"))
-    names = [spec.name for spec in liberty.library_specs(run)]
+    names = [spec.name for spec in characterise.library_specs(run)]
     assert "rb_hd_ln150__tt_025C_0v40" in names and "rb_hd_ln150__tt_025C_0v404" in names
     assert len(set(names)) == len(names)
 

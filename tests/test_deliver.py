@@ -7,8 +7,8 @@ from pathlib import Path
 
 import pytest
 
-from rockbottom import deliver
-from rockbottom.deliver import (DeliverError, Omissions, cell_spans, check_abc_reads, check_delivered, delivered_text,
+from rockbottom.liberty import deliver
+from rockbottom.liberty.deliver import (DeliverError, Omissions, cell_spans, check_abc_reads, check_delivered, delivered_text,
                                 read_omissions)
 from rockbottom.libparse import parse
 

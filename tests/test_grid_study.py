@@ -7,7 +7,7 @@ import pytest
 
 import grid_study
 from grid_study import StudyError, interval_errors, midpoints, study_grid
-from rockbottom import tables
+from rockbottom.devices import tables
 
 FLAVOUR = tables.FLAVOURS["nfet_01v8"]
 VGS = np.array([0.0, 0.1])

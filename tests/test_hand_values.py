@@ -8,7 +8,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rockbottom import cells, checks, kit, libparse, liberty, ngspice
+from rockbottom import kit, libparse, ngspice
+from rockbottom.cells import netlists
+from rockbottom.liberty import characterise, checks
 
 CASES = Path(__file__).parent / "cases"
 VDD = 0.4
@@ -25,44 +27,44 @@ def dummy(tmp_path, monkeypatch):
     folder = tmp_path / "cells"
     folder.mkdir()
     shutil.copy(CASES / "dummy_1.spice", folder / "dummy_1.spice")
-    monkeypatch.setattr(cells, "CELLS_DIR", folder)
-    monkeypatch.setitem(cells.CELLS, "dummy_1", cells.Cell("dummy_1", ("A",), "Y", "(!A)"))
+    monkeypatch.setattr(netlists, "CELLS_DIR", folder)
+    monkeypatch.setitem(netlists.CELLS, "dummy_1", netlists.Cell("dummy_1", ("A",), "Y", "(!A)"))
     monkeypatch.setattr(kit, "model_lines", lambda section="tt": "* no device models")
     monkeypatch.setattr(kit, "cell_area", lambda name, lef=None: 1.0)
     monkeypatch.setenv("ROCKBOTTOM_BUILD", str(tmp_path / "build"))
     header = kit.read_liberty_header(kit.kit_liberty())
-    spec = liberty.LibrarySpec("rb_hd_ln150__tt_025C_0v40", liberty.Corner(VDD),
-                               [liberty.Variant("dummy_1", 0.15, "rb_hd__dummy_1_ln150")])
+    spec = characterise.LibrarySpec("rb_hd_ln150__tt_025C_0v40", characterise.Corner(VDD),
+                               [characterise.Variant("dummy_1", 0.15, "rb_hd__dummy_1_ln150")])
     return spec, header
 
 
 def _characterise(spec, header):
-    limits = liberty.thresholds(header)
-    slews = [1e-9 * 2 ** k for k in range(liberty.TABLE_SIZE)]
-    loads = list(liberty.LOAD_INDEX_F)
+    limits = characterise.thresholds(header)
+    slews = [1e-9 * 2 ** k for k in range(characterise.TABLE_SIZE)]
+    loads = list(characterise.LOAD_INDEX_F)
     points = [(slew, load) for slew in slews for load in loads]
     start, tmax = 1e-9, 2e-11
     tstop = start + 2 * measure_ramp(slews[-1], limits)
     variant = spec.variants[0]
-    charge_point = points.index((slews[liberty.CAP_POINT[0]], loads[liberty.CAP_POINT[1]]))
+    charge_point = points.index((slews[characterise.CAP_POINT[0]], loads[characterise.CAP_POINT[1]]))
     results = []
-    for arc in liberty.arcs(cells.cell("dummy_1")):
-        job = liberty.points_job(spec, variant, arc, points, tstop, tmax, start, limits, charge_point=charge_point)
+    for arc in characterise.arcs(netlists.cell("dummy_1")):
+        job = characterise.points_job(spec, variant, arc, points, tstop, tmax, start, limits, charge_point=charge_point)
         result = ngspice.run(job)
-        measured = liberty.measure_points(result.files["table.raw"], spec, arc, points, limits, start, job.name,
+        measured = characterise.measure_points(result.files["table.raw"], spec, arc, points, limits, start, job.name,
                                           charge_point)
         shape = (len(slews), len(loads))
-        results.append(liberty.ArcResult(arc, slews, loads, np.reshape(measured.delay, shape),
+        results.append(characterise.ArcResult(arc, slews, loads, np.reshape(measured.delay, shape),
                                          np.reshape(measured.transition, shape), measured.pin_charge))
-    leak = ngspice.run(liberty.leakage_job(spec.corner, variant))
-    leakage = liberty.measure_leakage(leak.files["leakage.raw"], spec.corner, variant)
-    calibration = liberty.Calibration(slews[2], 1e-9, {"rise": slews[2], "fall": slews[2]}, {"rise": 1e-9, "fall": 1e-9})
-    data = liberty.LibraryData(spec, calibration, slews, loads, [liberty.CellData(variant, results, leakage)])
+    leak = ngspice.run(characterise.leakage_job(spec.corner, variant))
+    leakage = characterise.measure_leakage(leak.files["leakage.raw"], spec.corner, variant)
+    calibration = characterise.Calibration(slews[2], 1e-9, {"rise": slews[2], "fall": slews[2]}, {"rise": 1e-9, "fall": 1e-9})
+    data = characterise.LibraryData(spec, calibration, slews, loads, [characterise.CellData(variant, results, leakage)])
     return data, results, leakage, slews
 
 
 def measure_ramp(slew, limits):
-    return liberty.measure.ramp_duration(slew, VDD, limits, "rise")
+    return characterise.measure.ramp_duration(slew, VDD, limits, "rise")
 
 
 # ---------------------------------------------------------------------------
@@ -95,7 +97,7 @@ def test_leakage_is_v_times_i(dummy):
 def test_written_units(dummy):
     spec, header = dummy
     data, _, _, slews = _characterise(*dummy)
-    top = libparse.parse(liberty.liberty_text(data, header))
+    top = libparse.parse(characterise.liberty_text(data, header))
     group = top.child("cell", "rb_hd__dummy_1_ln150")
     pin = group.child("pin", "A")
     assert pin.number("rise_capacitance") == pytest.approx(PIN_F / 1e-12, rel=2e-3, abs=0)
@@ -121,8 +123,8 @@ def _deliver(dummy):
     build = ngspice.build_dir()
     (build / "lib").mkdir(parents=True, exist_ok=True)
     path = build / "lib" / spec.file_name
-    path.write_text(liberty.liberty_text(data, header))
-    cells.write_variant("dummy_1", 0.15, build / "netlists")
+    path.write_text(characterise.liberty_text(data, header))
+    netlists.write_variant("dummy_1", 0.15, build / "netlists")
     setting = checks.Setting("tt_025C_0v40", VDD, 25.0, "* no device models")
     return setting, path
 
@@ -140,7 +142,7 @@ def test_leakage_check_on_dummy(dummy):
 def test_header_matches_the_kit(dummy):
     spec, header = dummy
     data, _, _, _ = _characterise(*dummy)
-    top = libparse.parse(liberty.liberty_text(data, header))
+    top = libparse.parse(characterise.liberty_text(data, header))
     written = checks.library_header(top)
     for key in kit.HEADER_KEYS:
         if key.endswith("_unit"):

@@ -5,7 +5,9 @@
 import numpy as np
 import pytest
 
-from rockbottom import cells, config, liberty
+from rockbottom import config
+from rockbottom.cells import netlists
+from rockbottom.liberty import characterise
 from rockbottom.measure import FALL, RISE
 
 
@@ -14,13 +16,13 @@ from rockbottom.measure import FALL, RISE
 # ---------------------------------------------------------------------------
 
 def test_inv_arcs():
-    found = liberty.arcs(cells.cell("inv_1"))
+    found = characterise.arcs(netlists.cell("inv_1"))
     assert [(arc.pin, arc.in_direction, arc.out_direction) for arc in found] == [("A", RISE, FALL), ("A", FALL, RISE)]
-    assert liberty.timing_sense(cells.cell("inv_1"), "A") == "negative_unate"
+    assert characterise.timing_sense(netlists.cell("inv_1"), "A") == "negative_unate"
 
 
 def test_nand2_arcs_hold_the_sensitising_side_state():
-    found = liberty.arcs(cells.cell("nand2_1"))
+    found = characterise.arcs(netlists.cell("nand2_1"))
     assert {(arc.pin, arc.side) for arc in found} == {("A", (("B", 1),)), ("B", (("A", 1),))}
     assert len(found) == 4
     for arc in found:
@@ -28,9 +30,9 @@ def test_nand2_arcs_hold_the_sensitising_side_state():
 
 
 def test_non_unate_sense():
-    xor = cells.Cell("xor2_1", ("A", "B"), "X", "A ^ B")
-    assert liberty.timing_sense(xor, "A") == "non_unate"
-    assert len(liberty.arcs(xor)) == 8
+    xor = netlists.Cell("xor2_1", ("A", "B"), "X", "A ^ B")
+    assert characterise.timing_sense(xor, "A") == "non_unate"
+    assert len(characterise.arcs(xor)) == 8
 
 
 # ---------------------------------------------------------------------------
@@ -38,28 +40,28 @@ def test_non_unate_sense():
 # ---------------------------------------------------------------------------
 
 SLEWS = [1e-9 * 2 ** k for k in range(7)]
-LOADS = list(liberty.LOAD_INDEX_F)
+LOADS = list(characterise.LOAD_INDEX_F)
 
 
 def _result(pin, side, delay, transition, charge, slews=SLEWS):
-    arc = liberty.Arc(pin, RISE, side, RISE)
+    arc = characterise.Arc(pin, RISE, side, RISE)
     shape = (len(slews), len(LOADS))
-    return liberty.ArcResult(arc, list(slews), LOADS, np.full(shape, delay), np.full(shape, transition), charge)
+    return characterise.ArcResult(arc, list(slews), LOADS, np.full(shape, delay), np.full(shape, transition), charge)
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_slowest_side_state_in_both_orders(order):
-    xor = cells.Cell("xor2_1", ("A", "B"), "X", "A ^ B")
+    xor = netlists.Cell("xor2_1", ("A", "B"), "X", "A ^ B")
     results = [_result("A", (("B", 0),), 2e-6, 1e-6, 3e-16), _result("A", (("B", 1),), 1e-6, 4e-6, 5e-16)]
-    data = liberty.CellData(liberty.Variant("xor2_1", 0.15, "rb_hd__xor2_1_ln150"),
+    data = characterise.CellData(characterise.Variant("xor2_1", 0.15, "rb_hd__xor2_1_ln150"),
                             [results[index] for index in order], {})
-    original = cells.CELLS.get("xor2_1")
-    cells.CELLS["xor2_1"] = xor
+    original = netlists.CELLS.get("xor2_1")
+    netlists.CELLS["xor2_1"] = xor
     try:
-        reduced = liberty.reduce_cell(data)
+        reduced = characterise.reduce_cell(data)
     finally:
         if original is None:
-            del cells.CELLS["xor2_1"]
+            del netlists.CELLS["xor2_1"]
     group = reduced["timing"]["A"]
     assert np.all(group["cell_rise"] == 2e-6)
     assert np.all(group["transition_rise"] == 4e-6)
@@ -74,7 +76,7 @@ def test_slowest_side_state_in_both_orders(order):
                                              (0.3, 25, "tt_025C_0v30"), (0.404, 25, "tt_025C_0v404"),
                                              (0.5, -40, "tt_n40C_0v50"), (0.45, 125, "tt_125C_0v45")])
 def test_corner_names(vdd, temp, name):
-    assert liberty.Corner(vdd, temp).name == name
+    assert characterise.Corner(vdd, temp).name == name
     assert config.parse_corner(name) == ("tt", temp, pytest.approx(vdd, abs=1e-12))
 
 
@@ -83,7 +85,7 @@ def test_library_specs():
                                     "supplies_v": [0.4], "temperature_c": 25,
                                     "reference": {"signoff": "hd_reference", "corner": "tt_025C_1v80", "vdd_v": 1.8,
                                                   "length_um": 0.15}}})
-    specs = liberty.library_specs(run)
+    specs = characterise.library_specs(run)
     assert [spec.name for spec in specs] == ["rb_hd_ln150__tt_025C_0v40", "rb_hd_ln180__tt_025C_0v40",
                                              "rb_hd_ref__tt_025C_1v80"]
     assert [spec.signoff for spec in specs] == ["subvt_ci", "subvt_ci", "hd_reference"]
@@ -96,10 +98,10 @@ def test_library_specs():
 # ---------------------------------------------------------------------------
 
 def test_transition_index_spans_the_fan_out_range():
-    calibration = liberty.Calibration(2e-6, 3e-6, {"rise": 4e-6, "fall": 1e-6}, {"rise": 3e-6, "fall": 3.5e-6})
-    index = liberty.transition_index(calibration)
-    low, high = liberty.SLEW_SPAN
-    assert len(index) == liberty.TABLE_SIZE
+    calibration = characterise.Calibration(2e-6, 3e-6, {"rise": 4e-6, "fall": 1e-6}, {"rise": 3e-6, "fall": 3.5e-6})
+    index = characterise.transition_index(calibration)
+    low, high = characterise.SLEW_SPAN
+    assert len(index) == characterise.TABLE_SIZE
     assert index[0] == pytest.approx(2e-6 * low, rel=1e-12, abs=0)
     assert index[-1] == pytest.approx(2e-6 * high, rel=1e-12, abs=0)
     ratios = np.array(index[1:]) / np.array(index[:-1])
@@ -107,8 +109,8 @@ def test_transition_index_spans_the_fan_out_range():
 
 
 def test_when_strings():
-    assert liberty.when_string({"A": 0, "B": 1}) == "!A&B"
-    assert liberty.when_string({"A": 1}) == "A"
+    assert characterise.when_string({"A": 0, "B": 1}) == "!A&B"
+    assert characterise.when_string({"A": 1}) == "A"
 
 
 # ---------------------------------------------------------------------------
@@ -116,40 +118,41 @@ def test_when_strings():
 # ---------------------------------------------------------------------------
 
 def _inverter_data(rise_slews, fall_slews):
-    variant = liberty.Variant("inv_1", 0.15, "rb_hd__inv_1_ln150")
-    rise = liberty.Arc("A", FALL, (), RISE)
-    fall = liberty.Arc("A", RISE, (), FALL)
+    variant = characterise.Variant("inv_1", 0.15, "rb_hd__inv_1_ln150")
+    rise = characterise.Arc("A", FALL, (), RISE)
+    fall = characterise.Arc("A", RISE, (), FALL)
     results = []
     for arc, slews in ((rise, rise_slews), (fall, fall_slews)):
         grid = np.array([[slew + load * 1e6 for load in LOADS] for slew in slews])
-        results.append(liberty.ArcResult(arc, list(slews), LOADS, grid, 2 * grid, 1e-15))
-    return liberty.CellData(variant, results, {"!A": 1e-15, "A": 2e-15})
+        results.append(characterise.ArcResult(arc, list(slews), LOADS, grid, 2 * grid, 1e-15))
+    return characterise.CellData(variant, results, {"!A": 1e-15, "A": 2e-15})
 
 
 def test_side_states_of_one_edge_must_share_an_index():
-    xor = cells.Cell("xor2_1", ("A", "B"), "X", "A ^ B")
-    data = liberty.CellData(liberty.Variant("xor2_1", 0.15, "rb_hd__xor2_1_ln150"),
+    xor = netlists.Cell("xor2_1", ("A", "B"), "X", "A ^ B")
+    data = characterise.CellData(characterise.Variant("xor2_1", 0.15, "rb_hd__xor2_1_ln150"),
                             [_result("A", (("B", 0),), 1e-6, 1e-6, 1e-15),
                              _result("A", (("B", 1),), 1e-6, 1e-6, 1e-15, SLEWS[:3] + SLEWS[4:])], {})
-    original = cells.CELLS.get("xor2_1")
-    cells.CELLS["xor2_1"] = xor
+    original = netlists.CELLS.get("xor2_1")
+    netlists.CELLS["xor2_1"] = xor
     try:
-        with pytest.raises(liberty.LibertyError, match="other indexes"):
-            liberty.reduce_cell(data)
+        with pytest.raises(characterise.LibertyError, match="other indexes"):
+            characterise.reduce_cell(data)
     finally:
         if original is None:
-            del cells.CELLS["xor2_1"]
+            del netlists.CELLS["xor2_1"]
 
 
 def test_each_edge_writes_its_own_index(tmp_path):
-    from rockbottom import deliver, kit, libparse
+    from rockbottom import kit, libparse
+    from rockbottom.liberty import deliver
     rise_slews = sorted(SLEWS + [3e-9])
     data = _inverter_data(rise_slews, SLEWS)
     header = kit.read_liberty_header(kit.kit_liberty())
-    calibration = liberty.Calibration(2e-9, 1e-9, {"rise": 2e-9, "fall": 2e-9}, {"rise": 1e-9, "fall": 1e-9})
-    library = liberty.LibraryData(liberty.LibrarySpec("rb_hd_ln150__tt_025C_0v40", liberty.Corner(0.4), [data.variant]),
+    calibration = characterise.Calibration(2e-9, 1e-9, {"rise": 2e-9, "fall": 2e-9}, {"rise": 1e-9, "fall": 1e-9})
+    library = characterise.LibraryData(characterise.LibrarySpec("rb_hd_ln150__tt_025C_0v40", characterise.Corner(0.4), [data.variant]),
                                   calibration, SLEWS, LOADS, [data])
-    text = liberty.liberty_text(library, header)
+    text = characterise.liberty_text(library, header)
     top = libparse.parse(text)
     timing = top.child("cell", "rb_hd__inv_1_ln150").child("pin", "Y").children("timing")[0]
     tables = {table.kind: table for table in timing.groups}
@@ -174,8 +177,8 @@ def test_each_edge_writes_its_own_index(tmp_path):
 # ---------------------------------------------------------------------------
 
 def _group(function):
-    arc = liberty.Arc("A", RISE, (), FALL)
-    group = liberty.TableGroup(liberty.Variant("inv_1", 0.15, "rb_hd__inv_1_ln150"), "A", FALL, [arc],
+    arc = characterise.Arc("A", RISE, (), FALL)
+    group = characterise.TableGroup(characterise.Variant("inv_1", 0.15, "rb_hd__inv_1_ln150"), "A", FALL, [arc],
                                list(SLEWS), list(LOADS))
     group.values[arc] = {}
     return group, arc
@@ -191,16 +194,16 @@ def _stand_in(function, rounds):
 
 
 def _spec():
-    return liberty.LibrarySpec("rb_hd_ln150__tt_025C_0v40", liberty.Corner(0.4), [])
+    return characterise.LibrarySpec("rb_hd_ln150__tt_025C_0v40", characterise.Corner(0.4), [])
 
 
 def test_straight_table_stays_seven_by_seven(monkeypatch):
     rounds = []
     function = lambda slew, load: 1e-9 + 2 * slew + 1e3 * load
-    monkeypatch.setattr(liberty, "_simulate", _stand_in(function, rounds))
+    monkeypatch.setattr(characterise, "_simulate", _stand_in(function, rounds))
     group, arc = _group(function)
-    liberty._simulate(_spec(), [(group, arc, group.missing(arc), None)], {}, 1, "tables")
-    liberty.refine_groups(_spec(), [group], {}, 1)
+    characterise._simulate(_spec(), [(group, arc, group.missing(arc), None)], {}, 1, "tables")
+    characterise.refine_groups(_spec(), [group], {}, 1)
 
     assert rounds == [49 + 36]
     assert (len(group.slews), len(group.loads)) == (7, 7)
@@ -210,10 +213,10 @@ def test_straight_table_stays_seven_by_seven(monkeypatch):
 def test_bend_gains_points_until_met(monkeypatch):
     rounds = []
     function = lambda slew, load: 1e-6 * (1 + (slew / 20e-9) ** 8) ** 0.125 + 1e3 * load
-    monkeypatch.setattr(liberty, "_simulate", _stand_in(function, rounds))
+    monkeypatch.setattr(characterise, "_simulate", _stand_in(function, rounds))
     group, arc = _group(function)
-    liberty._simulate(_spec(), [(group, arc, group.missing(arc), None)], {}, 1, "tables")
-    liberty.refine_groups(_spec(), [group], {}, 1)
+    characterise._simulate(_spec(), [(group, arc, group.missing(arc), None)], {}, 1, "tables")
+    characterise.refine_groups(_spec(), [group], {}, 1)
 
     assert group.done and group.missed is None
     assert 7 < len(group.slews) <= 13 and len(group.loads) == 7
@@ -226,10 +229,10 @@ def test_bend_gains_points_until_met(monkeypatch):
 def test_kink_that_13_points_cannot_meet_is_a_miss(monkeypatch):
     rounds = []
     function = lambda slew, load: 1e-9 * max(slew / 1e-9, load / 1e-15, 1.0)
-    monkeypatch.setattr(liberty, "_simulate", _stand_in(function, rounds))
+    monkeypatch.setattr(characterise, "_simulate", _stand_in(function, rounds))
     group, arc = _group(function)
-    liberty._simulate(_spec(), [(group, arc, group.missing(arc), None)], {}, 1, "tables")
-    liberty.refine_groups(_spec(), [group], {}, 1)
+    characterise._simulate(_spec(), [(group, arc, group.missing(arc), None)], {}, 1, "tables")
+    characterise.refine_groups(_spec(), [group], {}, 1)
 
     assert group.done and group.missed is not None
     assert group.missed.excess > 1
@@ -238,8 +241,8 @@ def test_kink_that_13_points_cannot_meet_is_a_miss(monkeypatch):
 
 def test_large_requests_are_cut_into_pieces():
     group, arc = _group(None)
-    points = [(float(k), 1.0) for k in range(2 * liberty.MAX_COPIES + 3)]
-    pieces = liberty._pieces([(group, arc, points, liberty.MAX_COPIES + 5), (group, arc, points[:4], None)])
-    assert [len(piece[2]) for piece in pieces] == [liberty.MAX_COPIES, liberty.MAX_COPIES, 3, 4]
+    points = [(float(k), 1.0) for k in range(2 * characterise.MAX_COPIES + 3)]
+    pieces = characterise._pieces([(group, arc, points, characterise.MAX_COPIES + 5), (group, arc, points[:4], None)])
+    assert [len(piece[2]) for piece in pieces] == [characterise.MAX_COPIES, characterise.MAX_COPIES, 3, 4]
     assert [piece[3] for piece in pieces] == [None, 5, None, None]
     assert sum((piece[2] for piece in pieces[:3]), []) == points

@@ -10,9 +10,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rockbottom import cells, checks, kit, libparse, ngspice, offgrid, raw
-from rockbottom.checks import CheckError
-from rockbottom.offgrid import Point, TablePair
+from rockbottom import kit, libparse, ngspice, raw
+from rockbottom.cells import netlists
+from rockbottom.liberty import checks, offgrid
+from rockbottom.liberty.checks import CheckError
+from rockbottom.liberty.offgrid import Point, TablePair
 
 CASES   = Path(__file__).parent / "cases"
 NS      = 1e-9
@@ -513,7 +515,7 @@ def inverter(tmp_path_factory):
     folder = tmp_path_factory.mktemp("inverter")
     build = folder / "build"
     (build / "netlists").mkdir(parents=True)
-    netlist = cells.netlist("inv_1", 0.15, INV)
+    netlist = netlists.netlist("inv_1", 0.15, INV)
     (build / "netlists" / f"{INV}.spice").write_text(netlist)
     header = kit.read_liberty_header(kit.kit_liberty())
     top = libparse.Group("library", ["kit_header"], dict(header.attributes))

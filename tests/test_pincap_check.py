@@ -6,7 +6,9 @@ from pathlib import Path
 
 import pytest
 
-from rockbottom import cells, checks, libparse, ngspice
+from rockbottom import libparse, ngspice
+from rockbottom.cells import netlists
+from rockbottom.liberty import checks
 
 CASES   = Path(__file__).parent / "cases"
 VDD     = 0.4
@@ -254,7 +256,7 @@ def test_pin_that_never_switches_the_output():
 
 
 def test_function_naming_an_unknown_pin():
-    with pytest.raises(cells.CellError):
+    with pytest.raises(netlists.CellError):
         checks.sensitising_cases(cell_group("A & C"))
 
 

@@ -7,8 +7,8 @@ import math
 import numpy as np
 import pytest
 
-from rockbottom import refine
-from rockbottom.refine import RefineError
+from rockbottom.liberty import refine
+from rockbottom.liberty.refine import RefineError
 
 SLEWS = [1e-6 * 2.33 ** k for k in range(7)]
 LOADS = [0.5e-15 * 2.6 ** k for k in range(7)]

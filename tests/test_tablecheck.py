@@ -10,9 +10,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rockbottom import checks, cli, ngspice, plots, tablecheck, tables
-from rockbottom.checks import CheckError
-from rockbottom.tablecheck import LAST, Bias, Outcome, Point, Probe, Route
+from rockbottom import cli, ngspice, plots
+from rockbottom.devices import tablecheck, tables
+from rockbottom.liberty import checks
+from rockbottom.liberty.checks import CheckError
+from rockbottom.devices.tablecheck import LAST, Bias, Outcome, Point, Probe, Route
 
 LIMITS = {quantity: 5.0 for quantity in tablecheck.COMPARED}
 BIAS   = Bias(0.175, 1, 0.31, 0.41, 0.15)

@@ -11,9 +11,10 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
-from rockbottom import kit, ngspice, raw, tables
+from rockbottom import kit, ngspice, raw
+from rockbottom.devices import tables
 from rockbottom.interp import InterpolationError
-from rockbottom.tables import Junction, Table, TableError, UT
+from rockbottom.devices.tables import Junction, Table, TableError, UT
 
 NFET = tables.flavour("nfet_01v8")
 PFET = tables.flavour("pfet_01v8")

@@ -12,7 +12,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from rockbottom import interp, ngspice, tables  # noqa: E402
+from rockbottom import interp, ngspice  # noqa: E402
+from rockbottom.devices import tables  # noqa: E402
 
 FLOORS = {"id_w": 1e-17, "cgg": 5e-17, "cgs": 5e-17, "cgd": 5e-17, "cdd": 5e-17}
 AXES = ("L", "VSB")

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# cells.py  cell netlist templates, variants and logic
+# netlists.py  cell netlist templates, variants and logic
 # ---------------------------------------------------------------------------
 
 import itertools
@@ -8,8 +8,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import kit
-from .ngspice import ROOT, render
+from .. import kit
+from ..ngspice import ROOT, render
 
 CELLS_DIR = ROOT / "cells"
 EXTRACT_CONFIG = "signoff/hd_reference.toml"

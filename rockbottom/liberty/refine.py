@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from .interp import bilinear
+from ..interp import bilinear
 
 MAX_POINTS = 13            # per axis, the base 7 included
 SPLIT_LIMIT = 0.025        # centre against bilinear, half the arc limit of 5%

@@ -8,8 +8,8 @@ from pathlib import Path
 
 import numpy as np
 
-from . import config, kit, ngspice, raw
-from .interp import multilinear
+from .. import config, kit, ngspice, raw
+from ..interp import multilinear
 
 
 class TableError(Exception):

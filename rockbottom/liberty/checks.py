@@ -12,7 +12,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cells, config, kit, libparse, liberty, ngspice, raw
+from .. import config, kit, libparse, ngspice, raw
+from ..cells import netlists
+from . import characterise
 
 ROOT = ngspice.ROOT
 SPEC_FILE = ROOT / "signoff" / "subvt.common.toml"
@@ -124,7 +126,7 @@ def variant_netlist(subckt: str) -> str:
     return path.read_text()
 
 
-def parse_when(when: str, cell: cells.Cell) -> dict:
+def parse_when(when: str, cell: netlists.Cell) -> dict:
     state = {}
     for term in when.split("&"):
         term = term.strip()
@@ -150,14 +152,14 @@ def leakage_points(setting: Setting, path: Path, workers: int) -> list:
     power_unit = library_header(top).unit("leakage_power_unit")
     jobs, expected = [], []
     for group in top.children("cell"):
-        cell = cells.cell(cell_of(group.name))
+        cell = netlists.cell(cell_of(group.name))
         states = {}
         for leak in group.children("leakage_power"):
             if "when" not in leak.attributes:
                 raise CheckError(f"{path}: {group.name} has a leakage_power group without when")
             state = parse_when(leak.attributes["when"], cell)
-            states[liberty.when_string(state)] = leak.number("value") * power_unit
-        wanted = {liberty.when_string(state) for state in cell.states()}
+            states[characterise.when_string(state)] = leak.number("value") * power_unit
+        wanted = {characterise.when_string(state) for state in cell.states()}
         if set(states) != wanted:
             raise CheckError(f"{path}: {group.name} has leakage states {sorted(states)}, not {sorted(wanted)}")
         jobs.append(leakage_job(setting, group.name, cell))
@@ -171,12 +173,12 @@ def leakage_points(setting: Setting, path: Path, workers: int) -> list:
     return points
 
 
-def _ports_for(cell: cells.Cell, tag: str) -> dict:
+def _ports_for(cell: netlists.Cell, tag: str) -> dict:
     return {port: f"{port.lower()}_{tag}" for port in ("VPWR", "VPB", "VGND", "VNB", *cell.inputs, cell.output)}
 
 
-def leakage_job(setting: Setting, subckt: str, cell: cells.Cell) -> ngspice.Job:
-    order = cells.ports(cell.name)
+def leakage_job(setting: Setting, subckt: str, cell: netlists.Cell) -> ngspice.Job:
+    order = netlists.ports(cell.name)
     lines, saves = [], []
     for k, state in enumerate(cell.states()):
         nodes = _ports_for(cell, str(k))
@@ -193,7 +195,7 @@ def leakage_job(setting: Setting, subckt: str, cell: cells.Cell) -> ngspice.Job:
     return ngspice.Job(f"check-leakage-{subckt}-{setting.corner}", deck, ["leakage.raw"])
 
 
-def measure_direct_leakage(path: Path, cell: cells.Cell, vdd: float) -> dict:
+def measure_direct_leakage(path: Path, cell: netlists.Cell, vdd: float) -> dict:
     """Power delivered by every source of each instance (W), by when string."""
     plot = raw.read(path)[0]
     power = {}
@@ -201,7 +203,7 @@ def measure_direct_leakage(path: Path, cell: cells.Cell, vdd: float) -> dict:
         nodes = _ports_for(cell, str(k))
         levels = {"VPWR": vdd, "VPB": vdd, "VGND": 0.0, "VNB": 0.0}
         levels.update({pin: vdd if value else 0.0 for pin, value in state.items()})
-        power[liberty.when_string(state)] = -sum(
+        power[characterise.when_string(state)] = -sum(
             level * float(np.real(plot[f"i(v{nodes[port]})"][0])) for port, level in levels.items())
     return power
 
@@ -269,8 +271,8 @@ def sensitising_cases(group: libparse.Group) -> list:
         found = False
         for bits in itertools.product((0, 1), repeat=len(others)):
             side = dict(zip(others, bits))
-            low = cells.evaluate(function, {**side, pin: 0})
-            high = cells.evaluate(function, {**side, pin: 1})
+            low = netlists.evaluate(function, {**side, pin: 0})
+            high = netlists.evaluate(function, {**side, pin: 1})
             if low == high:
                 continue
             found = True
@@ -518,7 +520,7 @@ def main(args) -> int:
         for path in libraries(setting.corner):
             points += measure_points(setting, path, workers)
         heaviest = worst(points)
-    except (CheckError, libparse.LibertyParseError, cells.CellError, kit.KitError, ngspice.NgspiceError,
+    except (CheckError, libparse.LibertyParseError, netlists.CellError, kit.KitError, ngspice.NgspiceError,
             ngspice.DeckError, raw.RawError, KeyError) as error:
         print(f"rockbottom check {args.what}: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# liberty.py  cell characterisation and Liberty writer
+# characterise.py  cell characterisation and Liberty writer
 # ---------------------------------------------------------------------------
 
 import math
@@ -9,8 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cells, config, kit, measure, ngspice, raw, refine
-from .measure import FALL, RISE
+from .. import config, kit, measure, ngspice, raw
+from ..cells import netlists
+from ..measure import FALL, RISE
+from . import refine
 
 
 class LibertyError(Exception):
@@ -76,7 +78,7 @@ def library_specs(run: config.RunConfig) -> list:
     for vdd in run.supplies:
         for lnmos in run.lengths:
             corner = Corner(vdd, run.temperature)
-            variants = [Variant(name, lnmos, cells.variant_name(name, lnmos)) for name in run.cells]
+            variants = [Variant(name, lnmos, netlists.variant_name(name, lnmos)) for name in run.cells]
             specs.append(LibrarySpec(f"rb_hd_ln{config.nanometres(lnmos)}__{corner.name}", corner, variants,
                                      signoff=run.signoff))
 
@@ -85,7 +87,7 @@ def library_specs(run: config.RunConfig) -> list:
         corner = Corner(reference.vdd, run.temperature)
         if corner.name != reference.corner:
             raise LibertyError(f"reference corner {reference.corner} does not match {corner.name}")
-        variants = [Variant(name, reference.length, cells.variant_name(name, reference.length, kit_named=True))
+        variants = [Variant(name, reference.length, netlists.variant_name(name, reference.length, kit_named=True))
                     for name in run.cells]
         specs.append(LibrarySpec(f"rb_hd_ref__{corner.name}", corner, variants, signoff=reference.signoff))
 
@@ -127,7 +129,7 @@ def _instance(name: str, subckt: str, port_nodes: dict, order: list) -> str:
     return f"x{name} " + " ".join(port_nodes[port] for port in order) + f" {subckt}"
 
 
-def _supply_nodes(cell: cells.Cell, supply: str) -> dict:
+def _supply_nodes(cell: netlists.Cell, supply: str) -> dict:
     return {"VGND": "0", "VNB": "0", "VPB": supply, "VPWR": supply}
 
 
@@ -145,12 +147,12 @@ class Calibration:
 
 def calibration_job(corner: Corner, lnmos: float) -> ngspice.Job:
     """One session, one transient per stop time, each written to its own raw file."""
-    subckt = cells.variant_name("inv_1", lnmos)
-    order = cells.ports("inv_1")
+    subckt = netlists.variant_name("inv_1", lnmos)
+    order = netlists.ports("inv_1")
     lines, saves = [], []
     for tag in ("r", "f"):
         for stage in range(CALIBRATION_STAGES):
-            nodes = {**_supply_nodes(cells.cell("inv_1"), "vpwr"), "A": f"n{stage}{tag}", "Y": f"n{stage + 1}{tag}"}
+            nodes = {**_supply_nodes(netlists.cell("inv_1"), "vpwr"), "A": f"n{stage}{tag}", "Y": f"n{stage + 1}{tag}"}
             lines.append(_instance(f"{tag}{stage}", subckt, nodes, order))
         saves += [f"v(n{stage}{tag})" for stage in range(CALIBRATION_STAGES + 1)]
     runs, outputs = [], []
@@ -164,7 +166,7 @@ def calibration_job(corner: Corner, lnmos: float) -> ngspice.Job:
                  f"write calib{attempt}.raw {' '.join(saves)}",
                  "destroy all"]
         outputs.append(f"calib{attempt}.raw")
-    values = _deck_values(corner, cells.netlist("inv_1", lnmos, subckt), f"calibration {corner.name} ln{lnmos}")
+    values = _deck_values(corner, netlists.netlist("inv_1", lnmos, subckt), f"calibration {corner.name} ln{lnmos}")
     values.update(chain="\n".join(lines), saves=" ".join(saves), runs="\n".join(runs),
                   start=_number(CALIBRATION_TSTOP / 100), ramp_end=_number(CALIBRATION_TSTOP / 100 * 1.5))
     deck = ngspice.render_deck("liberty_calib.sp", values)
@@ -222,12 +224,12 @@ class Arc:
         return f"{self.pin}{'r' if self.in_direction == RISE else 'f'}-{side}"
 
 
-def arcs(cell: cells.Cell) -> list:
+def arcs(cell: netlists.Cell) -> list:
     """Every (pin, input edge, side state) that makes the output switch."""
     found = []
     for pin in cell.inputs:
         others = [name for name in cell.inputs if name != pin]
-        for side_state in cells.Cell(cell.name, tuple(others), cell.output, "0").states() if others else [{}]:
+        for side_state in netlists.Cell(cell.name, tuple(others), cell.output, "0").states() if others else [{}]:
             low = cell.evaluate({**side_state, pin: 0})
             high = cell.evaluate({**side_state, pin: 1})
             if low == high:
@@ -239,7 +241,7 @@ def arcs(cell: cells.Cell) -> list:
     return found
 
 
-def timing_sense(cell: cells.Cell, pin: str) -> str:
+def timing_sense(cell: netlists.Cell, pin: str) -> str:
     senses = {arc.in_direction == arc.out_direction for arc in arcs(cell) if arc.pin == pin}
     if senses == {True}:
         return "positive_unate"
@@ -260,8 +262,8 @@ def points_job(spec: LibrarySpec, variant: Variant, arc: Arc, points: list, tsto
     pin capacitance, because the raw files of a refined table otherwise fill
     the cache that every signoff fault copy carries.
     """
-    cell = cells.cell(variant.cell)
-    order = cells.ports(variant.cell)
+    cell = netlists.cell(variant.cell)
+    order = netlists.ports(variant.cell)
     vdd = spec.corner.vdd
     edge_name = "rise" if arc.in_direction == RISE else "fall"
     v_from, v_to = (0.0, vdd) if arc.in_direction == RISE else (vdd, 0.0)
@@ -280,7 +282,7 @@ def points_job(spec: LibrarySpec, variant: Variant, arc: Arc, points: list, tsto
             f"cl{k} out{k} 0 {_number(load)}",
         ]
         saves += [f"v(out{k})"] + ([f"i(vin{k})"] if k == charge_point else [])
-    values = _deck_values(spec.corner, cells.netlist(variant.cell, variant.lnmos, variant.subckt),
+    values = _deck_values(spec.corner, netlists.netlist(variant.cell, variant.lnmos, variant.subckt),
                           f"{variant.subckt} {arc.label} at {spec.corner.name}, {len(points)} {tag} points")
     values.update(copies="\n".join(lines), saves=" ".join(saves), tstop=_number(tstop), tmax=_number(tmax))
     deck = ngspice.render_deck("liberty_table.sp", values)
@@ -343,8 +345,8 @@ def when_string(state: dict) -> str:
 
 
 def leakage_job(corner: Corner, variant: Variant, title_prefix: str = "leakage") -> ngspice.Job:
-    cell = cells.cell(variant.cell)
-    order = cells.ports(variant.cell)
+    cell = netlists.cell(variant.cell)
+    order = netlists.ports(variant.cell)
     lines, saves = [], []
     for k, state in enumerate(cell.states()):
         supply = f"vpwr{k}"
@@ -353,7 +355,7 @@ def leakage_job(corner: Corner, variant: Variant, title_prefix: str = "leakage")
             nodes[pin] = supply if value else "0"
         lines += [f"v{supply} {supply} 0 {_number(corner.vdd)}", _instance(str(k), variant.subckt, nodes, order)]
         saves.append(f"i(v{supply})")
-    values = _deck_values(corner, cells.netlist(variant.cell, variant.lnmos, variant.subckt),
+    values = _deck_values(corner, netlists.netlist(variant.cell, variant.lnmos, variant.subckt),
                           f"{title_prefix} {variant.subckt} at {corner.name}")
     values.update(copies="\n".join(lines), saves=" ".join(saves))
     deck = ngspice.render_deck("liberty_leakage.sp", values)
@@ -364,7 +366,7 @@ def measure_leakage(path: Path, corner: Corner, variant: Variant) -> dict:
     """Supply power (W) of every input state, keyed by its when string."""
     plot = raw.read(path)[0]
     power = {}
-    for k, state in enumerate(cells.cell(variant.cell).states()):
+    for k, state in enumerate(netlists.cell(variant.cell).states()):
         current = float(np.real(plot[f"i(vvpwr{k})"][0]))
         power[when_string(state)] = -corner.vdd * current
     return power
@@ -403,7 +405,7 @@ class TableGroup:
     @property
     def label(self) -> str:
         edge = "rise" if self.out_direction == RISE else "fall"
-        return f"{self.variant.subckt} {self.pin}-{cells.cell(self.variant.cell).output}/{edge}"
+        return f"{self.variant.subckt} {self.pin}-{netlists.cell(self.variant.cell).output}/{edge}"
 
     def axes(self, where: str) -> tuple:
         """Transitions and loads of the grid or of the cell centres."""
@@ -464,7 +466,7 @@ def table_groups(spec: LibrarySpec, slews: list) -> list:
     groups = []
     for variant in spec.variants:
         found = {}
-        for arc in arcs(cells.cell(variant.cell)):
+        for arc in arcs(netlists.cell(variant.cell)):
             found.setdefault((arc.pin, arc.out_direction), []).append(arc)
         for (pin, out_direction), members in found.items():
             groups.append(TableGroup(variant, pin, out_direction, members, list(slews), list(LOAD_INDEX_F)))
@@ -583,7 +585,7 @@ def characterise(spec: LibrarySpec, header: kit.LibertyHeader, workers: int) -> 
 
 def reduce_cell(data: CellData) -> dict:
     """Slowest side state per table point, the index of each output edge, pin capacitance per edge."""
-    cell = cells.cell(data.variant.cell)
+    cell = netlists.cell(data.variant.cell)
     timing = {}
     capacitance = {}
     for pin in cell.inputs:
@@ -697,7 +699,7 @@ def liberty_text(data: LibraryData, header: kit.LibertyHeader, omit: set = froze
     for cell_data in data.cells:
         if cell_data.variant.subckt in omit:
             continue
-        cell = cells.cell(cell_data.variant.cell)
+        cell = netlists.cell(cell_data.variant.cell)
         reduced = reduced_cells[cell_data.variant.subckt]
         leakage = cell_data.leakage
         lines += [

@@ -10,8 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import checks, config, interp, kit, ngspice, raw, tables
-from .checks import CheckError
+from .. import config, interp, kit, ngspice, raw
+from ..liberty import checks
+from ..liberty.checks import CheckError
+from . import tables
 
 SEED = 1
 POINTS = 200
@@ -590,7 +592,7 @@ def write_report(outcome, limits: dict, folder: Path, summary: Path | None = Non
                 bias.L, point.width, bias.VGS, bias.VDS, bias.VSB, point.table, point.direct, point.error_pct)),
                 point.note])
 
-    from . import plots
+    from .. import plots
     written = [points]
     flavours = _flavours(outcome)
     for quantity in COMPARED:

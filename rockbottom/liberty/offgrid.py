@@ -11,7 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cells, checks, interp, kit, libparse, ngspice
+from .. import interp, kit, libparse, ngspice
+from ..cells import netlists
+from . import checks
 from .checks import CheckError
 
 SEED = 1
@@ -125,10 +127,10 @@ def sensitising_runs(group: libparse.Group, pair: TablePair) -> list:
     runs = []
     for bits in itertools.product((0, 1), repeat=len(others)):
         side = dict(zip(others, bits))
-        if pair.when and not cells.evaluate(pair.when, {**side, pair.pin: 0}):
+        if pair.when and not netlists.evaluate(pair.when, {**side, pair.pin: 0}):
             continue
-        low = cells.evaluate(function, {**side, pair.pin: 0})
-        high = cells.evaluate(function, {**side, pair.pin: 1})
+        low = netlists.evaluate(function, {**side, pair.pin: 0})
+        high = netlists.evaluate(function, {**side, pair.pin: 1})
         if low == high:
             continue
         rising_output = pair.edge == "rise"
@@ -332,7 +334,7 @@ def write_report(points: list, corner: str, limits: dict, folder: Path) -> list:
             writer.writerow([point.where, point.kind, f"{point.slew:.6g}", f"{point.load:.6g}", f"{point.table:.6g}",
                              f"{point.direct:.6g}", f"{point.error:.6g}", f"{point.signed_pct(limits[point.kind]):.4f}"])
 
-    from . import plots
+    from .. import plots
     picture = plots.offgrid_errors(points, limits, f"off-grid points at {corner}", folder / f"{corner}.png")
     return [table, picture]
 
@@ -345,7 +347,7 @@ def main(args) -> int:
         points = compare(setting, plans, args.jobs or 1)
         heaviest = {kind: worst(points, kind, limits[kind]) for kind in ROWS}
         written = write_report(points, setting.corner, limits, ngspice.build_dir() / "reports" / "offgrid")
-    except (CheckError, interp.InterpolationError, libparse.LibertyParseError, cells.CellError, kit.KitError,
+    except (CheckError, interp.InterpolationError, libparse.LibertyParseError, netlists.CellError, kit.KitError,
             ngspice.NgspiceError, ngspice.DeckError, KeyError) as error:
         print(f"rockbottom check offgrid: {error}", file=sys.stderr)
         return 1

@@ -8,7 +8,7 @@ The raw reader, the ngspice runner with its cache, the gm/ID, C-V and junction t
 
 The device tables are looked up as gm/ID users expect, with arrays accepted and pMOS biases given as magnitudes (`doc/datasheet.rst` section 6):
 
-    from rockbottom import tables
+    from rockbottom.devices import tables
     tables.lookup("nfet_01v8", "gm_id", L=0.18, W=0.65, VGS=[0.2, 0.3], VDS=0.4, VSB=0)
     tables.vgs_for_gm_id("pfet_01v8_hvt", 20.0, L=0.15, W=1.0, VDS=0.4)
 
