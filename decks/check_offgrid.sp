@@ -6,7 +6,7 @@
 {{instances}}
 .control
 set numdgt=12
-tran {{tmax}} {{tstop}} 0 {{tmax}}
+tran {{tmax}} {{tend}} 0 {{tmax}}
 {{measures}}
 .endc
 .end

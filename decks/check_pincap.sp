@@ -7,7 +7,7 @@
 .control
 set numdgt=12
 save {{saves}}
-tran {{tmax}} {{tstop}} 0 {{tmax}}
+tran {{tmax}} {{tend}} 0 {{tmax}}
 {{measures}}
 .endc
 .end

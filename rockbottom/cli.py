@@ -15,7 +15,8 @@ from . import config, interp, kit, lock, measure, ngspice, plots, raw
 from .cells import netlists
 from .devices import tables
 from .liberty import characterise, refine
-from .liberty.deliver import DeliverError, check_abc_reads, check_delivered, delivered_text, read_omissions
+from .liberty.deliver import (DeliverError, check_abc_reads, check_delivered, delivered_text, index_misses,
+                              read_omissions)
 
 ROOT = ngspice.ROOT
 DEFAULT_CONFIG = ROOT / "configs" / "default.toml"
@@ -169,28 +170,6 @@ def stage_liberty(args) -> None:
         _say(f"{spec.name}: done in {time.monotonic() - start:.0f} s")
 
 
-def index_misses(data: characterise.LibraryData, omissions) -> list:
-    """Fails on a cell whose table missed at 13 points unless it is listed; returns listed cells that met.
-
-    A cell with a missed table leaves the library whole, so no path through it
-    loses one edge without a warning.
-    """
-    corner = data.spec.corner.name
-    missed = {}
-    for group in data.misses():
-        missed.setdefault(group.variant.subckt, group)
-    unlisted = {name: group for name, group in missed.items()
-                if corner not in omissions.corners and (name, corner) not in omissions.cells}
-    if unlisted:
-        rows = "; ".join(f"{data.spec.signoff}:liberty:{name}/{corner}/present ({group.label} {group.missed.table} "
-                         f"{group.missed.error_pct:+.2f}% at {group.missed.at[0]:.4g} s, {group.missed.at[1]:.4g} F)"
-                         for name, group in unlisted.items())
-        raise characterise.LibertyError(f"{data.spec.name}: tables of {len(unlisted)} cells miss bilinear interpolation "
-                                   f"at {refine.MAX_POINTS} index points and signoff/pending does not list them: {rows}")
-    listed = {name for name, listed_corner in omissions.cells if listed_corner == corner}
-    return sorted(name for name in listed & {variant.subckt for variant in data.spec.variants} if name not in missed)
-
-
 def stage_not_built(args) -> None:
     raise SystemExit(f"rockbottom {args.stage}: this stage is not built yet; "
                      f"signoff/pending lists it as {NOT_BUILT[args.stage]}")
@@ -198,11 +177,14 @@ def stage_not_built(args) -> None:
 
 def stage_check(args) -> None:
     if args.what == "offgrid":
-        from . import offgrid
+        from .liberty import offgrid
         sys.exit(offgrid.main(args))
     if args.what == "devices":
-        from . import tablecheck
+        from .devices import tablecheck
         sys.exit(tablecheck.main(args))
+    if args.what == "mapping":
+        from .timing import mapping
+        sys.exit(mapping.main(args))
     from .liberty import checks
     sys.exit(checks.main(args))
 
@@ -263,9 +245,10 @@ def parser() -> argparse.ArgumentParser:
         command.set_defaults(func=stage_not_built, stage=name)
 
     command = sub.add_parser("check", help="own checks that signoff runs as benches")
-    command.add_argument("what", choices=["pincap", "leakage", "offgrid", "devices"])
+    command.add_argument("what", choices=["pincap", "leakage", "offgrid", "devices", "mapping"])
     command.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     command.add_argument("--jobs", type=int)
+    command.add_argument("--seed", type=int, default=1, help="seed of the drawn off-grid points (offgrid, devices)")
     command.add_argument("--summary", type=Path, default=None,
                          help="also write the committed summary of the device check here")
     command.set_defaults(func=stage_check)

@@ -159,6 +159,23 @@ def check_length(cell: str, length: float, where: str) -> None:
             low, high = min(item[0] for item in bins), max(item[1] for item in bins)
             raise ConfigError(f"{where}: length {length!r} um of {cell} is outside the kit's range for "
                               f"{device} at W {width:g} um ({low:g} to {high:g} um)")
+        low, high = table_range(device, f"{where}: {cell}")
+        if not low - 1e-6 <= length <= high + 1e-6:
+            raise ConfigError(f"{where}: length {length!r} um of {cell} is outside the device tables' L range "
+                              f"for {device} ({low:g} to {high:g} um)")
+
+
+def table_range(device: str, where: str) -> tuple:
+    """Least and greatest L in um of the device table of a kit device, from the grid definition."""
+    # Imported here because the tables read this module's kit bins
+    from .devices import tables
+
+    found = [item for item in tables.FLAVOURS.values() if item.device == device]
+    if not found:
+        raise ConfigError(f"{where} draws {device} at lnmos, which no device table holds "
+                          f"(the tables hold {', '.join(tables.FLAVOURS)})")
+    lengths = tables.GRID.lengths_of(found[0])
+    return min(lengths), max(lengths)
 
 
 # ---------------------------------------------------------------------------

@@ -67,10 +67,11 @@ def brackets(axis, queries, name: str, edges=()) -> tuple:
     values = np.asarray(queries, dtype=float)
     if not np.all(np.isfinite(values)):
         raise InterpolationError(f"{name}: a query is not finite")
+    # Queries are shown whole, so one just past a grid end does not read as the end itself
     outside = (values < axis[0]) | (values > axis[-1])
     if np.any(outside):
-        value = values[outside].flat[0]
-        raise InterpolationError(f"{name}: {value:.6g} lies outside {axis[0]:.6g} to {axis[-1]:.6g}; "
+        value = float(values[outside].flat[0])
+        raise InterpolationError(f"{name}: {value!r} lies outside {axis[0]:.6g} to {axis[-1]:.6g}; "
                                  "a table is never extrapolated")
     lower = np.minimum(np.searchsorted(axis, values, side="right") - 1, axis.size - 2)
     share = (values - axis[lower]) / (axis[lower + 1] - axis[lower])
@@ -81,8 +82,8 @@ def brackets(axis, queries, name: str, edges=()) -> tuple:
         if np.any(refused):
             low = axis[lower[refused].flat[0]]
             high = axis[lower[refused].flat[0] + 1]
-            value = values[refused].flat[0]
-            raise InterpolationError(f"{name}: {value:.6g} lies between {low:.6g} and {high:.6g}, "
+            value = float(values[refused].flat[0])
+            raise InterpolationError(f"{name}: {value!r} lies between {low:.6g} and {high:.6g}, "
                                      f"across the model bin edge at {edge:.6g}")
     return lower, share
 

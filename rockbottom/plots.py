@@ -120,13 +120,13 @@ def device_errors(counts: dict, edges: tuple, limit: float, title: str, path: Pa
 
 def device_curves(table, path: Path, vds: float = 0.4, vsb: float = 0.0) -> Path:
     """gm/ID and drain current per um against gate bias, one column per width and one line per length."""
-    for name, value, axis in (("VDS", vds, table.vds), ("VSB", vsb, table.vsb)):
-        if np.min(np.abs(np.asarray(axis) - value)) > 1e-9:
-            raise tables.TableError(f"{table.flavour.name}: {name} {value:g} V is not a grid point of the table")
     flavour = table.flavour
+    gate, drain, body = flavour.bias_names
+    for name, value, axis in ((drain, vds, table.vds), (body, vsb, table.vsb)):
+        if np.min(np.abs(np.asarray(axis) - value)) > 1e-9:
+            raise tables.QueryError(f"{flavour.name}: {name} {value:g} V is not a grid point of the table")
     widths = flavour.widths
     pmos = flavour.polarity == "p"
-    gate, drain, body = ("VSG", "VSD", "VBS") if pmos else ("VGS", "VDS", "VSB")
 
     figure, axes = plt.subplots(2, len(widths), figsize=(4.2 * len(widths), 7.4), squeeze=False,
                                 layout="constrained", sharex=True)
@@ -134,8 +134,9 @@ def device_curves(table, path: Path, vds: float = 0.4, vsb: float = 0.0) -> Path
     for column, width in enumerate(widths):
         for length in table.lengths:
             colour = plt.cm.viridis(norm(length))
-            gm_id = table.lookup("gm_id", length, width, table.vgs, vds, vsb)
-            current = table.lookup("id_w", length, width, table.vgs, vds, vsb)
+            biases = {gate: table.vgs, drain: vds, body: vsb}
+            gm_id = table.lookup("gm_id", length, width, **biases)
+            current = table.lookup("id_w", length, width, **biases)
             axes[0][column].plot(table.vgs, gm_id, color=colour, lw=1)
             axes[1][column].plot(table.vgs, np.abs(current), color=colour, lw=1)
         axes[0][column].set_title(f"W {width:g} um")

@@ -12,9 +12,42 @@ from rockbottom.liberty import checks
 # Limits from the spec rows
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("row", ["pincap_worst", "leakage_worst"])
+@pytest.mark.parametrize("row", ["pincap_worst", "leakage_worst", "liberty_offgrid_slew_worst", "offgrid_junction"])
 def test_limits_come_from_the_spec_rows(row):
     assert checks.spec_limit(row) == 5
+
+
+def test_row_found_through_includes(tmp_path):
+    inner = tmp_path / "inner.toml"
+    inner.write_text('[[spec]]\nname = "pincap_worst"\nfigure = "pincap.worst_pct"\nmax = 3\n')
+    middle = tmp_path / "middle.toml"
+    middle.write_text(f'include = ["{inner}"]\n')
+    outer = tmp_path / "outer.toml"
+    outer.write_text(f'include = "{middle}"\n[[spec]]\nname = "leakage_worst"\nfigure = "leakage.worst_pct"\nmax = 4\n')
+    assert checks.spec_limit("pincap_worst", outer) == 3
+    assert checks.spec_limit("leakage_worst", outer) == 4
+
+
+def test_include_loop_fails(tmp_path):
+    first, second = tmp_path / "first.toml", tmp_path / "second.toml"
+    first.write_text(f'include = "{second}"\n')
+    second.write_text(f'include = "{first}"\n')
+    with pytest.raises(checks.CheckError, match="includes itself"):
+        checks.spec_limit("pincap_worst", first)
+
+
+def test_missing_include_fails(tmp_path):
+    path = tmp_path / "spec.toml"
+    path.write_text(f'include = "{tmp_path / "gone.toml"}"\n')
+    with pytest.raises(checks.CheckError, match="gone.toml is missing"):
+        checks.spec_limit("pincap_worst", path)
+
+
+def test_garbled_spec_file_fails(tmp_path):
+    path = tmp_path / "spec.toml"
+    path.write_text('[[spec]\nname = "pincap_worst"\n')
+    with pytest.raises(checks.CheckError):
+        checks.spec_limit("pincap_worst", path)
 
 
 def test_unknown_spec_row():

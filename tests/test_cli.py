@@ -3,21 +3,24 @@
 # ---------------------------------------------------------------------------
 
 import json
+from pathlib import Path
 
 import pytest
 
 from rockbottom import cli, ngspice
 from rockbottom.devices import tables
 from rockbottom.liberty import characterise, refine
-from rockbottom.liberty.deliver import Omissions
+from rockbottom.liberty.deliver import Omissions, index_misses
 from rockbottom.measure import FALL, RISE
 
 CORNER = "tt_025C_0v40"
+TWO_LENGTHS = Path(__file__).parent / "cases" / "cli_two_lengths.toml"
 
 
 def _data(missed: dict):
-    """A library of inv_1 and nand2_1 whose listed cells missed on one table each."""
+    """A library of inv_1, buf_1 and nand2_1 whose listed cells missed on one table each."""
     variants = [characterise.Variant("inv_1", 0.15, "rb_hd__inv_1_ln150"),
+                characterise.Variant("buf_1", 0.15, "rb_hd__buf_1_ln150"),
                 characterise.Variant("nand2_1", 0.15, "rb_hd__nand2_1_ln150")]
     cells = []
     for variant in variants:
@@ -33,32 +36,53 @@ def _data(missed: dict):
 
 
 def test_no_miss_and_no_row():
-    assert cli.index_misses(_data({}), Omissions()) == []
+    assert index_misses(_data({}), Omissions()) == []
 
 
 def test_unlisted_miss_stops_the_stage_and_names_its_row():
     with pytest.raises(characterise.LibertyError) as raised:
-        cli.index_misses(_data({"rb_hd__inv_1_ln150": 0.0262}), Omissions())
-    assert f"subvt_ci:liberty:rb_hd__inv_1_ln150/{CORNER}/present" in str(raised.value)
+        index_misses(_data({"rb_hd__nand2_1_ln150": 0.0262}), Omissions())
+    assert f"subvt_ci:liberty:rb_hd__nand2_1_ln150/{CORNER}/present" in str(raised.value)
     assert "+2.62%" in str(raised.value)
-    assert "nand2_1" not in str(raised.value)
+    assert "inv_1" not in str(raised.value)
 
 
-@pytest.mark.parametrize("omissions", [Omissions(cells={("rb_hd__inv_1_ln150", CORNER)}),
+@pytest.mark.parametrize("omissions", [Omissions(cells={("rb_hd__nand2_1_ln150", CORNER)}),
                                        Omissions(corners={CORNER})])
 def test_listed_miss_passes(omissions):
-    assert cli.index_misses(_data({"rb_hd__inv_1_ln150": 0.0262}), omissions) == []
+    assert index_misses(_data({"rb_hd__nand2_1_ln150": 0.0262}), omissions) == []
 
 
 def test_row_at_another_corner_does_not_cover():
     with pytest.raises(characterise.LibertyError):
-        cli.index_misses(_data({"rb_hd__inv_1_ln150": 0.0262}), Omissions(cells={("rb_hd__inv_1_ln150", "tt_025C_0v30")}))
+        index_misses(_data({"rb_hd__nand2_1_ln150": 0.0262}),
+                     Omissions(cells={("rb_hd__nand2_1_ln150", "tt_025C_0v30")}))
 
 
 def test_listed_cell_that_met_is_noted():
-    omissions = Omissions(cells={("rb_hd__inv_1_ln150", CORNER), ("rb_hd__nand2_1_ln150", CORNER),
+    omissions = Omissions(cells={("rb_hd__nand2_1_ln150", CORNER), ("rb_hd__buf_1_ln150", CORNER),
                                  ("rb_hd__nor2_1_ln150", CORNER)})
-    assert cli.index_misses(_data({"rb_hd__inv_1_ln150": 0.03}), omissions) == ["rb_hd__nand2_1_ln150"]
+    assert index_misses(_data({"rb_hd__nand2_1_ln150": 0.03}), omissions) == ["rb_hd__buf_1_ln150"]
+
+
+@pytest.mark.parametrize("cell", ["inv_1", "buf_1"])
+def test_inverter_or_buffer_miss_needs_the_corner_row(cell):
+    subckt = f"rb_hd__{cell}_ln150"
+    with pytest.raises(characterise.LibertyError) as raised:
+        index_misses(_data({subckt: 0.0276}), Omissions(cells={(subckt, CORNER)}))
+    text = str(raised.value)
+    assert f"subvt_ci:liberty:{CORNER}/present" in text
+    assert f"subvt_ci:liberty:{subckt}/{CORNER}/present" not in text
+    assert subckt in text and "+2.76%" in text
+
+
+@pytest.mark.parametrize("cell", ["inv_1", "buf_1"])
+def test_corner_row_withholds_a_missed_inverter_or_buffer(cell):
+    assert index_misses(_data({f"rb_hd__{cell}_ln150": 0.0276}), Omissions(corners={CORNER})) == []
+
+
+def test_corner_row_whose_cells_met_is_noted():
+    assert index_misses(_data({}), Omissions(corners={CORNER})) == [CORNER]
 
 
 # ---------------------------------------------------------------------------
@@ -123,20 +147,20 @@ def _stage_without_simulation(monkeypatch, tmp_path, pending_rows):
                                               ("hd_reference", False)])
 def test_row_leaves_the_cell_out_of_its_configuration_only(monkeypatch, tmp_path, config, left_out):
     lib = _stage_without_simulation(
-        monkeypatch, tmp_path, f"{config}:liberty:rb_hd__inv_1_ln150/{CORNER}/present  inv_1 misses\n")
-    assert cli.main(["liberty", "--config", str(cli.CI_CONFIG), "--jobs", "1"]) == 0
+        monkeypatch, tmp_path, f"{config}:liberty:rb_hd__nand2_1_ln150/{CORNER}/present  nand2_1 misses\n")
+    assert cli.main(["liberty", "--config", str(TWO_LENGTHS), "--jobs", "1"]) == 0
     text = (lib / "rb_hd_ln150__tt_025C_0v40.lib").read_text()
-    assert ("rb_hd__inv_1_ln150" not in text) is left_out
-    assert "rb_hd__nand2_1_ln150" in text
-    assert "rb_hd__inv_1_ln180" in (lib / "rb_hd_ln180__tt_025C_0v40.lib").read_text()
+    assert ("rb_hd__nand2_1_ln150" not in text) is left_out
+    assert "rb_hd__inv_1_ln150" in text and "rb_hd__buf_1_ln150" in text
+    assert "rb_hd__nand2_1_ln180" in (lib / "rb_hd_ln180__tt_025C_0v40.lib").read_text()
 
 
 def test_reference_row_acts_on_the_reference_library(monkeypatch, tmp_path):
     lib = _stage_without_simulation(
-        monkeypatch, tmp_path, "hd_reference:liberty:sky130_fd_sc_hd__inv_1/tt_025C_1v80/present  inv_1 misses\n")
-    assert cli.main(["liberty", "--config", str(cli.CI_CONFIG), "--jobs", "1"]) == 0
-    assert "sky130_fd_sc_hd__inv_1\"" not in (lib / "rb_hd_ref__tt_025C_1v80.lib").read_text()
-    assert "rb_hd__inv_1_ln150" in (lib / "rb_hd_ln150__tt_025C_0v40.lib").read_text()
+        monkeypatch, tmp_path, "hd_reference:liberty:sky130_fd_sc_hd__nand2_1/tt_025C_1v80/present  nand2_1 misses\n")
+    assert cli.main(["liberty", "--config", str(TWO_LENGTHS), "--jobs", "1"]) == 0
+    assert "sky130_fd_sc_hd__nand2_1\"" not in (lib / "rb_hd_ref__tt_025C_1v80.lib").read_text()
+    assert "rb_hd__nand2_1_ln150" in (lib / "rb_hd_ln150__tt_025C_0v40.lib").read_text()
 
 
 def test_library_that_abc_refuses_keeps_the_old_one(monkeypatch, tmp_path):
@@ -149,7 +173,7 @@ def test_library_that_abc_refuses_keeps_the_old_one(monkeypatch, tmp_path):
         raise cli.DeliverError(f"yosys-abc cannot read {path}")
 
     monkeypatch.setattr(cli, "check_abc_reads", refuse)
-    assert cli.main(["liberty", "--config", str(cli.CI_CONFIG), "--jobs", "1"]) == 1
+    assert cli.main(["liberty", "--config", str(TWO_LENGTHS), "--jobs", "1"]) == 1
     assert (lib / "rb_hd_ln150__tt_025C_0v40.lib").read_text() == "old library\n"
     assert sorted(path.name for path in lib.iterdir()) == ["candidate", "rb_hd_ln150__tt_025C_0v40.lib"]
 

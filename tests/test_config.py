@@ -2,9 +2,13 @@
 # test_config.py  run configurations read strictly
 # ---------------------------------------------------------------------------
 
+from dataclasses import replace
+
 import pytest
 
 from rockbottom import config
+from rockbottom.cells import netlists
+from rockbottom.devices import tables
 from rockbottom.liberty import characterise
 
 GOOD = """\
@@ -63,7 +67,7 @@ def test_supplies_a_millivolt_apart_keep_their_names(tmp_path):
 
 
 @pytest.mark.parametrize("line", ["supplies_v     = [1.95]", "temperature_c  = -40", "temperature_c  = 125",
-                                  "lengths_um     = [1.0]"])
+                                  "lengths_um     = [0.45]", "length_um      = 0.45"])
 def test_limits_themselves_are_accepted(tmp_path, line):
     key = line.split()[0]
     base = GOOD.split("[liberty.reference]")[0] if key == "temperature_c" else GOOD
@@ -109,7 +113,7 @@ def test_bad_supply(tmp_path, supplies):
     _refused(tmp_path, GOOD.replace("supplies_v     = [0.40]", f"supplies_v     = {supplies}"), "supplies_v")
 
 
-@pytest.mark.parametrize("lengths", ["[0]", "[-0.18]", "[0.149]", "[1.001]", "[0.1804]"])
+@pytest.mark.parametrize("lengths", ["[0]", "[-0.18]", "[0.149]", "[0.451]", "[1.0]", "[1.001]", "[0.1804]"])
 def test_bad_length(tmp_path, lengths):
     _refused(tmp_path, GOOD.replace("lengths_um     = [0.15, 0.18]", f"lengths_um     = {lengths}"), "lengths_um")
 
@@ -180,6 +184,51 @@ def test_kit_bins_refuse_a_width_without_a_model():
 def test_device_that_the_kit_lacks():
     with pytest.raises(Exception, match="nokit"):
         config.length_bins("sky130_fd_pr__nokit")
+
+
+# ---------------------------------------------------------------------------
+# Lengths inside the device tables
+# ---------------------------------------------------------------------------
+
+def test_length_past_the_tables(tmp_path):
+    message = _refused(tmp_path, GOOD.replace("lengths_um     = [0.15, 0.18]", "lengths_um     = [0.15, 0.451]"),
+                       "[liberty] lengths_um", "0.451 um", "device tables' L range",
+                       "sky130_fd_pr__nfet_01v8 (0.15 to 0.45 um)")
+    assert "reference" not in message
+
+
+def test_reference_length_past_the_tables(tmp_path):
+    _refused(tmp_path, GOOD.replace("length_um      = 0.15", "length_um      = 0.451"),
+             "[liberty.reference] length_um", "0.451 um", "(0.15 to 0.45 um)")
+
+
+@pytest.mark.parametrize("lengths", [(0.15, 0.3), (0.3, 0.15)])
+def test_table_range_from_the_grid(monkeypatch, lengths):
+    monkeypatch.setattr(tables, "GRID", replace(tables.GRID, lengths=lengths))
+    config.check_length("inv_1", 0.15, "run.toml: [liberty] lengths_um")
+    config.check_length("inv_1", 0.3, "run.toml: [liberty] lengths_um")
+    with pytest.raises(config.ConfigError, match=r"^run.toml: \[liberty\] lengths_um: length 0.301 um of inv_1 .*"
+                                                 r"\(0.15 to 0.3 um\)$"):
+        config.check_length("inv_1", 0.301, "run.toml: [liberty] lengths_um")
+
+
+@pytest.mark.parametrize("order", (1, -1))
+def test_shortest_table_of_the_cell_rules(monkeypatch, order):
+    drawn = [("sky130_fd_pr__nfet_01v8", 0.65), ("sky130_fd_pr__pfet_01v8_hvt", 1.0)][::order]
+    monkeypatch.setattr(netlists, "length_devices", lambda name: drawn)
+    shorter = replace(tables.FLAVOURS["pfet_01v8_hvt"], lengths=(0.15, 0.2, 0.3))
+    monkeypatch.setitem(tables.FLAVOURS, "pfet_01v8_hvt", shorter)
+    config.check_length("inv_1", 0.3, "run.toml: [liberty] lengths_um")
+    with pytest.raises(config.ConfigError, match=r"0.31 um of inv_1 .* for sky130_fd_pr__pfet_01v8_hvt "
+                                                 r"\(0.15 to 0.3 um\)"):
+        config.check_length("inv_1", 0.31, "run.toml: [liberty] lengths_um")
+
+
+def test_device_without_a_table(monkeypatch):
+    monkeypatch.setattr(netlists, "length_devices", lambda name: [("sky130_fd_pr__nfet_g5v0d10v5", 0.65)])
+    with pytest.raises(config.ConfigError, match="inv_1 draws sky130_fd_pr__nfet_g5v0d10v5 at lnmos, which no "
+                                                 "device table holds"):
+        config.check_length("inv_1", 0.5, "run.toml: [liberty] lengths_um")
 
 
 # ---------------------------------------------------------------------------

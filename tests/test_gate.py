@@ -89,7 +89,14 @@ def test_accuracy_rows():
     ("rb:paths:inv_chain", True),
     ("rb:path:inv_chain", False),
     ("rb:tables:offgrid", False),
-    ("subvt_ci:*", False),
+    ("subvt_ci:*", True),
+    ("subvt_ci:*:rb_hd__inv_1_ln180/tt_025C_0v40/delay/A-X/rise", True),
+    ("subvt_ci:spec:mapping_failures", True),
+    ("hd_reference:spec:mapping*", True),
+    ("subvt:spec:map", False),
+    ("rb:mapping", True),
+    ("rb:mapping:rb_hd_ln180__tt_025C_0v40", True),
+    ("rb:timing:adder", False),
 ])
 def test_accuracy_edges(key, accurate):
     assert gate.names_accuracy(key) is accurate

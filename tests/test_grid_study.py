@@ -14,18 +14,18 @@ VGS = np.array([0.0, 0.1])
 VDS = np.array([0.0, 0.005, 0.01, 0.015])
 
 
-def table(lengths, vsb, value):
+def table(lengths, vsb, value, flavour=FLAVOUR):
     """A table whose linear quantities follow value(L, VSB) at every bias."""
-    shape = (len(FLAVOUR.widths), len(lengths), len(vsb), VDS.size, VGS.size)
+    shape = (len(flavour.widths), len(lengths), len(vsb), VDS.size, VGS.size)
     cgg = np.empty(shape)
     for l, length in enumerate(lengths):
         for v, bias in enumerate(vsb):
             cgg[:, l, v] = value(length, bias)
     stored = {quantity: np.ones(shape) for quantity in tables.QUANTITIES}
     stored["cgg"] = cgg
-    junction = tables.Junction(FLAVOUR.name, VDS, np.zeros(VDS.size), np.zeros(VDS.size), np.zeros(VDS.size))
-    return tables.Table(FLAVOUR, np.array(lengths), np.array(vsb), VDS, VGS, stored, junction,
-                        {width: () for width in FLAVOUR.widths})
+    junction = tables.Junction(flavour.name, VDS, np.zeros(VDS.size), np.zeros(VDS.size), np.zeros(VDS.size))
+    return tables.Table(flavour, np.array(lengths), np.array(vsb), VDS, VGS, stored, junction,
+                        {width: () for width in flavour.widths})
 
 
 # ---------------------------------------------------------------------------
@@ -66,6 +66,16 @@ def test_worst_width_is_taken_in_either_order():
         assert found[0].error_pct == pytest.approx(50.0)
         expected = FLAVOUR.widths[2] if second > first else FLAVOUR.widths[0]
         assert found[0].where.startswith(f"W {expected:g} ")
+
+
+@pytest.mark.parametrize("axis", ("L", "VSB"))
+def test_pmos_table_read_by_magnitudes(axis):
+    pmos = tables.FLAVOURS["pfet_01v8_hvt"]
+    curve = lambda length, bias: 1e-15 * (1 + 100 * length ** 2 + bias ** 2)
+    base = table([0.15, 0.2], [0.0, 0.2, 0.4], curve, pmos)
+    middle = table([0.175] if axis == "L" else [0.15, 0.2], [0.0, 0.1, 0.3], curve, pmos)
+    found = interval_errors(base, middle, "cgg", axis)
+    assert found and all(item.flavour == "pfet_01v8_hvt" and item.error_pct > 0 for item in found)
 
 
 def test_vsb_axis_leaves_the_zero_session_out():

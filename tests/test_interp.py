@@ -213,6 +213,17 @@ def test_brackets_outside_the_axis(value):
         brackets(AXIS, [0.2, value], "L")
 
 
+@pytest.mark.parametrize("value, edges, message", [
+    (0.15 - 1e-9, (), "lies outside 0.15 to 0.4;"),
+    (0.40 + 1e-9, (), "lies outside 0.15 to 0.4;"),
+    (0.18 + 1e-9, (0.2,), "lies between 0.18 and 0.25,"),
+])
+def test_brackets_show_a_query_just_past_a_limit_whole(value, edges, message):
+    with pytest.raises(InterpolationError, match=rf"^L: {re.escape(repr(value))} {message}"):
+        brackets(AXIS, [0.16, value], "L", edges)
+    assert repr(value) not in ("0.15", "0.4", "0.18")
+
+
 def test_brackets_query_not_finite():
     with pytest.raises(InterpolationError, match="L: a query is not finite"):
         brackets(AXIS, [0.2, math.nan], "L")

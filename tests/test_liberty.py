@@ -7,7 +7,7 @@ import pytest
 
 from rockbottom import config
 from rockbottom.cells import netlists
-from rockbottom.liberty import characterise
+from rockbottom.liberty import characterise, refine
 from rockbottom.measure import FALL, RISE
 
 
@@ -219,14 +219,14 @@ def test_bend_gains_points_until_met(monkeypatch):
     characterise.refine_groups(_spec(), [group], {}, 1)
 
     assert group.done and group.missed is None
-    assert 7 < len(group.slews) <= 13 and len(group.loads) == 7
+    assert 7 < len(group.slews) <= refine.MAX_POINTS and len(group.loads) == 7
     assert group.rounds[0]["worst"].excess > 1 >= group.rounds[-1]["worst"].excess
     assert len(rounds) == len(group.rounds)
     # A centre that a split turns into a grid point is not simulated again
     assert set(group.values[arc]) >= {(slew, load) for slew in group.slews for load in group.loads}
 
 
-def test_kink_that_13_points_cannot_meet_is_a_miss(monkeypatch):
+def test_kink_that_the_point_cap_cannot_meet_is_a_miss(monkeypatch):
     rounds = []
     function = lambda slew, load: 1e-9 * max(slew / 1e-9, load / 1e-15, 1.0)
     monkeypatch.setattr(characterise, "_simulate", _stand_in(function, rounds))
@@ -236,7 +236,8 @@ def test_kink_that_13_points_cannot_meet_is_a_miss(monkeypatch):
 
     assert group.done and group.missed is not None
     assert group.missed.excess > 1
-    assert len(group.slews) <= 13 and len(group.loads) <= 13
+    assert len(group.slews) <= refine.MAX_POINTS and len(group.loads) <= refine.MAX_POINTS
+    assert refine.MAX_POINTS in (len(group.slews), len(group.loads))
 
 
 def test_large_requests_are_cut_into_pieces():

@@ -2,9 +2,14 @@
 # test_offgrid.py  off-grid check against hand values and own decks
 # ---------------------------------------------------------------------------
 
+import ast
 import csv
+import dataclasses
 import math
+import os
+import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -75,33 +80,130 @@ def place(axis: list, value: float) -> tuple:
     pytest.fail(f"{value:.6g} is not strictly inside an interval of {axis}")
 
 
+def last_intervals(points: list, slews: list, loads: list) -> dict:
+    """Intervals of the other axis used by the points in the last interval of each axis."""
+    places = [(place(slews, slew)[0], place(loads, load)[0]) for slew, load in points]
+    return {"slew": [j for i, j in places if i == len(slews) - 2],
+            "load": [i for i, j in places if j == len(loads) - 2]}
+
+
 def check_points(points: list, slews: list, loads: list) -> None:
     assert len(points) == 12
-    last = 0
-    for number, (slew, load) in enumerate(points):
-        (i, u), (j, v) = place(slews, slew), place(loads, load)
-        for share in (u, v):
+    for slew, load in points:
+        for share in (place(slews, slew)[1], place(loads, load)[1]):
             assert offgrid.MARGIN <= share <= 1 - offgrid.MARGIN
-        in_last = (i, j) == (len(slews) - 2, len(loads) - 2)
-        assert in_last or number >= 3
-        last += in_last
-    assert last >= 3
+    spread = last_intervals(points, slews, loads)
+    for axis, others in (("slew", len(loads) - 1), ("load", len(slews) - 1)):
+        assert len(spread[axis]) >= 3
+        assert len(set(spread[axis])) >= min(3, others)
+
+
+RISE_STREAM = f"{SUBCKT} A Y rise"
+FALL_STREAM = f"{SUBCKT} A Y fall"
 
 
 def test_twelve_points_inside_the_intervals():
-    check_points(offgrid.draw_points(RISE_SLEWS, RISE_LOADS), RISE_SLEWS, RISE_LOADS)
+    check_points(offgrid.draw_points(RISE_SLEWS, RISE_LOADS, RISE_STREAM), RISE_SLEWS, RISE_LOADS)
 
 
 def test_same_points_on_a_second_call():
-    assert offgrid.draw_points(RISE_SLEWS, RISE_LOADS) == offgrid.draw_points(RISE_SLEWS, RISE_LOADS)
+    assert (offgrid.draw_points(RISE_SLEWS, RISE_LOADS, RISE_STREAM)
+            == offgrid.draw_points(RISE_SLEWS, RISE_LOADS, RISE_STREAM))
 
 
 def test_points_follow_the_index():
     slews = [10 * NS, 40 * NS, 90 * NS]
     loads = [0.02 * PF, 0.05 * PF, 0.2 * PF, 0.7 * PF, 1 * PF]
-    points = offgrid.draw_points(slews, loads)
+    points = offgrid.draw_points(slews, loads, RISE_STREAM)
     check_points(points, slews, loads)
-    assert points != offgrid.draw_points(RISE_SLEWS, RISE_LOADS)
+    assert points != offgrid.draw_points(RISE_SLEWS, RISE_LOADS, RISE_STREAM)
+
+
+SEVEN = [1 * NS * 2 ** k for k in range(7)]
+SEVEN_LOADS = [1 * FF * 2.5 ** k for k in range(7)]
+
+
+@pytest.mark.parametrize("seed", range(1, 21))
+def test_last_row_and_column_on_seven_points(seed):
+    points = offgrid.draw_points(SEVEN, SEVEN_LOADS, RISE_STREAM, seed)
+    check_points(points, SEVEN, SEVEN_LOADS)
+    spread = last_intervals(points, SEVEN, SEVEN_LOADS)
+    assert len(set(spread["slew"])) >= 3 and len(set(spread["load"])) >= 3
+
+
+@pytest.mark.parametrize("seed", range(1, 6))
+def test_last_row_and_column_on_two_points(seed):
+    slews, loads = [2 * NS, 5 * NS], [1 * FF, 4 * FF]
+    points = offgrid.draw_points(slews, loads, RISE_STREAM, seed)
+    check_points(points, slews, loads)
+    spread = last_intervals(points, slews, loads)
+    assert len(spread["slew"]) == len(spread["load"]) == 12
+    assert set(spread["slew"]) == set(spread["load"]) == {0}
+
+
+def test_last_points_that_do_not_fit():
+    with pytest.raises(CheckError, match="do not fit"):
+        offgrid.draw_points(RISE_SLEWS, RISE_LOADS, RISE_STREAM, count=5, last=3)
+    assert len(offgrid.draw_points(RISE_SLEWS, RISE_LOADS, RISE_STREAM, count=6, last=3)) == 6
+
+
+def shares(points: list, slews: list, loads: list) -> list:
+    return [(place(slews, slew), place(loads, load)) for slew, load in points]
+
+
+def test_each_pair_has_its_own_stream():
+    # Same index, so only the stream can move the points
+    rise = offgrid.draw_points(SEVEN, SEVEN_LOADS, RISE_STREAM)
+    fall = offgrid.draw_points(SEVEN, SEVEN_LOADS, FALL_STREAM)
+    other_pin = offgrid.draw_points(SEVEN, SEVEN_LOADS, f"{SUBCKT} B Y rise")
+    other_cell = offgrid.draw_points(SEVEN, SEVEN_LOADS, "rb_hd__dummy_1_ln180 A Y rise")
+    drawn = [shares(points, SEVEN, SEVEN_LOADS) for points in (rise, fall, other_pin, other_cell)]
+    assert all(first != second for k, first in enumerate(drawn) for second in drawn[k + 1:])
+
+
+def test_stream_name_of_a_pair():
+    rise, fall = pairs_of(dummy_text())
+    assert (rise.stream, fall.stream) == (RISE_STREAM, FALL_STREAM)
+
+
+def test_side_states_of_one_arc_have_their_own_streams():
+    rise, _ = pairs_of(dummy_text())
+    first = dataclasses.replace(rise, when="B")
+    second = dataclasses.replace(rise, when="!B")
+    assert first.stream == f"{RISE_STREAM} when B"
+    points = [offgrid.draw_points(SEVEN, SEVEN_LOADS, pair.stream) for pair in (first, second)]
+    assert shares(points[0], SEVEN, SEVEN_LOADS) != shares(points[1], SEVEN, SEVEN_LOADS)
+
+
+DRAW_IN_A_PROCESS = (
+    "from rockbottom.liberty import offgrid\n"
+    "print(repr([tuple(float(value) for value in point) for point in offgrid.draw_points({slews}, {loads}, {name!r})]))"
+)
+
+
+@pytest.mark.parametrize("hash_seed", ["0", "1", "random"])
+def test_same_points_in_another_process(hash_seed):
+    # Python's own string hash changes with PYTHONHASHSEED, so a stream keyed on it would move here
+    script = DRAW_IN_A_PROCESS.format(slews=SEVEN, loads=SEVEN_LOADS, name=RISE_STREAM)
+    result = subprocess.run([sys.executable, "-c", script], capture_output=True, text=True, timeout=120,
+                            env={**os.environ, "PYTHONHASHSEED": hash_seed})
+    assert result.returncode == 0, result.stderr
+    here = [tuple(float(value) for value in point) for point in offgrid.draw_points(SEVEN, SEVEN_LOADS, RISE_STREAM)]
+    assert ast.literal_eval(result.stdout.strip()) == here
+
+
+def test_seed_moves_the_points():
+    first = offgrid.draw_points(SEVEN, SEVEN_LOADS, RISE_STREAM)
+    assert offgrid.SEED == 1
+    assert first == offgrid.draw_points(SEVEN, SEVEN_LOADS, RISE_STREAM, 1)
+    assert shares(first, SEVEN, SEVEN_LOADS) != shares(offgrid.draw_points(SEVEN, SEVEN_LOADS, RISE_STREAM, 2),
+                                                       SEVEN, SEVEN_LOADS)
+
+
+@pytest.mark.parametrize("seed", [-1, 1.0, "1", True, None])
+def test_seed_that_is_not_a_whole_number(seed):
+    with pytest.raises(CheckError, match="seed"):
+        offgrid.draw_points(SEVEN, SEVEN_LOADS, RISE_STREAM, seed)
 
 
 @pytest.mark.parametrize("slews, loads", [
@@ -115,7 +217,7 @@ def test_points_follow_the_index():
 ])
 def test_garbled_index(slews, loads):
     with pytest.raises(CheckError, match="not positive and strictly increasing"):
-        offgrid.draw_points(slews, loads)
+        offgrid.draw_points(slews, loads, RISE_STREAM)
 
 
 # ---------------------------------------------------------------------------
@@ -346,7 +448,8 @@ def figures(output: str) -> dict:
 def test_dummy_direct_values(library):
     points = offgrid.compare(SETTING, offgrid.library_plans(SETTING, library), 2)
     assert len(points) == 48
-    drawn = offgrid.draw_points(RISE_SLEWS, RISE_LOADS) + offgrid.draw_points(FALL_SLEWS, FALL_LOADS)
+    drawn = (offgrid.draw_points(RISE_SLEWS, RISE_LOADS, RISE_STREAM)
+             + offgrid.draw_points(FALL_SLEWS, FALL_LOADS, FALL_STREAM))
     assert [(item.slew, item.load) for item in points[::2]] == drawn
     for item in points:
         if item.kind == "delay":
@@ -358,8 +461,10 @@ def test_dummy_direct_values(library):
 
 def test_dummy_passes(library, capsys):
     assert offgrid.main(Arguments()) == 0
-    found = figures(capsys.readouterr().out)
+    output = capsys.readouterr().out
+    found = figures(output)
     assert found["points"] == 24
+    assert f"* case r5_inv_1_ln150_fall matches no table pair at {CORNER}" in output.splitlines()
     assert 0 <= found["delay_worst_pct"] < 0.01
     assert 0 <= found["slew_worst_pct"] < 0.01
 
@@ -378,9 +483,10 @@ def test_doubled_entry_goes_over_the_limit(library, capsys):
     found = figures(capsys.readouterr().out)
 
     # Only points in the last cell of the rise tables see the extra 3 ns, by the
-    # product of their linear shares of that cell.
+    # product of their linear shares of that cell. The last row's points use all
+    # three load intervals, so one of them lies in that cell.
     expected = 0.0
-    for slew, load in offgrid.draw_points(RISE_SLEWS, RISE_LOADS):
+    for slew, load in offgrid.draw_points(RISE_SLEWS, RISE_LOADS, RISE_STREAM):
         if slew > RISE_SLEWS[2] and load > RISE_LOADS[2]:
             u = (slew - RISE_SLEWS[2]) / (RISE_SLEWS[3] - RISE_SLEWS[2])
             v = (load - RISE_LOADS[2]) / (RISE_LOADS[3] - RISE_LOADS[2])
@@ -441,6 +547,245 @@ def test_missing_netlist(library, tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("ROCKBOTTOM_BUILD", str(tmp_path))
     assert offgrid.main(Arguments()) == 1
     assert "netlist" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------------------
+# Stop time between maximum steps
+# ---------------------------------------------------------------------------
+
+# ngspice 45 ended these runs a rounding step short of the stop time when the
+# deck stopped at its measuring time, so final0 to final2 failed.
+ODD_STOPS = [10.173e-9, 11.384e-9, 14.325e-9]
+HAND_POINTS = [(0.3 * NS, 2 * FF), (1 * NS, 5 * FF), (2.5 * NS, 20 * FF)]
+TRAN_LINE = re.compile(r"^tran (\S+) (\S+) 0 (\S+)$", re.M)
+
+
+def deck_times(deck: str) -> tuple:
+    """Maximum step, stop time and every at= time of a rendered check deck."""
+    [(step, stop, limit)] = TRAN_LINE.findall(deck)
+    assert step == limit
+    return float(step), float(stop), [float(value) for value in re.findall(r"\bat=(\S+)", deck)]
+
+
+def hand_job(tstop: float) -> ngspice.Job:
+    top = libparse.parse(dummy_text(), LIBRARY)
+    rise, _ = offgrid.table_pairs(top, Path(LIBRARY))
+    ports = checks.subckt_ports(SUBCKT, checks.variant_netlist(SUBCKT))
+    return offgrid.direct_job(SETTING, top, rise, {}, "fall", HAND_POINTS, ports, tstop)
+
+
+def test_deck_runs_past_its_measures(dummy_environment):
+    step, stop, measured = deck_times(hand_job(ODD_STOPS[0]).deck)
+    assert measured == [ODD_STOPS[0]] * len(HAND_POINTS)
+    assert stop == pytest.approx(ODD_STOPS[0] + checks.RUN_PAST_STEPS * step, rel=1e-6, abs=0)
+    assert stop - max(measured) >= step
+
+
+@pytest.mark.parametrize("tstop", ODD_STOPS)
+def test_stop_time_between_maximum_steps(dummy_environment, tstop):
+    job = hand_job(tstop)
+    step, _, _ = deck_times(job.deck)
+    assert abs(tstop / step - round(tstop / step)) > 0.01
+    [result] = ngspice.run_all([job], 1)
+    found = offgrid.direct_values(checks.read_results(result.files["offgrid.txt"]), len(HAND_POINTS),
+                                  job.tag["rail"], VDD, job.tag["derate"], job.name)
+    assert found is not None
+    for (slew, _), (delay, edge) in zip(HAND_POINTS, found):
+        assert abs(delay) < 1e-3 * PS
+        assert edge == pytest.approx(slew, rel=1e-5, abs=0)
+
+
+# ---------------------------------------------------------------------------
+# Seed from the caller
+# ---------------------------------------------------------------------------
+
+class SeededArguments(Arguments):
+    def __init__(self, seed):
+        self.seed = seed
+
+
+def drawn_rows(library: Path, arguments, capsys) -> tuple:
+    assert offgrid.main(arguments) == 0
+    output = capsys.readouterr().out
+    with open(library.parent.parent / "reports" / "offgrid" / f"{CORNER}.csv", newline="") as handle:
+        rows = [(row["where"].split(" at ")[0], row["slew_s"], row["load_f"]) for row in csv.DictReader(handle)]
+    return output, rows
+
+
+def test_seed_comes_from_the_arguments(library, capsys):
+    output, default = drawn_rows(library, Arguments(), capsys)
+    assert "* seed 1" in output.splitlines()
+    assert drawn_rows(library, SeededArguments(1), capsys)[1] == default
+    output, other = drawn_rows(library, SeededArguments(2), capsys)
+    assert "* seed 2" in output.splitlines()
+    assert len(other) == len(default) == 48
+    assert [row[0] for row in other] == [row[0] for row in default]
+    assert all(first[1:] != second[1:] for first, second in zip(other[::2], default[::2]))
+
+
+@pytest.mark.parametrize("seed", [-1, "one"])
+def test_unusable_seed_fails(library, capsys, seed):
+    assert offgrid.main(SeededArguments(seed)) == 1
+    captured = capsys.readouterr()
+    assert "seed" in captured.err.splitlines()[-1]
+    assert "worst_pct" not in captured.out
+
+
+# ---------------------------------------------------------------------------
+# Named cases
+# ---------------------------------------------------------------------------
+
+DUMMY_CASE = {"name": "dummy_rise_middle", "cell": SUBCKT, "corner": CORNER, "related_pin": "A", "edge": "rise",
+              "transition_s": 1.7e-9, "load_f": 5e-15, "origin": "hand case of the ideal dummy"}
+
+
+def toml_value(value) -> str:
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, str):
+        return '"' + value.replace("\\", "\\\\").replace('"', '\\"').replace("\n", "\\n") + '"'
+    return repr(value)
+
+
+def cases_text(*entries) -> str:
+    return "".join("[[case]]\n" + "".join(f"{key} = {toml_value(value)}\n" for key, value in entry.items()) + "\n"
+                   for entry in entries)
+
+
+def write_cases(path: Path, *entries) -> Path:
+    path.write_text(cases_text(*entries))
+    return path
+
+
+def test_repository_cases_hold_the_review_point():
+    cases = offgrid.read_cases()
+    assert cases[0] == offgrid.Case("r5_inv_1_ln150_fall", "rb_hd__inv_1_ln150", "tt_025C_0v40", "A", "fall",
+                                    134e-6, 97e-15, cases[0].origin)
+    assert cases[0].origin.strip()
+
+
+def test_case_joins_its_pair(dummy_environment, tmp_path):
+    cases = offgrid.read_cases(write_cases(tmp_path / "cases.toml", DUMMY_CASE))
+    top = libparse.parse(dummy_text(), LIBRARY)
+    rise, fall = offgrid.table_pairs(top, Path(LIBRARY))
+    assert offgrid.matching_cases(cases, CORNER, rise) == cases
+    assert offgrid.matching_cases(cases, CORNER, fall) == []
+    plan = offgrid.plan_pair(top, rise, cases=cases)
+    assert plan.points[:12] == offgrid.draw_points(RISE_SLEWS, RISE_LOADS, RISE_STREAM)
+    assert plan.points[12:] == [(1.7e-9, 5e-15)]
+    assert plan.names == [None] * 12 + ["dummy_rise_middle"]
+
+
+@pytest.mark.parametrize("key, value", [("cell", "rb_hd__dummy_1_ln180"), ("corner", "tt_025C_0v50"),
+                                        ("related_pin", "B"), ("edge", "fall")])
+def test_case_of_another_pair(tmp_path, key, value):
+    cases = offgrid.read_cases(write_cases(tmp_path / "cases.toml", {**DUMMY_CASE, key: value}))
+    rise, _ = pairs_of(dummy_text())
+    assert offgrid.matching_cases(cases, CORNER, rise) == []
+
+
+@pytest.mark.parametrize("slew, load, inside", [
+    (RISE_SLEWS[0], RISE_LOADS[0], True),
+    (RISE_SLEWS[-1], RISE_LOADS[-1], True),
+    (RISE_SLEWS[0] * (1 - 1e-6), RISE_LOADS[1], False),
+    (RISE_SLEWS[-1] * (1 + 1e-6), RISE_LOADS[1], False),
+    (RISE_SLEWS[1], RISE_LOADS[0] * (1 - 1e-6), False),
+    (RISE_SLEWS[1], RISE_LOADS[-1] * (1 + 1e-6), False),
+])
+def test_case_at_and_past_the_index_ends(tmp_path, slew, load, inside):
+    cases = offgrid.read_cases(write_cases(tmp_path / "cases.toml",
+                                           {**DUMMY_CASE, "transition_s": slew, "load_f": load}))
+    rise, fall = pairs_of(dummy_text())
+    assert offgrid.matching_cases(cases, CORNER, fall) == []
+    if inside:
+        assert offgrid.matching_cases(cases, CORNER, rise) == cases
+    else:
+        with pytest.raises(CheckError, match="dummy_rise_middle .* outside the index"):
+            offgrid.matching_cases(cases, CORNER, rise)
+
+
+def without(key: str) -> dict:
+    return {name: value for name, value in DUMMY_CASE.items() if name != key}
+
+
+GARBLED_CASES = [
+    pytest.param("", "nothing else", id="empty"),
+    pytest.param("[[case]\nname = 1\n", "cases.toml", id="not toml"),
+    pytest.param(b"\xff\xfe", "cases.toml", id="not utf-8"),
+    pytest.param(cases_text(DUMMY_CASE) + "[other]\nkey = 1\n", "nothing else", id="other table"),
+    pytest.param("case = 3\n", "nothing else", id="case not a list"),
+    pytest.param("case = [1]\n", "not a table", id="case not a table"),
+    pytest.param(cases_text(without("load_f")), "missing", id="no load"),
+    pytest.param(cases_text(without("origin")), "missing", id="no origin"),
+    pytest.param(cases_text({**DUMMY_CASE, "output_pin": "Y"}), "unknown", id="unknown key"),
+    pytest.param(cases_text({**DUMMY_CASE, "transition_s": "1.7e-9"}), "positive number", id="quoted number"),
+    pytest.param(cases_text({**DUMMY_CASE, "transition_s": -1.7 * NS}), "positive number", id="negative"),
+    pytest.param(cases_text({**DUMMY_CASE, "load_f": 0.0}), "positive number", id="zero load"),
+    pytest.param(cases_text({**DUMMY_CASE, "load_f": True}), "positive number", id="boolean load"),
+    pytest.param(cases_text(DUMMY_CASE).replace("load_f = 5e-15", "load_f = nan"), "positive number", id="nan"),
+    pytest.param(cases_text(DUMMY_CASE).replace("load_f = 5e-15", "load_f = inf"), "positive number", id="inf"),
+    pytest.param(cases_text({**DUMMY_CASE, "edge": "falling"}), "neither rise nor fall", id="edge"),
+    pytest.param(cases_text({**DUMMY_CASE, "corner": "typical"}), "corner", id="corner"),
+    pytest.param(cases_text({**DUMMY_CASE, "name": "two words"}), "not a word", id="name"),
+    pytest.param(cases_text({**DUMMY_CASE, "origin": ""}), "one line", id="empty origin"),
+    pytest.param(cases_text({**DUMMY_CASE, "origin": "first\nsecond"}), "one line", id="two-line origin"),
+    pytest.param(cases_text({**DUMMY_CASE, "cell": 7}), "one line", id="cell not text"),
+    pytest.param(cases_text(DUMMY_CASE, {**DUMMY_CASE, "edge": "fall"}), "twice", id="name twice"),
+]
+
+
+@pytest.mark.parametrize("text, message", GARBLED_CASES)
+def test_garbled_cases_file(tmp_path, text, message):
+    path = tmp_path / "cases.toml"
+    path.write_bytes(text if isinstance(text, bytes) else text.encode())
+    with pytest.raises(CheckError, match=message):
+        offgrid.read_cases(path)
+
+
+def test_missing_cases_file(tmp_path):
+    with pytest.raises(CheckError, match="missing"):
+        offgrid.read_cases(tmp_path / "cases.toml")
+
+
+def test_case_runs_with_the_check(library, tmp_path, monkeypatch, capsys):
+    review = offgrid.read_cases()[0]
+    review_entry = {"name": review.name, "cell": review.cell, "corner": review.corner, "related_pin": review.pin,
+                    "edge": review.edge, "transition_s": review.slew, "load_f": review.load, "origin": review.origin}
+    monkeypatch.setattr(offgrid, "CASES_FILE", write_cases(tmp_path / "cases.toml", DUMMY_CASE, review_entry))
+    assert offgrid.main(Arguments()) == 0
+    output = capsys.readouterr().out
+    assert figures(output)["points"] == 25
+    lines = output.splitlines()
+    assert f"* case dummy_rise_middle added to {LIBRARY} {SUBCKT} A-Y/rise (hand case of the ideal dummy)" in lines
+    assert f"* case r5_inv_1_ln150_fall matches no table pair at {CORNER}" in lines
+
+    with open(library.parent.parent / "reports" / "offgrid" / f"{CORNER}.csv", newline="") as handle:
+        rows = [row for row in csv.DictReader(handle) if " case dummy_rise_middle at " in row["where"]]
+    assert [row["kind"] for row in rows] == ["delay", "slew"]
+    assert float(rows[1]["direct_s"]) == pytest.approx(1.7 * NS, rel=1e-5, abs=0)
+    assert float(rows[0]["slew_s"]) == pytest.approx(1.7 * NS, rel=1e-6, abs=0)
+    assert float(rows[0]["load_f"]) == pytest.approx(5 * FF, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("entries, message", [
+    ((DUMMY_CASE, {**DUMMY_CASE, "name": "past_the_top", "transition_s": 3.1 * NS}), "past_the_top .* outside"),
+    (({**DUMMY_CASE, "edge": "sideways"},), "neither rise nor fall"),
+    ((), "nothing else"),
+])
+def test_case_problem_stops_the_check(library, tmp_path, monkeypatch, capsys, entries, message):
+    monkeypatch.setattr(offgrid, "CASES_FILE", write_cases(tmp_path / "cases.toml", *entries))
+    assert offgrid.main(Arguments()) == 1
+    captured = capsys.readouterr()
+    assert re.search(message, captured.err.splitlines()[-1])
+    assert "worst_pct" not in captured.out
+
+
+def test_missing_cases_file_stops_the_check(library, tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(offgrid, "CASES_FILE", tmp_path / "cases.toml")
+    assert offgrid.main(Arguments()) == 1
+    captured = capsys.readouterr()
+    assert "named cases" in captured.err and "missing" in captured.err
+    assert "worst_pct" not in captured.out
 
 
 # ---------------------------------------------------------------------------

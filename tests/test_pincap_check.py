@@ -2,6 +2,7 @@
 # test_pincap_check.py  pin-capacitance check against hand values
 # ---------------------------------------------------------------------------
 
+import re
 from pathlib import Path
 
 import pytest
@@ -220,6 +221,46 @@ def test_deck_output_lost_or_garbled(library, tmp_path, monkeypatch, extra, erro
     monkeypatch.setattr(ngspice, "DECKS", decks)
     with pytest.raises(error):
         checks.pincap_points(SETTING, library, 1)
+
+
+# ---------------------------------------------------------------------------
+# Stop time between maximum steps
+# ---------------------------------------------------------------------------
+
+# ngspice 45 ended these runs a rounding step short of the stop time when the
+# deck stopped at its measuring time, so final0 and final1 failed.
+ODD_STOPS = [10.173e-9, 11.384e-9, 14.325e-9]
+TRAN_LINE = re.compile(r"^tran (\S+) (\S+) 0 (\S+)$", re.M)
+
+
+def hand_job(tstop: float) -> ngspice.Job:
+    top = libparse.read(CASES / "pincap_dummy.lib")
+    cases = checks.sensitising_cases(top.child("cell", SUBCKT))
+    point = checks.CapPoint(2e-9, 4e-15)
+    ramps = [checks.ramp_length(top, point.transition, case.edge) for case in cases]
+    ports = checks.subckt_ports(SUBCKT, checks.variant_netlist(SUBCKT))
+    return checks.pincap_job(SETTING, SUBCKT, ports, "Y", cases, point, ramps, tstop)
+
+
+def test_deck_runs_past_its_measures(dummy_environment):
+    deck = hand_job(ODD_STOPS[0]).deck
+    [(step, stop, limit)] = TRAN_LINE.findall(deck)
+    step, stop = float(step), float(stop)
+    assert float(limit) == step
+    measured = [float(value) for value in re.findall(r"\b(?:at|to)=([0-9.eE+-]+)", deck)]
+    assert max(measured) == ODD_STOPS[0]
+    assert stop == pytest.approx(ODD_STOPS[0] + checks.RUN_PAST_STEPS * step, rel=1e-6, abs=0)
+    assert stop - max(measured) >= step
+
+
+@pytest.mark.parametrize("tstop", ODD_STOPS)
+def test_stop_time_between_maximum_steps(dummy_environment, tstop):
+    job = hand_job(tstop)
+    [(step, _, _)] = TRAN_LINE.findall(job.deck)
+    assert abs(tstop / float(step) - round(tstop / float(step))) > 0.01
+    [result] = ngspice.run_all([job], 1)
+    found = checks.pin_capacitances(checks.read_results(result.files["pincap.txt"]), dummy_cases(), VDD, job.name)
+    assert found == pytest.approx([PIN_F, PIN_F], rel=5e-4, abs=0)
 
 
 # ---------------------------------------------------------------------------

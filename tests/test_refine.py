@@ -126,8 +126,17 @@ def kink_along_slew(slew, load):
     return 1e-9 * (1 + 10 * max(slew / 22e-6 - 1, 0.0)) + 1e-3 * load
 
 
+def _filled(axis, count):
+    """The axis split at its geometric means, widest interval first, until it holds count points."""
+    axis = list(axis)
+    while len(axis) < count:
+        widest = max(range(len(axis) - 1), key=lambda i: axis[i + 1] / axis[i])
+        axis = refine.split(axis, [widest])
+    return axis
+
+
 def test_full_axis_sends_the_split_to_the_other():
-    slews = refine.split(SLEWS, range(6))
+    slews = _filled(SLEWS, refine.MAX_POINTS)
     assert len(slews) == refine.MAX_POINTS
     found = refine.plan(slews, LOADS, [("transition", *tables(kink_along_slew, slews))])
     assert found.misses
@@ -148,7 +157,7 @@ def test_both_axes_full_is_exhausted():
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
 def test_last_point_goes_to_the_larger_miss(order):
-    slews = refine.split(SLEWS, range(5))
+    slews = _filled(SLEWS, refine.MAX_POINTS - 1)
     assert len(slews) == refine.MAX_POINTS - 1
     # A slight bend along the transition axis, and one centre off in each table
     shape = lambda slew, load: slew * 1e3 + load * 1e6 + (slew * 1e3) ** 2 * 1e-3

@@ -334,6 +334,19 @@ def test_route_without_a_value(table, second):
         Route("pfet_01v8", "gm_difference", table, second).error_pct
 
 
+@pytest.mark.parametrize("name, names", [("nfet_01v8", ("VGS", "VDS", "VSB")),
+                                         ("pfet_01v8_hvt", ("VSG", "VSD", "VBS"))])
+def test_points_named_as_the_device_sees_them(name, names):
+    flavour = tables.flavour(name)
+    bias = Bias(0.2, 1, 0.35, 0.4, 0.1)
+    assert tablecheck.named(flavour, bias) == dict(zip(names, (0.35, 0.4, 0.1)))
+
+    # The small table's current is exp(VGS / 50 mV) from 1 pA/um at every L, VDS and VSB
+    width = flavour.widths[1]
+    expected = 1e-12 * math.exp(0.35 / 0.05) * -math.expm1(-0.4 / tables.UT) * width
+    assert tablecheck.table_value(small_table(name), "id_w", bias) == pytest.approx(expected, rel=1e-12, abs=0)
+
+
 # ---------------------------------------------------------------------------
 # Direct session on a small grid
 # ---------------------------------------------------------------------------
@@ -629,8 +642,15 @@ def test_device_curves(tmp_path, name):
 @pytest.mark.parametrize("vds, vsb, message", [(0.41, 0.0, "VDS 0.41 V"), (0.4, 0.05, "VSB 0.05 V"),
                                                (1.2, 0.0, "VDS 1.2 V")])
 def test_device_curves_off_the_grid(tmp_path, vds, vsb, message):
-    with pytest.raises(tables.TableError, match=f"{message} is not a grid point"):
+    with pytest.raises(tables.QueryError, match=f"{message} is not a grid point"):
         plots.device_curves(small_table("nfet_01v8"), tmp_path / "curves.png", vds=vds, vsb=vsb)
+    assert not (tmp_path / "curves.png").exists()
+
+
+@pytest.mark.parametrize("vsd, vbs, message", [(0.41, 0.0, "VSD 0.41 V"), (0.4, 0.05, "VBS 0.05 V")])
+def test_pmos_device_curves_off_the_grid(tmp_path, vsd, vbs, message):
+    with pytest.raises(tables.QueryError, match=f"^pfet_01v8_hvt: {message} is not a grid point"):
+        plots.device_curves(small_table("pfet_01v8_hvt"), tmp_path / "curves.png", vds=vsd, vsb=vbs)
     assert not (tmp_path / "curves.png").exists()
 
 

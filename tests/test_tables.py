@@ -5,6 +5,7 @@
 import csv
 import json
 import math
+import re
 from dataclasses import dataclass
 from types import SimpleNamespace
 
@@ -14,7 +15,7 @@ import pytest
 from rockbottom import kit, ngspice, raw
 from rockbottom.devices import tables
 from rockbottom.interp import InterpolationError
-from rockbottom.devices.tables import Junction, Table, TableError, UT
+from rockbottom.devices.tables import Junction, QueryError, Table, TableError, UT
 
 NFET = tables.flavour("nfet_01v8")
 PFET = tables.flavour("pfet_01v8")
@@ -56,6 +57,12 @@ def hand_table(stored: dict | None = None, edges: dict | None = None, lengths=LE
                  stored or stored_forms(), flat_junction(), edges)
 
 
+def hand_pmos(stored: dict | None = None) -> Table:
+    """The hand table under pfet_01v8, whose axes then hold VBS, VSD and VSG."""
+    return Table(PFET, np.array(LENGTHS), np.array(VSB), np.array(VDS), np.array(VGS), stored or stored_forms(),
+                 flat_junction(PFET), {width: (0.15, 0.18, 0.25) for width in PFET.widths})
+
+
 def unformed(quantity: str, form: float, vds: float) -> float:
     """Quantity from its stored form, as the table defines the forms."""
     if quantity == "id_w":
@@ -77,6 +84,16 @@ def query(base=BASE, **moved) -> dict:
              "VGS": VGS[base[4]]}
     point.update(moved)
     return point
+
+
+def pmos_query(base=BASE, **moved) -> dict:
+    point = {"L": LENGTHS[base[1]], "W": PFET.widths[base[0]], "VBS": VSB[base[2]], "VSD": VDS[base[3]],
+             "VSG": VGS[base[4]]}
+    point.update(moved)
+    return point
+
+
+MAGNITUDES = {"VGS": "VSG", "VDS": "VSD", "VSB": "VBS"}
 
 
 # ---------------------------------------------------------------------------
@@ -160,11 +177,11 @@ def test_edge_inside_a_bracket(quantity):
     stored = stored_forms()
     edges = {0.42: (0.165,), 0.65: (0.165,), 1.00: ()}
     table = hand_table(stored, edges)
-    with pytest.raises(InterpolationError, match="nfet_01v8 L: .*bin edge at 0.165"):
+    with pytest.raises(QueryError, match="nfet_01v8 L: .*bin edge at 0.165"):
         table.lookup(quantity, **query(L=0.16))
-    with pytest.raises(InterpolationError, match="bin edge"):
+    with pytest.raises(QueryError, match="bin edge"):
         table.lookup(quantity, **query(L=0.15 + 1e-9))
-    with pytest.raises(InterpolationError, match="bin edge"):
+    with pytest.raises(QueryError, match="bin edge"):
         table.lookup(quantity, **query(L=0.18 - 1e-9))
 
     # The grid points around the edge, the next bracket and a width without the edge
@@ -193,9 +210,9 @@ def test_kit_edges_by_default():
                   stored_forms(), flat_junction())
     for width in NFET.widths:
         assert {0.15, 0.18, 0.25, 0.5} <= set(table.edges[width])
-    with pytest.raises(InterpolationError, match="bin edge at 0.18"):
+    with pytest.raises(QueryError, match="bin edge at 0.18"):
         table.lookup("cgg", **query(L=0.17))
-    with pytest.raises(InterpolationError, match="bin edge at 0.18"):
+    with pytest.raises(QueryError, match="bin edge at 0.18"):
         table.lookup("cgg", **query(L=0.19))
     table.lookup("cgg", **query(L=0.225))
 
@@ -211,7 +228,7 @@ OUTSIDE = [("L", 0.15 - 1e-9), ("L", 0.25 + 1e-9), ("VSB", -1e-9), ("VSB", 0.3 +
 @pytest.mark.parametrize("quantity", ("id_w", "gds", "cgs"))
 @pytest.mark.parametrize("name, value", OUTSIDE)
 def test_outside_the_grid(quantity, name, value):
-    with pytest.raises(InterpolationError, match=f"nfet_01v8 {name}: .* lies outside"):
+    with pytest.raises(QueryError, match=f"nfet_01v8 {name}: .* lies outside"):
         hand_table().lookup(quantity, **query(**{name: value}))
 
 
@@ -219,7 +236,7 @@ def test_outside_the_grid(quantity, name, value):
 def test_query_not_finite(name):
     table = hand_table()
     for value in (math.nan, math.inf):
-        with pytest.raises(InterpolationError, match=f"nfet_01v8 {name}: a query is not finite"):
+        with pytest.raises(QueryError, match=f"nfet_01v8 {name}: a query is not finite"):
             table.lookup("id_w", **query(**{name: value}))
 
 
@@ -228,7 +245,7 @@ def test_query_not_finite(name):
 def test_table_entry_not_finite(quantity, value):
     stored = stored_forms()
     stored[quantity][1, 2, 2, 4, 2] = value
-    with pytest.raises(InterpolationError, match="not finite"):
+    with pytest.raises(QueryError, match="not finite"):
         hand_table(stored).lookup(quantity, **query())
 
 
@@ -236,19 +253,131 @@ def test_table_entry_not_finite(quantity, value):
 def test_table_of_wrong_shape(cut):
     stored = stored_forms()
     stored["cgg"] = stored["cgg"][cut]
-    with pytest.raises(InterpolationError, match="values are"):
+    with pytest.raises(QueryError, match="values are"):
         hand_table(stored).lookup("cgg", **query())
 
 
 @pytest.mark.parametrize("width", (0.5, 0.65 + 2e-6, 0.65 - 2e-6, 0.64, 1.0 + 1e-3, math.nan))
 def test_width_not_in_the_table(width):
-    with pytest.raises(TableError, match="not a table width"):
+    with pytest.raises(QueryError, match="not a table width"):
         hand_table().lookup("id_w", **query(W=width))
 
 
 def test_unknown_quantity():
-    with pytest.raises(TableError, match="no table quantity"):
+    with pytest.raises(QueryError, match="no table quantity"):
         hand_table().lookup("gm", **query())
+
+
+@pytest.mark.parametrize("name, value, message", [
+    ("VGS", "0.1", "VGS '0.1' is not a number"),
+    ("VDS", True, "VDS True is not a number"),
+    ("L", None, "L None is not a number"),
+    ("W", [0.65, "a"], "is not a number"),
+    ("VSB", [0.1, 0.2, 0.25], "shapes do not broadcast"),
+])
+def test_garbled_query(name, value, message):
+    point = dict(query(VGS=[0.1, 0.2]), **{name: value})
+    with pytest.raises(QueryError, match=message):
+        hand_table().lookup("cgg", **point)
+
+
+# ---------------------------------------------------------------------------
+# Biases as the device sees them
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("quantity", tables.QUANTITIES)
+@pytest.mark.parametrize("name, axis, lower, share, value", OFF_GRID)
+def test_pmos_off_grid_by_magnitudes(quantity, name, axis, lower, share, value):
+    stored = stored_forms()
+    point = pmos_query(**{MAGNITUDES.get(name, name): value})
+    expected = unformed(quantity, blend(stored[quantity], axis, lower, share), point["VSD"])
+    assert hand_pmos(stored).lookup(quantity, **point) == pytest.approx(expected, rel=RTOL, abs=0)
+
+
+def test_pmos_signed_gate_bias_is_refused():
+    # VSG -0.1 V lies inside the grid, so a signed VGS taken as VSG would be answered without a word
+    table = hand_pmos()
+    table.lookup("id_w", **pmos_query(VSG=-0.1))
+    with pytest.raises(QueryError, match=r"^pfet_01v8: a pMOS query takes the magnitudes VSG, VSD and VBS, "
+                                         r"not VGS \(VSG = -VGS\)$"):
+        table.lookup("id_w", L=0.18, W=0.64, VGS=-0.1, VSD=0.01, VBS=0.1)
+
+
+@pytest.mark.parametrize("signed", ("VGS", "VDS", "VSB"))
+def test_pmos_refuses_each_nmos_name(signed):
+    point = pmos_query()
+    point[signed] = point.pop(MAGNITUDES[signed])
+    with pytest.raises(QueryError, match=rf"VSG, VSD and VBS, not {signed} \({MAGNITUDES[signed]} = -{signed}\)"):
+        hand_pmos().lookup("cgg", **point)
+
+    # Beside the right name as well
+    with pytest.raises(QueryError, match=f"not {signed} "):
+        hand_pmos().lookup("cgg", **pmos_query(**{signed: 0.1}))
+
+
+@pytest.mark.parametrize("magnitude", ("VSG", "VSD", "VBS"))
+def test_nmos_refuses_each_pmos_name(magnitude):
+    signed = {value: key for key, value in MAGNITUDES.items()}[magnitude]
+    point = query()
+    point[magnitude] = point.pop(signed)
+    with pytest.raises(QueryError, match=f"^nfet_01v8: an nMOS query takes VGS, VDS and VSB, not {magnitude}$"):
+        hand_table().lookup("cgg", **point)
+
+
+@pytest.mark.parametrize("pmos", (False, True), ids=("nmos", "pmos"))
+@pytest.mark.parametrize("number", (0, 1, 2))
+def test_missing_bias(pmos, number):
+    table, point = (hand_pmos(), pmos_query()) if pmos else (hand_table(), query())
+    name = table.flavour.bias_names[number]
+    del point[name]
+    with pytest.raises(QueryError, match=f"gives no {name};"):
+        table.lookup("gm_id", **point)
+    with pytest.raises(QueryError, match=f"gives no {name};"):
+        table.lookup("gm_id", **dict(point, **{name: None}))
+
+
+def test_unknown_bias_name():
+    with pytest.raises(QueryError, match="Vgs is no bias of a query, which takes VGS, VDS and VSB"):
+        hand_table().lookup("cgg", **query(Vgs=0.1))
+    with pytest.raises(QueryError, match="VBD is no bias of a query, which takes VSG, VSD and VBS"):
+        hand_pmos().lookup("cgg", **pmos_query(VBD=0.1))
+
+
+def test_biases_by_position():
+    stored = stored_forms()
+    expected = unformed("cgd", stored["cgd"][BASE], VDS[BASE[3]])
+    point = query()
+    assert hand_table(stored).lookup("cgd", point["L"], point["W"], point["VGS"], point["VDS"], point["VSB"]) == \
+        pytest.approx(expected, rel=RTOL, abs=0)
+    assert hand_table(stored).lookup("cgd", point["L"], point["W"], point["VGS"], point["VDS"], VSB=point["VSB"]) == \
+        pytest.approx(expected, rel=RTOL, abs=0)
+
+    with pytest.raises(QueryError, match="never by position"):
+        hand_pmos().lookup("cgd", 0.18, 0.64, 0.1, 0.01, 0.1)
+    with pytest.raises(QueryError, match="takes 3 biases .* not 4"):
+        hand_table().lookup("cgd", 0.18, 0.65, 0.1, 0.01, 0.1, 0.1)
+    with pytest.raises(QueryError, match="VGS is given by position and by name"):
+        hand_table().lookup("cgd", 0.18, 0.65, 0.1, VGS=0.1, VDS=0.01, VSB=0.1)
+
+
+PMOS_OUTSIDE = [("VSG", -0.2 - 1e-9), ("VSG", 0.5 + 1e-9), ("VSD", -1e-9), ("VSD", 0.2 + 1e-9),
+                ("VBS", -1e-9), ("VBS", 0.3 + 1e-9), ("L", 0.25 + 1e-9)]
+
+
+@pytest.mark.parametrize("name, value", PMOS_OUTSIDE)
+def test_pmos_outside_the_grid(name, value):
+    with pytest.raises(QueryError, match=f"^pfet_01v8 {name}: {re.escape(repr(value))} lies outside"):
+        hand_pmos().lookup("id_w", **pmos_query(**{name: value}))
+
+
+@pytest.mark.parametrize("name, value, index", [("VSG", -0.2, 0), ("VSG", 0.5, 2), ("VSD", 0.2, 4), ("VBS", 0.3, 2)])
+def test_pmos_grid_ends_themselves(name, value, index):
+    stored = stored_forms()
+    point = pmos_query(**{name: value})
+    where = list(BASE)
+    where[{"VBS": 2, "VSD": 3, "VSG": 4}[name]] = index
+    expected = unformed("id_w", stored["id_w"][tuple(where)], point["VSD"])
+    assert hand_pmos(stored).lookup("id_w", **point) == pytest.approx(expected, rel=RTOL, abs=0)
 
 
 # ---------------------------------------------------------------------------
@@ -352,15 +481,15 @@ CURVE_VGS = (-0.2, -0.1, 0.0, 0.1, 0.2, 0.3)
 CURVE     = (20.0, 25.0, 28.0, 22.0, 15.0, 9.0)
 
 
-def curve_table(curve=CURVE) -> Table:
+def curve_table(curve=CURVE, flavour: tables.Flavour = NFET) -> Table:
     """gm/ID of the curve at VDS 10 mV, rising by a tenth per VDS row, and equal over W, L and VSB."""
-    shape = (len(NFET.widths), 2, 2, len(VDS), len(CURVE_VGS))
+    shape = (len(flavour.widths), 2, 2, len(VDS), len(CURVE_VGS))
     rows = 1 + 0.1 * (np.arange(len(VDS)) - 2)
     gm_id = np.broadcast_to(rows[:, None] * np.array(curve), shape).copy()
     stored = {quantity: np.ones(shape) for quantity in tables.QUANTITIES}
     stored["gm_id"] = gm_id
-    return Table(NFET, np.array((0.15, 0.18)), np.array((0.0, 0.1)), np.array(VDS), np.array(CURVE_VGS),
-                 stored, flat_junction(), {width: () for width in NFET.widths})
+    return Table(flavour, np.array((0.15, 0.18)), np.array((0.0, 0.1)), np.array(VDS), np.array(CURVE_VGS),
+                 stored, flat_junction(flavour), {width: () for width in flavour.widths})
 
 
 @pytest.mark.parametrize("curve, wanted, expected", [
@@ -397,8 +526,50 @@ def test_gate_bias_off_the_grid():
     ((9.0, 15.0, 20.0, 22.0, 25.0, 28.0), 27.0, "stays above"),     # peak at the last point
 ])
 def test_gate_bias_for_gm_id_refused(curve, wanted, message):
-    with pytest.raises(TableError, match=message):
+    with pytest.raises(QueryError, match=message):
         curve_table(curve).vgs_for_gm_id(wanted, 0.18, 0.65, 0.01, 0.1)
+
+
+def test_pmos_gate_bias_for_gm_id():
+    # Halved at VBS 0.1 V, so the body bias taken when none is given shows
+    table = curve_table(flavour=PFET)
+    table.stored["gm_id"][:, :, 1] *= 0.5
+    found = table.vgs_for_gm_id(21.0, 0.18, 0.64, VSD=0.01)
+    assert found == pytest.approx(0.1 + 0.1 / 7, rel=RTOL, abs=0)
+    assert table.vgs_for_gm_id(21.0, 0.18, 0.64, VSD=0.01, VBS=0.0) == found
+    assert table.vgs_for_gm_id(10.5, 0.18, 0.64, VSD=0.01, VBS=0.1) == pytest.approx(found, rel=RTOL, abs=0)
+    assert table.lookup("gm_id", 0.18, 0.64, VSG=found, VSD=0.01, VBS=0.0) == pytest.approx(21.0, rel=RTOL, abs=0)
+
+
+def test_nmos_gate_bias_by_name():
+    table = curve_table()
+    assert table.vgs_for_gm_id(21.0, L=0.18, W=0.65, VDS=0.01) == table.vgs_for_gm_id(21.0, 0.18, 0.65, 0.01, 0.0)
+    assert table.vgs_for_gm_id(21.0, 0.18, 0.65, VDS=0.01, VSB=0.1) == pytest.approx(0.1 + 0.1 / 7, rel=RTOL, abs=0)
+
+
+@pytest.mark.parametrize("pmos, positional, named, message", [
+    (True,  (),            {"VDS": 0.01},                "VSD and VBS, not VDS \\(VSD = -VDS\\)"),
+    (True,  (),            {"VSD": 0.01, "VSB": 0.1},    "VSD and VBS, not VSB \\(VBS = -VSB\\)"),
+    (True,  (),            {"VSD": 0.01, "VSG": 0.1},    "VSG is the answer of this query"),
+    (True,  (0.01,),       {},                           "never by position"),
+    (True,  (),            {"VBS": 0.1},                 "gives no VSD"),
+    (False, (),            {"VSD": 0.01},                "an nMOS query takes VDS and VSB, not VSD$"),
+    (False, (),            {"VDS": 0.01, "VGS": 0.1},    "VGS is the answer of this query"),
+    (False, (0.01, 0.1),   {"VSB": 0.1},                 "VSB is given by position and by name"),
+    (False, (),            {},                           "gives no VDS"),
+    (False, (),            {"VDS": [0.01, 0.015]},       "must be single values"),
+    (False, (),            {"VDS": "0.01"},              "is not a number"),
+])
+def test_gate_bias_names_refused(pmos, positional, named, message):
+    table = curve_table(flavour=PFET if pmos else NFET)
+    width = table.flavour.widths[1]
+    with pytest.raises(QueryError, match=message):
+        table.vgs_for_gm_id(21.0, 0.18, width, *positional, **named)
+
+
+def test_gate_bias_for_a_garbled_gm_id():
+    with pytest.raises(QueryError, match="gm/ID '21' is not a number"):
+        curve_table().vgs_for_gm_id("21", 0.18, 0.65, 0.01)
 
 
 # ---------------------------------------------------------------------------
@@ -470,8 +641,101 @@ def test_junction_per_drain_term(sign):
 
 @pytest.mark.parametrize("vdb", (-1e-9, 0.4 + 1e-9, math.nan))
 def test_junction_outside_its_table(vdb):
-    with pytest.raises(InterpolationError, match="nfet_01v8 reverse bias"):
+    with pytest.raises(QueryError, match="nfet_01v8 reverse bias"):
         junction().current(vdb, DRAIN["area"], DRAIN["perimeter"], DRAIN["width"])
+
+
+# ---------------------------------------------------------------------------
+# One refusal class
+# ---------------------------------------------------------------------------
+
+REFUSALS = {
+    "unknown flavour":   lambda: tables.flavour("nokit"),
+    "unknown quantity":  lambda: hand_table().lookup("gm", **query()),
+    "width":             lambda: hand_table().lookup("id_w", **query(W=0.65 + 2e-6)),
+    "outside":           lambda: hand_pmos().lookup("id_w", **pmos_query(VSG=-0.2 - 1e-9)),
+    "bin edge":          lambda: hand_table(edges={width: (0.165,) for width in NFET.widths}).lookup(
+                                     "id_w", **query(L=0.16)),
+    "not finite":        lambda: hand_table().lookup("id_w", **query(VDS=math.nan)),
+    "nmos names":        lambda: hand_pmos().lookup("id_w", **query(W=0.64)),
+    "pmos names":        lambda: hand_table().lookup("id_w", **pmos_query(W=0.65)),
+    "missing bias":      lambda: hand_table().lookup("id_w", L=0.18, W=0.65, VGS=0.1, VDS=0.01),
+    "garbled bias":      lambda: hand_table().lookup("id_w", **query(VSB="x")),
+    "above the peak":    lambda: curve_table().vgs_for_gm_id(28.0 * (1 + 1e-9), 0.18, 0.65, 0.01, 0.1),
+    "junction outside":  lambda: junction().current(0.4 + 1e-9, DRAIN["area"], DRAIN["perimeter"], DRAIN["width"]),
+}
+
+
+@pytest.mark.parametrize("refusal", REFUSALS.values(), ids=REFUSALS.keys())
+def test_every_refusal_is_one_class(refusal):
+    with pytest.raises(ValueError) as raised:
+        refusal()
+    assert type(raised.value) is QueryError
+    assert isinstance(raised.value, TableError)
+
+
+@pytest.mark.parametrize("refusal", ("outside", "bin edge", "not finite", "junction outside"))
+def test_interpolator_refusal_keeps_its_cause(refusal):
+    with pytest.raises(QueryError) as raised:
+        REFUSALS[refusal]()
+    assert isinstance(raised.value.__cause__, InterpolationError)
+    assert str(raised.value) == str(raised.value.__cause__)
+
+
+def test_faults_of_a_sweep_are_no_refusal():
+    with pytest.raises(TableError) as raised:
+        tables.Grid((-0.2, 0.2, 0.1), ((0.0, 0.1, 0.05),), (0.0, 0.1))
+    assert not isinstance(raised.value, QueryError)
+    with pytest.raises(TableError) as raised:
+        tables.limit_at_zero(np.zeros(3), [0.0, 0.001, 0.002])
+    assert not isinstance(raised.value, ValueError)
+
+
+# ---------------------------------------------------------------------------
+# Look-up by flavour name
+# ---------------------------------------------------------------------------
+
+@pytest.fixture
+def no_table(monkeypatch):
+    def derived(name, workers=1):
+        raise AssertionError(f"{name} was derived for a query that is refused")
+
+    monkeypatch.setattr(tables, "derived", derived)
+
+
+@pytest.mark.parametrize("call, message", [
+    (lambda: tables.lookup("nokit", "id_w", L=0.18, W=0.65, VGS=0.1, VDS=0.4, VSB=0),
+     "no device flavour 'nokit'"),
+    (lambda: tables.lookup("pfet_01v8", "id_w", L=0.18, W=0.64, VGS=-0.15, VDS=-0.4, VSB=0),
+     "takes the magnitudes VSG, VSD and VBS, not VGS"),
+    (lambda: tables.lookup("pfet_01v8", "id_w", 0.18, 0.64, 0.15, 0.4, 0), "never by position"),
+    (lambda: tables.lookup("nfet_01v8", "id_w", L=0.18, W=0.65, VSG=0.15, VSD=0.4, VBS=0),
+     "takes VGS, VDS and VSB, not VSG"),
+    (lambda: tables.lookup("nfet_01v8", "gm", L=0.18, W=0.65, VGS=0.1, VDS=0.4, VSB=0), "no table quantity"),
+    (lambda: tables.lookup("nfet_01v8", "id_w", L=0.18, W=0.65, VGS=0.1, VDS=0.4), "gives no VSB"),
+    (lambda: tables.vgs_for_gm_id("nokit", 15.0, L=0.18, W=0.65, VDS=0.4), "no device flavour 'nokit'"),
+    (lambda: tables.vgs_for_gm_id("pfet_01v8_hvt", 20.0, L=0.15, W=1.0, VDS=0.4), "VSD and VBS, not VDS"),
+    (lambda: tables.vgs_for_gm_id("nfet_01v8", 15.0, L=0.18, W=0.65, VSD=0.4), "VDS and VSB, not VSD"),
+    (lambda: tables.vgs_for_gm_id("nfet_01v8", 15.0, L=0.18, W=0.65), "gives no VDS"),
+], ids=["flavour", "pmos signed", "pmos by position", "nmos magnitudes", "quantity", "missing", "gm flavour",
+        "gm pmos signed", "gm nmos magnitudes", "gm missing"])
+def test_refused_before_a_table_is_derived(no_table, call, message):
+    with pytest.raises(QueryError, match=message):
+        call()
+
+
+def test_names_reach_the_table(monkeypatch):
+    stored = stored_forms()
+    held = {"pfet_01v8": hand_pmos(stored), "nfet_01v8": curve_table(), "pfet_01v8_hvt": curve_table(flavour=PFET)}
+    monkeypatch.setattr(tables, "derived", lambda name, workers=1: held[name])
+
+    expected = unformed("cgg", blend(stored["cgg"], 4, 1, 0.75), VDS[BASE[3]])
+    assert tables.lookup("pfet_01v8", "cgg", L=0.18, W=0.64, VSG=0.4, VSD=0.01, VBS=0.1) == \
+        pytest.approx(expected, rel=RTOL, abs=0)
+    wanted = 0.1 + 0.1 / 7
+    assert tables.vgs_for_gm_id("pfet_01v8_hvt", 21.0, L=0.18, W=0.64, VSD=0.01) == pytest.approx(wanted, rel=RTOL)
+    assert tables.vgs_for_gm_id("nfet_01v8", 21.0, L=0.18, W=0.65, VDS=0.01) == pytest.approx(wanted, rel=RTOL)
+    assert tables.vgs_for_gm_id("nfet_01v8", 21.0, 0.18, 0.65, 0.01, 0.1) == pytest.approx(wanted, rel=RTOL)
 
 
 # ---------------------------------------------------------------------------
@@ -524,8 +788,8 @@ SMALL_GRID = tables.Grid((-0.2, 0.2, 0.1), ((0, 0.1, 0.05), (0.005, 0.015, 0.005
 POINTS = {
     "nfet_01v8": ({"L": 0.18, "W": 0.65, "VGS": 0.1, "VDS": 0.05, "VSB": 0.1},
                   {"L": 0.15, "W": 1.00, "VGS": 0.2, "VDS": 0.01, "VSB": 0.0}),
-    "pfet_01v8": ({"L": 0.18, "W": 0.64, "VGS": 0.1, "VDS": 0.05, "VSB": 0.1},
-                  {"L": 0.15, "W": 0.42, "VGS": 0.2, "VDS": 0.01, "VSB": 0.0}),
+    "pfet_01v8": ({"L": 0.18, "W": 0.64, "VSG": 0.1, "VSD": 0.05, "VBS": 0.1},
+                  {"L": 0.15, "W": 0.42, "VSG": 0.2, "VSD": 0.01, "VBS": 0.0}),
 }
 DIRECT_SAVED = ("id", "gm", "cgg", "cgso", "cgdo", "cgbo")
 DIRECT_RTOL = {"id_w": 1e-6, "gm_id": 1e-4, "cgg": 1e-4}
@@ -551,12 +815,11 @@ write direct.raw
 def direct_lines(flavour: tables.Flavour, number: int, point: dict) -> list:
     """Sources and instance of one point, bulk at ground; pMOS biases are magnitudes."""
     tag = f"{number}"
+    gate, drain, body = (point[name] for name in flavour.bias_names)
     if flavour.polarity == "n":
-        sources = [f"vs{tag} s{tag} 0 {point['VSB']}", f"vg{tag} g{tag} s{tag} {point['VGS']}",
-                   f"vd{tag} d{tag} s{tag} {point['VDS']}"]
+        sources = [f"vs{tag} s{tag} 0 {body}", f"vg{tag} g{tag} s{tag} {gate}", f"vd{tag} d{tag} s{tag} {drain}"]
     else:
-        sources = [f"vs{tag} 0 s{tag} {point['VSB']}", f"vg{tag} s{tag} g{tag} {point['VGS']}",
-                   f"vd{tag} s{tag} d{tag} {point['VDS']}"]
+        sources = [f"vs{tag} 0 s{tag} {body}", f"vg{tag} s{tag} g{tag} {gate}", f"vd{tag} s{tag} d{tag} {drain}"]
     geometry = " ".join(f"{key}={value:.9g}" for key, value in tables.diffusion(point["W"]).items())
     return sources + [f"x{tag} d{tag} g{tag} s{tag} 0 {flavour.device} l={point['L']} w={point['W']} nf=1 "
                       f"{geometry}"]
@@ -618,7 +881,7 @@ def test_table_against_direct_run(swept, name, number):
 def test_swept_current_at_zero_drain_bias(swept, name):
     table = swept[name].table
     assert np.all(np.isfinite(table.stored["id_w"]))
-    point = dict(POINTS[name][0], VDS=0.0)
+    point = dict(POINTS[name][0], **{table.flavour.bias_names[1]: 0.0})
     assert table.lookup("id_w", **point) == 0.0
 
 
@@ -639,8 +902,9 @@ def write_raw(path, plots: list, short: dict) -> None:
 def test_derive_without_a_vsb_file(swept):
     files = dict(swept["nfet_01v8"].files)
     del files["vsb100.raw"]
-    with pytest.raises(TableError, match="wrote no vsb100.raw"):
+    with pytest.raises(TableError, match="wrote no vsb100.raw") as raised:
         tables.derive(NFET, files, SMALL_GRID)
+    assert not isinstance(raised.value, QueryError)
 
 
 @pytest.mark.parametrize("short", ({0: 1}, {1: 1}, {0: 5}))

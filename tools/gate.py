@@ -97,12 +97,13 @@ def read_pending(root=None):
 # a slash.  The rb rows are the project's own keys, where the second field
 # names the area.
 ACCURACY = (
-    # name  check        items holding an accuracy figure
+    # name  check        items holding an accuracy or mapping figure
     ("*",   "reference", ("*",)),
     ("*",   "arcs",      ("+/+/delay/*", "+/+/slew/*")),
-    ("*",   "spec",      ("offgrid*", "liberty_offgrid*", "path*")),
+    ("*",   "spec",      ("offgrid*", "liberty_offgrid*", "path*", "mapping*")),
     ("rb",  "offgrid",   ("*",)),
     ("rb",  "paths",     ("*",)),
+    ("rb",  "mapping",   ("*",)),
 )
 
 # A star in a row's item can reach across slashes, so */A-Y/rise covers a
@@ -165,7 +166,7 @@ def names_accuracy(key):
     parts = set(item.split("/"))
 
     for owner, gated, targets in ACCURACY:
-        if check != gated or (owner == "rb") != (name == "rb"):
+        if check not in (gated, "*") or (owner == "rb") != (name == "rb"):
             continue
         if check == "arcs":
             if parts & TIMING_FIGURES:

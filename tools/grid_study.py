@@ -62,7 +62,8 @@ def interval_errors(base: tables.Table, middle: tables.Table, quantity: str, axi
                 key = length if axis == "L" else vsb
                 if axis == "VSB" and v == 0:
                     continue
-                table = base.lookup(quantity, length, width, vgs, vds, vsb)
+                biases = dict(zip(base.flavour.bias_names, (vgs, vds, vsb)))
+                table = base.lookup(quantity, length, width, **biases)
                 direct = values[w, l, v, 1:]
                 reference = np.maximum(np.abs(direct), floor / width)
                 if not np.all(np.isfinite(table)) or not np.all(np.isfinite(direct)) or np.any(reference == 0):

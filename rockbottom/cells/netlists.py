@@ -47,9 +47,13 @@ class Cell:
 CELLS = {
     "inv_1": Cell("inv_1", ("A",), "Y", "(!A)"),
     "nand2_1": Cell("nand2_1", ("A", "B"), "Y", "(!A) | (!B)"),
+    "buf_1":   Cell("buf_1", ("A",), "X", "A"),
 }
 
 PENDING_CELLS = ("nor2_1", "fa_1", "dlxtp_1")
+
+# ABC maps nothing with a library that lacks an inverter or a buffer
+MAPPING_CELLS = ("inv_1", "buf_1")
 
 
 def cell(name: str) -> Cell:

@@ -312,10 +312,15 @@ def worst(points: list, quantity: str | None = None, flavour: str | None = None)
     return max(chosen, key=lambda point: point.error_pct)
 
 
+def named(flavour: tables.Flavour, bias: Bias) -> dict:
+    """A point's biases under the names that the look-up takes; a pMOS point holds magnitudes."""
+    return dict(zip(flavour.bias_names, (bias.VGS, bias.VDS, bias.VSB)))
+
+
 def table_value(table: tables.Table, quantity: str, bias: Bias) -> float:
     """Table value of one point as a device total in A, 1/V, S or F."""
     width = table.flavour.widths[bias.width]
-    value = table.lookup(quantity, bias.L, width, bias.VGS, bias.VDS, bias.VSB)
+    value = table.lookup(quantity, bias.L, width, **named(table.flavour, bias))
     return value if quantity == "gm_id" else value * width
 
 
@@ -377,8 +382,9 @@ def second_routes(table: tables.Table, files: dict) -> list:
               "cdd": -susceptance("drain", "drain"), "cgs": susceptance("gate", "source")}
 
     width = flavour.widths[reference.width]
-    gm = (table.lookup("gm_id", reference.L, width, reference.VGS, reference.VDS, reference.VSB)
-          * table.lookup("id_w", reference.L, width, reference.VGS, reference.VDS, reference.VSB) * width)
+    biases = named(flavour, reference)
+    gm = (table.lookup("gm_id", reference.L, width, **biases)
+          * table.lookup("id_w", reference.L, width, **biases) * width)
     routes = [Route(flavour.name, f"{quantity}_ac", table_value(table, quantity, reference), second[quantity])
               for quantity in ("cgg", "cgs", "cgd", "cdd")]
     return routes + [Route(flavour.name, "gm_difference", gm, difference)]

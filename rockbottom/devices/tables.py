@@ -9,10 +9,17 @@ from pathlib import Path
 import numpy as np
 
 from .. import config, kit, ngspice, raw
-from ..interp import multilinear
+from ..interp import InterpolationError, multilinear
 
 
 class TableError(Exception):
+    pass
+
+
+# Every refusal of a query.  It derives from TableError, so a handler of
+# sweep faults takes refusals too, while a handler of QueryError sees no
+# fault of a sweep.
+class QueryError(TableError, ValueError):
     pass
 
 
@@ -24,6 +31,11 @@ UT        = BOLTZMANN * (273.15 + TEMP_C) / CHARGE
 # ---------------------------------------------------------------------------
 # Flavours and grid
 # ---------------------------------------------------------------------------
+
+# Biases as the device sees them, all positive in normal operation
+BIAS_NAMES = {"n": ("VGS", "VDS", "VSB"), "p": ("VSG", "VSD", "VBS")}
+POLARITY_NAMES = {"n": "an nMOS", "p": "a pMOS"}
+
 
 @dataclass(frozen=True)
 class Flavour:
@@ -40,13 +52,59 @@ class Flavour:
     def template(self) -> str:
         return f"sweep_{self.polarity}mos.sp"
 
+    @property
+    def bias_names(self) -> tuple:
+        return BIAS_NAMES[self.polarity]
+
     def width(self, value: float) -> float:
         """The table width that a query names; widths are keys, never interpolated."""
         for width in self.widths:
             if abs(value - width) < 1e-6:
                 return width
-        raise TableError(f"{self.name}: W {value:g} um is not a table width; the tables hold exactly "
+        raise QueryError(f"{self.name}: W {value:g} um is not a table width; the tables hold exactly "
                          f"{', '.join(f'{width:g}' for width in self.widths)} um")
+
+    def biases(self, taken: tuple, positional: tuple, named: dict, defaults: dict | None = None) -> tuple:
+        """Values of the biases taken, from a query that names them as the device sees them.
+
+        Only an nMOS query may give its biases by position, in the order
+        taken, because a pMOS bias given that way cannot be told from the
+        signed nMOS bias that the device would see as its negative.
+        """
+        defaults = defaults or {}
+        own = self.bias_names
+        kind = POLARITY_NAMES[self.polarity]
+        listed = " and ".join((", ".join(taken[:-1]), taken[-1])) if len(taken) > 1 else taken[0]
+        if positional:
+            if self.polarity == "p":
+                raise QueryError(f"{self.name}: {kind} query names its biases as magnitudes ({listed}), "
+                                 "never by position")
+            if len(positional) > len(taken):
+                raise QueryError(f"{self.name}: the query takes {len(taken)} biases ({listed}), "
+                                 f"not {len(positional)}")
+            twice = [name for name in taken[:len(positional)] if name in named]
+            if twice:
+                raise QueryError(f"{self.name}: {twice[0]} is given by position and by name")
+            named = dict(zip(taken, positional), **named)
+
+        other = BIAS_NAMES["n" if self.polarity == "p" else "p"]
+        magnitudes = "the magnitudes " if self.polarity == "p" else ""
+        for name in named:
+            if name in other:
+                magnitude = own[other.index(name)]
+                hint = f" ({magnitude} = -{name})" if self.polarity == "p" else ""
+                raise QueryError(f"{self.name}: {kind} query takes {magnitudes}{listed}, not {name}{hint}")
+            if name not in taken:
+                role = "the answer of this query" if name in own else "no bias of a query"
+                raise QueryError(f"{self.name}: {name} is {role}, which takes {listed}")
+
+        values = []
+        for name in taken:
+            value = named.get(name, defaults.get(name))
+            if value is None:
+                raise QueryError(f"{self.name}: the query gives no {name}; {kind} query takes {listed}")
+            values.append(value)
+        return tuple(values)
 
 
 # Starting L grid; bin edges 0.18 and 0.25 um are grid points.
@@ -77,7 +135,7 @@ FLAVOURS = {
 
 def flavour(name: str) -> Flavour:
     if name not in FLAVOURS:
-        raise TableError(f"no device flavour {name!r}; the tables hold {', '.join(FLAVOURS)}")
+        raise QueryError(f"no device flavour {name!r}; the tables hold {', '.join(FLAVOURS)}")
     return FLAVOURS[name]
 
 
@@ -86,7 +144,7 @@ def _steps(start: float, stop: float, step: float) -> np.ndarray:
     return np.round(start + step * np.arange(count), 9)
 
 
-# Biases of a pMOS are magnitudes (VSG, VSD, VBS) under the same names.
+# Biases of a pMOS are magnitudes (VSG, VSD, VBS) under the nMOS names here.
 VGS_SWEEP = (-0.2, 1.8, 0.01)
 # One dc sweep of VDS per row: the starting grid, the points near zero, and
 # the points gained where cgs, cgd and gds bend before saturation.
@@ -332,10 +390,13 @@ class Junction:
         factor = -np.expm1(-vdb / UT)
         name = [f"{self.flavour} reverse bias"]
         values = []
-        for density in (self.area, self.perimeter):
-            form = current_form(density[:, None], self.reverse)[:, 0]
-            values.append(np.exp(multilinear(form, [self.reverse], [vdb], name)) * factor)
-        drain = multilinear(self.drain, [self.reverse], [vdb], name)
+        try:
+            for density in (self.area, self.perimeter):
+                form = current_form(density[:, None], self.reverse)[:, 0]
+                values.append(np.exp(multilinear(form, [self.reverse], [vdb], name)) * factor)
+            drain = multilinear(self.drain, [self.reverse], [vdb], name)
+        except InterpolationError as error:
+            raise QueryError(str(error)) from error
         return values[0] * np.asarray(area, dtype=float) + values[1] * sidewall + drain
 
 
@@ -384,34 +445,67 @@ class Table:
             return np.exp(form)
         return form
 
-    def lookup(self, quantity: str, L, W, VGS, VDS, VSB) -> np.ndarray:
+    def lookup(self, quantity: str, L, W, *biases, **named) -> np.ndarray:
+        """A quantity per um of width; arrays broadcast.
+
+        An nMOS takes VGS, VDS and VSB, by name or in that order, and a pMOS
+        takes the magnitudes VSG, VSD and VBS by name.
+        """
         quantity = _known(quantity)
-        arrays = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (L, W, VGS, VDS, VSB)))
-        length, width, vgs, vds, vsb = arrays
+        gate, drain, body = self.flavour.bias_names
+        values = self.flavour.biases((gate, drain, body), biases, named)
+        length, width, vgs, vds, vsb = self._numbers(("L", "W", gate, drain, body), (L, W, *values))
         result = np.empty(length.shape)
-        names = [f"{self.flavour.name} L", f"{self.flavour.name} VSB", f"{self.flavour.name} VDS",
-                 f"{self.flavour.name} VGS"]
+        names = [f"{self.flavour.name} {axis}" for axis in ("L", body, drain, gate)]
         for value in np.unique(width):
             key = self.flavour.width(float(value))
             index = self.flavour.widths.index(key)
             chosen = width == value
-            form = multilinear(self.stored[quantity][index], self.axes,
-                               [length[chosen], vsb[chosen], vds[chosen], vgs[chosen]], names,
-                               [self.edges[key], (), (), ()])
+            try:
+                form = multilinear(self.stored[quantity][index], self.axes,
+                                   [length[chosen], vsb[chosen], vds[chosen], vgs[chosen]], names,
+                                   [self.edges[key], (), (), ()])
+            except InterpolationError as error:
+                raise QueryError(str(error)) from error
             result[chosen] = _back(quantity, form, vds[chosen])
         return result if result.ndim else float(result)
 
-    def vgs_for_gm_id(self, gm_id: float, L: float, W: float, VDS: float, VSB: float) -> float:
-        """Gate bias at which gm/ID falls to a wanted value, on the branch above its peak."""
-        curve = self.lookup("gm_id", L, W, self.vgs, VDS, VSB)
+    def _numbers(self, names: tuple, values: tuple) -> list:
+        arrays = []
+        for name, value in zip(names, values):
+            array = np.asarray(value)
+            if array.dtype.kind not in "iuf":
+                raise QueryError(f"{self.flavour.name}: {name} {value!r} is not a number")
+            arrays.append(array.astype(float))
+        try:
+            return np.broadcast_arrays(*arrays)
+        except ValueError as error:
+            shapes = ", ".join(f"{name} {array.shape}" for name, array in zip(names, arrays))
+            raise QueryError(f"{self.flavour.name}: the query's shapes do not broadcast ({shapes})") from error
+
+    def vgs_for_gm_id(self, gm_id: float, L: float, W: float, *biases, **named) -> float:
+        """Gate bias at which gm/ID falls to a wanted value, on the branch above its peak.
+
+        An nMOS takes VDS and VSB and answers VGS; a pMOS takes VSD and VBS
+        and answers VSG.  The body bias is 0 unless given.
+        """
+        gate, drain, body = self.flavour.bias_names
+        vds, vsb = self.flavour.biases((drain, body), biases, named, {body: 0.0})
+        point = self._numbers(("gm/ID", "L", "W", drain, body), (gm_id, L, W, vds, vsb))
+        if point[0].ndim:
+            raise QueryError(f"{self.flavour.name}: a gate bias for gm/ID is found at one point, so gm/ID, L, W, "
+                             f"{drain} and {body} must be single values")
+        gm_id, L, W, vds, vsb = (float(value) for value in point)
+        curve = self.lookup("gm_id", L, W, **{gate: self.vgs, drain: vds, body: vsb})
+        where = f"{self.flavour.name} L {L:g} W {W:g}"
         peak = int(np.argmax(curve))
         if not gm_id <= curve[peak]:
-            raise TableError(f"{self.flavour.name} L {L:g} W {W:g}: gm/ID {gm_id:g} 1/V lies above the peak "
-                             f"{curve[peak]:.4g} 1/V at VDS {VDS:g}, VSB {VSB:g} V")
+            raise QueryError(f"{where}: gm/ID {gm_id:g} 1/V lies above the peak {curve[peak]:.4g} 1/V "
+                             f"at {drain} {vds:g}, {body} {vsb:g} V")
         below = np.nonzero(curve[peak:] <= gm_id)[0]
         if below.size == 0:
-            raise TableError(f"{self.flavour.name} L {L:g} W {W:g}: gm/ID stays above {gm_id:g} 1/V up to "
-                             f"VGS {self.vgs[-1]:g} V (least {curve[-1]:.4g} 1/V)")
+            raise QueryError(f"{where}: gm/ID stays above {gm_id:g} 1/V up to {gate} {self.vgs[-1]:g} V "
+                             f"(least {curve[-1]:.4g} 1/V)")
         upper = peak + int(below[0])
         if upper == peak:
             return float(self.vgs[peak])
@@ -422,7 +516,7 @@ class Table:
 
 def _known(quantity: str) -> str:
     if quantity not in QUANTITIES:
-        raise TableError(f"no table quantity {quantity!r}; the tables hold {', '.join(QUANTITIES)}")
+        raise QueryError(f"no table quantity {quantity!r}; the tables hold {', '.join(QUANTITIES)}")
     return quantity
 
 
@@ -532,10 +626,16 @@ def derived(name: str, workers: int = 1) -> Table:
     return _derived[name][1]
 
 
-def lookup(flavour_name: str, quantity: str, L, W, VGS, VDS, VSB):
-    """A quantity per um of width; arrays broadcast.  pMOS biases are magnitudes."""
-    return derived(flavour_name).lookup(quantity, L, W, VGS, VDS, VSB)
+def lookup(flavour_name: str, quantity: str, L, W, *biases, **named):
+    """A quantity per um of width; arrays broadcast.  A wrong name is refused before the table is derived."""
+    item = flavour(flavour_name)
+    _known(quantity)
+    item.biases(item.bias_names, biases, named)
+    return derived(flavour_name).lookup(quantity, L, W, *biases, **named)
 
 
-def vgs_for_gm_id(flavour_name: str, gm_id: float, L: float, W: float, VDS: float, VSB: float = 0.0) -> float:
-    return derived(flavour_name).vgs_for_gm_id(gm_id, L, W, VDS, VSB)
+def vgs_for_gm_id(flavour_name: str, gm_id: float, L: float, W: float, *biases, **named) -> float:
+    """VGS of an nMOS at VDS and VSB, or VSG of a pMOS at VSD and VBS; the body bias is 0 unless given."""
+    item = flavour(flavour_name)
+    item.biases(item.bias_names[1:], biases, named, {item.bias_names[2]: 0.0})
+    return derived(flavour_name).vgs_for_gm_id(gm_id, L, W, *biases, **named)

@@ -17,7 +17,7 @@ from ..cells import netlists
 from . import characterise
 
 ROOT = ngspice.ROOT
-SPEC_FILE = ROOT / "signoff" / "subvt.common.toml"
+SPEC_FILE = ROOT / "signoff" / "subvt.devices.toml"
 
 
 class CheckError(Exception):
@@ -28,16 +28,31 @@ class CheckError(Exception):
 # Limits and comparison
 # ---------------------------------------------------------------------------
 
+def _spec_rows(path: Path, seen: tuple = ()) -> list:
+    """(file, row) of every [[spec]] row in a signoff configuration and the files it includes."""
+    path = Path(path)
+    if path.resolve() in seen:
+        raise CheckError(f"{path} includes itself through {' -> '.join(str(item) for item in seen)}")
+    if not path.is_file():
+        raise CheckError(f"{path} is missing")
+    try:
+        with open(path, "rb") as handle:
+            config = tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        raise CheckError(f"{path}: {error}") from error
+    rows = [(path, spec) for spec in config.get("spec", [])]
+    included = config.get("include", [])
+    for name in [included] if isinstance(included, str) else included:
+        rows += _spec_rows(ROOT / name, seen + (path.resolve(),))
+    return rows
+
+
 def spec_limit(row: str, path: Path = SPEC_FILE) -> float:
     """The max of a [[spec]] row, so the limit is written once."""
-    if not Path(path).is_file():
-        raise CheckError(f"{path} is missing")
-    with open(path, "rb") as handle:
-        config = tomllib.load(handle)
-    for spec in config.get("spec", []):
+    for where, spec in _spec_rows(path):
         if spec.get("name") == row:
             if "max" not in spec:
-                raise CheckError(f"{path}: spec row {row} has no max")
+                raise CheckError(f"{where}: spec row {row} has no max")
             return float(spec["max"])
     raise CheckError(f"{path}: no spec row {row}")
 
@@ -218,6 +233,9 @@ PINCAP_TRIES = 6                     # a run may double its stop time this often
 # The pin current is a few tens of picoamperes, far below abstol, so the step
 # limit rather than the error control sets the accuracy of the charge.
 STEPS_PER_RAMP = 1000
+# Check decks run this many maximum steps past the time at which they measure,
+# because ngspice's last point can fall a rounding step short of the stop time.
+RUN_PAST_STEPS = 2
 SUPPLY_PORTS = ("VPWR", "VPB", "VGND", "VNB")
 RESULT_LINE = re.compile(r"(\w+)\s*=\s*(\S+)")
 
@@ -349,6 +367,7 @@ def pincap_job(setting: Setting, subckt: str, ports: list, output: str, cases: l
                ramps: list, tstop: float) -> ngspice.Job:
     vdd = setting.vdd
     start = min(ramps)
+    tmax = min(ramps) / STEPS_PER_RAMP
     band = SETTLE_BAND * vdd
     lines, saves, measures = [], [], []
     for k, (case, ramp) in enumerate(zip(cases, ramps)):
@@ -387,7 +406,7 @@ def pincap_job(setting: Setting, subckt: str, ports: list, output: str, cases: l
     values = {"title": f"pin capacitance check {subckt} at {setting.corner}", "header": setting.header,
               "temp": _number(setting.temp), "netlist": variant_netlist(subckt).strip(),
               "instances": "\n".join(lines), "saves": " ".join(saves), "measures": "\n".join(measures),
-              "tstop": _number(tstop), "tmax": _number(min(ramps) / STEPS_PER_RAMP)}
+              "tend": _number(tstop + RUN_PAST_STEPS * tmax), "tmax": _number(tmax)}
     deck = ngspice.render_deck("check_pincap.sp", values)
     return ngspice.Job(f"check-pincap-{subckt}-{setting.corner}", deck, ["pincap.txt"])
 

@@ -9,6 +9,10 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..cells import netlists
+from . import refine
+from .characterise import LibertyError, LibraryData
+
 
 class DeliverError(Exception):
     pass
@@ -140,3 +144,50 @@ def check_abc_reads(path: Path) -> None:
     if result.returncode != 0 or "Parsing finished successfully" not in output or "Assertion" in output:
         last = output.strip().splitlines()[-1:] or ["no output"]
         raise DeliverError(f"yosys-abc cannot read {path} (exit {result.returncode}): {last[0][:200]}")
+
+
+# ---------------------------------------------------------------------------
+# Index misses
+# ---------------------------------------------------------------------------
+
+def _row_text(row: str, group) -> str:
+    miss = group.missed
+    return (f"{row} ({group.label} {miss.table} {miss.error_pct:+.2f}% at {miss.at[0]:.4g} s, "
+            f"{miss.at[1]:.4g} F)")
+
+
+def index_misses(data: LibraryData, omissions: Omissions) -> list:
+    """Fails on a missed table that signoff/pending does not cover; returns listed cells that met.
+
+    A cell with a missed table leaves the library whole, so no path through it
+    loses one edge without a warning. An inverter or buffer that misses takes
+    the whole corner with it, because ABC maps nothing with a library that
+    lacks either, and only a corner row covers that.
+    """
+    spec = data.spec
+    corner = spec.corner.name
+    missed = {}
+    for group in data.misses():
+        missed.setdefault(group.variant.subckt, group)
+
+    essential = {name: group for name, group in missed.items() if group.variant.cell in netlists.MAPPING_CELLS}
+    if essential and corner not in omissions.corners:
+        rows = "; ".join(_row_text(f"{spec.signoff}:liberty:{corner}/present", group) for group in essential.values())
+        raise LibertyError(f"{spec.name}: {', '.join(sorted(essential))} miss bilinear interpolation at "
+                           f"{refine.MAX_POINTS} index points, and a library without "
+                           f"{' and '.join(netlists.MAPPING_CELLS)} cannot be mapped, so the whole corner must be "
+                           f"withheld by its row: {rows}")
+
+    unlisted = {name: group for name, group in missed.items()
+                if corner not in omissions.corners and (name, corner) not in omissions.cells}
+    if unlisted:
+        rows = "; ".join(_row_text(f"{spec.signoff}:liberty:{name}/{corner}/present", group)
+                         for name, group in unlisted.items())
+        raise LibertyError(f"{spec.name}: tables of {len(unlisted)} cells miss bilinear interpolation "
+                           f"at {refine.MAX_POINTS} index points and signoff/pending does not list them: {rows}")
+
+    listed = {name for name, listed_corner in omissions.cells if listed_corner == corner}
+    met = sorted(name for name in listed & {variant.subckt for variant in spec.variants} if name not in missed)
+    if corner in omissions.corners and not missed:
+        met.append(corner)
+    return met

@@ -5,20 +5,23 @@
 import csv
 import itertools
 import math
+import re
 import sys
+import tomllib
+import zlib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from .. import interp, kit, libparse, ngspice
+from .. import config, interp, kit, libparse, ngspice
 from ..cells import netlists
 from . import checks
 from .checks import CheckError
 
 SEED = 1
-POINTS = 12                  # per table pair, the last cell's included
-LAST_CELL_POINTS = 3         # in the last interval of both axes at once
+POINTS = 12                  # drawn per table pair
+LAST_POINTS = 3              # in the last interval of each axis, spread over the other axis
 MARGIN = 0.1                 # share of an interval, in log, kept clear of each index point
 FLOOR_S = 2e-12              # absolute part of the arc limit, 5% or 2 ps
 SETTLE_BAND = 0.01
@@ -26,27 +29,43 @@ FIRST_STOP = 4               # first stop time, in (delay + transition) of the s
 STOP_TRIES = 4
 STEPS_PER_EDGE = 50
 ROWS = {"delay": "liberty_offgrid_delay_worst", "slew": "liberty_offgrid_slew_worst"}
+CASES_FILE = ngspice.ROOT / "tests" / "cases" / "offgrid_cases.toml"
 
 
 # ---------------------------------------------------------------------------
 # Points
 # ---------------------------------------------------------------------------
 
-def draw_points(slews, loads, count: int = POINTS, last: int = LAST_CELL_POINTS, seed: int = SEED) -> list:
-    """Fixed (transition, load) points off every index point, the first ones in the last cell."""
-    for name, axis in (("transition", slews), ("load", loads)):
+def stream(seed: int, name: str) -> np.random.Generator:
+    """The seed's own generator for one table pair, the same in every process."""
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 0:
+        raise CheckError(f"seed {seed!r} is not a whole number of 0 or more")
+    return np.random.default_rng(np.random.SeedSequence(seed, spawn_key=(zlib.crc32(name.encode()),)))
+
+
+def draw_points(slews, loads, name: str, seed: int = SEED, count: int = POINTS, last: int = LAST_POINTS) -> list:
+    """Fixed (transition, load) points off every index point, the first ones along the last row and column."""
+    for axis_name, axis in (("transition", slews), ("load", loads)):
         if (len(axis) < 2 or not all(math.isfinite(value) for value in axis)
                 or any(low <= 0 or high <= low for low, high in zip(axis[:-1], axis[1:]))):
-            raise CheckError(f"{name} index {list(axis)} is not positive and strictly increasing")
-    if not 0 <= last <= count:
-        raise CheckError(f"{last} last-cell points do not fit in {count}")
-    generator = np.random.default_rng(seed)
+            raise CheckError(f"{axis_name} index {list(axis)} is not positive and strictly increasing")
+    if not 0 <= 2 * last <= count:
+        raise CheckError(f"{last} points in the last interval of each axis do not fit in {count}")
+    generator = stream(seed, name)
+    rows, columns = len(slews) - 1, len(loads) - 1
+
+    # Last row and column
+    def spread(intervals: int) -> list:
+        order = generator.permutation(intervals)
+        return [int(order[k % intervals]) for k in range(last)]
+
+    cells = [(rows - 1, j) for j in spread(columns)] + [(i, columns - 1) for i in spread(rows)]
+
+    # Anywhere in the table
+    cells += [(int(generator.integers(rows)), int(generator.integers(columns))) for _ in range(count - len(cells))]
+
     points = []
-    for number in range(count):
-        if number < last:
-            i, j = len(slews) - 2, len(loads) - 2
-        else:
-            i, j = int(generator.integers(len(slews) - 1)), int(generator.integers(len(loads) - 1))
+    for i, j in cells:
         u, v = generator.uniform(MARGIN, 1 - MARGIN, 2)
         points.append((slews[i] * (slews[i + 1] / slews[i]) ** u, loads[j] * (loads[j + 1] / loads[j]) ** v))
     return points
@@ -72,6 +91,11 @@ class TablePair:
     @property
     def label(self) -> str:
         return f"{self.library} {self.cell} {self.pin}-{self.output}/{self.edge}"
+
+    @property
+    def stream(self) -> str:
+        name = f"{self.cell} {self.pin} {self.output} {self.edge}"
+        return f"{name} when {self.when}" if self.when else name
 
 
 def _values(table: libparse.Group, rows: int, columns: int, where: str) -> np.ndarray:
@@ -141,6 +165,85 @@ def sensitising_runs(group: libparse.Group, pair: TablePair) -> list:
 
 
 # ---------------------------------------------------------------------------
+# Named cases
+# ---------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Case:
+    name: str
+    cell: str                # subcircuit name
+    corner: str
+    pin: str                 # related pin
+    edge: str                # output edge
+    slew: float              # s
+    load: float              # F
+    origin: str
+
+
+CASE_TEXT = ("name", "cell", "corner", "related_pin", "edge", "origin")
+CASE_NUMBERS = ("transition_s", "load_f")
+CASE_NAME = re.compile(r"[A-Za-z]\w*")
+
+
+def read_cases(path: Path | None = None) -> list:
+    """Points that once failed, in absolute transition and load, from the cases file."""
+    path = Path(path or CASES_FILE)
+    if not path.is_file():
+        raise CheckError(f"named cases {path} are missing")
+    try:
+        with open(path, "rb") as handle:
+            document = tomllib.load(handle)
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise CheckError(f"{path}: {error}") from error
+    if set(document) != {"case"} or not isinstance(document["case"], list) or not document["case"]:
+        raise CheckError(f"{path} must hold [[case]] tables and nothing else")
+
+    cases = []
+    for number, entry in enumerate(document["case"], 1):
+        where = f"{path} case {number}"
+        if not isinstance(entry, dict):
+            raise CheckError(f"{where} is not a table")
+        keys = set(CASE_TEXT + CASE_NUMBERS)
+        if set(entry) != keys:
+            missing, unknown = sorted(keys - set(entry)), sorted(set(entry) - keys)
+            raise CheckError(f"{where}: missing {missing or 'nothing'}, unknown {unknown or 'nothing'}")
+        for key in CASE_TEXT:
+            value = entry[key]
+            if not isinstance(value, str) or not value.strip() or "\n" in value:
+                raise CheckError(f"{where}: {key} must be one line of text")
+        for key in CASE_NUMBERS:
+            value = entry[key]
+            numeric = isinstance(value, (int, float)) and not isinstance(value, bool)
+            if not (numeric and math.isfinite(value) and value > 0):
+                raise CheckError(f"{where}: {key} = {value!r} is not a positive number")
+        if not CASE_NAME.fullmatch(entry["name"]):
+            raise CheckError(f"{where}: name {entry['name']!r} is not a word")
+        if entry["edge"] not in ("rise", "fall"):
+            raise CheckError(f"{where}: edge {entry['edge']!r} is neither rise nor fall")
+        try:
+            config.parse_corner(entry["corner"])
+        except config.ConfigError as error:
+            raise CheckError(f"{where}: {error}") from error
+        if entry["name"] in (case.name for case in cases):
+            raise CheckError(f"{where}: name {entry['name']} is given twice")
+        cases.append(Case(entry["name"], entry["cell"], entry["corner"], entry["related_pin"], entry["edge"],
+                          float(entry["transition_s"]), float(entry["load_f"]), entry["origin"]))
+    return cases
+
+
+def matching_cases(cases: list, corner: str, pair: TablePair) -> list:
+    """Cases of one table pair, each of which must lie within its index."""
+    found = [case for case in cases
+             if (case.cell, case.corner, case.pin, case.edge) == (pair.cell, corner, pair.pin, pair.edge)]
+    for case in found:
+        if not (pair.slews[0] <= case.slew <= pair.slews[-1] and pair.loads[0] <= case.load <= pair.loads[-1]):
+            raise CheckError(f"case {case.name} at {case.slew:.6g} s, {case.load:.6g} F lies outside the index of "
+                             f"{pair.label} ({pair.slews[0]:.6g} to {pair.slews[-1]:.6g} s, "
+                             f"{pair.loads[0]:.6g} to {pair.loads[-1]:.6g} F)")
+    return found
+
+
+# ---------------------------------------------------------------------------
 # Direct runs
 # ---------------------------------------------------------------------------
 
@@ -157,6 +260,7 @@ def _threshold(top: libparse.Group, key: str) -> float:
 
 def direct_job(setting: checks.Setting, top: libparse.Group, pair: TablePair, side: dict, in_edge: str,
                points: list, ports: list, tstop: float) -> ngspice.Job:
+    """One transient with a copy of the cell at every point, measured at tstop."""
     vdd = setting.vdd
     ramps = [checks.ramp_length(top, slew, in_edge) for slew, _ in points]
     start = min(ramps)
@@ -197,7 +301,7 @@ def direct_job(setting: checks.Setting, top: libparse.Group, pair: TablePair, si
     values = {"title": f"off-grid check {pair.label} input {in_edge} side {side_text}", "header": setting.header,
               "temp": _number(setting.temp), "netlist": checks.variant_netlist(pair.cell).strip(),
               "instances": "\n".join(lines), "measures": "\n".join(measures),
-              "tstop": _number(tstop), "tmax": _number(tmax)}
+              "tend": _number(tstop + checks.RUN_PAST_STEPS * tmax), "tmax": _number(tmax)}
     deck = ngspice.render_deck("check_offgrid.sp", values)
     job = ngspice.Job(f"check-offgrid-{pair.cell}-{setting.corner}-{pair.pin}{in_edge[0]}-{side_text}-{pair.edge}",
                       deck, ["offgrid.txt"])
@@ -263,22 +367,26 @@ class Plan:
     top: libparse.Group
     pair: TablePair
     points: list
+    names: list              # case name of each point, None where drawn
     ports: list
     runs: list
     tstop: float
 
 
-def plan_pair(top: libparse.Group, pair: TablePair) -> Plan:
+def plan_pair(top: libparse.Group, pair: TablePair, seed: int = SEED, cases: list = ()) -> Plan:
     group = top.child("cell", pair.cell)
     ports = checks.subckt_ports(pair.cell, checks.variant_netlist(pair.cell))
     inputs, output, _ = checks.pin_roles(group)
     if sorted(ports) != sorted([*checks.SUPPLY_PORTS, *inputs, output]):
         raise CheckError(f"{pair.cell}: netlist ports {ports} are not the Liberty pins and supplies")
-    points = draw_points(pair.slews, pair.loads)
+    drawn = draw_points(pair.slews, pair.loads, pair.stream, seed)
+    points = drawn + [(case.slew, case.load) for case in cases]
+    names = [None] * len(drawn) + [case.name for case in cases]
     slowest = max(interp.bilinear(pair.slews, pair.loads, pair.delay, *point)
                   + interp.bilinear(pair.slews, pair.loads, pair.slew, *point) for point in points)
     longest = max(checks.ramp_length(top, slew, edge) for slew, _ in points for edge in ("rise", "fall"))
-    return Plan(top, pair, points, ports, sensitising_runs(group, pair), 2 * longest + FIRST_STOP * abs(slowest))
+    return Plan(top, pair, points, names, ports, sensitising_runs(group, pair),
+                2 * longest + FIRST_STOP * abs(slowest))
 
 
 def compare(setting: checks.Setting, plans: list, workers: int) -> list:
@@ -306,8 +414,9 @@ def compare(setting: checks.Setting, plans: list, workers: int) -> list:
     compared = []
     for plan in plans:
         pair = plan.pair
-        for k, (slew, load) in enumerate(plan.points):
-            where = f"{pair.label} at {slew:.4g} s, {load:.4g} F"
+        for k, ((slew, load), name) in enumerate(zip(plan.points, plan.names)):
+            tag = f" case {name}" if name else ""
+            where = f"{pair.label}{tag} at {slew:.4g} s, {load:.4g} F"
             for kind, table, column in (("delay", pair.delay, 0), ("slew", pair.slew, 1)):
                 slowest = max(found[k][column] for found in direct[id(plan)])
                 compared.append(Point(where, kind, slew, load, interp.bilinear(pair.slews, pair.loads, table, slew, load),
@@ -315,9 +424,22 @@ def compare(setting: checks.Setting, plans: list, workers: int) -> list:
     return compared
 
 
-def library_plans(setting: checks.Setting, path: Path) -> list:
+def library_plans(setting: checks.Setting, path: Path, seed: int = SEED, cases: list = ()) -> list:
     top = checks.corner_library(setting, path)
-    return [plan_pair(top, pair) for pair in table_pairs(top, path)]
+    return [plan_pair(top, pair, seed, matching_cases(cases, setting.corner, pair))
+            for pair in table_pairs(top, path)]
+
+
+def case_lines(cases: list, plans: list, corner: str) -> list:
+    """Which table pairs each named case joined, or that it joined none."""
+    lines = []
+    for case in cases:
+        labels = [plan.pair.label for plan in plans if case.name in plan.names]
+        if labels:
+            lines.append(f"* case {case.name} added to {', '.join(labels)} ({case.origin})")
+        else:
+            lines.append(f"* case {case.name} matches no table pair at {corner}")
+    return lines
 
 
 # ---------------------------------------------------------------------------
@@ -343,7 +465,10 @@ def main(args) -> int:
     try:
         setting = checks.setting_from_environment(args.corner)
         limits = {kind: checks.spec_limit(row) for kind, row in ROWS.items()}
-        plans = [plan for path in checks.libraries(setting.corner) for plan in library_plans(setting, path)]
+        seed = getattr(args, "seed", SEED)
+        cases = read_cases()
+        plans = [plan for path in checks.libraries(setting.corner)
+                 for plan in library_plans(setting, path, seed, cases)]
         points = compare(setting, plans, args.jobs or 1)
         heaviest = {kind: worst(points, kind, limits[kind]) for kind in ROWS}
         written = write_report(points, setting.corner, limits, ngspice.build_dir() / "reports" / "offgrid")
@@ -352,6 +477,9 @@ def main(args) -> int:
         print(f"rockbottom check offgrid: {error}", file=sys.stderr)
         return 1
 
+    print(f"* seed {seed}")
+    for line in case_lines(cases, plans, setting.corner):
+        print(line)
     for point in sorted(points, key=lambda item: -item.score(limits[item.kind])):
         print(f"* {point.kind} {point.where}: table {point.table:.6g} s, direct {point.direct:.6g} s, "
               f"{point.signed_pct(limits[point.kind]):+.3f}%")

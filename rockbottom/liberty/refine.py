@@ -9,7 +9,7 @@ import numpy as np
 
 from ..interp import bilinear
 
-MAX_POINTS = 13            # per axis, the base 7 included
+MAX_POINTS = 20            # per axis, the base 7 included
 SPLIT_LIMIT = 0.025        # centre against bilinear, half the arc limit of 5%
 SPLIT_FLOOR_S = 1e-12      # half the arc limit's 2 ps floor
 
