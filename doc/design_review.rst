@@ -16,7 +16,10 @@ reviewed once more. A second reading of the plan added four cases (R1 to R4), a
 probe of the first built library added R5, and the index refinement that answers
 R5 was reviewed by one reviewer who had no part in it (V1 to V7). The build lock,
 the checked cache and the strict run configuration were reviewed in the same way
-(W1 to W9), and so were the device tables of stage 2 (X1 to X10). Each
+(W1 to W9), and so were the device tables of stage 2 (X1 to X10). Probes of the
+built libraries and the look-up as a user would try them added R6 to R10, and the
+plan's changes for them were reviewed by one reviewer who had no part in them
+(E1 to E5). Each
 finding below names its fix and the test, run or pending row that covers it. A
 finding whose stage is not built yet names its row in ``signoff/pending``, and the
 row stays until the stage and its test exist.
@@ -319,9 +322,9 @@ off-grid points. The finding is given in the following table.
        gives a worst transition of +8.73% at 0.40 V and a worst delay of
        −6.09% (−4.3 ps) at 1.80 V.
      - high
-     - Every table gains index points, up to 13 an axis, where a cell centre
-       misses bilinear interpolation by more than 2.5% or 1 ps, whichever is
-       larger (``rockbottom/liberty/refine.py``, ``tests/test_refine.py``,
+     - Every table gains index points, up to 20 an axis (13 before R9), where
+       a cell centre misses bilinear interpolation by more than 2.5% or 1 ps,
+       whichever is larger (``rockbottom/liberty/refine.py``, ``tests/test_refine.py``,
        ``tests/test_liberty.py::test_bend_gains_points_until_met``). Spec rows
        ``liberty_offgrid_delay_worst`` and ``liberty_offgrid_slew_worst`` hold 12
        fixed points per table pair to 5% or 2 ps in all three configurations
@@ -373,10 +376,9 @@ reviewed again. The findings and their fixes are listed in the following table.
      - inv_1 at Ln 0.18 µm still missed at 15 by 15 points (+2.54%), and a
        uniform 13 by 13 grid missed by +2.74%.
      - medium
-     - The 2.5% rule stands as written, so both inv_1 variants are left out at
-       0.40 V and listed with their errors in ``signoff/pending``. The off-grid
-       error of their candidate tables is given in ``doc/datasheet.rst``
-       section 5.
+     - The 2.5% rule stands as written. Both inv_1 variants were left out at
+       0.40 V and listed with their errors in ``signoff/pending`` until the cap
+       rose to 20 points an axis (R9), at which both meet it.
    * - V4
      - Refinement multiplies the table simulation five to six times.
      - 294 copies and about 105 s per 0.40 V library before, 1,472 to 1,533
@@ -596,3 +598,143 @@ findings are listed in the following table.
        pruning is built, so a long-lived ``build/`` can pass the 3 GB below
        which ``signoff`` copies it whole into a fault copy.
 
+11 Second review of the built library
+=====================================
+
+Probes tried the delivered libraries and the device look-up as a user would, with
+seeds of their own, at a kit corner outside the project's configurations, and with
+Yosys on a design. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 30 8 35
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix and cover
+   * - R6
+     - No library could be mapped.
+     - ``abc -liberty`` on a 4-bit adder stopped with "Current library is not
+       available" on every library written, because none held a buffer.
+     - high
+     - buf_1 joins every library (``cells/buf_1.spice``), and the ``mapping``
+       bench maps the adder of ``synth/`` with ``abc -liberty`` on each
+       delivered library alone and times it in OpenSTA, bound by spec rows
+       ``mapping_failures`` (max 0) and ``mapping_libraries`` (min 1) in all
+       three configurations
+       (``tests/test_mapping.py::test_inverter_buffer_and_nand2_map_and_time``,
+       ``test_library_without_buffer_or_inverter_fails``,
+       ``test_garbled_library_fails``). Fault ``buffer_left_out`` must fail
+       ``mapping_failures`` in ``signoff run signoff/subvt_ci.toml``. A
+       pending row on either spec row fails CI
+       (``tests/test_gate.py::test_accuracy_edges``).
+   * - R7
+     - The off-grid check fell off its run.
+     - ``find ... at=tstop`` failed where ngspice's last point landed
+       1.65e-24 s short of the stop time. Every table pair also got the same
+       12 relative positions, and the last-interval points all sat in the
+       nearly bilinear corner cell.
+     - high
+     - Both check decks run two maximum steps past their measuring time
+       (``tests/test_offgrid.py::test_deck_runs_past_its_measures``,
+       ``test_stop_time_between_maximum_steps``, and the same two tests in
+       ``tests/test_pincap_check.py``). Each (cell, pin, output, edge, when)
+       draws from its own stream of the seed
+       (``test_each_pair_has_its_own_stream``,
+       ``test_side_states_of_one_arc_have_their_own_streams``), three points
+       lie along the last row and three along the last column
+       (``test_last_row_and_column_on_seven_points``), and ``--seed`` sets the
+       seed (``test_seed_comes_from_the_arguments``).
+   * - R8
+     - A signed pMOS bias was answered silently.
+     - ``lookup("pfet_01v8", ..., VGS=-0.15)`` meaning VSG 0.15 V returned the
+       value at VSG −0.15 V, 99.97% off in current.
+     - medium
+     - A pMOS query takes VSG, VSD and VBS and refuses the nMOS names, and
+       every refusal is ``tables.QueryError``, a ValueError
+       (``tests/test_tables.py::test_pmos_signed_gate_bias_is_refused``,
+       ``test_pmos_refuses_each_nmos_name``, ``test_every_refusal_is_one_class``).
+       Run lengths lie inside the tables' L range
+       (``tests/test_config.py::test_length_past_the_tables``).
+   * - R9
+     - The index cap of 13 points was below what inv_1's surface needs at
+       0.40 V.
+     - inv_1's falling output transition missed the 2.5% centre rule at 13 by
+       13 (+2.62% at Ln 0.15 µm, +2.76% at Ln 0.18 µm).
+     - high
+     - The cap is 20 points an axis and the 2.5% rule is unchanged
+       (``rockbottom/liberty/refine.py``,
+       ``tests/test_liberty.py::test_kink_that_the_point_cap_cannot_meet_is_a_miss``).
+       Both inv_1 variants now meet it, and the pending rows of inv_1 are
+       removed. The index sizes reached are in ``doc/datasheet.rst`` section
+       5.2.
+   * - R10
+     - The CI budget would overrun.
+     - CI took 35 min on two cores with three of eight stages built.
+     - high
+     - The CI Liberty sample is inv_1, buf_1 and nand2_1 at Ln 0.18 µm and at
+       the reference corner, and the device bench runs only in the
+       configurations that include ``signoff/subvt.devices.toml``. The CI time
+       is in ``doc/datasheet.rst`` section 5.4.
+
+12 Review of the mapping changes
+================================
+
+The plan's changes for R6 to R10 were reviewed by one reviewer who had no part in
+them, given the requirements, the plan and its diff. The findings are listed in
+the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 30 8 35
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix and cover
+   * - E1
+     - A committed index would disarm the ``no_index_points`` fault.
+     - A run starting from committed index points writes refined tables
+       whatever the split limit, so both off-grid rows stay met.
+     - high
+     - No index is committed. Every run refines from 7 by 7, and fault
+       ``no_index_points`` must fail ``liberty_offgrid_slew_worst`` in
+       ``signoff run signoff/subvt_ci.toml`` and ``liberty_offgrid_delay_worst``
+       in ``signoff run signoff/hd_reference.toml``.
+   * - E2
+     - The CI Liberty allowance was four times too small for the cell set.
+     - Six cells at one length come to about 6,000 table copies, 25 to 48
+       minutes on two cores.
+     - high
+     - As R10. nor2_1, fa_1 and dlxtp_1 stand on ``signoff/pending`` until the
+       main job characterises them.
+   * - E3
+     - A listed inv_1 miss would deliver a library that cannot be mapped.
+     - With inv_1 left out, the 0.40 V library holds nand2_1 and buf_1, and
+       ``abc -liberty`` stops.
+     - high
+     - A missed inv_1 or buf_1 needs the corner row
+       ``NAME:liberty:CORNER/present``, which withholds the whole library, and
+       the stage stops and names that row otherwise
+       (``tests/test_cli.py::test_inverter_or_buffer_miss_needs_the_corner_row``,
+       ``test_corner_row_withholds_a_missed_inverter_or_buffer``).
+   * - E4
+     - The reference sample left buf_1 out, and buf_1 enters the kit median.
+     - A direct run of the kit's buf_1 extraction gave 10.0% on its own
+       against 8.03% for the library of inv_1 and nand2_1.
+     - high
+     - The reference library holds inv_1, buf_1 and nand2_1, and its kit median
+       is reported in ``doc/datasheet.rst`` section 5.3
+       (``signoff run signoff/hd_reference.toml``).
+   * - E5
+     - Drawn off-grid points move when an index gains points.
+     - R5's failing point (+9.2%) lay on no list once the tables were refined.
+     - medium
+     - Points that once failed are named cases in absolute transition and load
+       in ``tests/cases/offgrid_cases.toml``, always included where their
+       library is checked, the first being R5's
+       (``tests/test_offgrid.py::test_repository_cases_hold_the_review_point``,
+       ``test_case_joins_its_pair``, ``test_case_at_and_past_the_index_ends``).

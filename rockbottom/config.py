@@ -210,6 +210,10 @@ def check(data: dict, source: str = "configuration") -> RunConfig:
         except netlists.CellError as error:
             raise ConfigError(f"{where} cells: {error}") from error
     _distinct(names, lambda name: name, f"{where} cells")
+    lacking = [name for name in netlists.MAPPING_CELLS if name not in names]
+    if lacking:
+        raise ConfigError(f"{where} cells: {', '.join(lacking)} missing; a library without "
+                          f"{' and '.join(netlists.MAPPING_CELLS)} cannot be mapped by abc -liberty")
 
     lengths = [float(value) for value in _list(section, "lengths_um", (int, float), where)]
     supplies = [float(value) for value in _list(section, "supplies_v", (int, float), where)]

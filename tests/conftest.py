@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# conftest.py  build folder of the ideal dummy cell
+# conftest.py  dummy cell build folder and shared test helpers
 # ---------------------------------------------------------------------------
 
 from pathlib import Path
@@ -33,3 +33,17 @@ def dummy_environment(dummy_build, monkeypatch):
     for name in ("SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_CORNER"):
         monkeypatch.delenv(name, raising=False)
     return dummy_build
+
+
+def remove_group(text: str, opening: str) -> str:
+    """Text without the group that starts at the one line holding opening."""
+    assert text.count(opening) == 1, opening
+    start = text.index(opening)
+    start = text.rindex("\n", 0, start) + 1
+    depth, position = 0, text.index("{", start)
+    while True:
+        depth += {"{": 1, "}": -1}.get(text[position], 0)
+        position += 1
+        if depth == 0:
+            break
+    return text[:start] + text[text.index("\n", position) + 1:]

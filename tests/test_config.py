@@ -14,7 +14,7 @@ from rockbottom.liberty import characterise
 GOOD = """\
 [liberty]
 signoff        = "subvt_ci"
-cells          = ["inv_1", "nand2_1"]
+cells          = ["inv_1", "buf_1", "nand2_1"]
 lengths_um     = [0.15, 0.18]
 supplies_v     = [0.40]
 temperature_c  = 25
@@ -55,7 +55,7 @@ def test_shipped_configurations_read(tmp_path):
 
 def test_good_configuration(tmp_path):
     run = _load(tmp_path, GOOD)
-    assert run.signoff == "subvt_ci" and run.cells == ("inv_1", "nand2_1")
+    assert run.signoff == "subvt_ci" and run.cells == ("inv_1", "buf_1", "nand2_1")
     assert run.lengths == (0.15, 0.18) and run.temperature == 25.0
 
 
@@ -132,6 +132,13 @@ def test_bad_reference(tmp_path, field, value):
 
 def test_unknown_cell(tmp_path):
     _refused(tmp_path, GOOD.replace('"nand2_1"', '"nokit_1"'), "nokit_1")
+
+
+@pytest.mark.parametrize("cells, lacking", [('["buf_1", "nand2_1"]', "inv_1"), ('["inv_1", "nand2_1"]', "buf_1"),
+                                            ('["nand2_1"]', "inv_1, buf_1")])
+def test_library_needs_an_inverter_and_a_buffer(tmp_path, cells, lacking):
+    text = GOOD.replace('["inv_1", "buf_1", "nand2_1"]', cells)
+    _refused(tmp_path, text, f"{lacking} missing", "cannot be mapped")
 
 
 # ---------------------------------------------------------------------------

@@ -81,7 +81,7 @@ def test_corner_names(vdd, temp, name):
 
 
 def test_library_specs():
-    run = config.check({"liberty": {"signoff": "subvt_ci", "cells": ["inv_1", "nand2_1"], "lengths_um": [0.15, 0.18],
+    run = config.check({"liberty": {"signoff": "subvt_ci", "cells": ["inv_1", "buf_1", "nand2_1"], "lengths_um": [0.15, 0.18],
                                     "supplies_v": [0.4], "temperature_c": 25,
                                     "reference": {"signoff": "hd_reference", "corner": "tt_025C_1v80", "vdd_v": 1.8,
                                                   "length_um": 0.15}}})
@@ -89,8 +89,10 @@ def test_library_specs():
     assert [spec.name for spec in specs] == ["rb_hd_ln150__tt_025C_0v40", "rb_hd_ln180__tt_025C_0v40",
                                              "rb_hd_ref__tt_025C_1v80"]
     assert [spec.signoff for spec in specs] == ["subvt_ci", "subvt_ci", "hd_reference"]
-    assert [variant.subckt for variant in specs[1].variants] == ["rb_hd__inv_1_ln180", "rb_hd__nand2_1_ln180"]
-    assert [variant.subckt for variant in specs[2].variants] == ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1"]
+    assert [variant.subckt for variant in specs[1].variants] == ["rb_hd__inv_1_ln180", "rb_hd__buf_1_ln180",
+                                                                 "rb_hd__nand2_1_ln180"]
+    assert [variant.subckt for variant in specs[2].variants] == ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__buf_1",
+                                                                 "sky130_fd_sc_hd__nand2_1"]
 
 
 # ---------------------------------------------------------------------------

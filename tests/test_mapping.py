@@ -13,6 +13,7 @@ import pytest
 from rockbottom import libparse
 from rockbottom.timing import mapping
 from rockbottom.timing.mapping import MappingError, TimedPath
+from conftest import remove_group
 
 CASES   = Path(__file__).parent / "cases"
 CORNER  = "tt_025C_0v40"
@@ -43,19 +44,6 @@ def cells_text() -> str:
 
 def report_text() -> str:
     return (CASES / "mapping_report.log").read_text()
-
-
-def remove_group(text: str, opening: str) -> str:
-    """Text without the group that starts at the one line holding opening."""
-    assert text.count(opening) == 1, opening
-    start = text.rindex("\n", 0, text.index(opening)) + 1
-    depth, position = 0, text.index("{", start)
-    while True:
-        depth += {"{": 1, "}": -1}.get(text[position], 0)
-        position += 1
-        if depth == 0:
-            break
-    return text[:start] + text[text.index("\n", position) + 1:]
 
 
 @pytest.fixture

@@ -20,6 +20,7 @@ from rockbottom.cells import netlists
 from rockbottom.liberty import checks, offgrid
 from rockbottom.liberty.checks import CheckError
 from rockbottom.liberty.offgrid import Point, TablePair
+from conftest import remove_group
 
 CASES   = Path(__file__).parent / "cases"
 NS      = 1e-9
@@ -52,20 +53,6 @@ def dummy_text() -> str:
 def replace_once(text: str, old: str, new: str) -> str:
     assert text.count(old) == 1, old
     return text.replace(old, new)
-
-
-def remove_group(text: str, opening: str) -> str:
-    """Text without the group that starts at the one line holding opening."""
-    assert text.count(opening) == 1, opening
-    start = text.index(opening)
-    start = text.rindex("\n", 0, start) + 1
-    depth, position = 0, text.index("{", start)
-    while True:
-        depth += {"{": 1, "}": -1}.get(text[position], 0)
-        position += 1
-        if depth == 0:
-            break
-    return text[:start] + text[text.index("\n", position) + 1:]
 
 
 # ---------------------------------------------------------------------------

@@ -4,23 +4,28 @@ rock-bottom characterises length-biased variants of sky130_fd_sc_hd cells for su
 
 ## 1 What is built
 
-The raw reader, the ngspice runner with its cache, the gm/ID, C-V and junction tables of nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_hvt with their off-grid check, the cell netlists of inv_1 and nand2_1, and their Liberty at 0.40 V and at the kit's own corner are built. The noise tables, fits, energy model, energy benches and adder timing are not built yet, and each one stands as a row of `signoff/pending`.
+The raw reader, the ngspice runner with its cache, the gm/ID, C-V and junction tables of nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_hvt with their off-grid check, the cell netlists of inv_1, buf_1 and nand2_1, their Liberty at 0.40 V and at the kit's own corner, and the mapping check of every library written are built. The noise tables, fits, energy model, energy benches and the adder's path timing are not built yet, and each one stands as a row of `signoff/pending`.
 
-The device tables are looked up as gm/ID users expect, with arrays accepted and pMOS biases given as magnitudes (`doc/datasheet.rst` section 6):
+The device tables are looked up as gm/ID users expect, with arrays accepted. An nMOS query names VGS, VDS and VSB, and a pMOS query names the magnitudes VSG, VSD and VBS and refuses the nMOS names (`doc/datasheet.rst` section 6.3):
 
     from rockbottom.devices import tables
     tables.lookup("nfet_01v8", "gm_id", L=0.18, W=0.65, VGS=[0.2, 0.3], VDS=0.4, VSB=0)
-    tables.vgs_for_gm_id("pfet_01v8_hvt", 20.0, L=0.15, W=1.0, VDS=0.4)
+    tables.lookup("pfet_01v8", "id_w", L=0.18, W=0.64, VSG=0.15, VSD=0.4, VBS=0)
+    tables.vgs_for_gm_id("pfet_01v8_hvt", 20.0, L=0.15, W=1.0, VSD=0.4)
 
-The libraries written by the default configuration are listed below.
+Every refusal of a look-up raises `tables.QueryError`, a `ValueError`.
+
+The libraries written by the default configuration are listed below. The CI configuration writes the last two.
 
 | file | cells | corner |
 |---|---|---|
-| rb_hd_ln150__tt_025C_0v40.lib | rb_hd__inv_1_ln150, rb_hd__nand2_1_ln150 | tt, 25 °C, 0.40 V |
-| rb_hd_ln180__tt_025C_0v40.lib | rb_hd__inv_1_ln180, rb_hd__nand2_1_ln180 | tt, 25 °C, 0.40 V |
-| rb_hd_ref__tt_025C_1v80.lib | sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__nand2_1 (Ln 0.15 µm) | tt, 25 °C, 1.80 V |
+| rb_hd_ln150__tt_025C_0v40.lib | rb_hd__inv_1_ln150, rb_hd__buf_1_ln150, rb_hd__nand2_1_ln150 | tt, 25 °C, 0.40 V |
+| rb_hd_ln180__tt_025C_0v40.lib | rb_hd__inv_1_ln180, rb_hd__buf_1_ln180, rb_hd__nand2_1_ln180 | tt, 25 °C, 0.40 V |
+| rb_hd_ref__tt_025C_1v80.lib | sky130_fd_sc_hd__inv_1, sky130_fd_sc_hd__buf_1, sky130_fd_sc_hd__nand2_1 (Ln 0.15 µm) | tt, 25 °C, 1.80 V |
 
-Each delay and transition table starts on a 7 by 7 grid and gains index points, up to 13 an axis, wherever a grid cell's centre misses bilinear interpolation by more than 2.5%. The index of each output edge is therefore written inline in its tables. A table that still misses at 13 points is left out of the delivered library and listed in `signoff/pending`, and at 0.40 V this holds for the falling output of inv_1 (`doc/datasheet.rst` section 5).
+buf_1 is in every library because Yosys's `abc -liberty` maps nothing with a library that holds an inverter and no buffer. Each delivered library must map a behavioural 4-bit adder (`synth/adder4.v`) on its own and time it in OpenSTA with no error or warning, or CI fails.
+
+Each delay and transition table starts on a 7 by 7 grid and gains index points, up to 20 an axis, wherever a grid cell's centre misses bilinear interpolation by more than 2.5%. The index of each output edge is therefore written inline in its tables. A cell whose table still misses at 20 points is left out of the delivered library and listed in `signoff/pending`. An inv_1 or buf_1 that misses withholds its whole corner, since the library could not be mapped without it (`doc/datasheet.rst` section 3.6).
 
 Candidates are written to `build/lib/candidate/` and the delivered libraries to `build/lib/`. A sample, `libs/rb_hd_ln180__tt_025C_0v40.lib`, is committed and must equal the one just built.
 
@@ -48,9 +53,10 @@ The `rockbottom` command has one subcommand per stage. Stages that are not built
 | `rockbottom cells [--extract]` | writes variant netlists under build/netlists/, or regenerates cells/*.spice from `signoff extract` |
 | `rockbottom tables [--jobs N] [FLAVOUR ...]` | sweeps the device flavours and writes build/tables/ with PNG plots of gm/ID and id_w against VGS |
 | `rockbottom liberty [--config F] [--jobs N]` | characterises and writes Liberty, its measurement record and PNG plots |
-| `rockbottom check pincap\|leakage\|offgrid` | compares Liberty with direct runs (offgrid: at fixed points between index points); `signoff` runs these as benches |
+| `rockbottom check pincap\|leakage\|offgrid [--seed N]` | compares Liberty with direct runs (offgrid: at drawn points between index points and the named cases of tests/cases/offgrid_cases.toml); `signoff` runs these as benches |
+| `rockbottom check mapping` | maps synth/adder4.v with Yosys `abc -liberty` onto each delivered library of the corner and times it in OpenSTA; a `signoff` bench |
 | `rockbottom check devices [--summary F]` | compares the device tables with direct runs at 200 fixed off-grid points per flavour; a `signoff` bench |
-| `rockbottom fit`, `energy`, `timing`, `report` | not built yet |
+| `rockbottom fit`, `energy`, `timing`, `report` | not built yet (the mapping check is the first part of `timing`) |
 | `rockbottom all` | the main job on configs/default.toml |
 | `rockbottom ci` | the CI sample on configs/ci.toml, built afresh |
 
@@ -69,8 +75,8 @@ The keys are listed in the following table.
 | key | holds | rule |
 |---|---|---|
 | `signoff` | the signoff configuration (a stem under `signoff/`) that judges these libraries | the file must exist, and the reference names another one |
-| `cells` | cell names | built cells only, each once |
-| `lengths_um` | nMOS lengths | whole nanometres, 0.15 to 1.0 µm and inside a model bin of every device drawn at that length |
+| `cells` | cell names | built cells only, each once, inv_1 and buf_1 among them |
+| `lengths_um` | nMOS lengths | whole nanometres, inside the device tables' L range (0.15 to 0.45 µm) and inside a model bin of every device drawn at that length |
 | `supplies_v` | supplies | whole millivolts in (0, 1.95] V |
 | `temperature_c` | temperature | whole degrees from −40 to 125 °C |
 | `reference.corner`, `vdd_v`, `length_um` | the kit-named reference library | the corner name must match its supply and temperature |
@@ -83,10 +89,12 @@ The repository is laid out as follows.
 
 | path | holds |
 |---|---|
-| rockbottom/ | the Python package |
+| rockbottom/ | the Python package: shared modules at its top, and one subpackage per stage (cells/, devices/, liberty/, timing/) |
 | tools/ | the CI gate (`tools/gate.py`) and the table grid study (`tools/grid_study.py`), which are not part of the package |
 | decks/ | SPICE deck templates, with `{{name}}` placeholders |
 | cells/ | cell netlist templates generated from `signoff extract` |
+| synth/ | the adder RTL and the Yosys mapping script |
+| tcl/ | OpenSTA scripts and constraints |
 | configs/ | run configurations |
 | signoff/ | sign-off configurations and the pending list |
 | libs/ | the committed Liberty sample |
