@@ -43,7 +43,7 @@ def cells_text() -> str:
 
 
 def report_text() -> str:
-    return (CASES / "mapping_report.log").read_text()
+    return (CASES / "mapping_report.txt").read_text()
 
 
 @pytest.fixture
