@@ -176,8 +176,12 @@ def stage_not_built(args) -> None:
 
 
 def stage_check(args) -> None:
+    if args.seed is not None and args.what != "offgrid":
+        raise SystemExit(f"rockbottom check {args.what}: --seed applies to the offgrid check only")
     if args.what == "offgrid":
         from .liberty import offgrid
+        if args.seed is None:
+            args.seed = offgrid.SEED
         sys.exit(offgrid.main(args))
     if args.what == "devices":
         from .devices import tablecheck
@@ -248,7 +252,7 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("what", choices=["pincap", "leakage", "offgrid", "devices", "mapping"])
     command.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     command.add_argument("--jobs", type=int)
-    command.add_argument("--seed", type=int, default=1, help="seed of the drawn off-grid points (offgrid, devices)")
+    command.add_argument("--seed", type=int, help="seed of the drawn off-grid points of the offgrid check (default 1)")
     command.add_argument("--summary", type=Path, default=None,
                          help="also write the committed summary of the device check here")
     command.set_defaults(func=stage_check)

@@ -215,3 +215,26 @@ def test_tables_stage_refuses_an_unknown_flavour(monkeypatch, tmp_path, capsys):
     assert "no device flavour 'nokit'" in capsys.readouterr().err
     assert not (tmp_path / "build" / "tables").exists()
     assert not (tmp_path / "build" / "cache").exists()
+
+
+# ---------------------------------------------------------------------------
+# Seed of the off-grid check
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("what", ["pincap", "leakage", "devices", "mapping"])
+def test_seed_is_refused_by_other_checks(what, monkeypatch, tmp_path):
+    monkeypatch.setenv("ROCKBOTTOM_BUILD", str(tmp_path))
+    with pytest.raises(SystemExit) as raised:
+        cli.main(["check", what, "--seed", "2", "--corner", CORNER])
+    assert "--seed applies to the offgrid check only" in str(raised.value)
+
+
+@pytest.mark.parametrize("given, seed", [([], 1), (["--seed", "3"], 3)])
+def test_offgrid_check_gets_its_seed(monkeypatch, tmp_path, given, seed):
+    from rockbottom.liberty import offgrid
+    monkeypatch.setenv("ROCKBOTTOM_BUILD", str(tmp_path))
+    seen = []
+    monkeypatch.setattr(offgrid, "main", lambda args: seen.append(args.seed) or 0)
+    with pytest.raises(SystemExit) as raised:
+        cli.main(["check", "offgrid", "--corner", CORNER, *given])
+    assert raised.value.code == 0 and seen == [seed]

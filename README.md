@@ -53,7 +53,7 @@ The `rockbottom` command has one subcommand per stage. Stages that are not built
 | `rockbottom cells [--extract]` | writes variant netlists under build/netlists/, or regenerates cells/*.spice from `signoff extract` |
 | `rockbottom tables [--jobs N] [FLAVOUR ...]` | sweeps the device flavours and writes build/tables/ with PNG plots of gm/ID and id_w against VGS |
 | `rockbottom liberty [--config F] [--jobs N]` | characterises and writes Liberty, its measurement record and PNG plots |
-| `rockbottom check pincap\|leakage\|offgrid [--seed N]` | compares Liberty with direct runs (offgrid: at drawn points between index points and the named cases of tests/cases/offgrid_cases.toml); `signoff` runs these as benches |
+| `rockbottom check pincap\|leakage\|offgrid` | compares Liberty with direct runs (offgrid: at points drawn between index points, `--seed N` with 1 by default, and the named cases of tests/cases/offgrid_cases.toml); `signoff` runs these as benches |
 | `rockbottom check mapping` | maps synth/adder4.v with Yosys `abc -liberty` onto each delivered library of the corner and times it in OpenSTA; a `signoff` bench |
 | `rockbottom check devices [--summary F]` | compares the device tables with direct runs at 200 fixed off-grid points per flavour; a `signoff` bench |
 | `rockbottom fit`, `energy`, `timing`, `report` | not built yet (the mapping check is the first part of `timing`) |
