@@ -16,13 +16,15 @@ reviewed once more. A second reading of the plan added four cases (R1 to R4), a
 probe of the first built library added R5, and the index refinement that answers
 R5 was reviewed by one reviewer who had no part in it (V1 to V7). The build lock,
 the checked cache and the strict run configuration were reviewed in the same way
-(W1 to W9), and so were the device tables of stage 2 (X1 to X10). Probes of the
-built libraries and the look-up as a user would try them added R6 to R10, and the
-plan's changes for them were reviewed by one reviewer who had no part in them
-(E1 to E5). Each
-finding below names its fix and the test, run or pending row that covers it. A
-finding whose stage is not built yet names its row in ``signoff/pending``, and the
-row stays until the stage and its test exist.
+(W1 to W9), and so were the device tables of stage 2 (X1 to X10). R6 to R10 and
+E1 to E5 are taken from the architecture's own review record (sections 7 and 8
+of the design review of the architecture), which gives R6 to R10 to probes of
+the built libraries and the look-up, and E1 to E5 to one reviewer of the plan's
+changes for them. Neither the probes nor that review were repeated for this
+table, which adds the fix and cover of each. Each finding below names its fix and
+the test, run or pending row that covers it. A finding whose stage is not built
+yet names its row in ``signoff/pending``, and the row stays until the stage and
+its test exist.
 
 The last column uses these forms: a pytest node (``tests/FILE::TEST``), a
 ``signoff run`` of a configuration, or a pending key (``rb:...``).
@@ -601,9 +603,13 @@ findings are listed in the following table.
 11 Second review of the built library
 =====================================
 
-Probes tried the delivered libraries and the device look-up as a user would, with
-seeds of their own, at a kit corner outside the project's configurations, and with
-Yosys on a design. The findings are listed in the following table.
+The architecture's review record (section 7 of the design review of the
+architecture) gives these findings to probes of the delivered libraries and the
+device look-up, made as a user would try them, with seeds of their own, at a kit
+corner outside the project's configurations, and with Yosys on a design. The
+probes were not repeated here, apart from the mapping failure of R6, which the
+``mapping`` check showed on the 0.40 V sample committed at b627acf (nand2_1
+alone). The findings are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -621,14 +627,15 @@ Yosys on a design. The findings are listed in the following table.
      - high
      - buf_1 joins every library (``cells/buf_1.spice``), and the ``mapping``
        bench maps the adder of ``synth/`` with ``abc -liberty`` on each
-       delivered library alone and times it in OpenSTA, bound by spec rows
-       ``mapping_failures`` (max 0) and ``mapping_libraries`` (min 1) in all
-       three configurations
+       delivered library alone and times it in OpenSTA, bound by spec row
+       ``mapping_failures`` (max 0) in all three configurations. A corner
+       with no delivered library stops the bench
+       (``test_no_library_at_the_corner_fails``)
        (``tests/test_mapping.py::test_inverter_buffer_and_nand2_map_and_time``,
        ``test_library_without_buffer_or_inverter_fails``,
        ``test_garbled_library_fails``). Fault ``buffer_left_out`` must fail
        ``mapping_failures`` in ``signoff run signoff/subvt_ci.toml``. A
-       pending row on either spec row fails CI
+       pending row on it fails CI
        (``tests/test_gate.py::test_accuracy_edges``).
    * - R7
      - The off-grid check fell off its run.
@@ -682,9 +689,9 @@ Yosys on a design. The findings are listed in the following table.
 12 Review of the mapping changes
 ================================
 
-The plan's changes for R6 to R10 were reviewed by one reviewer who had no part in
-them, given the requirements, the plan and its diff. The findings are listed in
-the following table.
+The findings on the plan's changes for R6 to R10 are listed in the following
+table as the architecture's review record gives them (section 8 of the design
+review of the architecture). The fix and cover of each is this project's.
 
 .. list-table::
    :header-rows: 1

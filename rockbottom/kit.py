@@ -185,6 +185,14 @@ HEADER_KEYS = (
 UNIT_SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
+def unit_value(text: str, key: str = "unit") -> tuple:
+    """Scale and base unit (s, v, a, w or ohm) of a Liberty unit such as 1ns."""
+    match = re.fullmatch(r"([0-9.]+)\s*([fpnumk]?)(s|v|a|w|ohm)", (text or "").strip().lower())
+    if not match:
+        raise KitError(f"{key} = {text!r} is not understood")
+    return float(match.group(1)) * UNIT_SCALE[match.group(2)], match.group(3)
+
+
 @dataclass(frozen=True)
 class LibertyHeader:
     attributes: dict
@@ -198,11 +206,7 @@ class LibertyHeader:
 
     def unit(self, key: str) -> float:
         """Seconds, volts, amperes, watts or ohms of one Liberty unit."""
-        value = self.attributes[key]
-        match = re.fullmatch(r"([0-9.]+)\s*([fpnumk]?)(s|v|a|w|ohm)", value.lower())
-        if not match:
-            raise KitError(f"unit {key} = {value!r} is not understood")
-        return float(match.group(1)) * UNIT_SCALE[match.group(2)]
+        return unit_value(self.attributes[key], key)[0]
 
     def capacitance_unit(self) -> float:
         amount, name = self.capacitive_load_unit

@@ -12,9 +12,17 @@ from rockbottom.liberty import checks
 # Limits from the spec rows
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("row", ["pincap_worst", "leakage_worst", "liberty_offgrid_slew_worst", "offgrid_junction"])
+@pytest.mark.parametrize("row", ["pincap_worst", "leakage_worst", "liberty_offgrid_slew_worst"])
 def test_limits_come_from_the_spec_rows(row):
     assert checks.spec_limit(row) == 5
+
+
+def test_device_rows_found_through_the_include_of_their_file():
+    devices = checks.ROOT / "signoff" / "subvt.devices.toml"
+    assert checks.spec_limit("offgrid_junction", devices) == 5
+    assert checks.spec_limit("pincap_worst", devices) == 5
+    with pytest.raises(checks.CheckError):
+        checks.spec_limit("offgrid_junction")
 
 
 def test_row_found_through_includes(tmp_path):

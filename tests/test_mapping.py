@@ -285,7 +285,7 @@ def test_yosys_error_line_fails_even_with_exit_zero():
     assert "Current library" in mapping.yosys_failure(0, "ABC: Error: Current library is not available.\n")
     assert mapping.yosys_failure(0, "ERROR: ABC script did not complete successfully\n")
     assert mapping.yosys_failure(1, "")
-    assert mapping.yosys_failure(0, "ABC: + read_lib -w /tmp/test_error0/x.lib\nEnd of script.\n") is None
+    assert mapping.yosys_failure(0, "ABC: + read_lib -w build/test_error0/x.lib\nEnd of script.\n") is None
 
 
 def write_listing(path: Path, types: list, extra: dict = None) -> Path:
@@ -398,7 +398,7 @@ def test_garbled_report_fails(old, new):
         mapping.judge_report(0, text.replace(old, new, 1), 1e-9)
 
 
-@pytest.mark.parametrize("text", ["1ns", "1 ns", "10ps", "1e-9s", "ns", "1nanosecond", ""])
+@pytest.mark.parametrize("text", ["1ns", "1 ns", "10ps", "1e-9s", "ns", "1nanosecond", "1V", ""])
 def test_time_units(text):
     values = {"1ns": 1e-9, "1 ns": 1e-9, "10ps": 1e-11}
     if text in values:

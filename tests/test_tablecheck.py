@@ -419,7 +419,7 @@ def test_junction_probes_on_the_grid(session, name):
 
 @pytest.mark.parametrize("name", DIRECT_FLAVOURS)
 def test_junction_probes_off_the_grid(session, name):
-    limit = checks.spec_limit("offgrid_junction")
+    limit = checks.spec_limit("offgrid_junction", tablecheck.SPEC_FILE)
     found = junction_points(session[name])[len(GRID_PROBES):]
     assert len(found) == DRAWN_PROBES
     for item in found:
@@ -433,7 +433,7 @@ def test_second_routes_at_the_reference(session, name):
     assert [route.name for route in routes] == list(tablecheck.ROUTE_ROWS)
     for route in routes:
         assert route.flavour == name
-        assert route.error_pct < checks.spec_limit(tablecheck.ROUTE_ROWS[route.name]), route.name
+        assert route.error_pct < checks.spec_limit(tablecheck.ROUTE_ROWS[route.name], tablecheck.SPEC_FILE), route.name
 
 
 def test_second_routes_from_wrong_files(session):

@@ -16,6 +16,7 @@ from ..liberty.checks import CheckError
 from . import tables
 
 SEED = 1
+SPEC_FILE = ngspice.ROOT / "signoff" / "subvt.devices.toml"
 POINTS = 200
 LAST = 20                   # points in the last interval of each axis
 MARGIN = 0.1                # share of an interval kept clear of each grid point
@@ -655,7 +656,7 @@ def run_check(names=None, workers: int = 1) -> Outcome:
 
 def main(args) -> int:
     try:
-        limits = {quantity: checks.spec_limit(row) for quantity, row in ROWS.items()}
+        limits = {quantity: checks.spec_limit(row, SPEC_FILE) for quantity, row in ROWS.items()}
         outcome = run_check(workers=args.jobs or 1)
         lines = []
         for flavour in tables.FLAVOURS:

@@ -17,7 +17,7 @@ from ..cells import netlists
 from . import characterise
 
 ROOT = ngspice.ROOT
-SPEC_FILE = ROOT / "signoff" / "subvt.devices.toml"
+SPEC_FILE = ROOT / "signoff" / "subvt.common.toml"
 
 
 class CheckError(Exception):

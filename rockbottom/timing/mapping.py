@@ -17,7 +17,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import config, libparse, ngspice
+from .. import config, kit, libparse, ngspice
 from ..liberty import checks
 from ..liberty.checks import CheckError
 
@@ -36,14 +36,12 @@ MARKER       = "mapping report complete"
 DELAY_TABLES  = ("cell_rise", "cell_fall")
 TIMING_TABLES = (*DELAY_TABLES, "rise_transition", "fall_transition")
 AXES          = {"input_net_transition": "transition", "total_output_net_capacitance": "load"}
-TIME_UNITS    = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
 
 PROBLEM     = re.compile(r"\b(warning|error)s?\b", re.I)
 # Yosys echoes the library path, which may hold the word, so only its own
 # error forms and ABC's count.
 YOSYS_ERROR = re.compile(r"^\s*(?:ABC:\s*)?(?:ERROR\b|Error\b|\*\* cmd error\b)")
 NUMBER      = r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
-UNIT        = re.compile(r"^\s*(\d+(?:\.\d*)?)\s*([a-z]+)\s*$", re.I)
 UNITS_LINE  = re.compile(r"^\s*time\s+(\S+)\s*$")
 POINT_LINE  = re.compile(r"^(Startpoint|Endpoint):\s+(\S+)(?:\s+\(.*\))?\s*$")
 RULE_LINE   = re.compile(r"^-{20,}$")
@@ -68,10 +66,13 @@ class Constraints:
 
 
 def unit_seconds(text: str) -> float:
-    match = UNIT.match(text or "")
-    if not match or match.group(2).lower() not in TIME_UNITS:
-        raise MappingError(f"time unit {text!r} is not a number and one of {', '.join(TIME_UNITS)}")
-    return float(match.group(1)) * TIME_UNITS[match.group(2).lower()]
+    try:
+        scale, base = kit.unit_value(text, "time unit")
+    except kit.KitError as error:
+        raise MappingError(str(error)) from error
+    if base != "s":
+        raise MappingError(f"time unit {text!r} is no time")
+    return scale
 
 
 def table_axes(top: libparse.Group, table: libparse.Group, where: str) -> dict:
@@ -86,16 +87,12 @@ def table_axes(top: libparse.Group, table: libparse.Group, where: str) -> dict:
         if variable not in AXES:
             raise MappingError(f"{where}: template {template.name} indexes {variable!r}, "
                                "not input transition and output load")
-        key = f"index_{number}"
-        source = table if key in table.complex else template
-        if key not in source.complex:
-            raise MappingError(f"{where}: {table.kind} and template {template.name} give no {key}")
         try:
-            values = libparse.floats(source.complex[key][0][0])
-        except (ValueError, IndexError) as error:
-            raise MappingError(f"{where}: {table.kind} {key} is not a list of numbers") from error
+            values = checks.table_index(table, top, f"index_{number}")
+        except (CheckError, ValueError, IndexError) as error:
+            raise MappingError(f"{where}: {table.kind} index_{number} is not a list of numbers") from error
         if not values or not all(math.isfinite(value) for value in values):
-            raise MappingError(f"{where}: {table.kind} {key} is empty or not finite")
+            raise MappingError(f"{where}: {table.kind} index_{number} is empty or not finite")
         axes[AXES[variable]] = values
     if len(axes) != 2:
         raise MappingError(f"{where}: template {template.name} indexes one quantity twice")
