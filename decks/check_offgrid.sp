@@ -6,7 +6,9 @@
 {{instances}}
 .control
 set numdgt=12
+set filetype=binary
 tran {{tmax}} {{tend}} 0 {{tmax}}
+write offgrid.raw {{outputs}}
 {{measures}}
 .endc
 .end

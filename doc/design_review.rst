@@ -19,9 +19,10 @@ the checked cache and the strict run configuration were reviewed in the same way
 (W1 to W9), and so were the device tables of stage 2 (X1 to X10). R6 to R10 and
 E1 to E5 are taken from the architecture's own review record (sections 7 and 8
 of the design review of the architecture), which gives R6 to R10 to probes of
-the built libraries and the look-up, and E1 to E5 to one reviewer of the plan's
-changes for them. Neither the probes nor that review were repeated for this
-table, which adds the fix and cover of each. Each finding below names its fix and
+the built libraries and the look-up, E1 to E5 to one reviewer of the plan's
+changes for them, and R11 and R12 (section 9 of that record) to the probe of R9.
+Neither the probes nor that review were repeated for this table, which adds the
+fix and cover of each. Each finding below names its fix and
 the test, run or pending row that covers it. A finding whose stage is not built
 yet names its row in ``signoff/pending``, and the row stays until the stage and
 its test exist.
@@ -745,3 +746,73 @@ review of the architecture). The fix and cover of each is this project's.
        library is checked, the first being R5's
        (``tests/test_offgrid.py::test_repository_cases_hold_the_review_point``,
        ``test_case_joins_its_pair``, ``test_case_at_and_past_the_index_ends``).
+
+13 Later findings of the same probe
+===================================
+
+The architecture's review record (section 9 of the design review of the
+architecture) gives two more findings to the probe of R9, which mapped the
+surface of inv_1's tables and the measurement with 17 simulation set-ups of the
+same points. The probe was not repeated here. The findings are listed in the
+following table, with this project's fix and cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 30 8 35
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix and cover
+   * - R11
+     - The transition index stopped below what the cells drive.
+     - At 0.40 V the index topped at 219 µs, while inv_1 and nand2_1 drive
+       rising outputs of 459 to 462 µs into 160 fF, beyond the index from
+       about 75 fF, so STA extrapolated the next cell's tables.
+     - high
+     - The index top is the largest output transition of any arc of the
+       library at the load index top, with the input at the top itself, plus
+       10%, found by drive runs before the tables
+       (``tests/test_liberty.py::test_index_top_settles_on_its_own_output``,
+       ``test_index_top_takes_the_largest_output_of_any_cell``,
+       ``test_index_top_that_does_not_settle``,
+       ``test_index_top_drives_every_arc_at_the_load_top``). Every input pin
+       carries ``max_transition`` at the top and every output
+       ``max_capacitance`` at the load top. The delivery refuses a library
+       whose output transitions exceed the index top of any of its tables or
+       its pins' limits
+       (``tests/test_deliver.py::test_transition_just_inside_the_index``,
+       ``test_transition_just_past_the_index``,
+       ``test_max_transition_at_and_past_the_index_top``,
+       ``test_max_capacitance_at_and_past_the_load_top``,
+       ``test_old_index_is_refused``), and the stage keeps the old library
+       when it does
+       (``tests/test_cli.py::test_library_that_does_not_cover_its_transitions_keeps_the_old_one``).
+   * - R12
+     - Too few time steps across fast edges.
+     - One maximum step per transient (160.6 ns at 0.40 V) left 5 to 8 steps
+       across a 0.5 µs edge at the table's fast corner, which read up to 3.1%
+       high, and about 1.45 points of the off-grid check's worst slew figure
+       of 3.43% came from it.
+     - medium
+     - Every table, centre, drive and off-grid copy is counted in its raw file,
+       and a copy with fewer than 50 time points between its slew crossings
+       is simulated again alone at a fiftieth of its measured transition,
+       halving the step until it has them or failing
+       (``tests/test_measure.py::test_edge_points_counts_the_inside``,
+       ``tests/test_edge_points.py::test_copy_just_under_the_count_runs_again_and_one_at_it_is_kept``,
+       ``test_short_copies_are_replaced_by_their_lone_runs``,
+       ``test_lone_runs_that_stay_short_are_an_error``,
+       ``test_edge_without_a_20_percent_crossing_fails``,
+       ``tests/test_offgrid.py::test_copy_under_the_edge_points_is_run_again``,
+       ``test_rerun_still_short_after_its_tries``,
+       ``test_edge_without_its_first_crossing``). The fast corner of inv_1 at
+       Ln 0.18 µm (A→Y fall, smallest transition and load at 0.40 V) agrees
+       within 0.5% with a single copy at a quarter of the step, simulated from
+       a deck the test writes
+       (``tests/test_edge_points.py::test_fast_corner_of_inv_1_against_a_run_at_a_quarter_of_the_step``).
+
+The crease in inv_1's falling output transition at 0.40 V that needs the extra
+index points of R9 lies where the input ramp ends during the output swing. Where
+the input and output transitions are equal the surface is smooth.

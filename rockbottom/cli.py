@@ -15,8 +15,8 @@ from . import config, interp, kit, lock, measure, ngspice, plots, raw
 from .cells import netlists
 from .devices import tables
 from .liberty import characterise, refine
-from .liberty.deliver import (DeliverError, check_abc_reads, check_delivered, delivered_text, index_misses,
-                              read_omissions)
+from .liberty.deliver import (DeliverError, check_abc_reads, check_covers, check_delivered, delivered_text,
+                              index_misses, read_omissions)
 
 ROOT = ngspice.ROOT
 DEFAULT_CONFIG = ROOT / "configs" / "default.toml"
@@ -53,20 +53,22 @@ def _write(path: Path, text: str) -> None:
         partial.unlink(missing_ok=True)
 
 
-def _deliver(path: Path, text: str | None, corner: str, listed) -> None:
+def _deliver(path: Path, text: str | None, corner: str, listed) -> dict | None:
     """Checks the delivered library beside its target, and only then replaces the old one."""
     if text is None:
         path.unlink(missing_ok=True)
         check_delivered(path, corner, listed)
-        return
+        return None
     partial = _partial(path)
     try:
         partial.write_text(text)
         check_delivered(partial, corner, listed)
         check_abc_reads(partial)
+        covers = check_covers(partial)
         os.replace(partial, path)
     finally:
         partial.unlink(missing_ok=True)
+    return covers
 
 
 def _shown(path: Path) -> str:
@@ -139,6 +141,12 @@ def stage_liberty(args) -> None:
             netlists.write_variant(variant.cell, variant.lnmos, folders["netlists"],
                                 kit_named=variant.subckt.startswith(kit.KIT_PREFIX))
         data = characterise.characterise(spec, header, workers)
+        for run in data.drive:
+            _say(f"{spec.name}: input {run.input:.4g} s drives {run.output:.4g} s out at "
+                 f"{data.loads[-1]:.4g} F ({run.where})")
+        _say(f"{spec.name}: transition index {data.slews[0]:.4g} to {data.slews[-1]:.4g} s, load index "
+             f"{data.loads[0]:.4g} to {data.loads[-1]:.4g} F, {len(data.reruns())} copies run again alone for fewer "
+             f"than {characterise.measure.EDGE_POINTS} edge points")
         for cell_data in data.cells:
             for group in cell_data.groups:
                 worst = group.rounds[-1]["worst"]
@@ -164,7 +172,11 @@ def stage_liberty(args) -> None:
         text, left_out = delivered_text(candidate, corner, listed)
         if text is None:
             _say(f"{spec.name}: corner {corner} is left out of {spec.signoff} by signoff/pending; no delivered file")
-        _deliver(folders["lib"] / spec.file_name, text, corner, listed)
+        covers = _deliver(folders["lib"] / spec.file_name, text, corner, listed)
+        if covers:
+            _say(f"{spec.name}: largest output transition {covers['largest_transition_s']:.4g} s "
+                 f"({covers['largest_transition_at']}) is {covers['ratio']:.3f} of the smallest transition index "
+                 f"top {covers['smallest_index_top_s']:.4g} s")
         for name in left_out:
             _say(f"{spec.name}: {name} left out of {spec.signoff}, as signoff/pending lists it")
         _say(f"{spec.name}: done in {time.monotonic() - start:.0f} s")

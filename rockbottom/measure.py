@@ -11,6 +11,7 @@ class MeasureError(Exception):
 
 RISE = +1
 FALL = -1
+EDGE_POINTS = 50             # time points a measured output edge must hold between its slew crossings
 
 
 def _check(time, values, name):
@@ -97,16 +98,27 @@ def edge(time, v_in, v_out, vdd, in_direction, out_direction, thresholds, name="
     if np.any(later > t_out):
         raise MeasureError(f"{name}: output crosses {level:.6g} V again after its edge")
 
-    lower = thresholds["slew_lower"][out_edge] * vdd
-    upper = thresholds["slew_upper"][out_edge] * vdd
-    if out_direction == RISE:
-        t_first = first_crossing(time, v_out, lower, RISE, name=f"{name} output")
-        t_last = first_crossing(time, v_out, upper, RISE, after=t_first, name=f"{name} output")
-    else:
-        t_first = first_crossing(time, v_out, upper, FALL, name=f"{name} output")
-        t_last = first_crossing(time, v_out, lower, FALL, after=t_first, name=f"{name} output")
+    t_first, t_last = slew_crossings(time, v_out, vdd, out_direction, thresholds, name)
     transition = (t_last - t_first) / thresholds["derate"]
     return t_out - t_in, transition
+
+
+def slew_crossings(time, v_out, vdd, out_direction, thresholds, name="edge"):
+    """Times at which the output edge passes its first and its second slew threshold."""
+    out_edge = "rise" if out_direction == RISE else "fall"
+    lower = thresholds["slew_lower"][out_edge] * vdd
+    upper = thresholds["slew_upper"][out_edge] * vdd
+    first, second = (lower, upper) if out_direction == RISE else (upper, lower)
+    t_first = first_crossing(time, v_out, first, out_direction, name=f"{name} output")
+    t_last = first_crossing(time, v_out, second, out_direction, after=t_first, name=f"{name} output")
+    return t_first, t_last
+
+
+def edge_points(time, v_out, vdd, out_direction, thresholds, name="edge"):
+    """Time points of the run that lie strictly between the output's two slew crossings."""
+    time, _ = _check(time, v_out, name)
+    t_first, t_last = slew_crossings(time, v_out, vdd, out_direction, thresholds, name)
+    return int(np.count_nonzero((time > t_first) & (time < t_last)))
 
 
 def ramp_duration(transition, vdd, thresholds, edge_name):

@@ -2,11 +2,14 @@
 # conftest.py  dummy cell build folder and shared test helpers
 # ---------------------------------------------------------------------------
 
+import shutil
 from pathlib import Path
 
 import pytest
 
-from rockbottom import ngspice
+from rockbottom import kit, ngspice
+from rockbottom.cells import netlists
+from rockbottom.liberty import characterise
 
 CASES = Path(__file__).parent / "cases"
 DUMMY_SUBCKT = "rb_hd__dummy_1_ln150"
@@ -35,6 +38,23 @@ def dummy_environment(dummy_build, monkeypatch):
     return dummy_build
 
 
+@pytest.fixture
+def dummy(tmp_path, monkeypatch):
+    """A 0.40 V library spec of the ideal inverter in tests/cases/dummy_1.spice, run without device models."""
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    shutil.copy(CASES / "dummy_1.spice", folder / "dummy_1.spice")
+    monkeypatch.setattr(netlists, "CELLS_DIR", folder)
+    monkeypatch.setitem(netlists.CELLS, "dummy_1", netlists.Cell("dummy_1", ("A",), "Y", "(!A)"))
+    monkeypatch.setattr(kit, "model_lines", lambda section="tt": "* no device models")
+    monkeypatch.setattr(kit, "cell_area", lambda name, lef=None: 1.0)
+    monkeypatch.setenv("ROCKBOTTOM_BUILD", str(tmp_path / "build"))
+    header = kit.read_liberty_header(kit.kit_liberty())
+    spec = characterise.LibrarySpec("rb_hd_ln150__tt_025C_0v40", characterise.Corner(0.4),
+                               [characterise.Variant("dummy_1", 0.15, "rb_hd__dummy_1_ln150")])
+    return spec, header
+
+
 def remove_group(text: str, opening: str) -> str:
     """Text without the group that starts at the one line holding opening."""
     assert text.count(opening) == 1, opening
@@ -47,3 +67,17 @@ def remove_group(text: str, opening: str) -> str:
         if depth == 0:
             break
     return text[:start] + text[text.index("\n", position) + 1:]
+
+
+def write_ascii_raw(path: Path, time, vectors: dict) -> Path:
+    """An ngspice ASCII raw file of one transient plot."""
+    names = list(vectors)
+    lines = ["Title: test waveform", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names) + 1}", f"No. Points: {len(time)}", "Variables:", "\t0\ttime\ttime"]
+    lines += [f"\t{k}\t{name}\t{'current' if name.startswith('i(') else 'voltage'}" for k, name in enumerate(names, 1)]
+    lines.append("Values:")
+    for row, moment in enumerate(time):
+        lines.append(f" {row}\t{moment:.16e}")
+        lines += [f"\t{vectors[name][row]:.16e}" for name in names]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)

@@ -124,8 +124,8 @@ def _stage_without_simulation(monkeypatch, tmp_path, pending_rows):
     from rockbottom import plots
 
     def unsimulated(spec, header, workers):
-        return characterise.LibraryData(spec, None, [], [], [characterise.CellData(variant, [], {}, [])
-                                                        for variant in spec.variants])
+        return characterise.LibraryData(spec, None, [1e-6, 2e-6], [1e-15, 2e-15],
+                                        [characterise.CellData(variant, [], {}, []) for variant in spec.variants])
 
     def text(data, header):
         cells = "".join(f'  cell ("{variant.subckt}") {{\n    area : 1;\n  }}\n' for variant in data.spec.variants)
@@ -140,6 +140,8 @@ def _stage_without_simulation(monkeypatch, tmp_path, pending_rows):
     monkeypatch.setattr(characterise, "record", lambda data: {})
     monkeypatch.setattr(plots, "library_tables", lambda data, path: path)
     monkeypatch.setattr(stage, "check_abc_reads", lambda path: None)
+    monkeypatch.setattr(stage, "check_covers", lambda path: {"largest_transition_s": 1.5e-6, "ratio": 0.75,
+                                                             "largest_transition_at": "inv_1", "smallest_index_top_s": 2e-6})
     return tmp_path / "build" / "lib"
 
 
@@ -176,6 +178,20 @@ def test_library_that_abc_refuses_keeps_the_old_one(monkeypatch, tmp_path):
     assert cli.main(["liberty", "--config", str(TWO_LENGTHS), "--jobs", "1"]) == 1
     assert (lib / "rb_hd_ln150__tt_025C_0v40.lib").read_text() == "old library\n"
     assert sorted(path.name for path in lib.iterdir()) == ["candidate", "rb_hd_ln150__tt_025C_0v40.lib"]
+
+
+def test_library_that_does_not_cover_its_transitions_keeps_the_old_one(monkeypatch, tmp_path, capsys):
+    lib = _stage_without_simulation(monkeypatch, tmp_path, "")
+    lib.mkdir(parents=True)
+    (lib / "rb_hd_ln150__tt_025C_0v40.lib").write_text("old library\n")
+
+    def refuse(path):
+        raise cli.DeliverError(f"{path}: rise_transition 2.1e-06 s exceeds the transition index top 2e-06 s")
+
+    monkeypatch.setattr(cli, "check_covers", refuse)
+    assert cli.main(["liberty", "--config", str(TWO_LENGTHS), "--jobs", "1"]) == 1
+    assert "exceeds the transition index top" in capsys.readouterr().err
+    assert (lib / "rb_hd_ln150__tt_025C_0v40.lib").read_text() == "old library\n"
 
 
 # ---------------------------------------------------------------------------

@@ -2,7 +2,6 @@
 # test_hand_values.py  Liberty and own checks against hand values
 # ---------------------------------------------------------------------------
 
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -21,22 +20,6 @@ LEAK_SIEMENS = {"!A": 1e-9, "A": 3e-9}     # supply conductance of the dummy in 
 # ---------------------------------------------------------------------------
 # Dummy cell without device models
 # ---------------------------------------------------------------------------
-
-@pytest.fixture
-def dummy(tmp_path, monkeypatch):
-    folder = tmp_path / "cells"
-    folder.mkdir()
-    shutil.copy(CASES / "dummy_1.spice", folder / "dummy_1.spice")
-    monkeypatch.setattr(netlists, "CELLS_DIR", folder)
-    monkeypatch.setitem(netlists.CELLS, "dummy_1", netlists.Cell("dummy_1", ("A",), "Y", "(!A)"))
-    monkeypatch.setattr(kit, "model_lines", lambda section="tt": "* no device models")
-    monkeypatch.setattr(kit, "cell_area", lambda name, lef=None: 1.0)
-    monkeypatch.setenv("ROCKBOTTOM_BUILD", str(tmp_path / "build"))
-    header = kit.read_liberty_header(kit.kit_liberty())
-    spec = characterise.LibrarySpec("rb_hd_ln150__tt_025C_0v40", characterise.Corner(VDD),
-                               [characterise.Variant("dummy_1", 0.15, "rb_hd__dummy_1_ln150")])
-    return spec, header
-
 
 def _characterise(spec, header):
     limits = characterise.thresholds(header)

@@ -2,6 +2,8 @@
 # test_liberty.py  arcs, side states, corners and library names
 # ---------------------------------------------------------------------------
 
+import math
+
 import numpy as np
 import pytest
 
@@ -99,83 +101,90 @@ def test_library_specs():
 # Transition index
 # ---------------------------------------------------------------------------
 
-def test_transition_index_spans_the_fan_out_range():
-    calibration = characterise.Calibration(2e-6, 3e-6, {"rise": 4e-6, "fall": 1e-6}, {"rise": 3e-6, "fall": 3.5e-6})
-    index = characterise.transition_index(calibration)
-    low, high = characterise.SLEW_SPAN
+CALIBRATION = characterise.Calibration(2e-6, 3e-6, {"rise": 4e-6, "fall": 1e-6}, {"rise": 3e-6, "fall": 3.5e-6})
+
+
+def test_transition_index_runs_from_the_inv_1_slews_to_the_top():
+    index = characterise.transition_index(CALIBRATION, 900e-6)
     assert len(index) == characterise.TABLE_SIZE
-    assert index[0] == pytest.approx(2e-6 * low, rel=1e-12, abs=0)
-    assert index[-1] == pytest.approx(2e-6 * high, rel=1e-12, abs=0)
+    assert index[0] == pytest.approx(2e-6 * characterise.SLEW_LOW, rel=1e-12, abs=0)
+    assert index[-1] == pytest.approx(900e-6, rel=1e-12, abs=0)
     ratios = np.array(index[1:]) / np.array(index[:-1])
     np.testing.assert_allclose(ratios, ratios[0], rtol=1e-12)
 
 
-def test_when_strings():
-    assert characterise.when_string({"A": 0, "B": 1}) == "!A&B"
-    assert characterise.when_string({"A": 1}) == "A"
+@pytest.mark.parametrize("top", [0.5e-6, 2e-6 * characterise.SLEW_LOW, math.nan])
+def test_transition_index_top_at_or_below_its_bottom(top):
+    with pytest.raises(characterise.LibertyError, match="not above its bottom"):
+        characterise.transition_index(CALIBRATION, top)
 
 
 # ---------------------------------------------------------------------------
-# Index of each output edge
+# Index top from the drive runs
 # ---------------------------------------------------------------------------
 
-def _inverter_data(rise_slews, fall_slews):
-    variant = characterise.Variant("inv_1", 0.15, "rb_hd__inv_1_ln150")
-    rise = characterise.Arc("A", FALL, (), RISE)
-    fall = characterise.Arc("A", RISE, (), FALL)
-    results = []
-    for arc, slews in ((rise, rise_slews), (fall, fall_slews)):
-        grid = np.array([[slew + load * 1e6 for load in LOADS] for slew in slews])
-        results.append(characterise.ArcResult(arc, list(slews), LOADS, grid, 2 * grid, 1e-15))
-    return characterise.CellData(variant, results, {"!A": 1e-15, "A": 2e-15})
+def _drive_spec(cells=("inv_1", "nand2_1")):
+    variants = [characterise.Variant(cell, 0.18, netlists.variant_name(cell, 0.18)) for cell in cells]
+    return characterise.LibrarySpec("rb_hd_ln180__tt_025C_0v40", characterise.Corner(0.4), variants)
 
 
-def test_side_states_of_one_edge_must_share_an_index():
-    xor = netlists.Cell("xor2_1", ("A", "B"), "X", "A ^ B")
-    data = characterise.CellData(characterise.Variant("xor2_1", 0.15, "rb_hd__xor2_1_ln150"),
-                            [_result("A", (("B", 0),), 1e-6, 1e-6, 1e-15),
-                             _result("A", (("B", 1),), 1e-6, 1e-6, 1e-15, SLEWS[:3] + SLEWS[4:])], {})
-    original = netlists.CELLS.get("xor2_1")
-    netlists.CELLS["xor2_1"] = xor
-    try:
-        with pytest.raises(characterise.LibertyError, match="other indexes"):
-            characterise.reduce_cell(data)
-    finally:
-        if original is None:
-            del netlists.CELLS["xor2_1"]
+def _drive_stand_in(output, calls):
+    """Stands in for the table transients: output(group label, arc label, input transition) per copy."""
+    def simulate(spec, requests, settings, workers, label):
+        calls.append(label)
+        for group, arc, points, _ in requests:
+            for point in points:
+                assert point[1] == characterise.LOAD_INDEX_F[-1]
+                group.values.setdefault(arc, {})[point] = (1e-6, output(group.label, arc.label, point[0]))
+    return simulate
 
 
-def test_each_edge_writes_its_own_index(tmp_path):
-    from rockbottom import kit, libparse
-    from rockbottom.liberty import deliver
-    rise_slews = sorted(SLEWS + [3e-9])
-    data = _inverter_data(rise_slews, SLEWS)
-    header = kit.read_liberty_header(kit.kit_liberty())
-    calibration = characterise.Calibration(2e-9, 1e-9, {"rise": 2e-9, "fall": 2e-9}, {"rise": 1e-9, "fall": 1e-9})
-    library = characterise.LibraryData(characterise.LibrarySpec("rb_hd_ln150__tt_025C_0v40", characterise.Corner(0.4), [data.variant]),
-                                  calibration, SLEWS, LOADS, [data])
-    text = characterise.liberty_text(library, header)
-    top = libparse.parse(text)
-    timing = top.child("cell", "rb_hd__inv_1_ln150").child("pin", "Y").children("timing")[0]
-    tables = {table.kind: table for table in timing.groups}
-    for kind, slews in (("cell_rise", rise_slews), ("rise_transition", rise_slews), ("cell_fall", SLEWS),
-                        ("fall_transition", SLEWS)):
-        index = libparse.floats(tables[kind].complex["index_1"][0][0])
-        np.testing.assert_allclose(index, np.array(slews) / 1e-9, rtol=1e-5)
-        assert len(tables[kind].complex["values"][0]) == len(slews)
-    template = libparse.floats(top.child("lu_table_template", "delay_7x7").complex["index_1"][0][0])
-    np.testing.assert_allclose(template, np.array(SLEWS) / 1e-9, rtol=1e-5)
-    assert tables["cell_rise"].name == "delay_8x7" and tables["cell_fall"].name == "delay_7x7"
-    assert len(libparse.floats(top.child("lu_table_template", "delay_8x7").complex["index_1"][0][0])) == 8
-
-    # ABC, which Yosys maps with, refuses a table whose index length differs from its template's
-    path = tmp_path / "refined.lib"
-    path.write_text(text)
-    deliver.check_abc_reads(path)
+DRIVE_SETTINGS = {"limits": None, "start": 1e-6, "tmax": 1e-8}
 
 
-# ---------------------------------------------------------------------------
-# Refinement loop on a stand-in simulator
+def test_index_top_settles_on_its_own_output(monkeypatch):
+    calls = []
+    output = lambda group, arc, slew: 400e-6 + 0.05 * slew
+    monkeypatch.setattr(characterise, "_simulate", _drive_stand_in(output, calls))
+    top, runs, _ = characterise.index_top(_drive_spec(), CALIBRATION, DRIVE_SETTINGS, 1)
+
+    assert runs[0].input == pytest.approx(CALIBRATION.slew * characterise.TOP_GUESS, rel=1e-12)
+    assert top == pytest.approx(characterise.TOP_MARGIN * runs[-1].output, rel=1e-12)
+    assert abs(top - runs[-1].input) <= characterise.TOP_TOLERANCE * runs[-1].input
+    assert output("", "", top) <= top
+    assert len(calls) == len(runs) >= 2
+
+
+@pytest.mark.parametrize("largest", ["rb_hd__inv_1_ln180 A-Y/rise", "rb_hd__nand2_1_ln180 B-Y/rise"])
+def test_index_top_takes_the_largest_output_of_any_cell(monkeypatch, largest):
+    def output(group, arc, slew):
+        return 300e-6 if group == largest else 200e-6
+
+    monkeypatch.setattr(characterise, "_simulate", _drive_stand_in(output, []))
+    top, runs, _ = characterise.index_top(_drive_spec(), CALIBRATION, DRIVE_SETTINGS, 1)
+
+    assert top == pytest.approx(characterise.TOP_MARGIN * 300e-6, rel=1e-12)
+    assert runs[-1].where.startswith(largest)
+
+
+def test_index_top_that_does_not_settle(monkeypatch):
+    monkeypatch.setattr(characterise, "_simulate", _drive_stand_in(lambda group, arc, slew: 2 * slew, []))
+    with pytest.raises(characterise.LibertyError, match="did not settle"):
+        characterise.index_top(_drive_spec(), CALIBRATION, DRIVE_SETTINGS, 1)
+
+
+def test_index_top_drives_every_arc_at_the_load_top(monkeypatch):
+    seen = []
+    def output(group, arc, slew):
+        seen.append((group, arc))
+        return 100e-6
+    monkeypatch.setattr(characterise, "_simulate", _drive_stand_in(output, []))
+    characterise.index_top(_drive_spec(), CALIBRATION, DRIVE_SETTINGS, 1)
+
+    arcs = {(group.label, arc.label) for group in characterise.table_groups(_drive_spec(), [1e-6]) for arc in group.arcs}
+    assert set(seen) == arcs and len(arcs) == 2 + 4
+
+
 # ---------------------------------------------------------------------------
 
 def _group(function):
@@ -242,10 +251,45 @@ def test_kink_that_the_point_cap_cannot_meet_is_a_miss(monkeypatch):
     assert refine.MAX_POINTS in (len(group.slews), len(group.loads))
 
 
+PIECE_SETTINGS = {"limits": {"slew_lower": {"rise": 0.2, "fall": 0.2}, "slew_upper": {"rise": 0.8, "fall": 0.8},
+                              "derate": 1.0},
+                  "start": 1e-6, "tmax": 1e-8, "per_load": 1e10}
+
+
 def test_large_requests_are_cut_into_pieces():
     group, arc = _group(None)
-    points = [(float(k), 1.0) for k in range(2 * characterise.MAX_COPIES + 3)]
-    pieces = characterise._pieces([(group, arc, points, characterise.MAX_COPIES + 5), (group, arc, points[:4], None)])
-    assert [len(piece[2]) for piece in pieces] == [characterise.MAX_COPIES, characterise.MAX_COPIES, 3, 4]
-    assert [piece[3] for piece in pieces] == [None, 5, None, None]
-    assert sum((piece[2] for piece in pieces[:3]), []) == points
+    points = [(1e-6, 1e-15 * (k + 1)) for k in range(2 * characterise.MAX_COPIES + 3)][::-1]
+    charge = points[characterise.MAX_COPIES + 5]
+    pieces = characterise._pieces([(group, arc, points, characterise.MAX_COPIES + 5), (group, arc, points[:4], None)],
+                                  PIECE_SETTINGS, 0.4)
+
+    assert all(len(piece.points) <= characterise.MAX_COPIES for piece in pieces)
+    assert sorted(point for piece in pieces[:-1] for point in piece.points) == sorted(points)
+    assert sorted(pieces[-1].points) == sorted(points[:4])
+    holding = [piece for piece in pieces if piece.charge_point is not None]
+    assert len(holding) == 1 and holding[0].points[holding[0].charge_point] == charge
+    for piece in pieces:
+        estimates = [characterise.stop_estimate(point, arc, PIECE_SETTINGS, 0.4) for point in piece.points]
+        assert estimates == sorted(estimates) and piece.tstop == max(estimates)
+
+
+def test_equal_stop_times_take_the_fewest_pieces():
+    stops = [1e-3] * (2 * characterise.MAX_COPIES + 3)
+    assert characterise.partition(stops, 1e-8) == [(0, 3), (3, 3 + characterise.MAX_COPIES),
+                                                   (3 + characterise.MAX_COPIES, 3 + 2 * characterise.MAX_COPIES)]
+
+
+def test_one_slow_copy_gets_a_transient_of_its_own():
+    stops = [1e-5] * 84 + [1e-3]
+    assert characterise.partition(stops, 1e-8) == [(0, 84), (84, 85)]
+
+
+def test_copies_of_near_stop_times_share_one_transient():
+    # Splitting would save fewer copy-steps than a second session's model load
+    stops = [1e-5 * (1 + k / 100) for k in range(20)]
+    assert characterise.partition(stops, 1e-8) == [(0, 20)]
+
+
+def test_partition_refuses_stop_times_out_of_order():
+    with pytest.raises(characterise.LibertyError, match="ascending"):
+        characterise.partition([2e-3, 1e-3], 1e-8)

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from rockbottom.measure import (FALL, RISE, MeasureError, charge, crossings, edge, first_crossing,
+from rockbottom.measure import (FALL, RISE, MeasureError, charge, crossings, edge, edge_points, first_crossing,
                                 ramp_duration, settle_time, settled)
 
 VDD = 1.8
@@ -210,6 +210,55 @@ def test_edge_output_crossing_back():
 UNEQUAL = {"input": {"rise": 0.40, "fall": 0.60}, "output": {"rise": 0.45, "fall": 0.55},
            "slew_lower": {"rise": 0.30, "fall": 0.20}, "slew_upper": {"rise": 0.70, "fall": 0.80},
            "derate": 0.5}
+
+
+# ---------------------------------------------------------------------------
+# Time points across an edge
+# ---------------------------------------------------------------------------
+
+def sampled_ramp(inside: int, direction: int):
+    """A 2 to 4 ns output ramp sampled so that exactly inside points fall between 20% and 80%."""
+    edge_time = np.linspace(2.4, 3.6, inside + 2)[1:-1]
+    time = np.concatenate(([0.0, 2.0], edge_time, [4.0, 6.0])) * NS
+    rising = np.interp(time, [2.0 * NS, 4.0 * NS], [0.0, VDD])
+    return time, rising if direction == RISE else VDD - rising
+
+
+@pytest.mark.parametrize("direction", [RISE, FALL])
+@pytest.mark.parametrize("inside", [49, 50])
+def test_edge_points_counts_the_inside(direction, inside):
+    time, v_out = sampled_ramp(inside, direction)
+
+    assert edge_points(time, v_out, VDD, direction, thresholds()) == inside
+
+
+def test_edge_points_leaves_out_samples_on_the_crossings():
+    time = np.array([0.0, 2.0, 2.4, 3.0, 3.6, 4.0]) * NS
+    v_out = np.interp(time, [2.0 * NS, 4.0 * NS], [0.0, VDD])
+
+    assert edge_points(time, v_out, VDD, RISE, thresholds()) == 1
+
+
+def test_edge_points_follows_the_thresholds():
+    time, v_out = sampled_ramp(10, RISE)
+
+    assert edge_points(time, v_out, VDD, RISE, thresholds(0.3, 0.7)) < 10
+
+
+@pytest.mark.parametrize("direction", [RISE, FALL])
+def test_edge_points_without_a_second_crossing(direction):
+    time = np.array([0.0, 1.0, 2.0, 3.0]) * NS
+    partial = np.array([0.0, 0.0, 0.5, 0.5]) * VDD
+    v_out = partial if direction == RISE else VDD - partial
+    with pytest.raises(MeasureError, match="never crosses"):
+        edge_points(time, v_out, VDD, direction, thresholds())
+
+
+def test_edge_points_of_a_garbled_waveform():
+    time, v_out = sampled_ramp(10, RISE)
+    v_out[5] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        edge_points(time, v_out, VDD, RISE, thresholds())
 
 
 def test_unequal_thresholds_rising_input_falling_output():

@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rockbottom import kit, libparse, ngspice, raw
+from rockbottom import kit, libparse, measure, ngspice, raw
 from rockbottom.cells import netlists
 from rockbottom.liberty import checks, offgrid
 from rockbottom.liberty.checks import CheckError
@@ -426,15 +426,18 @@ def library(dummy_environment):
 
 def figures(output: str) -> dict:
     lines = output.splitlines()
-    assert lines[-3].startswith("points = ")
-    assert lines[-2].startswith("delay_worst_pct = ")
-    assert lines[-1].startswith("slew_worst_pct = ")
-    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines[-3:]}
+    assert lines[-4].startswith("points = ")
+    assert lines[-3].startswith("delay_worst_pct = ")
+    assert lines[-2].startswith("slew_worst_pct = ")
+    assert lines[-1].startswith("rerun_copies = ")
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in lines[-4:]}
 
 
 def test_dummy_direct_values(library):
-    points = offgrid.compare(SETTING, offgrid.library_plans(SETTING, library), 2)
+    points, reruns = offgrid.compare(SETTING, offgrid.library_plans(SETTING, library), 2)
     assert len(points) == 48
+    assert reruns == []
+    assert min(item.edge_points for item in points) >= measure.EDGE_POINTS
     drawn = (offgrid.draw_points(RISE_SLEWS, RISE_LOADS, RISE_STREAM)
              + offgrid.draw_points(FALL_SLEWS, FALL_LOADS, FALL_STREAM))
     assert [(item.slew, item.load) for item in points[::2]] == drawn
@@ -452,14 +455,17 @@ def test_dummy_passes(library, capsys):
     found = figures(output)
     assert found["points"] == 24
     assert f"* case r5_inv_1_ln150_fall matches no table pair at {CORNER}" in output.splitlines()
+    assert "* re-run for too few edge points: 0 copies" in output.splitlines()
     assert 0 <= found["delay_worst_pct"] < 0.01
     assert 0 <= found["slew_worst_pct"] < 0.01
+    assert found["rerun_copies"] == 0
 
     folder = library.parent.parent / "reports" / "offgrid"
     with open(folder / f"{CORNER}.csv", newline="") as handle:
         rows = list(csv.DictReader(handle))
     assert len(rows) == 48
     assert sorted({row["kind"] for row in rows}) == ["delay", "slew"]
+    assert min(int(row["edge_points"]) for row in rows) >= measure.EDGE_POINTS
     assert (folder / f"{CORNER}.png").stat().st_size > 0
 
 
@@ -580,6 +586,386 @@ def test_stop_time_between_maximum_steps(dummy_environment, tstop):
     for (slew, _), (delay, edge) in zip(HAND_POINTS, found):
         assert abs(delay) < 1e-3 * PS
         assert edge == pytest.approx(slew, rel=1e-5, abs=0)
+
+
+# ---------------------------------------------------------------------------
+# Time points across each edge
+# ---------------------------------------------------------------------------
+
+def write_raw(path: Path, time, vectors: dict) -> Path:
+    """A binary transient raw file in ngspice's layout."""
+    names = ["time", *vectors]
+    header = (f"Title: synthetic\nDate: none\nPlotname: Transient Analysis\nFlags: real\n"
+              f"No. Variables: {len(names)}\nNo. Points: {len(time)}\nVariables:\n"
+              + "".join(f"\t{k}\t{name}\t{'time' if k == 0 else 'voltage'}\n" for k, name in enumerate(names))
+              + "Binary:\n")
+    data = np.column_stack([np.asarray(time, dtype=float)] + [np.asarray(wave, dtype=float)
+                                                              for wave in vectors.values()])
+    path.write_bytes(header.encode() + data.astype("<f8").tobytes())
+    return path
+
+
+def ideal_ramps(spans: list, insides: list, rising: bool, top: float = 1.0) -> tuple:
+    """One straight output edge per copy, one after the other, with insides[k] samples between 20% and 80%.
+
+    Each edge swings to top of VDD over spans[k] / 0.6, so spans[k] lies between its slew crossings.
+    """
+    time, edges, start = [0.0], [], 1 * NS
+    for span, inside in zip(spans, insides):
+        ramp = span / 0.6
+        time += [start, *np.linspace(start + 0.2 * ramp, start + 0.8 * ramp, inside + 2)[1:-1], start + ramp]
+        edges.append((start, start + ramp))
+        start += 2 * ramp
+    time.append(start)
+    time = np.array(time)
+    waves = []
+    for first, last in edges:
+        wave = np.interp(time, [first, last], [0.0, top * VDD])
+        waves.append(wave if rising else VDD - wave)
+    return time, waves
+
+
+THRESHOLDS = {"slew_lower": {"rise": 0.2, "fall": 0.2}, "slew_upper": {"rise": 0.8, "fall": 0.8}}
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_edge_counts_of_each_copy(edge):
+    spans = [0.5 * NS, 2 * NS, 1 * NS]
+    time, waves = ideal_ramps(spans, [49, 50, 51], edge == "rise")
+    found = offgrid.edge_counts(time, waves, VDD, edge, THRESHOLDS, "run")
+    assert [inside for inside, _ in found] == [49, 50, 51]
+    assert [span for _, span in found] == pytest.approx(spans, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+def test_edge_without_its_first_crossing(edge):
+    # The second copy stops short of the 20% level, at 15% of VDD on a rise and at 50% on a fall
+    top = 0.15 if edge == "rise" else 0.5
+    time, waves = ideal_ramps([1 * NS, 1 * NS], [60, 60], edge == "rise")
+    _, partial = ideal_ramps([1 * NS, 1 * NS], [60, 60], edge == "rise", top)
+    with pytest.raises(CheckError, match="run copy 1 output: never crosses"):
+        offgrid.edge_counts(time, [waves[0], partial[1]], VDD, edge, THRESHOLDS, "run")
+
+
+def test_garbled_edge():
+    time, waves = ideal_ramps([1 * NS], [60], True)
+    waves[0][5] = math.nan
+    with pytest.raises(CheckError, match="not finite"):
+        offgrid.edge_counts(time, waves, VDD, "rise", THRESHOLDS, "run")
+    with pytest.raises(CheckError, match="shape"):
+        offgrid.edge_counts(time[:-1], [waves[0]], VDD, "rise", THRESHOLDS, "run")
+
+
+def test_slew_thresholds_come_from_the_library():
+    text = replace_once(dummy_text(), "slew_lower_threshold_pct_fall : 20;", "slew_lower_threshold_pct_fall : 10;")
+    text = replace_once(text, "slew_upper_threshold_pct_rise : 80;", "slew_upper_threshold_pct_rise : 70;")
+    assert offgrid.slew_thresholds(libparse.parse(text, LIBRARY)) == {
+        "slew_lower": {"rise": 0.2, "fall": 0.1}, "slew_upper": {"rise": 0.7, "fall": 0.8}}
+
+
+@pytest.mark.parametrize("value", ["0", "100", "-5"])
+def test_slew_threshold_outside_the_swing(value):
+    text = replace_once(dummy_text(), "slew_upper_threshold_pct_fall : 80;", f"slew_upper_threshold_pct_fall : {value};")
+    with pytest.raises(CheckError, match="slew_upper_threshold_pct_fall"):
+        offgrid.slew_thresholds(libparse.parse(text, LIBRARY))
+
+
+def test_raw_edge_counts_read_back(tmp_path):
+    time, waves = ideal_ramps([1 * NS, 0.4 * NS], [49, 50], False)
+    path = write_raw(tmp_path / "offgrid.raw", time, {"v(y_0)": waves[0], "v(y_1)": waves[1], "v(a_0)": waves[1]})
+    found = offgrid.raw_edge_counts(path, 2, "Y", VDD, "fall", THRESHOLDS, "run")
+    assert [inside for inside, _ in found] == [49, 50]
+
+
+def test_raw_file_that_is_missing(tmp_path):
+    with pytest.raises(CheckError, match="cannot read raw file"):
+        offgrid.raw_edge_counts(tmp_path / "offgrid.raw", 1, "Y", VDD, "fall", THRESHOLDS, "run")
+
+
+def test_raw_file_without_a_copy(tmp_path):
+    time, waves = ideal_ramps([1 * NS, 1 * NS], [60, 60], True)
+    path = write_raw(tmp_path / "offgrid.raw", time, {"v(y_0)": waves[0], "v(a_1)": waves[1]})
+    with pytest.raises(CheckError, match=r"no vector v\(y_1\)"):
+        offgrid.raw_edge_counts(path, 2, "Y", VDD, "rise", THRESHOLDS, "run")
+
+
+def test_raw_file_cut_short(tmp_path):
+    time, waves = ideal_ramps([1 * NS], [60], True)
+    path = write_raw(tmp_path / "offgrid.raw", time, {"v(y_0)": waves[0]})
+    path.write_bytes(path.read_bytes()[:-8])
+    with pytest.raises(CheckError, match="bytes short"):
+        offgrid.raw_edge_counts(path, 1, "Y", VDD, "rise", THRESHOLDS, "run")
+
+
+def test_raw_file_of_another_analysis(tmp_path):
+    time, waves = ideal_ramps([1 * NS], [60], True)
+    path = write_raw(tmp_path / "offgrid.raw", time, {"v(y_0)": waves[0]})
+    path.write_bytes(path.read_bytes().replace(b"\t0\ttime\ttime", b"\t0\tv-sweep\tvoltage"))
+    with pytest.raises(CheckError, match="not time"):
+        offgrid.raw_edge_counts(path, 1, "Y", VDD, "rise", THRESHOLDS, "run")
+
+
+def test_raw_file_of_two_plots(tmp_path):
+    time, waves = ideal_ramps([1 * NS], [60], True)
+    path = write_raw(tmp_path / "offgrid.raw", time, {"v(y_0)": waves[0]})
+    path.write_bytes(path.read_bytes() * 2)
+    with pytest.raises(CheckError, match="2 plots"):
+        offgrid.raw_edge_counts(path, 1, "Y", VDD, "rise", THRESHOLDS, "run")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slowest_of_unequal_runs(order):
+    entries = [(1.2 * NS, 55), (1.5 * NS, 70), (0.9 * NS, 50)][::order]
+    assert offgrid.slowest(entries) == (1.5 * NS, 70)
+
+
+def test_slowest_of_no_run():
+    with pytest.raises(CheckError, match="no run"):
+        offgrid.slowest([])
+
+
+def test_deck_writes_the_outputs(dummy_environment):
+    job = hand_job(ODD_STOPS[0])
+    lines = job.deck.splitlines()
+    [tran] = [k for k, line in enumerate(lines) if line.startswith("tran ")]
+    assert lines.index("set filetype=binary") < tran
+    assert lines[tran + 1] == "write offgrid.raw v(y_0) v(y_1) v(y_2)"
+    assert job.outputs == ["offgrid.txt", "offgrid.raw"]
+
+
+def test_deck_at_a_given_step(dummy_environment):
+    default = hand_job(ODD_STOPS[0])
+    top = libparse.parse(dummy_text(), LIBRARY)
+    rise, _ = offgrid.table_pairs(top, Path(LIBRARY))
+    ports = checks.subckt_ports(SUBCKT, checks.variant_netlist(SUBCKT))
+    job = offgrid.direct_job(SETTING, top, rise, {}, "fall", HAND_POINTS[:1], ports, ODD_STOPS[0], 1.5 * PS)
+    step, stop, measured = deck_times(job.deck)
+    assert step == pytest.approx(1.5 * PS, rel=1e-6, abs=0) and job.tag["tmax"] == 1.5 * PS
+    assert step < deck_times(default.deck)[0]
+    assert stop == pytest.approx(ODD_STOPS[0] + checks.RUN_PAST_STEPS * step, rel=1e-6, abs=0)
+    assert measured == [ODD_STOPS[0]]
+    assert job.tag["points"] == HAND_POINTS[:1]
+
+
+@pytest.mark.parametrize("step", [0.0, -1 * PS, math.nan, math.inf])
+def test_deck_at_a_step_that_is_no_time(dummy_environment, step):
+    top = libparse.parse(dummy_text(), LIBRARY)
+    rise, _ = offgrid.table_pairs(top, Path(LIBRARY))
+    ports = checks.subckt_ports(SUBCKT, checks.variant_netlist(SUBCKT))
+    with pytest.raises(CheckError, match="maximum step"):
+        offgrid.direct_job(SETTING, top, rise, {}, "fall", HAND_POINTS[:1], ports, ODD_STOPS[0], step)
+
+
+class FakeSpice:
+    """Stands in for ngspice.run_all with ideal edges, sampled as the test asks.
+
+    Each copy's transition between its slew crossings is its input transition.
+    A run reports its maximum step as the delay of every copy and adds it to the transition, so a
+    value shows which run it came from.
+    """
+
+    def __init__(self, folder: Path, inside, settled=lambda job: True, vectors=True, raw_file=True):
+        self.folder, self.inside, self.settled = folder, inside, settled
+        self.vectors, self.raw_file = vectors, raw_file
+        self.calls = []
+
+    def __call__(self, jobs, workers, label="ngspice", use_cache=True):
+        self.calls.append((label, list(jobs)))
+        results = []
+        for n, job in enumerate(jobs):
+            folder = self.folder / f"call{len(self.calls)}-job{n}"
+            folder.mkdir(parents=True)
+            files = {name: folder / name for name in job.outputs}
+            self.write(job, files)
+            results.append(ngspice.Result(job, folder, files, 0.0, False))
+        return results
+
+    def write(self, job: ngspice.Job, files: dict) -> None:
+        points, rail, step = job.tag["points"], job.tag["rail"], job.tag["tmax"]
+        spans = [slew for slew, _ in points]
+        final = rail if self.settled(job) else 0.5 * VDD
+        files["offgrid.txt"].write_text("".join(f"final{k} = {final:.12e}\ndelay{k} = {step:.12e}\n"
+                                                f"edge{k} = {span + step:.12e}\n" for k, span in enumerate(spans)))
+        if self.raw_file:
+            time, waves = ideal_ramps(spans, [self.inside(job, k) for k in range(len(points))], rail > 0)
+            vectors = {f"v(y_{k})": wave for k, wave in enumerate(waves) if self.vectors or k}
+            write_raw(files["offgrid.raw"], time, vectors)
+
+
+def is_rerun(job: ngspice.Job) -> bool:
+    return len(job.tag["points"]) == 1
+
+
+def rise_copy(job: ngspice.Job, k: int, rise_points: list) -> int | None:
+    """Index of the copy among the rise plan's points, or None for the fall plan."""
+    if job.tag["rail"] == 0:
+        return None
+    return rise_points.index(job.tag["points"][k])
+
+
+def short_first_copy(rerun_inside):
+    """49 points on the rise plan's first copy, 50 on its second and 60 elsewhere, then rerun_inside(job)."""
+    rise_points = offgrid.draw_points(RISE_SLEWS, RISE_LOADS, RISE_STREAM)
+
+    def inside(job, k):
+        if is_rerun(job):
+            return rerun_inside(job)
+        return {0: 49, 1: 50}.get(rise_copy(job, k, rise_points), 60)
+    return inside
+
+
+@pytest.fixture
+def plans(library):
+    return offgrid.library_plans(SETTING, library)
+
+
+def run_fake(monkeypatch, tmp_path, plans, inside, **options) -> tuple:
+    fake = FakeSpice(tmp_path / "runs", inside, **options)
+    monkeypatch.setattr(ngspice, "run_all", fake)
+    return fake, offgrid.compare(SETTING, plans, 2)
+
+
+def test_copy_under_the_edge_points_is_run_again(monkeypatch, tmp_path, plans):
+    fake, (points, reruns) = run_fake(monkeypatch, tmp_path, plans, short_first_copy(lambda job: 50))
+    rise = plans[0]
+    first, second = rise.points[:2]
+
+    # One batch of first runs, then one of re-runs holding the short copy alone
+    assert [label for label, _ in fake.calls] == ["off-grid check", "off-grid re-run"]
+    [job] = fake.calls[1][1]
+    assert job.tag["points"] == [first]
+    assert job.tag["tmax"] == pytest.approx(first[0] / measure.EDGE_POINTS, rel=1e-9, abs=0)
+    assert job.tag["tstop"] == pytest.approx(offgrid.stop_time(rise.top, rise.pair, [first]), rel=1e-12, abs=0)
+
+    [rerun] = reruns
+    assert (rerun.run.plan, rerun.index, rerun.before, rerun.after) == (rise, 0, 49, 50)
+    assert rerun.step == job.tag["tmax"]
+
+    # The re-run's values stand for the short copy and the copy at 50 keeps its own
+    first_step = fake.calls[0][1][0].tag["tmax"]
+    assert [points[0].direct, points[1].direct] == pytest.approx([job.tag["tmax"], first[0] + job.tag["tmax"]],
+                                                                 rel=1e-9, abs=0)
+    assert (points[0].edge_points, points[1].edge_points) == (50, 50)
+    assert [points[2].direct, points[3].direct] == pytest.approx([first_step, second[0] + first_step],
+                                                                 rel=1e-9, abs=0)
+    assert (points[2].edge_points, points[3].edge_points) == (50, 50)
+    assert {item.edge_points for item in points[4:]} == {60}
+
+
+def test_short_copies_of_one_round_share_a_batch(monkeypatch, tmp_path, plans):
+    rise_points = plans[0].points
+
+    def inside(job, k):
+        if is_rerun(job):
+            return 50
+        return 30 if rise_copy(job, k, rise_points) in (3, 7) or (job.tag["rail"] == 0 and k == 5) else 60
+    fake, (_, reruns) = run_fake(monkeypatch, tmp_path, plans, inside)
+    assert [label for label, _ in fake.calls] == ["off-grid check", "off-grid re-run"]
+    assert sorted(job.tag["points"][0] for job in fake.calls[1][1]) == sorted(
+        [rise_points[3], rise_points[7], plans[1].points[5]])
+    assert [(rerun.run.plan.pair.edge, rerun.index, rerun.before) for rerun in reruns] == [
+        ("rise", 3, 30), ("rise", 7, 30), ("fall", 5, 30)]
+
+
+def test_rerun_halves_its_step_until_it_has_the_points(monkeypatch, tmp_path, plans):
+    rise = plans[0]
+    span = rise.points[0][0]
+
+    def rerun_inside(job):
+        return 99 if job.tag["tmax"] < 0.75 * span / measure.EDGE_POINTS else 49
+    fake, (points, [rerun]) = run_fake(monkeypatch, tmp_path, plans, short_first_copy(rerun_inside))
+    steps = [job.tag["tmax"] for _, jobs in fake.calls[1:] for job in jobs]
+    assert steps == pytest.approx([span / 50, span / 100], rel=1e-9, abs=0)
+    assert (rerun.before, rerun.after, rerun.step) == (49, 99, steps[1])
+    assert points[0].direct == pytest.approx(steps[1], rel=1e-9, abs=0)
+    assert points[0].edge_points == 99
+
+
+def test_rerun_still_short_after_its_tries(monkeypatch, tmp_path, plans):
+    fake = FakeSpice(tmp_path / "runs", short_first_copy(lambda job: 49))
+    monkeypatch.setattr(ngspice, "run_all", fake)
+    slew, load = plans[0].points[0]
+    where = f"{LIBRARY} {SUBCKT} A-Y/rise input fall side none at {slew:.4g} s, {load:.4g} F: 49 edge points"
+    with pytest.raises(CheckError, match=re.escape(where)):
+        offgrid.compare(SETTING, plans, 2)
+    steps = [job.tag["tmax"] for _, jobs in fake.calls[1:] for job in jobs]
+    assert steps == pytest.approx([slew / 50 / 2 ** k for k in range(offgrid.EDGE_TRIES)], rel=1e-9, abs=0)
+
+
+def test_rerun_that_has_not_settled_doubles_its_stop_time(monkeypatch, tmp_path, plans):
+    def settled(job):
+        return not is_rerun(job) or job.tag["tstop"] > 3 * offgrid.stop_time(plans[0].top, plans[0].pair,
+                                                                             job.tag["points"])
+    fake, (points, [rerun]) = run_fake(monkeypatch, tmp_path, plans, short_first_copy(lambda job: 50),
+                                       settled=settled)
+    stops = [job.tag["tstop"] for _, jobs in fake.calls[1:] for job in jobs]
+    planned = offgrid.stop_time(plans[0].top, plans[0].pair, plans[0].points[:1])
+    assert stops == pytest.approx([planned, 2 * planned, 4 * planned], rel=1e-12, abs=0)
+    assert len({job.tag["tmax"] for _, jobs in fake.calls[1:] for job in jobs}) == 1
+    assert rerun.after == 50 and points[0].edge_points == 50
+
+
+def test_rerun_that_never_settles(monkeypatch, tmp_path, plans):
+    fake = FakeSpice(tmp_path / "runs", short_first_copy(lambda job: 50), settled=lambda job: not is_rerun(job))
+    monkeypatch.setattr(ngspice, "run_all", fake)
+    with pytest.raises(CheckError, match=f"did not settle within {offgrid.STOP_TRIES} doublings.*A-Y/rise"):
+        offgrid.compare(SETTING, plans, 2)
+    assert len(fake.calls) == 2 + offgrid.STOP_TRIES
+
+
+@pytest.mark.parametrize("options, message", [
+    ({"raw_file": False}, "cannot read raw file"),
+    ({"vectors": False}, r"no vector v\(y_0\)"),
+])
+def test_run_without_its_waveforms_fails(monkeypatch, tmp_path, plans, options, message):
+    with pytest.raises(CheckError, match=message):
+        run_fake(monkeypatch, tmp_path, plans, lambda job, k: 60, **options)
+
+
+def test_rerun_report(library, monkeypatch, tmp_path, capsys):
+    fake = FakeSpice(tmp_path / "runs", short_first_copy(lambda job: 50))
+    monkeypatch.setattr(ngspice, "run_all", fake)
+    assert offgrid.main(Arguments()) == 0
+    output = capsys.readouterr().out
+    assert figures(output)["rerun_copies"] == 1
+    slew, load = offgrid.draw_points(RISE_SLEWS, RISE_LOADS, RISE_STREAM)[0]
+    lines = output.splitlines()
+    assert "* re-run for too few edge points: 1 copies" in lines
+    assert (f"* re-run {LIBRARY} {SUBCKT} A-Y/rise input fall side none at {slew:.4g} s, {load:.4g} F: "
+            f"49 edge points, then 50 at a step of {slew / 50:.4g} s") in lines
+
+    with open(library.parent.parent / "reports" / "offgrid" / f"{CORNER}.csv", newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    assert [row["edge_points"] for row in rows[:4]] == ["50", "50", "50", "50"]
+    assert {row["edge_points"] for row in rows[4:]} == {"60"}
+
+
+def test_short_raw_stops_the_check(library, monkeypatch, tmp_path, capsys):
+    monkeypatch.setattr(ngspice, "run_all", FakeSpice(tmp_path / "runs", lambda job, k: 60, raw_file=False))
+    assert offgrid.main(Arguments()) == 1
+    captured = capsys.readouterr()
+    assert "cannot read raw file" in captured.err.splitlines()[-1]
+    assert "worst_pct" not in captured.out and "rerun_copies" not in captured.out
+
+
+def test_coarse_step_is_run_again(library, capsys):
+    # A rise transition table ten times too slow gives the first run a step set by the ramps alone,
+    # about 30 points across the fastest edge, so ngspice itself must run those copies again.
+    library.write_text(replace_once(library.read_text(), '"0.2, 0.2, 0.2, 0.2", "0.5, 0.5, 0.5, 0.5"',
+                                    '"2, 2, 2, 2", "5, 5, 5, 5"'))
+    assert offgrid.main(Arguments()) == 0
+    output = capsys.readouterr().out
+    found = figures(output)
+    assert found["rerun_copies"] > 0
+    assert f"* re-run for too few edge points: {found['rerun_copies']:.0f} copies" in output.splitlines()
+    with open(library.parent.parent / "reports" / "offgrid" / f"{CORNER}.csv", newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    assert min(int(row["edge_points"]) for row in rows) >= measure.EDGE_POINTS
+    for row in rows:
+        if row["kind"] == "slew":
+            assert float(row["direct_s"]) == pytest.approx(float(row["slew_s"]), rel=1e-5, abs=0)
+        else:
+            assert abs(float(row["direct_s"])) < 1e-3 * PS
 
 
 # ---------------------------------------------------------------------------

@@ -25,7 +25,11 @@ class LibertyError(Exception):
 
 TABLE_SIZE = 7
 LOAD_INDEX_F = tuple(0.5e-15 * (160 / 0.5) ** (k / 6) for k in range(TABLE_SIZE))
-SLEW_SPAN = (0.25, 40.0)             # transition index, in inv_1-on-inv_1 slews
+SLEW_LOW = 0.25                      # transition index bottom, in inv_1-on-inv_1 slews
+TOP_GUESS = 40.0                     # first input transition of the drive run, in the same slews
+TOP_MARGIN = 1.10                    # index top over the largest output transition at the load top
+TOP_TOLERANCE = 0.01                 # drive runs end when the top moves by less than this share
+TOP_TRIES = 6
 CAP_POINT = (2, 2)                   # table point whose input charge gives pin capacitance
 CALIBRATION_STAGES = 5
 CALIBRATION_TSTOP = 1e-9             # first try; grows by CALIBRATION_GROWTH
@@ -34,6 +38,8 @@ CALIBRATION_TRIES = 8
 STEPS_PER_DELAY = 50                 # maximum step is a fiftieth of the stage delay
 STOP_TRIES = 4                       # a table run may double its stop time this often
 MAX_COPIES = 85                      # copies in one table transient: the base grid and its centres
+SESSION_STEPS = 150_000              # copy-steps worth one session's model load, about 3.5 s
+RERUN_TRIES = 6                      # a lone re-run may halve its step or double its stop this often
 FO1_LOAD_F = 4e-15                   # rough inv_1 fan-out-of-one node, for the first stop time
 
 
@@ -202,9 +208,12 @@ def calibrate(corner: Corner, lnmos: float, limits: dict) -> Calibration:
                        f"{CALIBRATION_TRIES} runs up to {CALIBRATION_TSTOP * CALIBRATION_GROWTH ** (CALIBRATION_TRIES - 1):.3g} s")
 
 
-def transition_index(calibration: Calibration) -> list:
-    low, high = SLEW_SPAN
-    return [calibration.slew * low * (high / low) ** (k / (TABLE_SIZE - 1)) for k in range(TABLE_SIZE)]
+def transition_index(calibration: Calibration, top: float) -> list:
+    """Geometric index from SLEW_LOW inv_1 slews up to top."""
+    low = calibration.slew * SLEW_LOW
+    if not (math.isfinite(top) and top > low):
+        raise LibertyError(f"transition index top {top:.6g} s is not above its bottom {low:.6g} s")
+    return [low * (top / low) ** (k / (TABLE_SIZE - 1)) for k in range(TABLE_SIZE)]
 
 
 # ---------------------------------------------------------------------------
@@ -294,35 +303,55 @@ class Measured:
     delay: list
     transition: list
     pin_charge: float | None
+    edge_points: list = field(default_factory=list)     # time points between the slew crossings
+    settled_at: list = field(default_factory=list)      # s, output within 1% of its rail from here
+
+
+def measure_copy(time, v_out, spec: LibrarySpec, arc: Arc, slew: float, limits: dict, start: float, name: str):
+    """(delay, transition, edge points, settling time) of one copy, or None when its output has not settled."""
+    vdd = spec.corner.vdd
+    rail = vdd if arc.out_direction == RISE else 0.0
+    if not measure.settled(v_out, rail, vdd):
+        return None
+    edge_name = "rise" if arc.in_direction == RISE else "fall"
+    v_from, v_to = (0.0, vdd) if arc.in_direction == RISE else (vdd, 0.0)
+    ramp = measure.ramp_duration(slew, vdd, limits, edge_name)
+    v_in = np.interp(time, [0.0, start, start + ramp], [v_from, v_from, v_to])
+    delay, transition = measure.edge(time, v_in, v_out, vdd, arc.in_direction, arc.out_direction, limits, name=name)
+    points = measure.edge_points(time, v_out, vdd, arc.out_direction, limits, name=name)
+    return delay, transition, points, measure.settle_time(time, v_out, rail, vdd, name=name)
 
 
 def measure_points(path: Path, spec: LibrarySpec, arc: Arc, points: list, limits: dict, start: float, name: str,
                    charge_point: int | None = None):
-    """Delay and transition of every copy, and one copy's input charge; None when unsettled."""
+    """Delay, transition and edge points of every copy, and one copy's input charge; None when unsettled."""
     plot = raw.read(path)[0]
     time = plot.scale
+    measured = Measured([], [], None)
+    for k, (slew, load) in enumerate(points):
+        found = measure_copy(time, plot[f"v(out{k})"], spec, arc, slew, limits, start,
+                             f"{name} point {slew:.4g} s, {load:.4g} F")
+        if found is None:
+            return None
+        for values, value in zip((measured.delay, measured.transition, measured.edge_points, measured.settled_at),
+                                 found):
+            values.append(value)
+    if charge_point is not None:
+        k = charge_point
+        measured.pin_charge = pin_charge(time, plot[f"i(vin{k})"], plot[f"v(out{k})"], spec, arc, points[k][0],
+                                         limits, start, name)
+    return measured
+
+
+def pin_charge(time, current, v_out, spec: LibrarySpec, arc: Arc, slew: float, limits: dict, start: float,
+               name: str) -> float:
+    """Charge into the input over its edge, positive for either input edge."""
     vdd = spec.corner.vdd
     rail = vdd if arc.out_direction == RISE else 0.0
     edge_name = "rise" if arc.in_direction == RISE else "fall"
-    v_from, v_to = (0.0, vdd) if arc.in_direction == RISE else (vdd, 0.0)
-    delays, transitions = [], []
-    for k, (slew, load) in enumerate(points):
-        v_out = plot[f"v(out{k})"]
-        if not measure.settled(v_out, rail, vdd):
-            return None
-        ramp = measure.ramp_duration(slew, vdd, limits, edge_name)
-        v_in = np.interp(time, [0.0, start, start + ramp], [v_from, v_from, v_to])
-        delay, transition = measure.edge(time, v_in, v_out, vdd, arc.in_direction, arc.out_direction,
-                                         limits, name=f"{name} point {slew:.4g} s, {load:.4g} F")
-        delays.append(delay)
-        transitions.append(transition)
-    pin_charge = None
-    if charge_point is not None:
-        k = charge_point
-        ramp_end = start + measure.ramp_duration(points[k][0], vdd, limits, edge_name)
-        pin_charge = charge_over_edge(time, plot[f"i(vin{k})"], plot[f"v(out{k})"], rail, vdd, start, ramp_end, name)
-        pin_charge = pin_charge * arc.in_direction
-    return Measured(delays, transitions, pin_charge)
+    ramp_end = start + measure.ramp_duration(slew, vdd, limits, edge_name)
+    charge = charge_over_edge(time, current, v_out, rail, vdd, start, ramp_end, name)
+    return charge * arc.in_direction
 
 
 def charge_over_edge(time, current, v_out, rail, vdd, start, ramp_end, name):
@@ -397,8 +426,8 @@ class TableGroup:
     loads: list
     values: dict = field(default_factory=dict)        # arc -> {(slew, load): (delay, transition)}
     pin_charge: dict = field(default_factory=dict)    # arc -> charge at CAP_POINT
-    tstop: dict = field(default_factory=dict)         # arc -> stop time that settled
     rounds: list = field(default_factory=list)
+    reruns: list = field(default_factory=list)        # copies run again alone for too few edge points
     missed: refine.Miss | None = None
     done: bool = False
 
@@ -451,15 +480,27 @@ class LibraryData:
     slews: list
     loads: list
     cells: list
+    drive: list = field(default_factory=list)          # DriveRun of each step to the index top
+    drive_groups: list = field(default_factory=list)
 
     def misses(self) -> list:
         return [group for cell_data in self.cells for group in cell_data.groups if group.missed]
 
+    def reruns(self) -> list:
+        groups = [group for cell_data in self.cells for group in cell_data.groups] + self.drive_groups
+        return [item for group in groups for item in group.reruns]
 
-def _first_stop(calibration: Calibration, slews: list, limits: dict, vdd: float, start: float) -> float:
-    ramp = max(measure.ramp_duration(slew, vdd, limits, edge) for slew in slews for edge in ("rise", "fall"))
-    per_load = (max(calibration.delays.values()) + 2 * max(calibration.slews.values())) / FO1_LOAD_F
-    return start + ramp + per_load * (max(LOAD_INDEX_F) + FO1_LOAD_F) * 2
+
+def stop_per_load(calibration: Calibration) -> float:
+    """Stop time per farad of load (s/F), from the slowest inv_1 fan-out-of-one stage."""
+    return (max(calibration.delays.values()) + 2 * max(calibration.slews.values())) / FO1_LOAD_F
+
+
+def stop_estimate(point: tuple, arc: Arc, settings: dict, vdd: float) -> float:
+    """First stop time of a copy: its ramp, then twice the load's share of a stage delay and slew."""
+    edge_name = "rise" if arc.in_direction == RISE else "fall"
+    ramp = measure.ramp_duration(point[0], vdd, settings["limits"], edge_name)
+    return settings["start"] + ramp + settings["per_load"] * (point[1] + FO1_LOAD_F) * 2
 
 
 def table_groups(spec: LibrarySpec, slews: list) -> list:
@@ -473,49 +514,230 @@ def table_groups(spec: LibrarySpec, slews: list) -> list:
     return groups
 
 
-def _pieces(requests: list) -> list:
-    """Requests cut to at most MAX_COPIES points, so no transient outgrows its memory."""
+@dataclass
+class Piece:
+    """Points of one arc that share a transient, and its stop time."""
+    group: "TableGroup"
+    arc: Arc
+    points: list
+    charge_point: int | None
+    tstop: float
+
+
+def partition(stops: list, tmax: float) -> list:
+    """(first, end) runs of ascending stop times that cost the fewest copy-steps, session loads included.
+
+    A copy costs a time step for every maximum step of its transient's stop
+    time, whether it has settled or not, so copies are grouped with others of
+    like stop time, while every transient also pays SESSION_STEPS for loading
+    the models.
+    """
+    if any(later < earlier for earlier, later in zip(stops, stops[1:])):
+        raise LibertyError("stop times must be given in ascending order")
+    best = [0.0] + [math.inf] * len(stops)
+    start_of = [0] * (len(stops) + 1)
+    for end in range(1, len(stops) + 1):
+        for first in range(max(0, end - MAX_COPIES), end):
+            cost = best[first] + SESSION_STEPS + (end - first) * stops[end - 1] / tmax
+            if cost < best[end]:
+                best[end], start_of[end] = cost, first
+    runs, end = [], len(stops)
+    while end:
+        runs.append((start_of[end], end))
+        end = start_of[end]
+    return runs[::-1]
+
+
+def _pieces(requests: list, settings: dict, vdd: float) -> list:
+    """Requests sorted by stop time and cut into transients of at most MAX_COPIES points."""
     pieces = []
     for group, arc, points, charge_point in requests:
-        for first in range(0, len(points), MAX_COPIES):
-            chunk = points[first:first + MAX_COPIES]
-            inside = charge_point is not None and first <= charge_point < first + len(chunk)
-            pieces.append((group, arc, chunk, charge_point - first if inside else None))
+        charge = points[charge_point] if charge_point is not None else None
+        ordered = sorted(points, key=lambda point: (stop_estimate(point, arc, settings, vdd), point))
+        stops = [stop_estimate(point, arc, settings, vdd) for point in ordered]
+        for first, end in partition(stops, settings["tmax"]):
+            chunk = ordered[first:end]
+            pieces.append(Piece(group, arc, chunk, chunk.index(charge) if charge in chunk else None, stops[end - 1]))
     return pieces
 
 
 def _simulate(spec: LibrarySpec, requests: list, settings: dict, workers: int, label: str) -> None:
-    """Run (group, arc, points, charge point) requests, doubling the stop time of any that do not settle."""
-    pending = _pieces([request for request in requests if request[2]])
+    """Run (group, arc, points, charge point) requests, doubling the stop time of any piece that does not settle."""
+    pending = _pieces([request for request in requests if request[2]], settings, spec.corner.vdd)
+    short = []
     for attempt in range(STOP_TRIES + 1):
-        jobs = [points_job(spec, group.variant, arc, points, group.tstop[arc], settings["tmax"], settings["start"],
-                           settings["limits"], f"{label}-{len(group.rounds)}-{number}", charge_point)
-                for number, (group, arc, points, charge_point) in enumerate(pending)]
+        jobs = [points_job(spec, piece.group.variant, piece.arc, piece.points, piece.tstop, settings["tmax"],
+                           settings["start"], settings["limits"], f"{label}-{len(piece.group.rounds)}-{number}",
+                           piece.charge_point)
+                for number, piece in enumerate(pending)]
         done = ngspice.run_all(jobs, workers, label=f"{spec.name} {label}")
         unsettled = []
-        for request, result in zip(pending, done):
-            group, arc, points, charge_point = request
+        for piece, result in zip(pending, done):
+            group, arc, points, charge_point = piece.group, piece.arc, piece.points, piece.charge_point
             measured = measure_points(result.files["table.raw"], spec, arc, points, settings["limits"],
                                       settings["start"], result.job.name, charge_point)
             if measured is None:
-                unsettled.append(request)
+                unsettled.append(piece)
                 continue
             for point, delay, transition in zip(points, measured.delay, measured.transition):
-                group.values[arc][point] = (delay, transition)
+                group.values.setdefault(arc, {})[point] = (delay, transition)
             if charge_point is not None:
                 group.pin_charge[arc] = measured.pin_charge
+            short += short_copies(spec, group, arc, points, measured, charge_point, settings)
         if not unsettled:
+            rerun(spec, short, settings, workers, label)
             return
         if attempt == STOP_TRIES:
-            names = ", ".join(f"{group.label} {arc.label}" for group, arc, _, _ in unsettled)
+            names = ", ".join(f"{piece.group.label} {piece.arc.label} ({len(piece.points)} points to "
+                              f"{piece.tstop:.4g} s)" for piece in unsettled)
             raise LibertyError(f"{spec.name}: outputs did not settle within {STOP_TRIES} doublings of the stop time: "
                                f"{names}")
-        doubled = set()
-        for group, arc, _, _ in unsettled:
-            if (id(group), arc) not in doubled:
-                doubled.add((id(group), arc))
-                group.tstop[arc] *= 2
+        for piece in unsettled:
+            piece.tstop *= 2
         pending = unsettled
+
+
+# ---------------------------------------------------------------------------
+# Lone re-runs of copies with too few edge points
+# ---------------------------------------------------------------------------
+
+RERUN_SESSION = 80                   # lone transients in one ngspice session
+
+
+@dataclass
+class ShortCopy:
+    group: TableGroup
+    arc: Arc
+    point: tuple                     # (transition, load)
+    charge: bool                     # the copy whose input charge gives pin capacitance
+    first_points: int
+    tmax: float
+    tstop: float
+    points: int | None = None
+    tries: int = 0
+
+
+def short_copies(spec: LibrarySpec, group: TableGroup, arc: Arc, points: list, measured: Measured,
+                 charge_point: int | None, settings: dict) -> list:
+    """Copies whose output edge holds fewer than EDGE_POINTS time points, with the step and stop of a lone run.
+
+    The lone run steps at most a fiftieth of the measured edge, and runs as long
+    again past the copy's settling time as that took from the input edge.
+    """
+    start = settings["start"]
+    found = []
+    for k, point in enumerate(points):
+        if measured.edge_points[k] >= measure.EDGE_POINTS:
+            continue
+        span = measured.transition[k] * settings["limits"]["derate"]
+        edge_name = "rise" if arc.in_direction == RISE else "fall"
+        ramp_end = start + measure.ramp_duration(point[0], spec.corner.vdd, settings["limits"], edge_name)
+        settled = measured.settled_at[k]
+        found.append(ShortCopy(group, arc, point, k == charge_point, measured.edge_points[k],
+                               span / measure.EDGE_POINTS, max(ramp_end, settled) + (settled - start)))
+    return found
+
+
+def rerun_job(spec: LibrarySpec, variant: Variant, items: list, settings: dict, tag: str) -> ngspice.Job:
+    """One session of lone transients, one copy per arc in the circuit and only one switching at a time."""
+    cell = netlists.cell(variant.cell)
+    order = netlists.ports(variant.cell)
+    vdd = spec.corner.vdd
+    limits, start = settings["limits"], settings["start"]
+    members = list(dict.fromkeys(item.arc for item in items))
+    levels = [(0.0, vdd) if arc.in_direction == RISE else (vdd, 0.0) for arc in members]
+
+    def pwl(j: int, ramp: float | None) -> str:
+        v_from, v_to = levels[j]
+        end = start + (ramp if ramp is not None else start)
+        return (f"0 {_number(v_from)} {_number(start)} {_number(v_from)} {_number(end)} "
+                f"{_number(v_to if ramp is not None else v_from)}")
+
+    lines, saves = [], []
+    for j, arc in enumerate(members):
+        supply = f"vpwr{j}"
+        nodes = {**_supply_nodes(cell, supply), arc.pin: f"in{j}", cell.output: f"out{j}"}
+        for pin, value in arc.side:
+            nodes[pin] = supply if value else "0"
+        lines += [f"v{supply} {supply} 0 {_number(vdd)}", f"vin{j} in{j} 0 pwl({pwl(j, None)})",
+                  _instance(str(j), variant.subckt, nodes, order), f"cl{j} out{j} 0 {_number(LOAD_INDEX_F[0])}"]
+        saves += [f"v(out{j})", f"i(vin{j})"]
+
+    runs, outputs = [], []
+    for n, item in enumerate(items):
+        target = members.index(item.arc)
+        edge_name = "rise" if item.arc.in_direction == RISE else "fall"
+        ramp = measure.ramp_duration(item.point[0], vdd, limits, edge_name)
+        for j in range(len(members)):
+            runs.append(f"alter @vin{j}[pwl] = [ {pwl(j, ramp if j == target else None)} ]")
+        runs += [f"alter cl{target} = {_number(item.point[1])}",
+                 f"tran {_number(item.tmax)} {_number(item.tstop)} 0 {_number(item.tmax)}",
+                 f"write rerun{n}.raw v(out{target}) i(vin{target})",
+                 "destroy all"]
+        outputs.append(f"rerun{n}.raw")
+    values = _deck_values(spec.corner, netlists.netlist(variant.cell, variant.lnmos, variant.subckt),
+                          f"{variant.subckt} lone re-runs at {spec.corner.name}, {len(items)} copies")
+    values.update(copies="\n".join(lines), saves=" ".join(saves), runs="\n".join(runs))
+    deck = ngspice.render_deck("liberty_rerun.sp", values)
+    return ngspice.Job(f"rerun-{variant.subckt}-{spec.corner.name}-{tag}", deck, outputs)
+
+
+def _sessions(items: list) -> list:
+    by_variant = {}
+    for item in items:
+        by_variant.setdefault(item.group.variant, []).append(item)
+    return [(variant, members[first:first + RERUN_SESSION]) for variant, members in by_variant.items()
+            for first in range(0, len(members), RERUN_SESSION)]
+
+
+def rerun(spec: LibrarySpec, items: list, settings: dict, workers: int, label: str) -> None:
+    """Run every short copy alone until its edge holds EDGE_POINTS time points, and keep only that value.
+
+    A lone run that has not settled doubles its stop time, and one whose edge is
+    still short halves its step, RERUN_TRIES times in all.
+    """
+    pending = list(items)
+    for attempt in range(RERUN_TRIES + 1):
+        if not pending:
+            return
+        if attempt == RERUN_TRIES:
+            names = "; ".join(f"{item.group.label} {item.arc.label} at {item.point[0]:.4g} s, {item.point[1]:.4g} F "
+                              f"({item.points if item.points is not None else 'unsettled'} points)"
+                              for item in pending)
+            raise LibertyError(f"{spec.name}: lone re-runs still short of {measure.EDGE_POINTS} edge points or "
+                               f"unsettled after {RERUN_TRIES} tries: {names}")
+        sessions = _sessions(pending)
+        jobs = [rerun_job(spec, variant, members, settings, f"{label}-{attempt}-{number}")
+                for number, (variant, members) in enumerate(sessions)]
+        done = ngspice.run_all(jobs, workers, label=f"{spec.name} {label} lone re-runs")
+        pending = []
+        for (variant, members), result in zip(sessions, done):
+            for n, item in enumerate(members):
+                item.tries += 1
+                plot = raw.read(result.files[f"rerun{n}.raw"])[0]
+                target = list(dict.fromkeys(member.arc for member in members)).index(item.arc)
+                name = f"{result.job.name} {item.arc.label} point {item.point[0]:.4g} s, {item.point[1]:.4g} F"
+                found = measure_copy(plot.scale, plot[f"v(out{target})"], spec, item.arc, item.point[0],
+                                     settings["limits"], settings["start"], name)
+                if found is None:
+                    item.tstop *= 2
+                    pending.append(item)
+                    continue
+                delay, transition, points, _ = found
+                item.points = points
+                if points < measure.EDGE_POINTS:
+                    item.tmax /= 2
+                    pending.append(item)
+                    continue
+                item.group.values[item.arc][item.point] = (delay, transition)
+                if item.charge:
+                    item.group.pin_charge[item.arc] = pin_charge(plot.scale, plot[f"i(vin{target})"],
+                                                                 plot[f"v(out{target})"], spec, item.arc,
+                                                                 item.point[0], settings["limits"],
+                                                                 settings["start"], name)
+                item.group.reruns.append({"arc": item.arc.label, "slew_s": item.point[0], "load_f": item.point[1],
+                                          "points_before": item.first_points, "points_after": points,
+                                          "tmax_s": item.tmax, "tries": item.tries})
 
 
 def _judge(group: TableGroup) -> None:
@@ -550,19 +772,58 @@ def refine_groups(spec: LibrarySpec, groups: list, settings: dict, workers: int)
     raise LibertyError(f"{spec.name}: index refinement did not end within its round count")
 
 
+@dataclass
+class DriveRun:
+    input: float                     # s, input transition of every copy
+    output: float                    # s, largest output transition at the load index top
+    where: str                       # table group and arc that drove it
+
+
+def drive_groups(spec: LibrarySpec, slew: float) -> list:
+    """One table group per variant, pin and output edge, holding one point at the load index top."""
+    return [TableGroup(group.variant, group.pin, group.out_direction, group.arcs, [slew], [LOAD_INDEX_F[-1]])
+            for group in table_groups(spec, [slew])]
+
+
+def index_top(spec: LibrarySpec, calibration: Calibration, settings: dict, workers: int) -> tuple:
+    """Transition index top: TOP_MARGIN over the largest output transition at the load top, with the input there.
+
+    The output transition grows with the input transition, so the input starts
+    at TOP_GUESS inv_1 slews and moves to each new top until the top moves by
+    less than TOP_TOLERANCE.
+    """
+    slew = calibration.slew * TOP_GUESS
+    runs, used = [], []
+    for attempt in range(TOP_TRIES):
+        groups = drive_groups(spec, slew)
+        point = (slew, LOAD_INDEX_F[-1])
+        _simulate(spec, [(group, arc, [point], None) for group in groups for arc in group.arcs], settings, workers,
+                  f"drive-{attempt}")
+        used += groups
+        output, where = max((group.values[arc][point][1], f"{group.label} {arc.label}")
+                            for group in groups for arc in group.arcs)
+        runs.append(DriveRun(slew, output, where))
+        top = TOP_MARGIN * output
+        if abs(top - slew) <= TOP_TOLERANCE * slew:
+            return top, runs, used
+        slew = top
+    steps = ", ".join(f"{run.input:.4g} s in, {run.output:.4g} s out" for run in runs)
+    raise LibertyError(f"{spec.name}: the transition index top did not settle within {TOP_TRIES} drive runs ({steps})")
+
+
 def characterise(spec: LibrarySpec, header: kit.LibertyHeader, workers: int) -> LibraryData:
     limits = thresholds(header)
     calibration = calibrate(spec.corner, spec.reference_lnmos, limits)
-    slews = transition_index(calibration)
-    settings = {"limits": limits, "tmax": calibration.delay / STEPS_PER_DELAY, "start": calibration.delay}
-    first_stop = _first_stop(calibration, slews, limits, spec.corner.vdd, settings["start"])
+    settings = {"limits": limits, "tmax": calibration.delay / STEPS_PER_DELAY, "start": calibration.delay,
+                "per_load": stop_per_load(calibration)}
+    top, drive, drive_used = index_top(spec, calibration, settings, workers)
+    slews = transition_index(calibration, top)
 
     # Base grid and its centres, then index points where a centre misses
     groups = table_groups(spec, slews)
     requests = []
     for group in groups:
         for arc in group.arcs:
-            group.tstop[arc] = first_stop
             points = group.missing(arc)
             requests.append((group, arc, points, points.index((slews[CAP_POINT[0]], LOAD_INDEX_F[CAP_POINT[1]]))))
     _simulate(spec, requests, settings, workers, "tables")
@@ -576,7 +837,7 @@ def characterise(spec: LibrarySpec, header: kit.LibertyHeader, workers: int) -> 
         results = [result for group in own for result in group.results()]
         leakage = measure_leakage(leakage_run.files["leakage.raw"], spec.corner, variant)
         data.append(CellData(variant, results, leakage, own))
-    return LibraryData(spec, calibration, slews, list(LOAD_INDEX_F), data)
+    return LibraryData(spec, calibration, slews, list(LOAD_INDEX_F), data, drive, drive_used)
 
 
 # ---------------------------------------------------------------------------
@@ -769,6 +1030,8 @@ def record(data: LibraryData) -> dict:
                         "slews": data.calibration.slews, "delays": data.calibration.delays},
         "slews": data.slews,
         "loads": data.loads,
+        "index_top": [{"input_s": run.input, "output_s": run.output, "where": run.where} for run in data.drive],
+        "reruns": len(data.reruns()),
         "cap_point": list(CAP_POINT),
         "cells": {},
     }
@@ -800,7 +1063,7 @@ def _miss_record(miss) -> dict | None:
 
 def _refinement_record(group: TableGroup) -> dict:
     return {"table": group.label, "slews": len(group.slews), "loads": len(group.loads),
-            "missed": _miss_record(group.missed),
+            "missed": _miss_record(group.missed), "reruns": group.reruns,
             "rounds": [{"slews": item["slews"], "loads": item["loads"], "worst": _miss_record(item["worst"]),
                         "slew_splits": item["slew_splits"], "load_splits": item["load_splits"]}
                        for item in group.rounds]}

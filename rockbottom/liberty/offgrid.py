@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .. import config, interp, kit, libparse, ngspice
+from .. import config, interp, kit, libparse, measure, ngspice, raw
 from ..cells import netlists
 from . import checks
 from .checks import CheckError
@@ -28,6 +28,7 @@ SETTLE_BAND = 0.01
 FIRST_STOP = 4               # first stop time, in (delay + transition) of the slowest point
 STOP_TRIES = 4
 STEPS_PER_EDGE = 50
+EDGE_TRIES = 4               # re-runs of a copy short of edge points, each at half the step of the last
 ROWS = {"delay": "liberty_offgrid_delay_worst", "slew": "liberty_offgrid_slew_worst"}
 CASES_FILE = ngspice.ROOT / "tests" / "cases" / "offgrid_cases.toml"
 
@@ -258,14 +259,36 @@ def _threshold(top: libparse.Group, key: str) -> float:
     return value / 100
 
 
+def slew_thresholds(top: libparse.Group) -> dict:
+    """Slew thresholds of the library as shares of the swing, keyed as measure takes them."""
+    return {f"slew_{name}": {edge: _threshold(top, f"slew_{name}_threshold_pct_{edge}") for edge in ("rise", "fall")}
+            for name in ("lower", "upper")}
+
+
+def _node(port: str, k: int) -> str:
+    return f"{port.lower()}_{k}"
+
+
+def _side_text(side: dict) -> str:
+    return "".join(f"{pin}{value}" for pin, value in side.items()) or "none"
+
+
 def direct_job(setting: checks.Setting, top: libparse.Group, pair: TablePair, side: dict, in_edge: str,
-               points: list, ports: list, tstop: float) -> ngspice.Job:
-    """One transient with a copy of the cell at every point, measured at tstop."""
+               points: list, ports: list, tstop: float, step: float | None = None) -> ngspice.Job:
+    """One transient with a copy of the cell at every point, measured at tstop.
+
+    The maximum step follows the fastest ramp and table transition unless a step is given.
+    """
     vdd = setting.vdd
     ramps = [checks.ramp_length(top, slew, in_edge) for slew, _ in points]
     start = min(ramps)
-    estimates = [interp.bilinear(pair.slews, pair.loads, pair.slew, slew, load) for slew, load in points]
-    tmax = min(min(ramps), min(estimates)) / STEPS_PER_EDGE
+    if step is None:
+        estimates = [interp.bilinear(pair.slews, pair.loads, pair.slew, slew, load) for slew, load in points]
+        tmax = min(min(ramps), min(estimates)) / STEPS_PER_EDGE
+    elif math.isfinite(step) and step > 0:
+        tmax = step
+    else:
+        raise CheckError(f"{pair.label}: maximum step {step!r} is not a positive time")
     rail = vdd if pair.edge == "rise" else 0.0
     out_sense = "rise" if pair.edge == "rise" else "fall"
     first, second = (("lower", "upper") if pair.edge == "rise" else ("upper", "lower"))
@@ -276,9 +299,9 @@ def direct_job(setting: checks.Setting, top: libparse.Group, pair: TablePair, si
     level_out = _threshold(top, f"output_threshold_pct_{pair.edge}") * vdd
     levels = {name: _threshold(top, f"slew_{name}_threshold_pct_{pair.edge}") * vdd for name in ("lower", "upper")}
 
-    lines, measures = [], []
+    lines, measures, outputs = [], [], []
     for k, ((slew, load), ramp) in enumerate(zip(points, ramps)):
-        nodes = {port: f"{port.lower()}_{k}" for port in ports}
+        nodes = {port: _node(port, k) for port in ports}
         supplies = {"VPWR": vdd, "VPB": vdd, "VGND": 0.0, "VNB": 0.0}
         supplies.update({pin: vdd if value else 0.0 for pin, value in side.items()})
         for port, level in supplies.items():
@@ -289,6 +312,7 @@ def direct_job(setting: checks.Setting, top: libparse.Group, pair: TablePair, si
         lines.append(f"c{k} {nodes[pair.output]} 0 {_number(load)}")
         lines.append(f"x{k} " + " ".join(nodes[port] for port in ports) + f" {pair.cell}")
         out, source = f"v({nodes[pair.output]})", f"v({nodes[pair.pin]})"
+        outputs.append(out)
         measures += [
             f"meas tran final{k} find {out} at={_number(tstop)}",
             f"meas tran delay{k} trig {source} val={_number(level_in)} {in_edge}=1 "
@@ -297,15 +321,15 @@ def direct_job(setting: checks.Setting, top: libparse.Group, pair: TablePair, si
             f"targ {out} val={_number(levels[second])} {out_sense}=1",
             f"print final{k} delay{k} edge{k} >> offgrid.txt",
         ]
-    side_text = "".join(f"{pin}{value}" for pin, value in side.items()) or "none"
+    side_text = _side_text(side)
     values = {"title": f"off-grid check {pair.label} input {in_edge} side {side_text}", "header": setting.header,
               "temp": _number(setting.temp), "netlist": checks.variant_netlist(pair.cell).strip(),
-              "instances": "\n".join(lines), "measures": "\n".join(measures),
+              "instances": "\n".join(lines), "measures": "\n".join(measures), "outputs": " ".join(outputs),
               "tend": _number(tstop + checks.RUN_PAST_STEPS * tmax), "tmax": _number(tmax)}
     deck = ngspice.render_deck("check_offgrid.sp", values)
     job = ngspice.Job(f"check-offgrid-{pair.cell}-{setting.corner}-{pair.pin}{in_edge[0]}-{side_text}-{pair.edge}",
-                      deck, ["offgrid.txt"])
-    job.tag = {"rail": rail, "derate": derate}
+                      deck, ["offgrid.txt", "offgrid.raw"])
+    job.tag = {"rail": rail, "derate": derate, "tmax": tmax, "tstop": tstop, "points": list(points)}
     return job
 
 
@@ -327,6 +351,41 @@ def direct_values(results: dict, count: int, rail: float, vdd: float, derate: fl
     return out
 
 
+def edge_counts(time, outputs: list, vdd: float, edge: str, thresholds: dict, where: str) -> list:
+    """(time points strictly between the slew crossings, time between them) of each copy's output."""
+    direction = measure.RISE if edge == "rise" else measure.FALL
+    counts = []
+    for k, wave in enumerate(outputs):
+        try:
+            inside = measure.edge_points(time, wave, vdd, direction, thresholds, f"{where} copy {k}")
+            first, last = measure.slew_crossings(time, wave, vdd, direction, thresholds, f"{where} copy {k}")
+        except measure.MeasureError as error:
+            raise CheckError(str(error)) from error
+        counts.append((inside, last - first))
+    return counts
+
+
+def raw_edge_counts(path: Path, count: int, output: str, vdd: float, edge: str, thresholds: dict,
+                    where: str) -> list:
+    """Edge points of copies 0 to count - 1, on the time points of the run's own raw file."""
+    try:
+        plots = raw.read(path)
+    except raw.RawError as error:
+        raise CheckError(f"{where}: {error}") from error
+    if len(plots) != 1:
+        raise CheckError(f"{where}: {Path(path).name} holds {len(plots)} plots, not one transient")
+    plot = plots[0]
+    if plot.variables[0][1].lower() != "time":
+        raise CheckError(f"{where}: {Path(path).name} has {plot.variables[0][0]} for its scale, not time")
+    outputs = []
+    for k in range(count):
+        name = f"v({_node(output, k)})"
+        if name not in plot:
+            raise CheckError(f"{where}: {Path(path).name} has no vector {name}")
+        outputs.append(np.real(plot[name]))
+    return edge_counts(np.real(plot.scale), outputs, vdd, edge, thresholds, where)
+
+
 # ---------------------------------------------------------------------------
 # Comparison
 # ---------------------------------------------------------------------------
@@ -339,6 +398,7 @@ class Point:
     load: float
     table: float
     direct: float
+    edge_points: int | None = None
 
     @property
     def error(self) -> float:
@@ -373,6 +433,14 @@ class Plan:
     tstop: float
 
 
+def stop_time(top: libparse.Group, pair: TablePair, points: list) -> float:
+    """First stop time of a transient that holds the given points."""
+    slowest = max(interp.bilinear(pair.slews, pair.loads, pair.delay, *point)
+                  + interp.bilinear(pair.slews, pair.loads, pair.slew, *point) for point in points)
+    longest = max(checks.ramp_length(top, slew, edge) for slew, _ in points for edge in ("rise", "fall"))
+    return 2 * longest + FIRST_STOP * abs(slowest)
+
+
 def plan_pair(top: libparse.Group, pair: TablePair, seed: int = SEED, cases: list = ()) -> Plan:
     group = top.child("cell", pair.cell)
     ports = checks.subckt_ports(pair.cell, checks.variant_netlist(pair.cell))
@@ -382,46 +450,127 @@ def plan_pair(top: libparse.Group, pair: TablePair, seed: int = SEED, cases: lis
     drawn = draw_points(pair.slews, pair.loads, pair.stream, seed)
     points = drawn + [(case.slew, case.load) for case in cases]
     names = [None] * len(drawn) + [case.name for case in cases]
-    slowest = max(interp.bilinear(pair.slews, pair.loads, pair.delay, *point)
-                  + interp.bilinear(pair.slews, pair.loads, pair.slew, *point) for point in points)
-    longest = max(checks.ramp_length(top, slew, edge) for slew, _ in points for edge in ("rise", "fall"))
-    return Plan(top, pair, points, names, ports, sensitising_runs(group, pair),
-                2 * longest + FIRST_STOP * abs(slowest))
+    return Plan(top, pair, points, names, ports, sensitising_runs(group, pair), stop_time(top, pair, points))
 
 
-def compare(setting: checks.Setting, plans: list, workers: int) -> list:
-    """Simulate every plan's runs together, then compare the slowest run at each point with the table."""
-    direct = {id(plan): [] for plan in plans}
-    pending = [(plan, side, in_edge) for plan in plans for side, in_edge in plan.runs]
-    for attempt in range(STOP_TRIES + 1):
-        jobs = [direct_job(setting, plan.top, plan.pair, side, in_edge, plan.points, plan.ports,
-                           plan.tstop * 2 ** attempt) for plan, side, in_edge in pending]
+@dataclass
+class Run:
+    plan: Plan
+    side: dict
+    in_edge: str
+    points: list
+    tstop: float
+    step: float | None = None        # s, None for the step rule of direct_job
+    values: list | None = None       # (delay, transition) of each point
+    edges: list | None = None        # (edge points, time between the slew crossings) of each point
+
+    @property
+    def label(self) -> str:
+        return f"{self.plan.pair.label} input {self.in_edge} side {_side_text(self.side)}"
+
+
+@dataclass
+class Rerun:
+    run: Run                         # the run whose copy fell short
+    index: int                       # of the point in that run
+    before: int
+    step: float                      # s, of the latest re-run
+    tstop: float
+    after: int | None = None
+
+    @property
+    def where(self) -> str:
+        slew, load = self.run.points[self.index]
+        return f"{self.run.label} at {slew:.4g} s, {load:.4g} F"
+
+
+def settle(setting: checks.Setting, runs: list, workers: int, label: str) -> None:
+    """Simulate the runs together, doubling the stop time of any whose outputs have not settled."""
+    pending = list(runs)
+    for _ in range(STOP_TRIES + 1):
+        jobs = [direct_job(setting, run.plan.top, run.plan.pair, run.side, run.in_edge, run.points, run.plan.ports,
+                           run.tstop, run.step) for run in pending]
         unsettled = []
-        for run, result in zip(pending, ngspice.run_all(jobs, workers, label="off-grid check")):
-            found = direct_values(checks.read_results(result.files["offgrid.txt"]), len(run[0].points),
+        for run, result in zip(pending, ngspice.run_all(jobs, workers, label=label)):
+            found = direct_values(checks.read_results(result.files["offgrid.txt"]), len(run.points),
                                   result.job.tag["rail"], setting.vdd, result.job.tag["derate"], result.job.name)
             if found is None:
+                run.tstop *= 2
                 unsettled.append(run)
-            else:
-                direct[id(run[0])].append(found)
+                continue
+            run.values = found
+            run.edges = raw_edge_counts(result.files["offgrid.raw"], len(run.points), run.plan.pair.output,
+                                        setting.vdd, run.plan.pair.edge, slew_thresholds(run.plan.top),
+                                        result.job.name)
         if not unsettled:
-            break
+            return
         pending = unsettled
-    else:
-        names = ", ".join(plan.pair.label for plan, _, _ in pending)
-        raise CheckError(f"outputs did not settle within {STOP_TRIES} doublings of the stop time: {names}")
+    names = ", ".join(run.label for run in pending)
+    raise CheckError(f"outputs did not settle within {STOP_TRIES} doublings of the stop time: {names}")
 
+
+def direct_runs(setting: checks.Setting, plans: list, workers: int) -> tuple:
+    """Every plan's runs, with each copy short of edge points replaced by a run of its own."""
+    runs = [Run(plan, side, in_edge, plan.points, plan.tstop) for plan in plans for side, in_edge in plan.runs]
+    settle(setting, runs, workers, "off-grid check")
+
+    reruns = []
+    for run in runs:
+        for k, (inside, span) in enumerate(run.edges):
+            if inside < measure.EDGE_POINTS:
+                point = run.points[k]
+                reruns.append(Rerun(run, k, inside, span / measure.EDGE_POINTS,
+                                    stop_time(run.plan.top, run.plan.pair, [point])))
+
+    # Re-runs, one batch a round
+    pending = list(reruns)
+    for attempt in range(EDGE_TRIES):
+        if not pending:
+            break
+        if attempt:
+            for rerun in pending:
+                rerun.step /= 2
+        trials = [Run(rerun.run.plan, rerun.run.side, rerun.run.in_edge, [rerun.run.points[rerun.index]],
+                      rerun.tstop, rerun.step) for rerun in pending]
+        settle(setting, trials, workers, "off-grid re-run")
+        short = []
+        for rerun, trial in zip(pending, trials):
+            rerun.after, rerun.tstop = trial.edges[0][0], trial.tstop
+            if rerun.after >= measure.EDGE_POINTS:
+                rerun.run.values[rerun.index] = trial.values[0]
+                rerun.run.edges[rerun.index] = trial.edges[0]
+            else:
+                short.append(rerun)
+        pending = short
+    if pending:
+        lines = "; ".join(f"{rerun.where}: {rerun.after} edge points at a step of {rerun.step:.4g} s"
+                          for rerun in pending)
+        raise CheckError(f"fewer than {measure.EDGE_POINTS} edge points after {EDGE_TRIES} re-runs: {lines}")
+    return runs, reruns
+
+
+def slowest(entries: list) -> tuple:
+    """The (value, edge points) entry of the greatest value, the first of equal ones."""
+    if not entries:
+        raise CheckError("no run gave a value")
+    return max(entries, key=lambda entry: entry[0])
+
+
+def compare(setting: checks.Setting, plans: list, workers: int) -> tuple:
+    """The slowest run at each point against the table, and the copies that were run again."""
+    runs, reruns = direct_runs(setting, plans, workers)
     compared = []
     for plan in plans:
         pair = plan.pair
+        own = [run for run in runs if run.plan is plan]
         for k, ((slew, load), name) in enumerate(zip(plan.points, plan.names)):
             tag = f" case {name}" if name else ""
             where = f"{pair.label}{tag} at {slew:.4g} s, {load:.4g} F"
             for kind, table, column in (("delay", pair.delay, 0), ("slew", pair.slew, 1)):
-                slowest = max(found[k][column] for found in direct[id(plan)])
+                direct, inside = slowest([(run.values[k][column], run.edges[k][0]) for run in own])
                 compared.append(Point(where, kind, slew, load, interp.bilinear(pair.slews, pair.loads, table, slew, load),
-                                      slowest))
-    return compared
+                                      direct, inside))
+    return compared, reruns
 
 
 def library_plans(setting: checks.Setting, path: Path, seed: int = SEED, cases: list = ()) -> list:
@@ -451,10 +600,12 @@ def write_report(points: list, corner: str, limits: dict, folder: Path) -> list:
     table = folder / f"{corner}.csv"
     with open(table, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["where", "kind", "slew_s", "load_f", "table_s", "direct_s", "error_s", "score_pct"])
+        writer.writerow(["where", "kind", "slew_s", "load_f", "table_s", "direct_s", "error_s", "score_pct",
+                         "edge_points"])
         for point in points:
             writer.writerow([point.where, point.kind, f"{point.slew:.6g}", f"{point.load:.6g}", f"{point.table:.6g}",
-                             f"{point.direct:.6g}", f"{point.error:.6g}", f"{point.signed_pct(limits[point.kind]):.4f}"])
+                             f"{point.direct:.6g}", f"{point.error:.6g}", f"{point.signed_pct(limits[point.kind]):.4f}",
+                             point.edge_points])
 
     from .. import plots
     picture = plots.offgrid_errors(points, limits, f"off-grid points at {corner}", folder / f"{corner}.png")
@@ -469,7 +620,7 @@ def main(args) -> int:
         cases = read_cases()
         plans = [plan for path in checks.libraries(setting.corner)
                  for plan in library_plans(setting, path, seed, cases)]
-        points = compare(setting, plans, args.jobs or 1)
+        points, reruns = compare(setting, plans, args.jobs or 1)
         heaviest = {kind: worst(points, kind, limits[kind]) for kind in ROWS}
         written = write_report(points, setting.corner, limits, ngspice.build_dir() / "reports" / "offgrid")
     except (CheckError, interp.InterpolationError, libparse.LibertyParseError, netlists.CellError, kit.KitError,
@@ -480,6 +631,9 @@ def main(args) -> int:
     print(f"* seed {seed}")
     for line in case_lines(cases, plans, setting.corner):
         print(line)
+    print(f"* re-run for too few edge points: {len(reruns)} copies")
+    for rerun in reruns:
+        print(f"* re-run {rerun.where}: {rerun.before} edge points, then {rerun.after} at a step of {rerun.step:.4g} s")
     for point in sorted(points, key=lambda item: -item.score(limits[item.kind])):
         print(f"* {point.kind} {point.where}: table {point.table:.6g} s, direct {point.direct:.6g} s, "
               f"{point.signed_pct(limits[point.kind]):+.3f}%")
@@ -489,4 +643,5 @@ def main(args) -> int:
     print(f"points = {len(points) // 2}")
     for kind, point in heaviest.items():
         print(f"{kind}_worst_pct = {point.score(limits[kind]):.4f}")
+    print(f"rerun_copies = {len(reruns)}")
     return 0
