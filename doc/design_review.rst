@@ -22,7 +22,8 @@ of the design review of the architecture), which gives R6 to R10 to probes of
 the built libraries and the look-up, E1 to E5 to one reviewer of the plan's
 changes for them, and R11 and R12 (section 9 of that record) to the probe of R9.
 Neither the probes nor that review were repeated for this table, which adds the
-fix and cover of each. Each finding below names its fix and
+fix and cover of each. The cut of the table transients by stop time that came
+with R11 and R12 was reviewed by one reviewer who had no part in it (T1 to T6). Each finding below names its fix and
 the test, run or pending row that covers it. A finding whose stage is not built
 yet names its row in ``signoff/pending``, and the row stays until the stage and
 its test exist.
@@ -816,3 +817,75 @@ following table, with this project's fix and cover.
 The crease in inv_1's falling output transition at 0.40 V that needs the extra
 index points of R9 lies where the input ramp ends during the output swing. Where
 the input and output transitions are equal the surface is smooth.
+
+14 Review of the stop-time cut
+==============================
+
+Cutting the table transients by stop time changes how the plan's sentence "one
+session fills one table" (architecture section 9.2) is carried out, so it was
+given to one reviewer who had no part in it, at commit e465db3. The reviewer ran
+single transients of inv_1 and nand2_1 at 0.30, 0.40 and 1.80 V and read the
+records of the Liberty runs before and after the cut, and did not run the whole
+stage. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 30 8 35
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix and cover
+   * - T1
+     - A table value depends on which transient its copy lands in, because the
+       copies share the solver's convergence test and the default absolute
+       current tolerance (1 pA) is close to the switching currents.
+     - The same inv_1 copy alone and in a transient of 85 differed by up to
+       0.099% in delay at 0.40 V (6.0 µs, 37.8 fF), and 45 of 2,846 values of
+       the CI sample moved by more than 0.01% with the cut. The worst centres
+       sit at +2.42% to +2.49% against the 2.5% rule, so a split could move.
+     - medium
+     - ``abstol=1e-15`` in ``decks/liberty_table.sp`` and
+       ``decks/liberty_rerun.sp``. A copy beside twelve companions must equal
+       the copy alone within 0.01%; at 1 pA it differed by 0.06%
+       (``tests/test_edge_points.py::test_copy_beside_companions_equals_the_copy_alone``).
+   * - T2
+     - The stop estimate took the slower inv_1 edge for both output edges, so
+       falling outputs ran far past their settling.
+     - inv_1 A→Y fall at 1.37 µs and 160 fF settled at 0.036 of its estimate.
+     - medium
+     - Each output edge takes its own calibration delay and slew
+       (``tests/test_liberty.py::test_stop_estimate_takes_its_own_output_edge``,
+       ``test_stop_per_load_of_each_edge``).
+   * - T3
+     - The margin of the estimate on the short side was about 1.2, and a
+       doubling was forgotten by the next round.
+     - Settling reached 0.83 of the estimate (nand2_1 B→Y rise at 508 µs and
+       3.4 fF), and with a stand-in that settles at 1.5 times the estimate
+       every round doubled again.
+     - low
+     - Later estimates of an arc are scaled to lie 1.25 times past the latest
+       settling seen, never below the estimate
+       (``tests/test_liberty.py::test_stop_scale_follows_the_latest_settling_seen``).
+   * - T4
+     - The session cost of 150,000 copy-steps was not measured.
+     - A fit over the 92 table transients of the 0.40 V sample gave 4.07 s a
+       session and 14.6 µs a copy-step, about 280,000 copy-steps.
+     - low
+     - 250,000 copy-steps, with the fit named in ``doc/datasheet.rst`` section
+       3.3.
+   * - T5
+     - The drive runs were mostly model loading.
+     - 16 one-copy sessions per library, 3.6 to 4.3 s each.
+     - low
+     - One transient per cell holds a copy of every arc
+       (``tests/test_liberty.py::test_index_top_drives_every_arc_at_the_load_top``).
+       Small refinement rounds still take a session per arc.
+   * - T6
+     - The plan's text no longer describes the batching.
+     - Architecture sections 8, 9.2 and 14 still speak of one transient per
+       table, a stop cap in stage delays and a cost per copy.
+     - low
+     - Open. The architecture is not the project's to edit, so the design as
+       built is described in ``doc/datasheet.rst`` sections 3.1 and 3.3.

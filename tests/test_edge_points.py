@@ -18,7 +18,8 @@ VDD = 0.4
 
 def _settings(header, tmax, start=1e-9):
     # 1e6 s/F gives the ideal inverter about 10 ns of stop time past its ramp
-    return {"limits": characterise.thresholds(header), "tmax": tmax, "start": start, "per_load": 1e6}
+    return {"limits": characterise.thresholds(header), "tmax": tmax, "start": start,
+            "per_load": {"rise": 1e6, "fall": 1e6}}
 
 
 def _dummy_group(spec, points):
@@ -33,21 +34,25 @@ def _dummy_group(spec, points):
 # Which copies run again
 # ---------------------------------------------------------------------------
 
-def test_copy_just_under_the_count_runs_again_and_one_at_it_is_kept():
-    spec = characterise.LibrarySpec("rb_hd_ln150__tt_025C_0v40", characterise.Corner(VDD),
-                                    [characterise.Variant("inv_1", 0.15, "rb_hd__inv_1_ln150")])
-    group, arc = _dummy_group(spec, [(1e-9, 1e-15), (2e-9, 1e-15)])
-    measured = characterise.Measured([1e-10, 1e-10], [1e-9, 2e-9], None, [EDGE_POINTS - 1, EDGE_POINTS],
-                                     [5e-9, 6e-9])
-    limits = {"slew_lower": {"rise": 0.2, "fall": 0.2}, "slew_upper": {"rise": 0.8, "fall": 0.8}, "derate": 1.0}
-    short = characterise.short_copies(spec, group, arc, [(1e-9, 1e-15), (2e-9, 1e-15)], measured, 0,
-                                      {"limits": limits, "start": 1e-9})
+def test_copy_just_under_the_count_runs_again_and_one_at_it_is_kept(dummy, monkeypatch):
+    spec, header = dummy
+    points = [(1e-9, 1e-15), (2e-9, 1e-15)]
+    group, arc = _dummy_group(spec, points)
+    counts = {"1e-09": EDGE_POINTS - 1, "2e-09": EDGE_POINTS}
+    monkeypatch.setattr(characterise.measure, "edge_points",
+                        lambda *args, name="": counts[name.split(" point ")[1].split(" s,")[0]])
+    chosen = []
+    monkeypatch.setattr(characterise, "rerun", lambda spec, items, *args: chosen.extend(items))
+    characterise._simulate(spec, [(group, arc, points, 0)], _settings(header, tmax=1e-10), 1, "tables")
 
-    assert [item.point for item in short] == [(1e-9, 1e-15)]
-    assert short[0].tmax == pytest.approx(1e-9 / EDGE_POINTS, rel=1e-12)
-    assert short[0].charge and short[0].first_points == EDGE_POINTS - 1
-    # Runs past settling as long again as the edge took to settle
-    assert short[0].tstop == pytest.approx(5e-9 + 4e-9, rel=1e-12)
+    assert [item.point for item in chosen] == [(1e-9, 1e-15)]
+    item = chosen[0]
+    assert item.tmax == pytest.approx(1e-9 / EDGE_POINTS, rel=1e-6)
+    assert item.charge and item.first_points == EDGE_POINTS - 1
+    # The ideal output settles at 99% of the ramp, then runs as long again past the ramp's end
+    ramp = 1e-9 / 0.6
+    settled = 1e-9 + 0.99 * ramp
+    assert item.tstop == pytest.approx(1e-9 + ramp + (settled - 1e-9), rel=1e-3)
 
 
 # ---------------------------------------------------------------------------
@@ -128,29 +133,60 @@ def test_missing_output_vector_fails(tmp_path):
 
 
 # ---------------------------------------------------------------------------
-# Second simulation at the fast corner
+# inv_1 at Ln 0.18 um and 0.40 V
 # ---------------------------------------------------------------------------
 
-def test_fast_corner_of_inv_1_against_a_run_at_a_quarter_of_the_step(tmp_path, monkeypatch):
-    """inv_1 at Ln 0.18 um, A to Y fall, at the smallest input transition and load of the 0.40 V table."""
-    monkeypatch.setenv("ROCKBOTTOM_BUILD", str(tmp_path / "build"))
-    header = kit.read_liberty_header(kit.kit_liberty())
-    limits = characterise.thresholds(header)
-    corner = characterise.Corner(VDD)
-    variant = characterise.Variant("inv_1", 0.18, netlists.variant_name("inv_1", 0.18))
-    spec = characterise.LibrarySpec("rb_hd_ln180__tt_025C_0v40", corner, [variant])
+@pytest.fixture(scope="module")
+def inv_1_table(tmp_path_factory):
+    """The calibration and settings that a 0.40 V table of inv_1 at Ln 0.18 um starts from."""
+    build = tmp_path_factory.mktemp("build")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("ROCKBOTTOM_BUILD", str(build))
+        header = kit.read_liberty_header(kit.kit_liberty())
+        limits = characterise.thresholds(header)
+        corner = characterise.Corner(VDD)
+        variant = characterise.Variant("inv_1", 0.18, netlists.variant_name("inv_1", 0.18))
+        spec = characterise.LibrarySpec("rb_hd_ln180__tt_025C_0v40", corner, [variant])
+        calibration = characterise.calibrate(corner, spec.reference_lnmos, limits)
+    settings = {"limits": limits, "tmax": calibration.delay / characterise.STEPS_PER_DELAY,
+                "start": calibration.delay, "per_load": characterise.stop_per_load(calibration)}
+    return build, header, spec, variant, calibration, settings
 
-    # The table's own route: calibration, the shared step, then a lone re-run if the edge is short
-    calibration = characterise.calibrate(corner, spec.reference_lnmos, limits)
-    settings = {"limits": limits, "tmax": calibration.delay / characterise.STEPS_PER_DELAY, "start": calibration.delay,
-                "per_load": characterise.stop_per_load(calibration)}
+
+def test_copy_beside_companions_equals_the_copy_alone(inv_1_table, monkeypatch):
+    """The copies of one transient share one solver, so their tolerances must keep them apart."""
+    build, header, spec, variant, calibration, settings = inv_1_table
+    monkeypatch.setenv("ROCKBOTTOM_BUILD", str(build))
+    arc = characterise.Arc("A", RISE, (), FALL)
+    low = calibration.slew * characterise.SLEW_LOW
+    probe = (3 * low, characterise.LOAD_INDEX_F[4])
+    companions = [(low * 3 ** k, load) for k in range(4) for load in characterise.LOAD_INDEX_F[:3]]
+    tstop = characterise.stop_estimate(probe, arc, settings, VDD)
+
+    found = []
+    for points in ([probe], [probe] + companions):
+        job = characterise.points_job(spec, variant, arc, points, tstop, settings["tmax"], settings["start"],
+                                      settings["limits"], f"companions-{len(points)}")
+        found.append(characterise.measure_points(ngspice.run(job).files["table.raw"], spec, arc, points,
+                                                 settings["limits"], settings["start"], job.name))
+    alone, beside = found
+    assert beside.delay[0] == pytest.approx(alone.delay[0], rel=1e-4)
+    assert beside.transition[0] == pytest.approx(alone.transition[0], rel=1e-4)
+
+
+def test_fast_corner_of_inv_1_against_a_run_at_a_quarter_of_the_step(inv_1_table, monkeypatch):
+    """inv_1 at Ln 0.18 um, A to Y fall, at the smallest input transition and load of the 0.40 V table."""
+    build, header, spec, variant, calibration, settings = inv_1_table
+    monkeypatch.setenv("ROCKBOTTOM_BUILD", str(build))
+
+    # The table's own route: the shared step, then a lone re-run if the edge is short
     slew, load = calibration.slew * characterise.SLEW_LOW, characterise.LOAD_INDEX_F[0]
     arc = characterise.Arc("A", RISE, (), FALL)
     group = characterise.TableGroup(variant, "A", FALL, [arc], [slew], [load])
     characterise._simulate(spec, [(group, arc, [(slew, load)], None)], settings, 1, "tables")
     delay, transition = group.values[arc][(slew, load)]
-    step = group.reruns[-1]["tmax_s"] if group.reruns else settings["tmax"]
     assert group.reruns, "the fast corner was expected to need a lone re-run at the shared step"
+    step = group.reruns[-1]["tmax_s"]
 
     # One copy at a quarter of that step, measured by ngspice itself
     lower, upper = (header.number(f"slew_{name}_threshold_pct_fall") / 100 for name in ("lower", "upper"))

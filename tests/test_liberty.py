@@ -129,23 +129,26 @@ def _drive_spec(cells=("inv_1", "nand2_1")):
 
 
 def _drive_stand_in(output, calls):
-    """Stands in for the table transients: output(group label, arc label, input transition) per copy."""
-    def simulate(spec, requests, settings, workers, label):
+    """Stands in for the drive transients: output(group label, arc label, input transition) per copy."""
+    def simulate(spec, pieces, settings, workers, label):
         calls.append(label)
-        for group, arc, points, _ in requests:
-            for point in points:
-                assert point[1] == characterise.LOAD_INDEX_F[-1]
+        assert len(pieces) == len(spec.variants)
+        for piece in pieces:
+            for group, arc, point in piece.copies:
+                assert group.variant == piece.variant and point[1] == characterise.LOAD_INDEX_F[-1]
                 group.values.setdefault(arc, {})[point] = (1e-6, output(group.label, arc.label, point[0]))
     return simulate
 
 
-DRIVE_SETTINGS = {"limits": None, "start": 1e-6, "tmax": 1e-8}
+DRIVE_SETTINGS = {"limits": {"slew_lower": {"rise": 0.2, "fall": 0.2}, "slew_upper": {"rise": 0.8, "fall": 0.8},
+                             "derate": 1.0},
+                  "start": 1e-6, "tmax": 1e-8, "per_load": {"rise": 1e10, "fall": 1e10}}
 
 
 def test_index_top_settles_on_its_own_output(monkeypatch):
     calls = []
     output = lambda group, arc, slew: 400e-6 + 0.05 * slew
-    monkeypatch.setattr(characterise, "_simulate", _drive_stand_in(output, calls))
+    monkeypatch.setattr(characterise, "run_pieces", _drive_stand_in(output, calls))
     top, runs, _ = characterise.index_top(_drive_spec(), CALIBRATION, DRIVE_SETTINGS, 1)
 
     assert runs[0].input == pytest.approx(CALIBRATION.slew * characterise.TOP_GUESS, rel=1e-12)
@@ -160,7 +163,7 @@ def test_index_top_takes_the_largest_output_of_any_cell(monkeypatch, largest):
     def output(group, arc, slew):
         return 300e-6 if group == largest else 200e-6
 
-    monkeypatch.setattr(characterise, "_simulate", _drive_stand_in(output, []))
+    monkeypatch.setattr(characterise, "run_pieces", _drive_stand_in(output, []))
     top, runs, _ = characterise.index_top(_drive_spec(), CALIBRATION, DRIVE_SETTINGS, 1)
 
     assert top == pytest.approx(characterise.TOP_MARGIN * 300e-6, rel=1e-12)
@@ -168,7 +171,7 @@ def test_index_top_takes_the_largest_output_of_any_cell(monkeypatch, largest):
 
 
 def test_index_top_that_does_not_settle(monkeypatch):
-    monkeypatch.setattr(characterise, "_simulate", _drive_stand_in(lambda group, arc, slew: 2 * slew, []))
+    monkeypatch.setattr(characterise, "run_pieces", _drive_stand_in(lambda group, arc, slew: 2 * slew, []))
     with pytest.raises(characterise.LibertyError, match="did not settle"):
         characterise.index_top(_drive_spec(), CALIBRATION, DRIVE_SETTINGS, 1)
 
@@ -178,7 +181,7 @@ def test_index_top_drives_every_arc_at_the_load_top(monkeypatch):
     def output(group, arc, slew):
         seen.append((group, arc))
         return 100e-6
-    monkeypatch.setattr(characterise, "_simulate", _drive_stand_in(output, []))
+    monkeypatch.setattr(characterise, "run_pieces", _drive_stand_in(output, []))
     characterise.index_top(_drive_spec(), CALIBRATION, DRIVE_SETTINGS, 1)
 
     arcs = {(group.label, arc.label) for group in characterise.table_groups(_drive_spec(), [1e-6]) for arc in group.arcs}
@@ -253,7 +256,7 @@ def test_kink_that_the_point_cap_cannot_meet_is_a_miss(monkeypatch):
 
 PIECE_SETTINGS = {"limits": {"slew_lower": {"rise": 0.2, "fall": 0.2}, "slew_upper": {"rise": 0.8, "fall": 0.8},
                               "derate": 1.0},
-                  "start": 1e-6, "tmax": 1e-8, "per_load": 1e10}
+                  "start": 1e-6, "tmax": 1e-8, "per_load": {"rise": 1e10, "fall": 1e10}}
 
 
 def test_large_requests_are_cut_into_pieces():
@@ -263,13 +266,14 @@ def test_large_requests_are_cut_into_pieces():
     pieces = characterise._pieces([(group, arc, points, characterise.MAX_COPIES + 5), (group, arc, points[:4], None)],
                                   PIECE_SETTINGS, 0.4)
 
-    assert all(len(piece.points) <= characterise.MAX_COPIES for piece in pieces)
-    assert sorted(point for piece in pieces[:-1] for point in piece.points) == sorted(points)
-    assert sorted(pieces[-1].points) == sorted(points[:4])
-    holding = [piece for piece in pieces if piece.charge_point is not None]
-    assert len(holding) == 1 and holding[0].points[holding[0].charge_point] == charge
-    for piece in pieces:
-        estimates = [characterise.stop_estimate(point, arc, PIECE_SETTINGS, 0.4) for point in piece.points]
+    held = [[point for _, _, point in piece.copies] for piece in pieces]
+    assert all(len(points) <= characterise.MAX_COPIES for points in held)
+    assert sorted(point for points in held[:-1] for point in points) == sorted(points)
+    assert sorted(held[-1]) == sorted(points[:4])
+    holding = [(piece, points) for piece, points in zip(pieces, held) if piece.charge_point is not None]
+    assert len(holding) == 1 and holding[0][1][holding[0][0].charge_point] == charge
+    for piece, points in zip(pieces, held):
+        estimates = [characterise.stop_estimate(point, arc, PIECE_SETTINGS, 0.4) for point in points]
         assert estimates == sorted(estimates) and piece.tstop == max(estimates)
 
 
@@ -293,3 +297,44 @@ def test_copies_of_near_stop_times_share_one_transient():
 def test_partition_refuses_stop_times_out_of_order():
     with pytest.raises(characterise.LibertyError, match="ascending"):
         characterise.partition([2e-3, 1e-3], 1e-8)
+
+
+# ---------------------------------------------------------------------------
+# Stop times
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("rise, fall", [(3e10, 1e10), (1e10, 3e10)])
+def test_stop_estimate_takes_its_own_output_edge(rise, fall):
+    settings = {**PIECE_SETTINGS, "per_load": {"rise": rise, "fall": fall}}
+    point = (1e-6, 10e-15)
+    ramp = 1e-6 / 0.6
+    falling = characterise.Arc("A", RISE, (), FALL)
+    rising = characterise.Arc("A", FALL, (), RISE)
+    share = (10e-15 + characterise.FO1_LOAD_F) * 2
+    assert characterise.stop_estimate(point, falling, settings, 0.4) == pytest.approx(1e-6 + ramp + fall * share)
+    assert characterise.stop_estimate(point, rising, settings, 0.4) == pytest.approx(1e-6 + ramp + rise * share)
+
+
+def test_stop_per_load_of_each_edge():
+    per_load = characterise.stop_per_load(CALIBRATION)
+    assert per_load["rise"] == pytest.approx((3e-6 + 2 * 4e-6) / characterise.FO1_LOAD_F)
+    assert per_load["fall"] == pytest.approx((3.5e-6 + 2 * 1e-6) / characterise.FO1_LOAD_F)
+
+
+def test_stop_scale_follows_the_latest_settling_seen():
+    group, arc = _group(None)
+    point = (1e-6, 10e-15)
+    estimate = characterise.stop_estimate(point, arc, PIECE_SETTINGS, 0.4)
+
+    # An early settling leaves the scale at 1
+    characterise.learn_stop(group, arc, point, 0.5 * estimate, PIECE_SETTINGS, 0.4)
+    assert group.stop_scale[arc] == 1.0
+
+    # A late one raises it, and an earlier one after it does not lower it again
+    characterise.learn_stop(group, arc, point, 0.96 * estimate, PIECE_SETTINGS, 0.4)
+    assert group.stop_scale[arc] == pytest.approx(characterise.STOP_MARGIN * 0.96)
+    characterise.learn_stop(group, arc, point, 0.9 * estimate, PIECE_SETTINGS, 0.4)
+    assert group.stop_scale[arc] == pytest.approx(characterise.STOP_MARGIN * 0.96)
+
+    pieces = characterise._pieces([(group, arc, [point], None)], PIECE_SETTINGS, 0.4)
+    assert pieces[0].tstop == pytest.approx(characterise.STOP_MARGIN * 0.96 * estimate)

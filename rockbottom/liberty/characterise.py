@@ -38,7 +38,8 @@ CALIBRATION_TRIES = 8
 STEPS_PER_DELAY = 50                 # maximum step is a fiftieth of the stage delay
 STOP_TRIES = 4                       # a table run may double its stop time this often
 MAX_COPIES = 85                      # copies in one table transient: the base grid and its centres
-SESSION_STEPS = 150_000              # copy-steps worth one session's model load, about 3.5 s
+SESSION_STEPS = 250_000              # copy-steps worth one session's model load (see datasheet 3.3)
+STOP_MARGIN = 1.25                   # later stop estimates of an arc stay this far past a settling seen
 RERUN_TRIES = 6                      # a lone re-run may halve its step or double its stop this often
 FO1_LOAD_F = 4e-15                   # rough inv_1 fan-out-of-one node, for the first stop time
 
@@ -265,7 +266,14 @@ def timing_sense(cell: netlists.Cell, pin: str) -> str:
 
 def points_job(spec: LibrarySpec, variant: Variant, arc: Arc, points: list, tstop: float, tmax: float,
                start: float, limits: dict, tag: str = "grid", charge_point: int | None = None) -> ngspice.Job:
-    """One transient of one arc, one copy of the cell per (transition, load) point.
+    """One transient of one arc, one copy of the cell per (transition, load) point."""
+    return copies_job(spec, variant, [(arc, point) for point in points], tstop, tmax, start, limits,
+                      f"{arc.label}-{tag}", charge_point)
+
+
+def copies_job(spec: LibrarySpec, variant: Variant, copies: list, tstop: float, tmax: float, start: float,
+               limits: dict, tag: str, charge_point: int | None = None) -> ngspice.Job:
+    """One transient holding one copy of the cell per (arc, (transition, load)).
 
     Only the outputs are saved, and the input current of the copy that gives
     pin capacitance, because the raw files of a refined table otherwise fill
@@ -274,10 +282,10 @@ def points_job(spec: LibrarySpec, variant: Variant, arc: Arc, points: list, tsto
     cell = netlists.cell(variant.cell)
     order = netlists.ports(variant.cell)
     vdd = spec.corner.vdd
-    edge_name = "rise" if arc.in_direction == RISE else "fall"
-    v_from, v_to = (0.0, vdd) if arc.in_direction == RISE else (vdd, 0.0)
     lines, saves = [], []
-    for k, (slew, load) in enumerate(points):
+    for k, (arc, (slew, load)) in enumerate(copies):
+        edge_name = "rise" if arc.in_direction == RISE else "fall"
+        v_from, v_to = (0.0, vdd) if arc.in_direction == RISE else (vdd, 0.0)
         ramp = measure.ramp_duration(slew, vdd, limits, edge_name)
         supply = f"vpwr{k}"
         nodes = {**_supply_nodes(cell, supply), arc.pin: f"in{k}", cell.output: f"out{k}"}
@@ -291,11 +299,12 @@ def points_job(spec: LibrarySpec, variant: Variant, arc: Arc, points: list, tsto
             f"cl{k} out{k} 0 {_number(load)}",
         ]
         saves += [f"v(out{k})"] + ([f"i(vin{k})"] if k == charge_point else [])
+    labels = ", ".join(dict.fromkeys(arc.label for arc, _ in copies))
     values = _deck_values(spec.corner, netlists.netlist(variant.cell, variant.lnmos, variant.subckt),
-                          f"{variant.subckt} {arc.label} at {spec.corner.name}, {len(points)} {tag} points")
+                          f"{variant.subckt} {labels} at {spec.corner.name}, {len(copies)} copies")
     values.update(copies="\n".join(lines), saves=" ".join(saves), tstop=_number(tstop), tmax=_number(tmax))
     deck = ngspice.render_deck("liberty_table.sp", values)
-    return ngspice.Job(f"table-{variant.subckt}-{spec.corner.name}-{arc.label}-{tag}", deck, ["table.raw"])
+    return ngspice.Job(f"table-{variant.subckt}-{spec.corner.name}-{tag}", deck, ["table.raw"])
 
 
 @dataclass
@@ -428,6 +437,7 @@ class TableGroup:
     pin_charge: dict = field(default_factory=dict)    # arc -> charge at CAP_POINT
     rounds: list = field(default_factory=list)
     reruns: list = field(default_factory=list)        # copies run again alone for too few edge points
+    stop_scale: dict = field(default_factory=dict)    # arc -> factor on its stop estimates, from settled runs
     missed: refine.Miss | None = None
     done: bool = False
 
@@ -491,16 +501,27 @@ class LibraryData:
         return [item for group in groups for item in group.reruns]
 
 
-def stop_per_load(calibration: Calibration) -> float:
-    """Stop time per farad of load (s/F), from the slowest inv_1 fan-out-of-one stage."""
-    return (max(calibration.delays.values()) + 2 * max(calibration.slews.values())) / FO1_LOAD_F
+def stop_per_load(calibration: Calibration) -> dict:
+    """Stop time per farad of load (s/F) for each output edge, from the inv_1 fan-out-of-one stage."""
+    return {edge: (calibration.delays[edge] + 2 * calibration.slews[edge]) / FO1_LOAD_F for edge in ("rise", "fall")}
 
 
 def stop_estimate(point: tuple, arc: Arc, settings: dict, vdd: float) -> float:
     """First stop time of a copy: its ramp, then twice the load's share of a stage delay and slew."""
     edge_name = "rise" if arc.in_direction == RISE else "fall"
+    out_edge = "rise" if arc.out_direction == RISE else "fall"
     ramp = measure.ramp_duration(point[0], vdd, settings["limits"], edge_name)
-    return settings["start"] + ramp + settings["per_load"] * (point[1] + FO1_LOAD_F) * 2
+    return settings["start"] + ramp + settings["per_load"][out_edge] * (point[1] + FO1_LOAD_F) * 2
+
+
+def scaled_stop(group: "TableGroup", arc: Arc, point: tuple, settings: dict, vdd: float) -> float:
+    return stop_estimate(point, arc, settings, vdd) * group.stop_scale.get(arc, 1.0)
+
+
+def learn_stop(group: "TableGroup", arc: Arc, point: tuple, settled_at: float, settings: dict, vdd: float) -> None:
+    """Raises the arc's stop scale so that later rounds start with STOP_MARGIN past a settling seen."""
+    ratio = STOP_MARGIN * settled_at / stop_estimate(point, arc, settings, vdd)
+    group.stop_scale[arc] = max(group.stop_scale.get(arc, 1.0), ratio)
 
 
 def table_groups(spec: LibrarySpec, slews: list) -> list:
@@ -516,12 +537,12 @@ def table_groups(spec: LibrarySpec, slews: list) -> list:
 
 @dataclass
 class Piece:
-    """Points of one arc that share a transient, and its stop time."""
-    group: "TableGroup"
-    arc: Arc
-    points: list
+    """Copies of one cell that share a transient, each a (group, arc, point), and its stop time."""
+    variant: Variant
+    copies: list
     charge_point: int | None
     tstop: float
+    tag: str
 
 
 def partition(stops: list, tmax: float) -> list:
@@ -553,43 +574,61 @@ def _pieces(requests: list, settings: dict, vdd: float) -> list:
     pieces = []
     for group, arc, points, charge_point in requests:
         charge = points[charge_point] if charge_point is not None else None
-        ordered = sorted(points, key=lambda point: (stop_estimate(point, arc, settings, vdd), point))
-        stops = [stop_estimate(point, arc, settings, vdd) for point in ordered]
+        ordered = sorted(points, key=lambda point: (scaled_stop(group, arc, point, settings, vdd), point))
+        stops = [scaled_stop(group, arc, point, settings, vdd) for point in ordered]
         for first, end in partition(stops, settings["tmax"]):
             chunk = ordered[first:end]
-            pieces.append(Piece(group, arc, chunk, chunk.index(charge) if charge in chunk else None, stops[end - 1]))
+            pieces.append(Piece(group.variant, [(group, arc, point) for point in chunk],
+                                chunk.index(charge) if charge in chunk else None, stops[end - 1], arc.label))
     return pieces
 
 
 def _simulate(spec: LibrarySpec, requests: list, settings: dict, workers: int, label: str) -> None:
-    """Run (group, arc, points, charge point) requests, doubling the stop time of any piece that does not settle."""
-    pending = _pieces([request for request in requests if request[2]], settings, spec.corner.vdd)
+    """Run (group, arc, points, charge point) requests, cut into pieces by stop time."""
+    run_pieces(spec, _pieces([request for request in requests if request[2]], settings, spec.corner.vdd), settings,
+               workers, label)
+
+
+def run_pieces(spec: LibrarySpec, pieces: list, settings: dict, workers: int, label: str) -> None:
+    """Simulate every piece, doubling the stop time of any that does not settle, then re-run short copies."""
+    vdd = spec.corner.vdd
+    limits, start = settings["limits"], settings["start"]
+    pending = list(pieces)
     short = []
     for attempt in range(STOP_TRIES + 1):
-        jobs = [points_job(spec, piece.group.variant, piece.arc, piece.points, piece.tstop, settings["tmax"],
-                           settings["start"], settings["limits"], f"{label}-{len(piece.group.rounds)}-{number}",
+        jobs = [copies_job(spec, piece.variant, [(arc, point) for _, arc, point in piece.copies], piece.tstop,
+                           settings["tmax"], start, limits, f"{piece.tag}-{label}-{attempt}-{number}",
                            piece.charge_point)
                 for number, piece in enumerate(pending)]
         done = ngspice.run_all(jobs, workers, label=f"{spec.name} {label}")
         unsettled = []
         for piece, result in zip(pending, done):
-            group, arc, points, charge_point = piece.group, piece.arc, piece.points, piece.charge_point
-            measured = measure_points(result.files["table.raw"], spec, arc, points, settings["limits"],
-                                      settings["start"], result.job.name, charge_point)
-            if measured is None:
+            plot = raw.read(result.files["table.raw"])[0]
+            found = []
+            for k, (group, arc, point) in enumerate(piece.copies):
+                copy = measure_copy(plot.scale, plot[f"v(out{k})"], spec, arc, point[0], limits, start,
+                                    f"{result.job.name} point {point[0]:.4g} s, {point[1]:.4g} F")
+                if copy is None:
+                    break
+                found.append(copy)
+            if len(found) < len(piece.copies):
                 unsettled.append(piece)
                 continue
-            for point, delay, transition in zip(points, measured.delay, measured.transition):
+            for k, ((group, arc, point), (delay, transition, points, settled_at)) in enumerate(zip(piece.copies, found)):
                 group.values.setdefault(arc, {})[point] = (delay, transition)
-            if charge_point is not None:
-                group.pin_charge[arc] = measured.pin_charge
-            short += short_copies(spec, group, arc, points, measured, charge_point, settings)
+                learn_stop(group, arc, point, settled_at, settings, vdd)
+                if k == piece.charge_point:
+                    group.pin_charge[arc] = pin_charge(plot.scale, plot[f"i(vin{k})"], plot[f"v(out{k})"], spec, arc,
+                                                       point[0], limits, start, result.job.name)
+                if points < measure.EDGE_POINTS:
+                    short.append(short_copy(spec, group, arc, point, k == piece.charge_point, points, transition,
+                                            settled_at, settings))
         if not unsettled:
             rerun(spec, short, settings, workers, label)
             return
         if attempt == STOP_TRIES:
-            names = ", ".join(f"{piece.group.label} {piece.arc.label} ({len(piece.points)} points to "
-                              f"{piece.tstop:.4g} s)" for piece in unsettled)
+            names = ", ".join(f"{piece.variant.subckt} {piece.tag} ({len(piece.copies)} copies to {piece.tstop:.4g} s)"
+                              for piece in unsettled)
             raise LibertyError(f"{spec.name}: outputs did not settle within {STOP_TRIES} doublings of the stop time: "
                                f"{names}")
         for piece in unsettled:
@@ -617,25 +656,19 @@ class ShortCopy:
     tries: int = 0
 
 
-def short_copies(spec: LibrarySpec, group: TableGroup, arc: Arc, points: list, measured: Measured,
-                 charge_point: int | None, settings: dict) -> list:
-    """Copies whose output edge holds fewer than EDGE_POINTS time points, with the step and stop of a lone run.
+def short_copy(spec: LibrarySpec, group: TableGroup, arc: Arc, point: tuple, charge: bool, points: int,
+               transition: float, settled_at: float, settings: dict) -> ShortCopy:
+    """A copy whose output edge holds fewer than EDGE_POINTS time points, with the step and stop of a lone run.
 
     The lone run steps at most a fiftieth of the measured edge, and runs as long
     again past the copy's settling time as that took from the input edge.
     """
     start = settings["start"]
-    found = []
-    for k, point in enumerate(points):
-        if measured.edge_points[k] >= measure.EDGE_POINTS:
-            continue
-        span = measured.transition[k] * settings["limits"]["derate"]
-        edge_name = "rise" if arc.in_direction == RISE else "fall"
-        ramp_end = start + measure.ramp_duration(point[0], spec.corner.vdd, settings["limits"], edge_name)
-        settled = measured.settled_at[k]
-        found.append(ShortCopy(group, arc, point, k == charge_point, measured.edge_points[k],
-                               span / measure.EDGE_POINTS, max(ramp_end, settled) + (settled - start)))
-    return found
+    span = transition * settings["limits"]["derate"]
+    edge_name = "rise" if arc.in_direction == RISE else "fall"
+    ramp_end = start + measure.ramp_duration(point[0], spec.corner.vdd, settings["limits"], edge_name)
+    return ShortCopy(group, arc, point, charge, points, span / measure.EDGE_POINTS,
+                     max(ramp_end, settled_at) + (settled_at - start))
 
 
 def rerun_job(spec: LibrarySpec, variant: Variant, items: list, settings: dict, tag: str) -> ngspice.Job:
@@ -797,8 +830,13 @@ def index_top(spec: LibrarySpec, calibration: Calibration, settings: dict, worke
     for attempt in range(TOP_TRIES):
         groups = drive_groups(spec, slew)
         point = (slew, LOAD_INDEX_F[-1])
-        _simulate(spec, [(group, arc, [point], None) for group in groups for arc in group.arcs], settings, workers,
-                  f"drive-{attempt}")
+        pieces = []
+        for variant in spec.variants:
+            copies = [(group, arc, point) for group in groups if group.variant == variant for arc in group.arcs]
+            pieces.append(Piece(variant, copies, None,
+                                max(stop_estimate(point, arc, settings, spec.corner.vdd) for _, arc, _ in copies),
+                                "drive"))
+        run_pieces(spec, pieces, settings, workers, f"drive-{attempt}")
         used += groups
         output, where = max((group.values[arc][point][1], f"{group.label} {arc.label}")
                             for group in groups for arc in group.arcs)
