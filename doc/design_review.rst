@@ -23,7 +23,8 @@ the built libraries and the look-up, E1 to E5 to one reviewer of the plan's
 changes for them, and R11 and R12 (section 9 of that record) to the probe of R9.
 Neither the probes nor that review were repeated for this table, which adds the
 fix and cover of each. The cut of the table transients by stop time that came
-with R11 and R12 was reviewed by one reviewer who had no part in it (T1 to T6). Each finding below names its fix and
+with R11 and R12 was reviewed at commit e465db3 by one reviewer who had no part
+in it (T1 to T6). The fixes of T1 to T5 were not reviewed again. Each finding below names its fix and
 the test, run or pending row that covers it. A finding whose stage is not built
 yet names its row in ``signoff/pending``, and the row stays until the stage and
 its test exist.

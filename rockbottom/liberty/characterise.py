@@ -333,11 +333,17 @@ def measure_copy(time, v_out, spec: LibrarySpec, arc: Arc, slew: float, limits: 
 
 def measure_points(path: Path, spec: LibrarySpec, arc: Arc, points: list, limits: dict, start: float, name: str,
                    charge_point: int | None = None):
-    """Delay, transition and edge points of every copy, and one copy's input charge; None when unsettled."""
-    plot = raw.read(path)[0]
+    """Delay, transition and edge points of every copy of one arc, and one copy's input charge; None when unsettled."""
+    return measure_copies(raw.read(path)[0], spec, [(arc, point) for point in points], limits, start, name,
+                          charge_point)
+
+
+def measure_copies(plot, spec: LibrarySpec, copies: list, limits: dict, start: float, name: str,
+                   charge_point: int | None = None):
+    """Delay, transition and edge points of every (arc, point) copy of a plot; None when one has not settled."""
     time = plot.scale
     measured = Measured([], [], None)
-    for k, (slew, load) in enumerate(points):
+    for k, (arc, (slew, load)) in enumerate(copies):
         found = measure_copy(time, plot[f"v(out{k})"], spec, arc, slew, limits, start,
                              f"{name} point {slew:.4g} s, {load:.4g} F")
         if found is None:
@@ -347,8 +353,9 @@ def measure_points(path: Path, spec: LibrarySpec, arc: Arc, points: list, limits
             values.append(value)
     if charge_point is not None:
         k = charge_point
-        measured.pin_charge = pin_charge(time, plot[f"i(vin{k})"], plot[f"v(out{k})"], spec, arc, points[k][0],
-                                         limits, start, name)
+        arc, (slew, _) = copies[k]
+        measured.pin_charge = pin_charge(time, plot[f"i(vin{k})"], plot[f"v(out{k})"], spec, arc, slew, limits,
+                                         start, name)
     return measured
 
 
@@ -603,23 +610,18 @@ def run_pieces(spec: LibrarySpec, pieces: list, settings: dict, workers: int, la
         done = ngspice.run_all(jobs, workers, label=f"{spec.name} {label}")
         unsettled = []
         for piece, result in zip(pending, done):
-            plot = raw.read(result.files["table.raw"])[0]
-            found = []
-            for k, (group, arc, point) in enumerate(piece.copies):
-                copy = measure_copy(plot.scale, plot[f"v(out{k})"], spec, arc, point[0], limits, start,
-                                    f"{result.job.name} point {point[0]:.4g} s, {point[1]:.4g} F")
-                if copy is None:
-                    break
-                found.append(copy)
-            if len(found) < len(piece.copies):
+            measured = measure_copies(raw.read(result.files["table.raw"])[0], spec,
+                                      [(arc, point) for _, arc, point in piece.copies], limits, start,
+                                      result.job.name, piece.charge_point)
+            if measured is None:
                 unsettled.append(piece)
                 continue
+            found = zip(measured.delay, measured.transition, measured.edge_points, measured.settled_at)
             for k, ((group, arc, point), (delay, transition, points, settled_at)) in enumerate(zip(piece.copies, found)):
                 group.values.setdefault(arc, {})[point] = (delay, transition)
                 learn_stop(group, arc, point, settled_at, settings, vdd)
                 if k == piece.charge_point:
-                    group.pin_charge[arc] = pin_charge(plot.scale, plot[f"i(vin{k})"], plot[f"v(out{k})"], spec, arc,
-                                                       point[0], limits, start, result.job.name)
+                    group.pin_charge[arc] = measured.pin_charge
                 if points < measure.EDGE_POINTS:
                     short.append(short_copy(spec, group, arc, point, k == piece.charge_point, points, transition,
                                             settled_at, settings))
@@ -677,7 +679,7 @@ def rerun_job(spec: LibrarySpec, variant: Variant, items: list, settings: dict, 
     order = netlists.ports(variant.cell)
     vdd = spec.corner.vdd
     limits, start = settings["limits"], settings["start"]
-    members = list(dict.fromkeys(item.arc for item in items))
+    members = session_arcs(items)
     levels = [(0.0, vdd) if arc.in_direction == RISE else (vdd, 0.0) for arc in members]
 
     def pwl(j: int, ramp: float | None) -> str:
@@ -715,6 +717,11 @@ def rerun_job(spec: LibrarySpec, variant: Variant, items: list, settings: dict, 
     return ngspice.Job(f"rerun-{variant.subckt}-{spec.corner.name}-{tag}", deck, outputs)
 
 
+def session_arcs(items: list) -> list:
+    """Arcs of a re-run session in the order of their copies in its circuit."""
+    return list(dict.fromkeys(item.arc for item in items))
+
+
 def _sessions(items: list) -> list:
     by_variant = {}
     for item in items:
@@ -745,10 +752,11 @@ def rerun(spec: LibrarySpec, items: list, settings: dict, workers: int, label: s
         done = ngspice.run_all(jobs, workers, label=f"{spec.name} {label} lone re-runs")
         pending = []
         for (variant, members), result in zip(sessions, done):
+            order = session_arcs(members)
             for n, item in enumerate(members):
                 item.tries += 1
                 plot = raw.read(result.files[f"rerun{n}.raw"])[0]
-                target = list(dict.fromkeys(member.arc for member in members)).index(item.arc)
+                target = order.index(item.arc)
                 name = f"{result.job.name} {item.arc.label} point {item.point[0]:.4g} s, {item.point[1]:.4g} F"
                 found = measure_copy(plot.scale, plot[f"v(out{target})"], spec, item.arc, item.point[0],
                                      settings["limits"], settings["start"], name)

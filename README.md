@@ -1,6 +1,6 @@
 # rock-bottom
 
-rock-bottom characterises length-biased variants of sky130_fd_sc_hd cells for sub-threshold supplies. Each variant keeps the kit cell's layout, extracted by Magic, and draws its nMOS at a chosen length (Ln), which moves the nMOS/pMOS leakage imbalance towards the energy optimum of the asymmetric length biasing method ("Optimum NMOS/PMOS Imbalance for Energy Efficient Digital Circuits", sections II and IV). Every figure comes from the project's own ngspice runs on sky130A's combined models. The characteriser measures in NumPy from the raw files, while the project's own checks of pin capacitance and of delay between index points measure with ngspice's `meas` in decks of their own, so they share no measurement code with the Liberty writer. The Liberty it writes is read by OpenSTA and Yosys and judged by `signoff`.
+rock-bottom characterises length-biased variants of sky130_fd_sc_hd cells for sub-threshold supplies. Each variant keeps the kit cell's layout, extracted by Magic, and draws its nMOS at a chosen length (Ln), which moves the nMOS/pMOS leakage imbalance towards the energy optimum of the asymmetric length biasing method ("Optimum NMOS/PMOS Imbalance for Energy Efficient Digital Circuits", sections II and IV). Every figure comes from the project's own ngspice runs on sky130A's combined models. The characteriser measures in NumPy from the raw files, while the project's own checks of pin capacitance and of delay between index points measure with ngspice's `meas` in decks of their own, so the values they compare share no measurement code with the Liberty writer. Only the off-grid check's count of time points across each edge uses the writer's `measure.edge_points`. The Liberty it writes is read by OpenSTA and Yosys and judged by `signoff`.
 
 ## 1 What is built
 
