@@ -24,7 +24,10 @@ changes for them, and R11 and R12 (section 9 of that record) to the probe of R9.
 Neither the probes nor that review were repeated for this table, which adds the
 fix and cover of each. The cut of the table transients by stop time that came
 with R11 and R12 was reviewed at commit e465db3 by one reviewer who had no part
-in it (T1 to T6). The fixes of T1 to T5 were not reviewed again. Each finding below names its fix and
+in it (T1 to T6). The fixes of T1 to T5 were not reviewed again. The noise
+tables of stage 2 were reviewed by one reviewer who had no part in them, on the
+working tree before the lengths were gained and the sessions cut (N1 to N8). The
+fixes were not reviewed again. Each finding below names its fix and
 the test, run or pending row that covers it. A finding whose stage is not built
 yet names its row in ``signoff/pending``, and the row stays until the stage and
 its test exist.
@@ -95,7 +98,8 @@ The findings on ordinary operation are listed in the following table.
      - medium
      - Drain-current noise in A²/Hz, referred to the gate through gm, second
        route through ``inoise`` at 10 kHz.
-     - ``rb:tables:noise`` (not built)
+     - ``tests/test_noise.py::test_gate_referred_thermal_follows_inoise_at_10khz``
+       and spec row ``device_noise_inoise``.
 
 3 Limits, errors and mode changes
 =================================
@@ -890,3 +894,85 @@ stage. The findings are listed in the following table.
      - low
      - Open. The architecture is not the project's to edit, so the design as
        built is described in ``doc/datasheet.rst`` sections 3.1 and 3.3.
+
+15 Noise tables
+===============
+
+The findings of the review of the noise tables are listed in the following
+table. The review read the noise modules, decks, study tool, tests, spec rows and
+datasheet section 7, and ran the check on two flavours, small generator-split
+decks and the fast tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 34 8 32
+
+   * - ID
+     - Finding
+     - Evidence
+     - Severity
+     - Fix and cover
+   * - N1
+     - Most of the 10 MHz density is no channel noise.
+     - nfet_01v8 at L 0.18 µm, W 1.00 µm, VDS 0.4 V: the 10 MHz density is 46.6
+       times the channel part at VGS 0.1 V, where the drain resistor gives 81%.
+       57,416 of 97,461 grid points were flagged.
+     - high
+     - Kept as the method defines sid_thermal, the drain-current density at
+       10 MHz. Datasheet section 7.2 says what sets it where it is not flat, and
+       ``NoiseTable.flat`` answers for a query
+       (``tests/test_noise.py::test_flat_around_a_flagged_point``). A
+       channel-only quantity would change architecture section 4.2, which is not
+       the project's to edit.
+   * - N2
+     - The check missed 5% across L.
+     - 5.94% on nfet_01v8_lvt (L 0.316 µm, VGS 0.1823 V, VDS 0.4118 V) and
+       7.82% on nfet_01v8 before the thermal parts were split.
+     - high
+     - Thermal parts interpolated apart, and lengths gained at the midpoints of
+       L intervals that missed 3% (``tools/noise_grid_study.py --axis L``).
+       Worst now 2.72%, spec rows ``offgrid_sid_thermal`` and
+       ``offgrid_sid_flicker``.
+   * - N3
+     - Points that missed move away when the grid changes.
+     - The 7.82% point was no longer drawn after the gate points changed.
+     - medium
+     - Named cases at fixed coordinates in ``tests/cases/noise_cases.toml``,
+       checked beside the drawn points
+       (``tests/test_noisecheck.py::test_committed_cases_are_read``).
+   * - N4
+     - The direct flicker reads the generator that the table reads.
+     - A fit of white plus F/f^ef to the total at 1, 10 and 100 Hz matched the
+       generator within 0.012% at 14 biases.
+     - medium
+     - The fit was tried and fails below threshold, where the total rises from
+       1.36e-45 A²/Hz at 1 Hz to 6.24e-43 A²/Hz at 100 Hz. The direct side
+       reads the generator under its own vector name and squares it itself. The
+       thermal comparison uses ngspice's output spectrum alone. Open as a
+       shared dependence on ngspice's generator.
+   * - N5
+     - The stage may pass its 3 min allowance.
+     - Estimated 4 to 4.5 min on two cores.
+     - medium
+     - Sessions cut to 24 instances, which more than halves the cost per
+       instance. The measured CI share is given with the change.
+   * - N6
+     - Datasheet section 7 claimed what the code and runs did not show.
+     - Body rather than drain resistors named, the flat range put near
+       threshold, an old worst figure, and the fault described as unsquared
+       spectra, which would stop the derivation.
+     - medium
+     - Section 7 rewritten from the runs of this change.
+   * - N7
+     - Every noise look-up rendered and hashed the session decks.
+     - 0.09 to 0.25 s per call.
+     - low
+     - Decks and keys kept per flavour and grid in ``noise.derived``.
+   * - N8
+     - Test gaps.
+     - No pytest runs a pMOS noise session, and the check's comparison and
+       route code run only on ngspice data.
+     - low
+     - Open. The pMOS session is covered by the ``noise`` bench and the fault
+       only.
+

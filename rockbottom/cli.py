@@ -13,7 +13,7 @@ from pathlib import Path
 
 from . import config, interp, kit, lock, measure, ngspice, plots, raw
 from .cells import netlists
-from .devices import tables
+from .devices import noise, tables
 from .liberty import characterise, refine
 from .liberty.deliver import (DeliverError, check_abc_reads, check_covers, check_delivered, delivered_text,
                               index_misses, read_omissions)
@@ -109,20 +109,32 @@ def stage_tables(args) -> None:
     chosen = [tables.flavour(name) for name in (args.flavour or tables.FLAVOURS)]
     workers = _workers(args.jobs)
     folder = tables.tables_dir()
-    _say(f"sweeping {len(chosen)} device flavours on {workers} workers")
+    _say(f"sweeping {len(chosen)} device flavours and their noise on {workers} workers")
     grid = tables.GRID
     jobs = [tables.sweep_job(item, grid) for item in chosen]
-    results = ngspice.run_all(jobs, workers, label="tables")
+    noise_jobs = [noise.session_jobs(item, noise.grid_of(item)) for item in chosen]
+    results = ngspice.run_all(jobs + [job for group in noise_jobs for job in group], workers, label="tables")
+    noise_results, start = [], len(jobs)
+    for group in noise_jobs:
+        noise_results.append(results[start:start + len(group)])
+        start += len(group)
 
     # One flavour in memory at a time; a table takes up to 0.6 GB
-    for item, job, result in zip(chosen, jobs, results):
+    for item, job, result, noise_group, noise_result in zip(chosen, jobs, results, noise_jobs, noise_results):
         table = tables.derive(item, result.files, grid)
         written = tables.write(table, ngspice.cache_key(job.deck), folder)
         picture = plots.device_curves(table, build() / "reports" / "tables" / f"{item.name}.png")
         points = table.stored["id_w"].size
         _say(f"{item.name}: {len(table.lengths)} lengths by {len(item.widths)} widths, {points} points, "
              f"described in {', '.join(_shown(path) for path in written)}, curves in {_shown(picture)}")
-        del table
+
+        noise_table = noise.derive(item, [found.files for found in noise_result], noise.grid_of(item), table)
+        described = noise.write(noise_table, [ngspice.cache_key(found.deck) for found in noise_group], folder)
+        picture = plots.noise_curves(noise_table, table, build() / "reports" / "tables" / f"{item.name}_noise.png")
+        flagged = int(noise_table.flagged.sum())
+        _say(f"{item.name}: noise at {noise_table.flagged.size} points, {flagged} with a 10 MHz density that is "
+             f"not flat, described in {_shown(described)}, gate-referred curves in {_shown(picture)}")
+        del table, noise_table
 
 
 def stage_liberty(args) -> None:
@@ -198,6 +210,9 @@ def stage_check(args) -> None:
     if args.what == "devices":
         from .devices import tablecheck
         sys.exit(tablecheck.main(args))
+    if args.what == "noise":
+        from .devices import noisecheck
+        sys.exit(noisecheck.main(args))
     if args.what == "mapping":
         from .timing import mapping
         sys.exit(mapping.main(args))
@@ -246,7 +261,7 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("cell", nargs="*")
     command.set_defaults(func=stage_cells)
 
-    command = sub.add_parser("tables", help="sweep the device flavours and write gm/ID and C-V tables")
+    command = sub.add_parser("tables", help="sweep the device flavours and write gm/ID, C-V and noise tables")
     command.add_argument("--jobs", type=int)
     command.add_argument("flavour", nargs="*", help=f"one of {', '.join(tables.FLAVOURS)}; all when none is given")
     command.set_defaults(func=stage_tables)
@@ -261,12 +276,12 @@ def parser() -> argparse.ArgumentParser:
         command.set_defaults(func=stage_not_built, stage=name)
 
     command = sub.add_parser("check", help="own checks that signoff runs as benches")
-    command.add_argument("what", choices=["pincap", "leakage", "offgrid", "devices", "mapping"])
+    command.add_argument("what", choices=["pincap", "leakage", "offgrid", "devices", "noise", "mapping"])
     command.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     command.add_argument("--jobs", type=int)
     command.add_argument("--seed", type=int, help="seed of the drawn off-grid points of the offgrid check (default 1)")
     command.add_argument("--summary", type=Path, default=None,
-                         help="also write the committed summary of the device check here")
+                         help="also write the committed summary of the device or noise check here")
     command.set_defaults(func=stage_check)
 
     command = sub.add_parser("all", help="the main job on configs/default.toml")

@@ -152,3 +152,39 @@ def device_curves(table, path: Path, vds: float = 0.4, vsb: float = 0.0) -> Path
     figure.savefig(path, dpi=110)
     plt.close(figure)
     return path
+
+
+def noise_curves(noise_table, table, path: Path, vds: float = 0.4) -> Path:
+    """Gate-referred thermal and flicker density against gm/ID, one column per width and one line per length."""
+    from .devices import noise
+
+    flavour = noise_table.flavour
+    gate, drain, body = flavour.bias_names
+    low, high = max(noise.NOMINAL_VGS[0], table.vgs[0]), min(noise.NOMINAL_VGS[1], table.vgs[-1])
+    vgs = noise_table.vgs[(noise_table.vgs >= low) & (noise_table.vgs <= high)]
+    widths = flavour.widths
+
+    figure, axes = plt.subplots(2, len(widths), figsize=(4.2 * len(widths), 7.4), squeeze=False,
+                                layout="constrained", sharex=True)
+    norm = matplotlib.colors.Normalize(float(noise_table.lengths[0]), float(noise_table.lengths[-1]))
+    for column, width in enumerate(widths):
+        for length in noise_table.lengths:
+            colour = plt.cm.viridis(norm(length))
+            gm_id = table.lookup("gm_id", length, width, **{gate: vgs, drain: vds, body: 0.0})
+            for row, quantity in enumerate(("svg_thermal", "svg_flicker")):
+                density = noise.gate_referred(noise_table, table, quantity, length, width, **{gate: vgs, drain: vds})
+                axes[row][column].plot(gm_id, density, color=colour, lw=1)
+        axes[0][column].set_title(f"W {width:g} um")
+        axes[0][column].set_ylabel("thermal (V^2/Hz, 10 MHz)")
+        axes[1][column].set_ylabel("flicker (V^2/Hz, 1 Hz)")
+        axes[1][column].set_xlabel("gm/ID (1/V)")
+        for row in (0, 1):
+            axes[row][column].set_yscale("log")
+            axes[row][column].grid(True, which="both", alpha=0.3)
+    figure.colorbar(plt.cm.ScalarMappable(cmap="viridis", norm=norm), ax=axes, label="L (um)", shrink=0.6)
+    figure.suptitle(f"{flavour.name} gate-referred noise at {drain} {vds:g} V, {body} 0 V, "
+                    f"{gate} {vgs[0]:g} to {vgs[-1]:g} V")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+    return path

@@ -5,6 +5,7 @@
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from rockbottom import kit, ngspice
@@ -79,5 +80,23 @@ def write_ascii_raw(path: Path, time, vectors: dict) -> Path:
     for row, moment in enumerate(time):
         lines.append(f" {row}\t{moment:.16e}")
         lines += [f"\t{vectors[name][row]:.16e}" for name in names]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+def write_noise_raw(path: Path, plots: list, frequency=None) -> Path:
+    """An ngspice ASCII raw file of several noise plots, each a dict of vectors, a decade apart from 1 Hz."""
+    frequency = np.logspace(0, 7, 8) if frequency is None else frequency
+    lines = []
+    for vectors in plots:
+        names = list(vectors)
+        lines += ["Title: test noise", "Date: none", "Plotname: Noise Spectral Density Curves", "Flags: real",
+                  f"No. Variables: {len(names) + 1}", f"No. Points: {len(frequency)}", "Variables:",
+                  "\t0\tfrequency\tfrequency"]
+        lines += [f"\t{k}\t{name}\tvoltage-density" for k, name in enumerate(names, 1)]
+        lines.append("Values:")
+        for row, value in enumerate(frequency):
+            lines.append(f" {row}\t{value:.16e}")
+            lines += [f"\t{vectors[name][row]:.16e}" for name in names]
     Path(path).write_text("\n".join(lines) + "\n")
     return Path(path)

@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from rockbottom import cli, ngspice
-from rockbottom.devices import tables
+from rockbottom.devices import noise, tables
 from rockbottom.liberty import characterise, refine
 from rockbottom.liberty.deliver import Omissions, index_misses
 from rockbottom.measure import FALL, RISE
@@ -200,12 +200,16 @@ def test_library_that_does_not_cover_its_transitions_keeps_the_old_one(monkeypat
 
 SMALL_GRID = tables.Grid((-0.2, 0.4, 0.2), ((0.0, 0.4, 0.2), (0.005, 0.015, 0.005)), (0.0, 0.1),
                          lengths=(0.15, 0.18))
+SMALL_NOISE = noise.NoiseGrid((-0.3, -0.2, 0.2, 1.8, 1.9), (0.2, 0.4), lengths=(0.15, 0.18))
 
 
 def test_tables_stage_writes_description_and_curves(monkeypatch, tmp_path):
     monkeypatch.setenv("ROCKBOTTOM_BUILD", str(tmp_path / "build"))
     monkeypatch.setattr(tables, "GRID", SMALL_GRID)
-    assert cli.main(["tables", "--jobs", "1", "nfet_01v8"]) == 0
+    monkeypatch.setattr(noise, "grid_of", lambda flavour: SMALL_NOISE)
+    # The small device table ends at VGS 0.4 V, below the threshold current of the full tables
+    monkeypatch.setattr(noise, "THRESHOLD_A", 1e-12)
+    assert cli.main(["tables", "--jobs", "2", "nfet_01v8"]) == 0
 
     folder = tmp_path / "build" / "tables"
     description = json.loads((folder / "nfet_01v8.json").read_text())
@@ -216,6 +220,10 @@ def test_tables_stage_writes_description_and_curves(monkeypatch, tmp_path):
     rows = (folder / "nfet_01v8_junction.csv").read_text().splitlines()
     assert rows[0].startswith("reverse_v,") and len(rows) == 1 + SMALL_GRID.vds.size
     assert (tmp_path / "build" / "reports" / "tables" / "nfet_01v8.png").stat().st_size > 0
+    described = json.loads((folder / "nfet_01v8_noise.json").read_text())
+    assert described["vgs_v"] == list(SMALL_NOISE.vgs) and described["vds_v"] == [0.2, 0.4]
+    assert described["points"] == 3 * 2 * 2 * 5
+    assert (tmp_path / "build" / "reports" / "tables" / "nfet_01v8_noise.png").stat().st_size > 0
 
     # The look-up derives the same table again from the cache
     monkeypatch.setattr(tables, "_derived", {})

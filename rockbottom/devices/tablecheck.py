@@ -67,27 +67,29 @@ def grid_axes(flavour: tables.Flavour) -> dict:
     return {"L": np.array(flavour.lengths), "VGS": tables.VGS, "VDS": tables.VDS, "VSB": np.array(tables.VSB)}
 
 
-def draw_points(axes: dict, count: int = POINTS, last: int = LAST, seed: int | None = None, stream: int = 0) -> list:
+def draw_points(axes: dict, count: int = POINTS, last: int = LAST, seed: int | None = None, stream: int = 0,
+                names: tuple = AXES) -> list:
     """Fixed points off the grid in every axis.
 
     The first LAST points sit in the last interval of L, the next LAST in
-    that of VGS, then VDS and VSB.  Odd points outside the VGS group and the
+    that of VGS, then VDS and VSB (or the axes named).  A point holds VSB =
+    0 when VSB is not named.  Odd points outside the VGS group and the
     next SUBTHRESHOLD_EXTRA points keep VGS below SUBTHRESHOLD_VGS, so that
     at least half the points lie below 1 nA.  Each flavour draws from its
     own stream of the seed, so the flavours meet different biases.
     """
-    if count < len(AXES) * last + SUBTHRESHOLD_EXTRA:
-        raise CheckError(f"{count} points cannot hold {last} in the last interval of {len(AXES)} axes "
+    if count < len(names) * last + SUBTHRESHOLD_EXTRA:
+        raise CheckError(f"{count} points cannot hold {last} in the last interval of {len(names)} axes "
                          f"and {SUBTHRESHOLD_EXTRA} more below {SUBTHRESHOLD_VGS} V")
     low_vgs = int(np.searchsorted(axes["VGS"], SUBTHRESHOLD_VGS))
     generator = np.random.default_rng([SEED if seed is None else seed, stream])
     points = []
     for number in range(count):
-        forced = AXES[number // last] if number < len(AXES) * last else None
+        forced = names[number // last] if number < len(names) * last else None
         subthreshold = forced != "VGS" and (number % 2 == 1 or
-                                            len(AXES) * last <= number < len(AXES) * last + SUBTHRESHOLD_EXTRA)
-        values = {}
-        for name in AXES:
+                                            len(names) * last <= number < len(names) * last + SUBTHRESHOLD_EXTRA)
+        values = {"VSB": 0.0}
+        for name in names:
             axis = axes[name]
             if name == forced:
                 interval = axis.size - 2
@@ -102,9 +104,9 @@ def draw_points(axes: dict, count: int = POINTS, last: int = LAST, seed: int | N
     return points
 
 
-def check_points(points: list, axes: dict, last: int = LAST) -> None:
-    """Every point off every grid point, and LAST of them in the last interval of each axis."""
-    for name in AXES:
+def check_points(points: list, axes: dict, last: int = LAST, names: tuple = AXES) -> None:
+    """Every point off every grid point, and LAST of them in the last interval of each axis named."""
+    for name in names:
         axis = axes[name]
         values = np.array([getattr(point, name) for point in points])
         if np.any((values <= axis[0]) | (values >= axis[-1])):

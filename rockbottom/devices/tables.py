@@ -627,7 +627,14 @@ def derived(name: str, workers: int = 1) -> Table:
 
 
 def lookup(flavour_name: str, quantity: str, L, W, *biases, **named):
-    """A quantity per um of width; arrays broadcast.  A wrong name is refused before the table is derived."""
+    """A quantity per um of width, or a noise density; arrays broadcast.
+
+    A wrong name is refused before the table is derived.  The noise
+    quantities are those of noise.lookup, at VSB = 0.
+    """
+    from . import noise
+    if quantity in noise.QUANTITIES or quantity in noise.GATE_REFERRED:
+        return noise.lookup(flavour_name, quantity, L, W, *biases, **named)
     item = flavour(flavour_name)
     _known(quantity)
     item.biases(item.bias_names, biases, named)

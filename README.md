@@ -4,7 +4,7 @@ rock-bottom characterises length-biased variants of sky130_fd_sc_hd cells for su
 
 ## 1 What is built
 
-The raw reader, the ngspice runner with its cache, the gm/ID, C-V and junction tables of nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_hvt with their off-grid check, the cell netlists of inv_1, buf_1 and nand2_1, their Liberty at 0.40 V and at the kit's own corner, and the mapping check of every library written are built. The noise tables, fits, energy model, energy benches and the adder's path timing are not built yet, and each one stands as a row of `signoff/pending`.
+The raw reader, the ngspice runner with its cache, the gm/ID, C-V, junction and noise tables of nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_hvt with their off-grid checks, the cell netlists of inv_1, buf_1 and nand2_1, their Liberty at 0.40 V and at the kit's own corner, and the mapping check of every library written are built. The fits, energy model, energy benches and the adder's path timing are not built yet, and each one stands as a row of `signoff/pending`.
 
 The device tables are looked up as gm/ID users expect, with arrays accepted. An nMOS query names VGS, VDS and VSB, and a pMOS query names the magnitudes VSG, VSD and VBS and refuses the nMOS names (`doc/datasheet.rst` section 6.3):
 
@@ -12,8 +12,9 @@ The device tables are looked up as gm/ID users expect, with arrays accepted. An 
     tables.lookup("nfet_01v8", "gm_id", L=0.18, W=0.65, VGS=[0.2, 0.3], VDS=0.4, VSB=0)
     tables.lookup("pfet_01v8", "id_w", L=0.18, W=0.64, VSG=0.15, VSD=0.4, VBS=0)
     tables.vgs_for_gm_id("pfet_01v8_hvt", 20.0, L=0.15, W=1.0, VSD=0.4)
+    tables.lookup("nfet_01v8", "svg_thermal", L=0.18, W=0.65, VGS=0.2, VDS=0.4)
 
-Every refusal of a look-up raises `tables.QueryError`, a `ValueError`.
+The noise quantities are taken at VSB = 0: `sid_thermal` (drain-current density at 10 MHz) and `sid_flicker` (flicker at 1 Hz) in A²/(Hz·µm), and `svg_thermal` and `svg_flicker`, the gate-referred densities of the whole device in V²/Hz (`doc/datasheet.rst` section 7.3). Every refusal of a look-up raises `tables.QueryError`, a `ValueError`.
 
 The libraries written by the default configuration are listed below. The CI configuration writes the last two.
 
@@ -51,11 +52,12 @@ The `rockbottom` command has one subcommand per stage. Stages that are not built
 |---|---|
 | `rockbottom raw FILE` | lists the plots and vectors of an ngspice raw file |
 | `rockbottom cells [--extract]` | writes variant netlists under build/netlists/, or regenerates cells/*.spice from `signoff extract` |
-| `rockbottom tables [--jobs N] [FLAVOUR ...]` | sweeps the device flavours and writes build/tables/ with PNG plots of gm/ID and id_w against VGS |
+| `rockbottom tables [--jobs N] [FLAVOUR ...]` | sweeps the device flavours and their noise and writes build/tables/ with PNG plots of gm/ID and id_w against VGS and of gate-referred noise against gm/ID |
 | `rockbottom liberty [--config F] [--jobs N]` | characterises and writes Liberty, its measurement record and PNG plots |
 | `rockbottom check pincap\|leakage\|offgrid` | compares Liberty with direct runs (offgrid: at points drawn between index points, `--seed N` with 1 by default, and the named cases of tests/cases/offgrid_cases.toml); `signoff` runs these as benches |
 | `rockbottom check mapping` | maps synth/adder4.v with Yosys `abc -liberty` onto each delivered library of the corner and times it in OpenSTA; a `signoff` bench |
 | `rockbottom check devices [--summary F]` | compares the device tables with direct runs at 200 fixed off-grid points per flavour; a `signoff` bench |
+| `rockbottom check noise [--summary F]` | compares the noise tables with direct `.noise` runs at 200 fixed off-grid points per flavour, and the gate-referred thermal density with ngspice's `inoise` at one point; a `signoff` bench |
 | `rockbottom fit`, `energy`, `timing`, `report` | not built yet (the mapping check is the first part of `timing`) |
 | `rockbottom all` | the main job on configs/default.toml |
 | `rockbottom ci` | the CI sample on configs/ci.toml, built afresh |
