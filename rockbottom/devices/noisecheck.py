@@ -39,7 +39,7 @@ def grid_axes(flavour: tables.Flavour) -> dict:
     grid = noise.grid_of(flavour)
     low, high = noise.NOMINAL_VGS
     vgs = np.array([value for value in grid.vgs if low <= value <= high])
-    return {"L": np.array(flavour.lengths), "VGS": vgs, "VDS": np.array(grid.vds)}
+    return {"L": np.array(grid.lengths_of(flavour)), "VGS": vgs, "VDS": np.array(grid.vds)}
 
 
 def stream_of(flavour: tables.Flavour) -> int:

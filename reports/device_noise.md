@@ -10,8 +10,8 @@ Every quantity is summarised below against its limit from the signoff spec, with
 
 | Quantity    | Points | Median (%) | Worst (%) | Limit (%) | Flavour       | L (um) | W (um) | VGS (V) | VDS (V) |
 | ----------- | -----: | ---------: | --------: | --------: | ------------- | -----: | -----: | ------: | ------: |
-| sid_thermal |    802 |     0.0681 |    2.7166 |         5 | nfet_01v8_lvt | 0.3160 |   0.65 |  0.1823 |  0.4118 |
-| sid_flicker |    802 |     0.1847 |    2.6725 |         5 | pfet_01v8_hvt | 0.4292 |   0.64 |  1.4366 |  0.3333 |
+| sid_thermal |    802 |     0.0669 |    2.7166 |         5 | nfet_01v8_lvt | 0.3160 |   0.65 |  0.1823 |  0.4118 |
+| sid_flicker |    802 |     0.1812 |    2.6794 |         5 | pfet_01v8_hvt | 0.4396 |   0.64 |  1.4366 |  0.3333 |
 
 ## 2. Error distribution
 
@@ -19,12 +19,12 @@ The points of each quantity are counted below in bins of error. A bin holds the 
 
 | Error (%)  | sid_thermal | sid_flicker |
 | ---------- | ----------: | ----------: |
-| 0 to 0.1   |         493 |         220 |
-| 0.1 to 0.2 |         159 |         211 |
-| 0.2 to 0.5 |         110 |         256 |
-| 0.5 to 1   |          26 |          82 |
-| 1 to 2     |           9 |          29 |
-| 2 to 3     |           5 |           4 |
+| 0 to 0.1   |         500 |         229 |
+| 0.1 to 0.2 |         167 |         204 |
+| 0.2 to 0.5 |          99 |         255 |
+| 0.5 to 1   |          23 |          82 |
+| 1 to 2     |           9 |          28 |
+| 2 to 3     |           4 |           4 |
 | 3 to 4     |           0 |           0 |
 | 4 to 5     |           0 |           0 |
 | 5 to 10    |           0 |           0 |
@@ -39,10 +39,10 @@ A density is flat where it moves by at most 5% from 1 to 10 MHz. Elsewhere the 1
 
 | Flavour       | Points | Not flat | Flagged grid points | Grid points | sid_thermal worst (%) | sid_flicker worst (%) |
 | ------------- | -----: | -------: | ------------------: | ----------: | --------------------: | --------------------: |
-| nfet_01v8     |    201 |      156 |              125642 |      213486 |                2.2306 |                2.3740 |
-| pfet_01v8     |    200 |      142 |              240872 |      435132 |                1.8305 |                1.2527 |
-| nfet_01v8_lvt |    201 |       69 |               67337 |      158865 |                2.7166 |                1.7476 |
-| pfet_01v8_hvt |    200 |      177 |              149028 |      265353 |                0.8947 |                2.6725 |
+| nfet_01v8     |    201 |      157 |              125642 |      213486 |                2.3713 |                2.5267 |
+| pfet_01v8     |    200 |      150 |              240872 |      435132 |                1.0865 |                1.2211 |
+| nfet_01v8_lvt |    201 |       69 |               67337 |      158865 |                2.7166 |                1.7486 |
+| pfet_01v8_hvt |    200 |      177 |              149028 |      265353 |                0.7603 |                2.6794 |
 
 ## 4. Second route
 
