@@ -199,9 +199,24 @@ def stage_not_built(args) -> None:
                      f"signoff/pending lists it as {NOT_BUILT[args.stage]}")
 
 
+FLAVOUR_CHECKS = ("devices", "noise")
+
+
 def stage_check(args) -> None:
     if args.seed is not None and args.what != "offgrid":
         raise SystemExit(f"rockbottom check {args.what}: --seed applies to the offgrid check only")
+    if args.flavour and args.what not in FLAVOUR_CHECKS:
+        raise SystemExit(f"rockbottom check {args.what}: device flavours are named only to the "
+                         f"{' and '.join(FLAVOUR_CHECKS)} checks")
+    for name in args.flavour:
+        if name not in tables.FLAVOURS:
+            raise SystemExit(f"rockbottom check {args.what}: no device flavour {name!r}; "
+                             f"the tables hold {', '.join(tables.FLAVOURS)}")
+    if len(set(args.flavour)) != len(args.flavour):
+        raise SystemExit(f"rockbottom check {args.what}: a flavour is named twice")
+    if args.summary is not None and args.flavour and set(args.flavour) != set(tables.FLAVOURS):
+        raise SystemExit(f"rockbottom check {args.what}: --summary writes the committed summary of all four "
+                         "flavours, so it is refused with a subset")
     if args.what == "offgrid":
         from .liberty import offgrid
         if args.seed is None:
@@ -282,6 +297,8 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("--seed", type=int, help="seed of the drawn off-grid points of the offgrid check (default 1)")
     command.add_argument("--summary", type=Path, default=None,
                          help="also write the committed summary of the device or noise check here")
+    command.add_argument("flavour", nargs="*",
+                         help="devices and noise only: the flavours to check, all four when none is given")
     command.set_defaults(func=stage_check)
 
     command = sub.add_parser("all", help="the main job on configs/default.toml")

@@ -19,10 +19,10 @@ def test_limits_come_from_the_spec_rows(row):
 
 def test_device_rows_found_through_the_include_of_their_file():
     devices = checks.ROOT / "signoff" / "subvt.devices.toml"
-    assert checks.spec_limit("offgrid_junction", devices) == 5
+    assert checks.spec_limit("offgrid_junction_nfet_01v8", devices) == 5
     assert checks.spec_limit("pincap_worst", devices) == 5
     with pytest.raises(checks.CheckError):
-        checks.spec_limit("offgrid_junction")
+        checks.spec_limit("offgrid_junction_nfet_01v8")
 
 
 def test_row_found_through_includes(tmp_path):

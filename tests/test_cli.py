@@ -262,3 +262,34 @@ def test_offgrid_check_gets_its_seed(monkeypatch, tmp_path, given, seed):
     with pytest.raises(SystemExit) as raised:
         cli.main(["check", "offgrid", "--corner", CORNER, *given])
     assert raised.value.code == 0 and seen == [seed]
+
+
+@pytest.mark.parametrize("what", ["pincap", "leakage", "offgrid", "mapping"])
+def test_flavour_refused_by_other_checks(what, monkeypatch, tmp_path):
+    monkeypatch.setenv("ROCKBOTTOM_BUILD", str(tmp_path))
+    with pytest.raises(SystemExit) as raised:
+        cli.main(["check", what, "nfet_01v8", "--corner", CORNER])
+    assert "device flavours are named only to the devices and noise checks" in str(raised.value)
+
+
+@pytest.mark.parametrize("given, message", [(["nokit"], "no device flavour 'nokit'"),
+                                            (["nfet_01v8", "nfet_01v8"], "a flavour is named twice"),
+                                            (["nfet_01v8", "--summary", "a.md"], "refused with a subset")])
+@pytest.mark.parametrize("what", ["devices", "noise"])
+def test_flavour_arguments_refused(what, given, message, monkeypatch, tmp_path):
+    monkeypatch.setenv("ROCKBOTTOM_BUILD", str(tmp_path))
+    with pytest.raises(SystemExit) as raised:
+        cli.main(["check", what, *given])
+    assert message in str(raised.value)
+
+
+@pytest.mark.parametrize("what, module", [("devices", "tablecheck"), ("noise", "noisecheck")])
+def test_flavours_reach_the_check(what, module, monkeypatch, tmp_path):
+    import importlib
+    checked = importlib.import_module(f"rockbottom.devices.{module}")
+    monkeypatch.setenv("ROCKBOTTOM_BUILD", str(tmp_path))
+    seen = []
+    monkeypatch.setattr(checked, "main", lambda args: seen.append(args.flavour) or 0)
+    with pytest.raises(SystemExit) as raised:
+        cli.main(["check", what, "pfet_01v8_hvt", "--jobs", "2"])
+    assert raised.value.code == 0 and seen == [["pfet_01v8_hvt"]]

@@ -212,3 +212,47 @@ def test_garbled_cases_are_refused(tmp_path, change, message):
 def test_missing_cases_file(tmp_path):
     with pytest.raises(CheckError, match="No such file"):
         noisecheck.read_cases(tmp_path / "none.toml")
+
+
+# ---------------------------------------------------------------------------
+# One flavour per bench
+# ---------------------------------------------------------------------------
+
+class Arguments:
+    what = "noise"
+    jobs = 2
+    summary = None
+
+    def __init__(self, flavour):
+        self.flavour = flavour
+
+
+def one_flavour(name):
+    points = [point("sid_thermal", 1.01, 1.0, name), point("sid_flicker", 1.04, 1.0, name)]
+    routes = [noisecheck.Route(name, tablecheck.Bias(0.18, 1, 0.2, 0.9, 0.0), 1.01e-12, 1e-12, 1.02e-12, 0.02)]
+    return noisecheck.Outcome(points, routes, {name: (10, 100)})
+
+
+def test_main_of_one_flavour(tmp_path, monkeypatch, capsys):
+    from rockbottom import plots
+    monkeypatch.setenv("ROCKBOTTOM_BUILD", str(tmp_path / "build"))
+    asked = []
+    monkeypatch.setattr(noisecheck, "run_check", lambda **given: asked.append(given["names"]) or
+                        one_flavour("pfet_01v8_hvt"))
+    monkeypatch.setattr(plots, "device_errors", lambda counts, edges, limit, title, path: path)
+    assert noisecheck.main(Arguments(["pfet_01v8_hvt"])) == 0
+    assert asked == [["pfet_01v8_hvt"]]
+    output = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in output.splitlines() if " = " in line)
+    assert figures == {"points": "1", "sid_thermal_worst_pct": "1.0000", "sid_flicker_worst_pct": "4.0000",
+                       "inoise_route_worst_pct": "1.0000"}
+    assert (tmp_path / "build" / "reports" / "noise" / "pfet_01v8_hvt" / "summary.md").is_file()
+
+
+def test_main_fails_when_the_check_returns_other_flavours(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("ROCKBOTTOM_BUILD", str(tmp_path / "build"))
+    monkeypatch.setattr(noisecheck, "run_check", lambda **_: one_flavour("nfet_01v8"))
+    assert noisecheck.main(Arguments(["pfet_01v8_hvt"])) == 1
+    captured = capsys.readouterr()
+    assert "compared nfet_01v8, not pfet_01v8_hvt" in captured.err
+    assert "worst_pct" not in captured.out

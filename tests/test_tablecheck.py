@@ -419,7 +419,7 @@ def test_junction_probes_on_the_grid(session, name):
 
 @pytest.mark.parametrize("name", DIRECT_FLAVOURS)
 def test_junction_probes_off_the_grid(session, name):
-    limit = checks.spec_limit("offgrid_junction", tablecheck.SPEC_FILE)
+    limit = checks.spec_limit(tablecheck.spec_row("offgrid_junction", name), tablecheck.SPEC_FILE)
     found = junction_points(session[name])[len(GRID_PROBES):]
     assert len(found) == DRAWN_PROBES
     for item in found:
@@ -433,7 +433,8 @@ def test_second_routes_at_the_reference(session, name):
     assert [route.name for route in routes] == list(tablecheck.ROUTE_ROWS)
     for route in routes:
         assert route.flavour == name
-        assert route.error_pct < checks.spec_limit(tablecheck.ROUTE_ROWS[route.name], tablecheck.SPEC_FILE), route.name
+        row = tablecheck.spec_row(tablecheck.ROUTE_ROWS[route.name], name)
+        assert route.error_pct < checks.spec_limit(row, tablecheck.SPEC_FILE), route.name
 
 
 def test_second_routes_from_wrong_files(session):
@@ -722,3 +723,75 @@ def test_main_fails_without_a_report(tmp_path, monkeypatch, capsys):
     assert "second route cgg_ac" in captured.err
     assert "worst_pct" not in captured.out
     assert not (tmp_path / "device_tables.md").exists()
+
+
+# ---------------------------------------------------------------------------
+# One flavour per bench
+# ---------------------------------------------------------------------------
+
+class FlavourArguments(Arguments):
+    def __init__(self, flavour, summary=None):
+        super().__init__(summary)
+        self.flavour = flavour
+
+
+def test_chosen_flavours_keep_table_order():
+    assert tablecheck.chosen_flavours(FlavourArguments([])) == list(tables.FLAVOURS)
+    assert tablecheck.chosen_flavours(Arguments()) == list(tables.FLAVOURS)
+    named = ["pfet_01v8_hvt", "nfet_01v8"]
+    assert tablecheck.chosen_flavours(FlavourArguments(named)) == ["nfet_01v8", "pfet_01v8_hvt"]
+
+
+def test_chosen_flavours_refused():
+    with pytest.raises(tables.QueryError, match="no device flavour 'nokit'"):
+        tablecheck.chosen_flavours(FlavourArguments(["nokit"]))
+    with pytest.raises(CheckError, match="named twice"):
+        tablecheck.chosen_flavours(FlavourArguments(["nfet_01v8", "nfet_01v8"]))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_spec_limits_take_the_tightest_row(tmp_path, order):
+    rows = [("offgrid_gm_id_nfet_01v8", 5), ("offgrid_gm_id_pfet_01v8", 4)][::order]
+    path = tmp_path / "rows.toml"
+    path.write_text("".join(f'[[spec]]\nname = "{name}"\nfigure = "b.{name}"\nmax = {value}\n\n'
+                            for name, value in rows))
+    found = tablecheck.spec_limits({"gm_id": "offgrid_gm_id"}, ["nfet_01v8", "pfet_01v8"], path)
+    assert found == {"gm_id": 4.0}
+    assert tablecheck.spec_limits({"gm_id": "offgrid_gm_id"}, ["nfet_01v8"], path) == {"gm_id": 5.0}
+    with pytest.raises(CheckError, match="no spec row offgrid_gm_id_nfet_01v8_lvt"):
+        tablecheck.spec_limits({"gm_id": "offgrid_gm_id"}, ["nfet_01v8_lvt"], path)
+
+
+def test_every_flavour_has_every_row():
+    for flavour in tables.FLAVOURS:
+        for stem in list(tablecheck.ROWS.values()) + list(tablecheck.ROUTE_ROWS.values()):
+            assert checks.spec_limit(tablecheck.spec_row(stem, flavour), tablecheck.SPEC_FILE) == 5
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_main_of_one_flavour(tmp_path, monkeypatch, capsys, order):
+    monkeypatch.setenv("ROCKBOTTOM_BUILD", str(tmp_path / "build"))
+    errors = {"nfet_01v8_lvt": [0.25, 3.0, 1.0][::order]}
+    made = outcome(errors)
+    asked = []
+    monkeypatch.setattr(tablecheck, "run_check", lambda **given: asked.append(given["names"]) or made)
+    monkeypatch.setattr(plots, "device_errors", lambda counts, edges, limit, title, path: path)
+    assert tablecheck.main(FlavourArguments(["nfet_01v8_lvt"])) == 0
+    assert asked == [["nfet_01v8_lvt"]]
+    output = capsys.readouterr().out
+    figures = dict(line.split(" = ") for line in output.splitlines() if " = " in line)
+    assert figures["points"] == "3" and figures["below_1na_least"] == "1" and figures["junction_probes"] == "59"
+    assert figures["gm_id_worst_pct"] == "3.0000"
+    assert "pfet_01v8" not in output
+    assert (tmp_path / "build" / "reports" / "devices" / "nfet_01v8_lvt" / "summary.md").is_file()
+    assert not (tmp_path / "build" / "reports" / "devices" / "summary.md").exists()
+
+
+def test_main_fails_when_the_check_returns_other_flavours(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("ROCKBOTTOM_BUILD", str(tmp_path / "build"))
+    made = outcome({"nfet_01v8": [0.5, 2.0]})
+    monkeypatch.setattr(tablecheck, "run_check", lambda **_: made)
+    assert tablecheck.main(FlavourArguments(["nfet_01v8_lvt"])) == 1
+    captured = capsys.readouterr()
+    assert "compared nfet_01v8, not nfet_01v8_lvt" in captured.err
+    assert "worst_pct" not in captured.out

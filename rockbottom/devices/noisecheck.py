@@ -422,8 +422,12 @@ def run_check(names=None, workers: int = 1) -> Outcome:
 
 def main(args) -> int:
     try:
-        limits = {quantity: checks.spec_limit(row, SPEC_FILE) for quantity, row in ROWS.items()}
-        outcome = run_check(workers=args.jobs or 1)
+        flavours = tablecheck.chosen_flavours(args)
+        limits = tablecheck.spec_limits(ROWS, flavours, SPEC_FILE)
+        outcome = run_check(names=flavours, workers=args.jobs or 1)
+        if sorted(outcome.flagged) != sorted(flavours):
+            raise CheckError(f"the check compared {', '.join(outcome.flagged) or 'no flavour'}, "
+                             f"not {', '.join(flavours)}")
         lines = []
         for flavour in outcome.flagged:
             for quantity in COMPARED:
@@ -431,6 +435,8 @@ def main(args) -> int:
                 lines.append(f"* {flavour} {quantity}: worst {point.error_pct:.3f}% at {point.where} "
                              f"(table {point.table:.6g}, direct {point.direct:.6g} A^2/Hz)")
         for flavour, named in read_cases().items():
+            if flavour not in flavours:
+                continue
             for name, bias in named:
                 for point in outcome.points:
                     if point.flavour == flavour and point.bias == bias:
@@ -441,14 +447,14 @@ def main(args) -> int:
                          f"{route.error_pct:.3f}%")
 
         counts = [sum(1 for point in outcome.points if point.flavour == flavour and point.quantity == "sid_thermal")
-                  for flavour in tables.FLAVOURS]
-        if len(outcome.routes) != len(tables.FLAVOURS):
-            raise CheckError(f"the second route ran for {len(outcome.routes)} of {len(tables.FLAVOURS)} flavours")
+                  for flavour in flavours]
+        if len(outcome.routes) != len(flavours):
+            raise CheckError(f"the second route ran for {len(outcome.routes)} of {len(flavours)} flavours")
         figures = {"points": min(counts)}
         for quantity in COMPARED:
             figures[f"{quantity}_worst_pct"] = f"{tablecheck.worst(outcome.points, quantity).error_pct:.4f}"
         figures["inoise_route_worst_pct"] = f"{max(route.error_pct for route in outcome.routes):.4f}"
-        written = write_report(outcome, limits, ngspice.build_dir() / "reports" / "noise",
+        written = write_report(outcome, limits, tablecheck.report_folder("noise", flavours),
                                getattr(args, "summary", None))
     except (CheckError, tables.TableError, interp.InterpolationError, kit.KitError, config.ConfigError,
             ngspice.NgspiceError, ngspice.DeckError, raw.RawError) as error:

@@ -42,9 +42,38 @@ STEP_V = 1e-3
 AC_HZ = 1e6
 AC_DRIVES = {"gate": "acg", "drain": "acd", "source": "acs"}
 
+# Spec rows are written per flavour as STEM_FLAVOUR (tools/devices_spec.py)
 ROWS = {quantity: f"offgrid_{quantity}" for quantity in COMPARED}
 ROUTE_ROWS = {"cgg_ac": "device_cgg_ac", "cgs_ac": "device_cgs_ac", "cgd_ac": "device_cgd_ac",
               "cdd_ac": "device_cdd_ac", "gm_difference": "device_gm_difference"}
+
+
+def spec_row(stem: str, flavour: str) -> str:
+    return f"{stem}_{flavour}"
+
+
+def chosen_flavours(args) -> list:
+    """The flavours a check command names, in table order; all of them when it names none."""
+    named = list(getattr(args, "flavour", None) or [])
+    for name in named:
+        tables.flavour(name)
+    if len(set(named)) != len(named):
+        raise CheckError(f"a flavour is named twice: {', '.join(named)}")
+    return [name for name in tables.FLAVOURS if not named or name in named]
+
+
+def spec_limits(rows: dict, flavours: list, path: Path = None) -> dict:
+    """The tightest max of each quantity's rows over the flavours checked."""
+    return {quantity: min(checks.spec_limit(spec_row(stem, flavour), path or SPEC_FILE) for flavour in flavours)
+            for quantity, stem in rows.items()}
+
+
+def report_folder(kind: str, flavours: list) -> Path:
+    """build/reports/KIND for all four flavours, else a folder of its own per subset, so benches run side by side."""
+    folder = ngspice.build_dir() / "reports" / kind
+    if list(flavours) == list(tables.FLAVOURS):
+        return folder
+    return folder / "-".join(flavours)
 
 
 # ---------------------------------------------------------------------------
@@ -658,10 +687,13 @@ def run_check(names=None, workers: int = 1) -> Outcome:
 
 def main(args) -> int:
     try:
-        limits = {quantity: checks.spec_limit(row, SPEC_FILE) for quantity, row in ROWS.items()}
-        outcome = run_check(workers=args.jobs or 1)
+        flavours = chosen_flavours(args)
+        limits = spec_limits(ROWS, flavours)
+        outcome = run_check(names=flavours, workers=args.jobs or 1)
+        if sorted(_flavours(outcome)) != sorted(flavours):
+            raise CheckError(f"the check compared {', '.join(_flavours(outcome))}, not {', '.join(flavours)}")
         lines = []
-        for flavour in tables.FLAVOURS:
+        for flavour in flavours:
             for quantity in COMPARED:
                 point = worst(outcome.points, quantity, flavour)
                 lines.append(f"* {flavour} {quantity}: worst {point.error_pct:.3f}% at {point.where} "
@@ -674,19 +706,18 @@ def main(args) -> int:
                          f"{route.second:.6g}, {route.error_pct:.3f}%")
 
         compared = min(sum(1 for point in outcome.points if point.flavour == flavour and point.quantity == "id_w")
-                       for flavour in tables.FLAVOURS)
+                       for flavour in flavours)
         figures = {"points": compared, "below_1na_least": min(outcome.below_1na.values()),
                    "junction_probes": min(outcome.probes.values())}
         for quantity in COMPARED:
             figures[f"{quantity}_worst_pct"] = f"{worst(outcome.points, quantity).error_pct:.4f}"
         for name in ROUTE_ROWS:
             chosen = [route.error_pct for route in outcome.routes if route.name == name]
-            if len(chosen) != len(tables.FLAVOURS):
-                raise CheckError(f"second route {name} ran for {len(chosen)} of {len(tables.FLAVOURS)} flavours")
+            if len(chosen) != len(flavours):
+                raise CheckError(f"second route {name} ran for {len(chosen)} of {len(flavours)} flavours")
             figures[f"{name}_worst_pct"] = f"{max(chosen):.4f}"
 
-        written = write_report(outcome, limits, ngspice.build_dir() / "reports" / "devices",
-                               getattr(args, "summary", None))
+        written = write_report(outcome, limits, report_folder("devices", flavours), getattr(args, "summary", None))
     except (CheckError, tables.TableError, interp.InterpolationError, kit.KitError, config.ConfigError,
             ngspice.NgspiceError, ngspice.DeckError, raw.RawError) as error:
         print(f"rockbottom check devices: {error}", file=sys.stderr)
