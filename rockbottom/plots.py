@@ -132,13 +132,15 @@ def device_curves(table, path: Path, vds: float = 0.4, vsb: float = 0.0) -> Path
                                 layout="constrained", sharex=True)
     norm = matplotlib.colors.Normalize(float(table.lengths[0]), float(table.lengths[-1]))
     for column, width in enumerate(widths):
-        for length in table.lengths:
+        # One look-up per width, a row per length
+        biases = {gate: table.vgs, drain: vds, body: vsb}
+        lengths = np.asarray(table.lengths)[:, None]
+        gm_id = table.lookup("gm_id", lengths, width, **biases)
+        current = table.lookup("id_w", lengths, width, **biases)
+        for row, length in enumerate(table.lengths):
             colour = plt.cm.viridis(norm(length))
-            biases = {gate: table.vgs, drain: vds, body: vsb}
-            gm_id = table.lookup("gm_id", length, width, **biases)
-            current = table.lookup("id_w", length, width, **biases)
-            axes[0][column].plot(table.vgs, gm_id, color=colour, lw=1)
-            axes[1][column].plot(table.vgs, np.abs(current), color=colour, lw=1)
+            axes[0][column].plot(table.vgs, gm_id[row], color=colour, lw=1)
+            axes[1][column].plot(table.vgs, np.abs(current[row]), color=colour, lw=1)
         axes[0][column].set_title(f"W {width:g} um")
         axes[0][column].set_ylabel("gm/ID (1/V)")
         axes[1][column].set_yscale("log")
@@ -168,12 +170,15 @@ def noise_curves(noise_table, table, path: Path, vds: float = 0.4) -> Path:
                                 layout="constrained", sharex=True)
     norm = matplotlib.colors.Normalize(float(noise_table.lengths[0]), float(noise_table.lengths[-1]))
     for column, width in enumerate(widths):
-        for length in noise_table.lengths:
+        # One look-up per width, a row per length
+        lengths = np.asarray(noise_table.lengths)[:, None]
+        gm_id = table.lookup("gm_id", lengths, width, **{gate: vgs, drain: vds, body: 0.0})
+        densities = [noise.gate_referred(noise_table, table, quantity, lengths, width, **{gate: vgs, drain: vds})
+                     for quantity in ("svg_thermal", "svg_flicker")]
+        for line, length in enumerate(noise_table.lengths):
             colour = plt.cm.viridis(norm(length))
-            gm_id = table.lookup("gm_id", length, width, **{gate: vgs, drain: vds, body: 0.0})
-            for row, quantity in enumerate(("svg_thermal", "svg_flicker")):
-                density = noise.gate_referred(noise_table, table, quantity, length, width, **{gate: vgs, drain: vds})
-                axes[row][column].plot(gm_id, density, color=colour, lw=1)
+            for row, density in enumerate(densities):
+                axes[row][column].plot(gm_id[line], density[line], color=colour, lw=1)
         axes[0][column].set_title(f"W {width:g} um")
         axes[0][column].set_ylabel("thermal (V^2/Hz, 10 MHz)")
         axes[1][column].set_ylabel("flicker (V^2/Hz, 1 Hz)")

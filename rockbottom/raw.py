@@ -5,13 +5,14 @@
 
 from __future__ import annotations
 
+import functools
 import math
 import os
 from dataclasses import dataclass, field
 
 import numpy as np
 
-__all__ = ["Plot", "RawError", "read"]
+__all__ = ["Plot", "RawError", "read", "stack"]
 
 # ---------------------------------------------------------------------------
 # Format vocabulary
@@ -40,6 +41,10 @@ ASCII_INDEX_BYTES   = 1
 # little-endian.
 REAL_TYPE           = np.dtype("<f8")
 COMPLEX_TYPE        = np.dtype("<c16")
+
+# Points per block when the point-major file data is turned into one row per
+# variable; a block of a large sweep then stays in the cache.
+TRANSPOSE_POINTS    = 512
 
 
 class RawError(Exception):
@@ -70,15 +75,11 @@ class Plot:
     commands: list[str] = field(default_factory=list, repr=False)
     options: list[str] = field(default_factory=list, repr=False)
     dimensions: tuple[int, ...] | None = field(default=None, repr=False)
+    _block: np.ndarray | None = field(default=None, repr=False)
     _index: dict[str, str] = field(init=False, repr=False)
 
     def __post_init__(self):
-        self._index = {}
-        for name in self.data:
-            self._index.setdefault(name.lower(), name)
-        for name in self.data:
-            for alias in _aliases(name.lower()):
-                self._index.setdefault(alias, name)
+        self._index = _lookup_index(tuple(self.data))
 
     # Batch files (ngspice -r) leave the imaginary part of a complex scale
     # uninitialised, so take scale.real for frequency.
@@ -87,6 +88,9 @@ class Plot:
         return self.data[self.variables[0][0]]
 
     def __getitem__(self, name: str) -> np.ndarray:
+        return self.data[self._key(name)]
+
+    def _key(self, name: str) -> str:
         key = self._index.get(name.strip().lower())
         if key is None:
             names = [variable for variable, _ in self.variables]
@@ -95,10 +99,22 @@ class Plot:
                 shown += f", ... ({len(names) - 8} more)"
             raise KeyError(f"plot '{self.plotname}' has no vector '{name}'; "
                            f"available: {shown}")
-        return self.data[key]
+        return key
 
     def __contains__(self, name: object) -> bool:
         return isinstance(name, str) and name.strip().lower() in self._index
+
+
+# Plots of one variable list share one index, which is never changed.
+@functools.lru_cache(maxsize=16)
+def _lookup_index(names: tuple[str, ...]) -> dict[str, str]:
+    index = {}
+    for name in names:
+        index.setdefault(name.lower(), name)
+    for name in names:
+        for alias in _aliases(name.lower()):
+            index.setdefault(alias, name)
+    return index
 
 
 def _aliases(name: str) -> list[str]:
@@ -131,10 +147,51 @@ def read(path: str | os.PathLike) -> list[Plot]:
 
     plots = []
     offset = 0
+    template = None
     while offset < len(buffer):
-        plot, offset = _read_plot(source, offset)
+        plot, offset, template = _read_plot(source, offset, template)
         plots.append(plot)
     return plots
+
+
+def stack(plots: list[Plot], names: list[str]) -> np.ndarray:
+    """The named vectors of every plot, as one array over (plot, name, point).
+
+    The plots must hold one point count, and every vector taken must hold
+    all of its plot's points, because a shorter one could only be stacked
+    padded.  Names are looked up once for each run of plots that repeat a
+    variable list.
+    """
+    if not plots:
+        raise ValueError("no plots to stack")
+    blocks = []
+    variables = None
+    for number, plot in enumerate(plots):
+        if plot.npoints != plots[0].npoints:
+            raise ValueError(f"plot {number} ('{plot.plotname}') holds "
+                             f"{plot.npoints} points, plot 0 "
+                             f"{plots[0].npoints}")
+        if plot.variables != variables:
+            variables = plot.variables
+            keys = [plot._key(name) for name in names]
+            columns = {}
+            for column, (name, _) in enumerate(variables):
+                columns.setdefault(name, column)
+            rows = [columns[key] for key in keys]
+        if plot._block is not None:
+            blocks.append(plot._block[rows])
+            continue
+
+        # Plots with short vectors keep no block
+        for key in keys:
+            if plot.data[key].size != plot.npoints:
+                raise ValueError(f"plot {number} ('{plot.plotname}'): vector "
+                                 f"'{key}' holds {plot.data[key].size} of "
+                                 f"its {plot.npoints} points")
+        vectors = np.array([plot.data[key] for key in keys],
+                           dtype=plot.scale.dtype)
+        blocks.append(vectors.reshape(len(keys), plot.npoints))
+    return np.stack(blocks)
 
 
 # ---------------------------------------------------------------------------
@@ -324,6 +381,78 @@ def _title_case(key: str) -> str:
 
 
 # ---------------------------------------------------------------------------
+# Repeated headers
+# ---------------------------------------------------------------------------
+
+@dataclass
+class _Template:
+    """A header that parsed, its bytes around the date, and its vectors."""
+    header: _Header
+    start: int
+    before: bytes                        # up to the colon of the Date line
+    after_start: int
+    after: bytes                         # past the Date line, to the data
+    kept: list                           # (name, column, length)
+    repeats: list                        # (name, first name, column, length)
+    whole: bool                          # every vector holds No. Points
+    rows: list | None                    # names, when each row is a vector
+
+
+def _template(source: _Source, header: _Header, start: int,
+              end: int) -> _Template:
+    buffer = source.buffer
+    colon = buffer.index(b":", header.field_offsets["date"])
+    after_start = buffer.index(b"\n", colon) + 1
+
+    # Padded vectors shorter than the plot keep only their declared length.
+    kept, repeats, seen = [], [], {}
+    for column, ((name, _), length) in enumerate(zip(header.variables,
+                                                     header.lengths)):
+        if name.lower() in seen:
+            repeats.append((name, seen[name.lower()], column, length))
+        else:
+            seen[name.lower()] = name
+            kept.append((name, column, length))
+    whole = all(length == header.npoints for length in header.lengths)
+    rows = [name for name, _, _ in kept] if whole and not repeats else None
+    return _Template(header, start, buffer[start:colon + 1], after_start,
+                     buffer[after_start:end], kept, repeats, whole, rows)
+
+
+def _repeated_header(source: _Source, template: _Template | None,
+                     offset: int) -> tuple[_Header, int] | None:
+    """The header at offset if it repeats the template's but for its date.
+
+    ngspice writes every run of a session with the same header, so most
+    plots of a large file are matched here instead of parsed.  Any other
+    byte sends the header to the parser, which accepts or refuses it.
+    """
+    buffer = source.buffer
+    if template is None or not buffer.startswith(template.before, offset):
+        return None
+    date_end = buffer.find(b"\n", offset + len(template.before))
+    if date_end < 0 or not buffer.startswith(template.after, date_end + 1):
+        return None
+
+    known = template.header
+    date = buffer[offset + len(template.before):date_end]
+    date_line = known.field_offsets["date"]
+    before_shift = offset - template.start
+    after_shift = date_end + 1 - template.after_start
+    header = _Header(
+        fields={**known.fields,
+                "date": date.decode("utf-8", "replace").strip()},
+        field_offsets={key: place + (after_shift if place > date_line
+                                     else before_shift)
+                       for key, place in known.field_offsets.items()},
+        commands=list(known.commands), options=list(known.options),
+        flags=set(known.flags), nvars=known.nvars, npoints=known.npoints,
+        dimensions=known.dimensions, variables=list(known.variables),
+        lengths=list(known.lengths), encoding=known.encoding)
+    return header, date_end + 1 + len(template.after)
+
+
+# ---------------------------------------------------------------------------
 # Data
 # ---------------------------------------------------------------------------
 
@@ -337,9 +466,7 @@ def _check_size(source: _Source, header: _Header, offset: int) -> None:
                                  f"No. Points {header.npoints} of an unpadded "
                                  f"plot differs from its longest vector, "
                                  f"which holds {longest}")
-        count = sum(header.lengths)
-    else:
-        count = header.npoints * header.nvars
+    count = _count(header)
     is_complex = "complex" in header.flags
 
     if header.encoding == "binary":
@@ -364,6 +491,13 @@ def _check_size(source: _Source, header: _Header, offset: int) -> None:
                              f"({needed - available} bytes short)")
 
 
+def _count(header: _Header) -> int:
+    """Values stored in the file, less the tails of short unpadded vectors."""
+    if "unpadded" in header.flags:
+        return sum(header.lengths)
+    return header.npoints * header.nvars
+
+
 def _present(header: _Header) -> np.ndarray:
     """Mask of the (point, variable) values actually stored in the file."""
     shape = (header.npoints, header.nvars)
@@ -373,10 +507,10 @@ def _present(header: _Header) -> np.ndarray:
     return points < np.asarray(header.lengths)[None, :]
 
 
-def _read_binary(source: _Source, header: _Header, mask: np.ndarray,
+def _read_binary(source: _Source, header: _Header,
                  offset: int) -> tuple[np.ndarray, int]:
     dtype = COMPLEX_TYPE if "complex" in header.flags else REAL_TYPE
-    count = int(mask.sum())
+    count = _count(header)
     size = count * dtype.itemsize
     values = np.frombuffer(source.buffer, dtype=dtype, count=count,
                            offset=offset)
@@ -472,33 +606,44 @@ def _shown(token: bytes) -> str:
 # Plot assembly
 # ---------------------------------------------------------------------------
 
-def _read_plot(source: _Source, offset: int) -> tuple[Plot, int]:
+def _read_plot(source: _Source, offset: int,
+               template: _Template | None) -> tuple[Plot, int, _Template]:
     start = offset
-    header, offset = _read_header(source, offset)
-    _check_size(source, header, offset)
-    mask = _present(header)
-    if header.encoding == "binary":
-        values, offset = _read_binary(source, header, mask, offset)
+    repeated = _repeated_header(source, template, offset)
+    if repeated is None:
+        header, offset = _read_header(source, offset)
+        template = _template(source, header, start, offset)
     else:
-        values, offset = _read_ascii(source, header, mask, offset)
+        header, offset = repeated
+    _check_size(source, header, offset)
+    if header.encoding == "binary":
+        values, offset = _read_binary(source, header, offset)
+    else:
+        values, offset = _read_ascii(source, header, _present(header), offset)
 
-    table = np.zeros(mask.shape, dtype=values.dtype)
-    table[mask] = values
+    # One row per variable, so every vector is a contiguous view
+    shape = (header.npoints, header.nvars)
+    if values.size == shape[0] * shape[1]:
+        table = values.reshape(shape)
+    else:
+        table = np.zeros(shape, dtype=values.dtype)
+        table[_present(header)] = values
+    block = np.empty(shape[::-1], dtype=values.dtype)
+    for first in range(0, header.npoints, TRANSPOSE_POINTS):
+        block[:, first:first + TRANSPOSE_POINTS] = \
+            table[first:first + TRANSPOSE_POINTS].T
 
-    # Padded vectors shorter than the plot keep only their declared length.
-    data = {}
-    seen = {}
-    for column, ((name, _), length) in enumerate(zip(header.variables,
-                                                     header.lengths)):
-        vector = np.ascontiguousarray(table[:length, column])
-        first = seen.setdefault(name.lower(), name)
-        if first in data:
-            # ngspice writes a vector once per mention in "write"
-            if not np.array_equal(data[first], vector, equal_nan=True):
-                raise source.at_line(start, f"variable '{name}' appears "
-                                     "twice in this plot with different data")
-            continue
-        data[name] = vector
+    if template.rows is not None:
+        data = dict(zip(template.rows, block))
+    else:
+        data = {name: block[column, :length]
+                for name, column, length in template.kept}
+    for name, first, column, length in template.repeats:
+        # ngspice writes a vector once per mention in "write"
+        if not np.array_equal(data[first], block[column, :length],
+                              equal_nan=True):
+            raise source.at_line(start, f"variable '{name}' appears twice in "
+                                 "this plot with different data")
 
     plot = Plot(title=header.fields["title"],
                 date=header.fields["date"],
@@ -509,5 +654,6 @@ def _read_plot(source: _Source, offset: int) -> tuple[Plot, int]:
                 data=data,
                 commands=header.commands,
                 options=header.options,
-                dimensions=header.dimensions)
-    return plot, offset
+                dimensions=header.dimensions,
+                _block=block if template.whole else None)
+    return plot, offset, template

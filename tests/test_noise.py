@@ -297,6 +297,33 @@ def test_session_read_per_instance(tmp_path):
                 assert session.stored[part][number, 0, 0, g] == pytest.approx(math.log(value / width), rel=1e-6)
 
 
+def test_session_with_vectors_in_another_order(tmp_path):
+    plots = session_plots()
+    plots[1] = dict(reversed(list(plots[1].items())))
+    path = write_noise_raw(tmp_path / "noise.raw", plots)
+    session = noise.read_session(NFET, {"noise.raw": path}, SMALL)
+    expected = noise.read_session(NFET, {"noise.raw": write_noise_raw(tmp_path / "kept.raw", session_plots())}, SMALL)
+    for part in noise.STORED:
+        assert np.array_equal(session.stored[part], expected.stored[part])
+
+
+# Runs are in VGS order 0.1, 0.2 V and instances in width order 0.42, 0.65, 1 um
+@pytest.mark.parametrize("damaged, message", [
+    ([(0, 2), (1, 0)], "L 0.18 W 1 at VGS 0.1, VDS 0.5 V"),
+    ([(1, 2), (0, 0)], "L 0.18 W 0.42 at VGS 0.1, VDS 0.5 V"),
+    ([(1, 1)], "L 0.18 W 0.65 at VGS 0.2, VDS 0.5 V"),
+])
+def test_session_names_the_first_point_not_positive(tmp_path, damaged, message):
+    plots = session_plots()
+    for run, row in damaged:
+        name = tables.instances(NFET, SMALL)[row][0]
+        plots[run][noise.channel_vector(NFET, name)] = np.where(FREQUENCY == 1e7, 0.0, 1e-15)
+    path = write_noise_raw(tmp_path / "noise.raw", plots)
+    with pytest.raises(TableError) as raised:
+        noise.read_session(NFET, {"noise.raw": path}, SMALL)
+    assert str(raised.value) == f"nfet_01v8 {message}: the thermal_channel part is 0.000e+00 A^2/Hz and must be positive"
+
+
 def test_session_with_a_run_missing(tmp_path):
     path = write_noise_raw(tmp_path / "noise.raw", session_plots()[:1])
     with pytest.raises(TableError, match="holds 1 noise runs, not one per bias point"):
@@ -360,6 +387,39 @@ def test_constant_current_threshold():
     expected = 0.3 + 0.05 * math.log(1e-7 / 0.18 / 1e-9)
     assert found.shape == (3, 1, 1)
     assert found == pytest.approx(np.full((3, 1, 1), expected), rel=1e-12)
+
+
+def shifted_table(raised=None):
+    """A stand-in device table whose 1 nA point moves with L and VDS, and leaves the gate range on one row."""
+    vgs = np.round(np.arange(-0.2, 1.8 + 1e-9, 0.1), 6)
+
+    def lookup(quantity, L, W, **biases):
+        assert quantity == "id_w" and biases["VSB"] == 0.0
+        length, vds = np.asarray(L, dtype=float), np.asarray(biases["VDS"], dtype=float)
+        vt = 0.3 + 0.5 * (length - 0.18) + 0.1 * vds
+        if raised is not None:
+            vt = np.where(np.isclose(length, raised[0]) & np.isclose(vds, raised[1]), 3.0, vt)
+        return 1e-9 * np.exp((np.asarray(biases["VGS"]) - vt) / 0.05)
+
+    return SimpleNamespace(flavour=NFET, vgs=vgs, lookup=lookup)
+
+
+def test_threshold_of_every_row():
+    grid = noise.NoiseGrid((0.1, 0.2), (0.1, 0.5, 0.9), lengths=(0.15, 0.18, 0.25))
+    found = noise.thresholds(shifted_table(), grid)
+    assert found.shape == (3, 3, 3)
+    for l, length in enumerate(grid.lengths):
+        for d, vds in enumerate(grid.vds):
+            expected = 0.3 + 0.5 * (length - 0.18) + 0.1 * vds + 0.05 * math.log(1e-7 / length / 1e-9)
+            assert found[:, l, d] == pytest.approx(np.full(3, expected), rel=1e-12)
+
+
+@pytest.mark.parametrize("raised, message", [((0.25, 0.9), "L 0.25 W 0.42 at VDS 0.9 V"),
+                                             ((0.15, 0.5), "L 0.15 W 0.42 at VDS 0.5 V")])
+def test_threshold_outside_the_table_on_one_row(raised, message):
+    grid = noise.NoiseGrid((0.1, 0.2), (0.1, 0.5, 0.9), lengths=(0.15, 0.18, 0.25))
+    with pytest.raises(TableError, match=f"nfet_01v8 {message}: the current never crosses"):
+        noise.thresholds(shifted_table(raised), grid)
 
 
 @pytest.mark.parametrize("vt, message", [(3.0, "never crosses"), (-1.0, "never crosses")])

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from rockbottom.raw import RawError, read
+from rockbottom.raw import RawError, read, stack
 
 CASES = Path(__file__).parent / "cases"
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -496,3 +496,162 @@ def test_split_ascii_value(simulate, tmp_path, name, pattern, replacement):
     target, line, text = split_middle_line(run.path(name), pattern,
                                            replacement, tmp_path)
     assert_rejected(target, f"line {line} ", text.strip().decode())
+
+
+# ---------------------------------------------------------------------------
+# Plots that repeat a header
+# ---------------------------------------------------------------------------
+
+def written_plot(names, values, encoding="binary", date="Mon Jan  1 00:00:00  2024",
+                 dims=None, date_last=False) -> bytes:
+    """One real plot with its values as columns (point, variable)."""
+    values = np.asarray(values, dtype=float)
+    lines = ["Title: repeated headers", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {values.shape[0]}"]
+    lines.insert(len(lines) if date_last else 1, f"Date: {date}")
+    lines.append("Variables:")
+    for index, name in enumerate(names):
+        extra = f" dims={dims[name]}" if dims and name in dims else ""
+        lines.append(f"\t{index}\t{name}\tvoltage-density{extra}")
+    if encoding == "binary":
+        lines.append("Binary:")
+        return ("\n".join(lines) + "\n").encode() + values.astype("<f8").tobytes()
+    lines.append("Values:")
+    for point, row in enumerate(values):
+        lines.append(f" {point}\t{row[0]:.16e}")
+        lines += [f"\t{value:.16e}" for value in row[1:]]
+    return ("\n".join(lines) + "\n").encode()
+
+
+def columns(points: int, variables: int, seed: int) -> np.ndarray:
+    return np.arange(points * variables, dtype=float).reshape(points, variables) * 0.25 + seed
+
+
+# A date of another length, a renamed vector, another point count, a short
+# vector and a return to the first header
+REPEATS = [
+    (("frequency", "a", "b"), 4, {}),
+    (("frequency", "a", "b"), 4, {"date": "Tue Jan 23 10:00:00 2024 and later"}),
+    (("frequency", "a", "c"), 4, {}),
+    (("frequency", "a", "c"), 6, {}),
+    (("frequency", "a", "c"), 6, {"dims": {"c": 3}}),
+    (("frequency", "a", "b"), 4, {}),
+    (("frequency", "a", "b"), 4, {"date": "x"}),
+]
+
+
+def assert_same_plot(found, expected):
+    for name in ("title", "date", "plotname", "flags", "variables", "npoints", "commands", "options",
+                 "dimensions"):
+        assert getattr(found, name) == getattr(expected, name), name
+    assert list(found.data) == list(expected.data)
+    for key, vector in expected.data.items():
+        assert found.data[key].dtype == vector.dtype
+        np.testing.assert_array_equal(found.data[key], vector)
+
+
+@pytest.mark.parametrize("encoding", ENCODINGS)
+def test_repeated_headers_read_as_each_plot_alone(tmp_path, encoding):
+    chunks = [written_plot(names, columns(points, len(names), seed), encoding, **extra)
+              for seed, (names, points, extra) in enumerate(REPEATS)]
+    target = tmp_path / "repeats.raw"
+    target.write_bytes(b"".join(chunks))
+    plots = read(target)
+
+    assert len(plots) == len(chunks)
+    for number, chunk in enumerate(chunks):
+        alone = tmp_path / f"alone{number}.raw"
+        alone.write_bytes(chunk)
+        [expected] = read(alone)
+        assert_same_plot(plots[number], expected)
+    assert plots[1].date == "Tue Jan 23 10:00:00 2024 and later"
+    assert "c" in plots[2] and "b" not in plots[2]
+    assert len(plots[4]["c"]) == 3 and len(plots[4]["a"]) == 6
+
+
+@pytest.mark.parametrize("encoding", ENCODINGS)
+@pytest.mark.parametrize("date_last", [False, True])
+def test_repeated_header_short_of_its_data(tmp_path, encoding, date_last):
+    names = ("frequency", "a", "b")
+    chunks = [written_plot(names, columns(4, 3, seed), encoding, date="d" * (seed + 1), date_last=date_last)
+              for seed in range(3)]
+    data = b"".join(chunks)
+    data = data[:-8] if encoding == "binary" else data[:data.rindex(b"\n", 0, len(data) - 1) + 1]
+    target = tmp_path / "short.raw"
+    target.write_bytes(data)
+
+    # The error names the last plot's own No. Points line
+    place = data.rindex(b"No. Points:")
+    line = data.count(b"\n", 0, place) + 1
+    message = assert_rejected(target)
+    if encoding == "binary":
+        assert f"line {line} (byte {place})" in message and "No. Points 4" in message
+    else:
+        assert "values end inside point 3" in message
+
+
+@pytest.mark.parametrize("encoding", ENCODINGS)
+def test_garbled_header_after_a_repeated_one(tmp_path, encoding):
+    names = ("frequency", "a", "b")
+    chunks = [written_plot(names, columns(4, 3, seed), encoding) for seed in range(3)]
+    chunks[2] = chunks[2].replace(b"Flags: real", b"Flags: real forward")
+    data = b"".join(chunks)
+    target = tmp_path / "garbled.raw"
+    target.write_bytes(data)
+    place = data.rindex(b"Flags:")
+    line = data.count(b"\n", 0, place) + 1
+    assert_rejected(target, f"line {line} (byte {place})", "forward")
+
+
+@pytest.mark.parametrize("pattern, replacement", [
+    (rb"No\. Points: 4", b"No. Points: 5"),
+    (rb"\t2\tb\t", b"\t2\tbb\t"),
+])
+def test_changed_header_after_a_repeated_one(tmp_path, pattern, replacement):
+    names = ("frequency", "a", "b")
+    chunks = [written_plot(names, columns(4, 3, seed)) for seed in range(3)]
+    chunks[2] = re.sub(pattern, replacement, chunks[2], count=1)
+    target = tmp_path / "changed.raw"
+    target.write_bytes(b"".join(chunks))
+    if replacement.startswith(b"No."):
+        assert_rejected(target, "No. Points 5")
+    else:
+        plots = read(target)
+        np.testing.assert_array_equal(plots[2]["bb"], columns(4, 3, 2)[:, 2])
+        assert "b" not in plots[2] and "b" in plots[1]
+
+
+# ---------------------------------------------------------------------------
+# Vectors of several plots stacked
+# ---------------------------------------------------------------------------
+
+def stacked_file(tmp_path, plots) -> Path:
+    target = tmp_path / "stacked.raw"
+    target.write_bytes(b"".join(written_plot(names, columns(points, len(names), seed), **extra)
+                                for seed, (names, points, extra) in enumerate(plots)))
+    return target
+
+
+def test_stack_over_plots_of_two_variable_lists(tmp_path):
+    target = stacked_file(tmp_path, [(("frequency", "a", "b"), 4, {}), (("frequency", "a", "b"), 4, {}),
+                                     (("frequency", "b", "a"), 4, {})])
+    plots = read(target)
+    found = stack(plots, ["b", "v(a)"])
+    assert found.shape == (3, 2, 4) and found.dtype == np.float64
+    np.testing.assert_array_equal(found, [[plot["b"], plot["a"]] for plot in plots])
+    np.testing.assert_array_equal(found[2, 0], columns(4, 3, 2)[:, 1])
+
+
+def test_stack_refused(tmp_path):
+    plots = read(stacked_file(tmp_path, [(("frequency", "a", "b"), 4, {}), (("frequency", "a", "b"), 5, {})]))
+    with pytest.raises(ValueError, match="holds 5 points"):
+        stack(plots, ["a"])
+    with pytest.raises(KeyError, match="no vector 'z'"):
+        stack(plots[:1], ["a", "z"])
+    with pytest.raises(ValueError, match="no plots"):
+        stack([], ["a"])
+
+    short = read(stacked_file(tmp_path, [(("frequency", "a", "b"), 4, {"dims": {"b": 3}})]))
+    np.testing.assert_array_equal(stack(short, ["a"])[0, 0], columns(4, 3, 0)[:, 1])
+    with pytest.raises(ValueError, match="'b' holds 3 of its 4 points"):
+        stack(short, ["a", "b"])

@@ -885,8 +885,11 @@ def test_swept_current_at_zero_drain_bias(swept, name):
     assert table.lookup("id_w", **point) == 0.0
 
 
-def write_raw(path, plots: list, short: dict) -> None:
-    """Binary raw file of the plots, each short of the given number of points."""
+def write_raw(path, plots: list, short: dict, changed: dict | None = None) -> None:
+    """Binary raw file of the plots, each short of the given number of points.
+
+    changed maps (plot number, vector, point) to a value written in place of the swept one.
+    """
     chunks = []
     for number, plot in enumerate(plots):
         count = plot.npoints - short.get(number, 0)
@@ -895,6 +898,9 @@ def write_raw(path, plots: list, short: dict) -> None:
         header += [f"\t{index}\t{name}\t{kind}" for index, (name, kind) in enumerate(plot.variables)]
         header.append("Binary:")
         values = np.column_stack([plot[name][:count] for name, _ in plot.variables]).astype("<f8")
+        for (at, name, point), value in (changed or {}).items():
+            if at == number:
+                values[point, [variable for variable, _ in plot.variables].index(name)] = value
         chunks.append(("\n".join(header) + "\n").encode() + values.tobytes())
     path.write_bytes(b"".join(chunks))
 
@@ -922,6 +928,35 @@ def test_derive_with_a_wrong_point_count(swept, tmp_path, short):
     write_raw(damaged, plots, short)
     with pytest.raises(TableError, match="points in a sweep of"):
         tables.derive(PFET, dict(files, **{"vsb100.raw": damaged}), SMALL_GRID)
+
+
+# Instances 1 and 4 of the small pMOS sweep are (L 0.15, W 0.64) and (L 0.18, W 0.64); point 7 of the first
+# VDS sweep lies at VSD 0.05 V, VSG 0 V.
+@pytest.mark.parametrize("damaged, message", [
+    ({"i(id4)": 0.0, "gds1": -1e-9}, "L 0.15 W 0.64: gds is -1.000e-09 at VGS 0, VDS 0.05, VSB 0.1 V"),
+    ({"i(id1)": -1e-9, "gds4": 0.0}, "L 0.15 W 0.64: drain current is -1.000e-09 at VGS 0, VDS 0.05, VSB 0.1 V"),
+    ({"i(id1)": math.nan, "gds1": 0.0}, "L 0.15 W 0.64: drain current is nan"),
+])
+def test_derive_names_the_first_instance_not_positive(swept, tmp_path, damaged, message):
+    files = dict(swept["pfet_01v8"].files)
+    plots = raw.read(files["vsb100.raw"])
+    assert all(name in plots[0] for name in damaged)
+    target = tmp_path / "damaged.raw"
+    write_raw(target, plots, {}, {(0, name, 7): value for name, value in damaged.items()})
+    with pytest.raises(TableError) as raised:
+        tables.derive(PFET, dict(files, **{"vsb100.raw": target}), SMALL_GRID)
+    assert f"pfet_01v8 {message}" in str(raised.value)
+    assert "must be positive" in str(raised.value)
+
+
+def test_derive_without_a_vector(swept, tmp_path):
+    files = dict(swept["pfet_01v8"].files)
+    plots = raw.read(files["vsb100.raw"])
+    target = tmp_path / "renamed.raw"
+    write_raw(target, plots, {})
+    target.write_bytes(target.read_bytes().replace(b"\tcgd5\t", b"\tcgx5\t", 1))
+    with pytest.raises(TableError, match="sweep raw file lacks cgd5"):
+        tables.derive(PFET, dict(files, **{"vsb100.raw": target}), SMALL_GRID)
 
 
 def test_limit_at_zero_needs_three_rows_above_zero():

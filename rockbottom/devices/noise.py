@@ -207,37 +207,63 @@ def noise_job(flavour: tables.Flavour, grid: NoiseGrid) -> ngspice.Job:
 # Derivation
 # ---------------------------------------------------------------------------
 
-def spectrum_index(frequency: np.ndarray, wanted: float, where: str) -> int:
-    found = np.nonzero(np.abs(frequency / wanted - 1) < 1e-6)[0]
-    if found.size != 1:
-        raise TableError(f"{where}: the noise spectrum holds no point at {wanted:g} Hz")
-    return int(found[0])
+def _place(where, failed: np.ndarray) -> tuple:
+    """Index and name of the first failing spectrum, where being text or a function of the index."""
+    index = tuple(int(value) for value in np.argwhere(failed)[0])
+    return index, where(*index) if callable(where) else where
+
+
+def spectrum_index(frequency: np.ndarray, wanted: float, where) -> np.ndarray:
+    """Index of the point at wanted Hz along the last axis, one per spectrum."""
+    found = np.abs(frequency / wanted - 1) < 1e-6
+    single = np.count_nonzero(found, axis=-1) == 1
+    if not np.all(single):
+        raise TableError(f"{_place(where, ~single)[1]}: the noise spectrum holds no point at {wanted:g} Hz")
+    return np.argmax(found, axis=-1)
 
 
 def densities(total: np.ndarray, flicker: np.ndarray, channel: np.ndarray, frequency: np.ndarray,
-              where: str) -> tuple:
-    """Parts of the densities in A^2/Hz and the flatness flag, from one instance's spectra in A/sqrt(Hz).
+              where) -> tuple:
+    """Parts of the densities in A^2/Hz and the flatness flags, from spectra in A/sqrt(Hz) along the last axis.
 
     ngspice gives noise densities in V/sqrt(Hz) (here A/sqrt(Hz) through the
     unity CCVS), so every spectrum is squared first.  The parts are those of
-    PARTS, and the thermal ones add up to the total density at 10 MHz.
+    PARTS, and the thermal ones add up to the total density at 10 MHz.  The
+    frequency axis broadcasts against the spectra, and where names a failing
+    spectrum, as text or as a function of its index.  One spectrum gives
+    numbers and a bool.
     """
     total = np.asarray(total, dtype=float) ** 2
     flicker = np.asarray(flicker, dtype=float) ** 2
     channel = np.asarray(channel, dtype=float) ** 2
-    high = spectrum_index(frequency, THERMAL_HZ, where)
-    parts = {"thermal_channel": channel[high], "thermal_flicker": flicker[high],
-             "thermal_rest": total[high] - channel[high] - flicker[high],
-             "flicker": flicker[spectrum_index(frequency, FLICKER_HZ, where)]}
-    for name, value in parts.items():
-        if not (np.isfinite(value) and value > 0):
-            raise TableError(f"{where}: the {name} part is {value:.3e} A^2/Hz and must be positive")
+    shape = np.broadcast_shapes(total.shape, flicker.shape, channel.shape, np.shape(frequency))
+    total, flicker, channel = (np.broadcast_to(spectrum, shape) for spectrum in (total, flicker, channel))
 
-    band = total[(frequency >= FLAT_FROM_HZ * (1 - 1e-9)) & (frequency <= THERMAL_HZ * (1 + 1e-9))]
-    if band.size < 2:
-        raise TableError(f"{where}: the spectrum holds fewer than two points from {FLAT_FROM_HZ:g} to "
-                         f"{THERMAL_HZ:g} Hz")
-    flagged = bool(band.max() / band.min() - 1 > FLAT_LIMIT)
+    def picked(spectrum: np.ndarray, index: np.ndarray) -> np.ndarray:
+        index = np.broadcast_to(index, shape[:-1])[..., None]
+        return np.take_along_axis(spectrum, index, axis=-1)[..., 0]
+
+    high = spectrum_index(frequency, THERMAL_HZ, where)
+    parts = {"thermal_channel": picked(channel, high), "thermal_flicker": picked(flicker, high),
+             "thermal_rest": picked(total, high) - picked(channel, high) - picked(flicker, high),
+             "flicker": picked(flicker, spectrum_index(frequency, FLICKER_HZ, where))}
+    for name, value in parts.items():
+        failed = ~(np.isfinite(value) & (value > 0))
+        if np.any(failed):
+            index, place = _place(where, failed)
+            raise TableError(f"{place}: the {name} part is {value[index]:.3e} A^2/Hz and must be positive")
+
+    band = (frequency >= FLAT_FROM_HZ * (1 - 1e-9)) & (frequency <= THERMAL_HZ * (1 + 1e-9))
+    short = np.count_nonzero(band, axis=-1) < 2
+    if np.any(short):
+        raise TableError(f"{_place(where, short)[1]}: the spectrum holds fewer than two points from "
+                         f"{FLAT_FROM_HZ:g} to {THERMAL_HZ:g} Hz")
+    band = np.broadcast_to(band, shape)
+    highest = np.max(np.where(band, total, -np.inf), axis=-1)
+    lowest = np.min(np.where(band, total, np.inf), axis=-1)
+    flagged = highest / lowest - 1 > FLAT_LIMIT
+    if flagged.ndim == 0:
+        return {name: value[()] for name, value in parts.items()}, bool(flagged)
     return parts, flagged
 
 
@@ -261,28 +287,51 @@ def read_session(flavour: tables.Flavour, files: dict, grid: NoiseGrid) -> Sessi
         raise TableError(f"{flavour.name}: {files[RAW_NAME]} holds {len(plots)} noise runs, not one per bias "
                          f"point ({len(grid.vds)} by {len(grid.vgs)})")
 
+    gate, drain, _ = flavour.bias_names
+    rows = tables.instances(flavour, grid)
+
+    def where(number: int, row: int) -> str:
+        d, g = divmod(number, len(grid.vgs))
+        _, length, width = rows[row]
+        return f"{flavour.name} L {length:g} W {width:g} at {gate} {grid.vgs[g]:g}, {drain} {grid.vds[d]:g} V"
+
+    # Frequencies of every run
+    scales = [np.real(plot.scale) for plot in plots]
+    sized = np.array([scale.size == FREQUENCIES.size for scale in scales])
+    frequency = np.stack([scale if fits else FREQUENCIES for scale, fits in zip(scales, sized)])
+    off = ~sized | np.any(np.abs(frequency / FREQUENCIES - 1) > 1e-6, axis=1)
+    if np.any(off):
+        raise TableError(f"{flavour.name}: noise run {int(np.argmax(off))} covers other frequencies than "
+                         f"{START_HZ:g} to {STOP_HZ:g} Hz a decade apart")
+
+    # Spectra of every instance, looked up once per variable list
+    names = [vector(flavour, name) for name, _, _ in rows for vector in (total_vector, flicker_vector, channel_vector)]
+    checked = None
+    for number, plot in enumerate(plots):
+        if plot.variables == checked:
+            continue
+        for column, name in enumerate(names):
+            try:
+                plot[name]
+            except KeyError as error:
+                raise TableError(f"{where(number, column // 3)}: {error}") from error
+        checked = plot.variables
+    try:
+        spectra = raw.stack(plots, names).reshape(len(plots), len(rows), 3, FREQUENCIES.size)
+    except ValueError as error:
+        raise TableError(f"{flavour.name}: {files[RAW_NAME]}: {error}") from error
+    parts, flat_miss = densities(spectra[:, :, 0], spectra[:, :, 1], spectra[:, :, 2], frequency[:, None, :], where)
+
+    # Runs are in (VDS, VGS) order
     shape = (len(flavour.widths), len(lengths), len(grid.vds), len(grid.vgs))
     stored = {part: np.empty(shape) for part in STORED}
     flagged = np.zeros(shape, dtype=bool)
-    gate, drain, _ = flavour.bias_names
-    for number, plot in enumerate(plots):
-        d, g = divmod(number, len(grid.vgs))
-        frequency = np.real(plot.scale)
-        if frequency.size != FREQUENCIES.size or np.any(np.abs(frequency / FREQUENCIES - 1) > 1e-6):
-            raise TableError(f"{flavour.name}: noise run {number} covers other frequencies than "
-                             f"{START_HZ:g} to {STOP_HZ:g} Hz a decade apart")
-        for name, length, width in tables.instances(flavour, grid):
-            where = (f"{flavour.name} L {length:g} W {width:g} at {gate} {grid.vgs[g]:g}, "
-                     f"{drain} {grid.vds[d]:g} V")
-            try:
-                spectra = [plot[vector(flavour, name)] for vector in (total_vector, flicker_vector, channel_vector)]
-            except KeyError as error:
-                raise TableError(f"{where}: {error}") from error
-            parts, flat_miss = densities(*spectra, frequency, where)
-            index = (flavour.widths.index(width), lengths.index(length), d, g)
-            for part, value in parts.items():
-                stored[part][index] = np.log(value / width)
-            flagged[index] = flat_miss
+    place = ([flavour.widths.index(width) for _, _, width in rows], [lengths.index(length) for _, length, _ in rows])
+    per_row = (len(rows), len(grid.vds), len(grid.vgs))
+    widths = np.array([width for _, _, width in rows])
+    for part, values in parts.items():
+        stored[part][place] = np.log(values / widths).T.reshape(per_row)
+    flagged[place] = flat_miss.T.reshape(per_row)
     return Session(flavour, grid, stored, flagged)
 
 
@@ -290,20 +339,24 @@ def thresholds(table: tables.Table, grid: NoiseGrid) -> np.ndarray:
     """Constant-current threshold of every row at VSB = 0, (W, L, VDS), from the device table."""
     flavour = table.flavour
     gate, drain, body = flavour.bias_names
-    lengths = grid.lengths_of(flavour)
-    found = np.empty((len(flavour.widths), len(lengths), len(grid.vds)))
+    lengths = np.array(grid.lengths_of(flavour))[:, None, None]
+    vds = np.array(grid.vds)[:, None]
+    vgs = np.asarray(table.vgs)
+    found = np.empty((len(flavour.widths), lengths.size, vds.size))
     for w, width in enumerate(flavour.widths):
-        for l, length in enumerate(lengths):
-            for d, vds in enumerate(grid.vds):
-                current = table.lookup("id_w", length, width, **{gate: table.vgs, drain: vds, body: 0.0}) * length
-                above = np.nonzero(current >= THRESHOLD_A)[0]
-                if above.size == 0 or above[0] == 0:
-                    raise TableError(f"{flavour.name} L {length:g} W {width:g} at {drain} {vds:g} V: the current "
-                                     f"never crosses {THRESHOLD_A:g} A times W/L inside the table's {gate} range")
-                upper = int(above[0])
-                pair = np.log(current[upper - 1:upper + 1])
-                share = (np.log(THRESHOLD_A) - pair[0]) / (pair[1] - pair[0])
-                found[w, l, d] = table.vgs[upper - 1] + share * (table.vgs[upper] - table.vgs[upper - 1])
+        current = table.lookup("id_w", lengths, width, **{gate: vgs, drain: vds, body: 0.0}) * lengths
+        current = np.broadcast_to(current, (lengths.size, vds.size, vgs.size))
+
+        # First gate point at or above the threshold current, which must not be the first of the table
+        upper = np.argmax(current >= THRESHOLD_A, axis=-1)
+        if np.any(upper == 0):
+            l, d = np.argwhere(upper == 0)[0]
+            raise TableError(f"{flavour.name} L {lengths.flat[l]:g} W {width:g} at {drain} {vds.flat[d]:g} V: the "
+                             f"current never crosses {THRESHOLD_A:g} A times W/L inside the table's {gate} range")
+        below = np.log(np.take_along_axis(current, upper[..., None] - 1, axis=-1)[..., 0])
+        above = np.log(np.take_along_axis(current, upper[..., None], axis=-1)[..., 0])
+        share = (np.log(THRESHOLD_A) - below) / (above - below)
+        found[w] = vgs[upper - 1] + share * (vgs[upper] - vgs[upper - 1])
     return found
 
 

@@ -335,12 +335,30 @@ def _plots(path: Path, flavour: Flavour, grid: Grid) -> list:
 
 def _grid(plots: list, name: str, grid: Grid) -> np.ndarray:
     """One vector as a (VDS, VGS) array over the merged VDS axis."""
-    size = grid.vgs.size
-    try:
-        parts = [plot[name].reshape(vds.size, size) for plot, vds in zip(plots, grid.vds_parts)]
-    except KeyError as error:
-        raise TableError(f"sweep raw file lacks {name}: {error}") from error
-    return np.concatenate(parts)[grid.vds_order]
+    return _grids(plots, [name], grid)[0]
+
+
+def _grids(plots: list, names: list, grid: Grid) -> np.ndarray:
+    """Several vectors as one (vector, VDS, VGS) array over the merged VDS axis."""
+    for name in names:
+        for plot in plots:
+            try:
+                plot[name]
+            except KeyError as error:
+                raise TableError(f"sweep raw file lacks {name}: {error}") from error
+
+    # Rows of each sweep go straight to their places on the merged axis
+    merged = np.empty((len(names), grid.vds.size, grid.vgs.size))
+    places = np.argsort(grid.vds_order)
+    start = 0
+    for plot, vds in zip(plots, grid.vds_parts):
+        try:
+            vectors = raw.stack([plot], names)[0]
+        except ValueError as error:
+            raise TableError(f"sweep raw file: {error}") from error
+        merged[:, places[start:start + vds.size]] = vectors.reshape(len(names), vds.size, grid.vgs.size)
+        start += vds.size
+    return merged
 
 
 def limit_at_zero(values: np.ndarray, vds) -> np.ndarray:
@@ -533,6 +551,9 @@ def derive(flavour: Flavour, files: dict, grid: Grid = GRID) -> Table:
     lengths, vds = grid.lengths_of(flavour), grid.vds
     shape = (len(flavour.widths), len(lengths), len(grid.vsb), vds.size, grid.vgs.size)
     stored = {quantity: np.empty(shape) for quantity in QUANTITIES}
+    rows = instances(flavour, grid)
+    place = ([flavour.widths.index(width) for _, _, width in rows], [lengths.index(length) for _, length, _ in rows])
+    widths = np.array([width for _, _, width in rows])[:, None, None]
     junction = None
     for v, vsb in enumerate(grid.vsb):
         if raw_name(vsb) not in files:
@@ -542,23 +563,27 @@ def derive(flavour: Flavour, files: dict, grid: Grid = GRID) -> Table:
             if vsb != 0:
                 raise TableError(f"{flavour.name}: the first VSB value must be 0, where the junction table is read")
             junction = junction_from(plots, flavour, grid)
-        for number, (name, length, width) in enumerate(instances(flavour, grid)):
-            l, w = lengths.index(length), flavour.widths.index(width)
-            read = {quantity: _grid(plots, raw_written(quantity, number), grid) for quantity in TOTALS}
-            where = (grid, flavour, length, width, vsb)
-            _positive(read["id"], "drain current", *where, rows=slice(1, None))
-            _positive(read["gds"], "gds", *where)
 
-            current = read["id"] / width
-            stored["id_w"][w, l, v] = current_form(current, vds)
-            gm_id = np.empty_like(current)
-            gm_id[1:] = read["gm"][1:] / read["id"][1:]
-            gm_id[0] = limit_at_zero(gm_id, vds)
-            stored["gm_id"][w, l, v] = gm_id
-            stored["gds"][w, l, v] = np.log(read["gds"] / width)
-            for quantity in ("cgg", "cgs", "cgd", "cdd"):
-                stored[quantity][w, l, v] = read[quantity] / width
+        # Every instance at once, (instance, VDS, VGS)
+        read = {quantity: _grids(plots, [raw_written(quantity, number) for number in range(len(rows))], grid)
+                for quantity in TOTALS}
         del plots
+        failing = np.any(~(read["id"][:, 1:] > 0), axis=(1, 2)) | np.any(~(read["gds"] > 0), axis=(1, 2))
+        if np.any(failing):
+            number = int(np.argmax(failing))
+            where = (grid, flavour, rows[number][1], rows[number][2], vsb)
+            _positive(read["id"][number], "drain current", *where, rows=slice(1, None))
+            _positive(read["gds"][number], "gds", *where)
+
+        current = read["id"] / widths
+        stored["id_w"][(*place, v)] = current_form(current, vds)
+        gm_id = np.empty_like(current)
+        gm_id[:, 1:] = read["gm"][:, 1:] / read["id"][:, 1:]
+        gm_id[:, 0] = limit_at_zero(np.moveaxis(gm_id, 1, 0), vds)
+        stored["gm_id"][(*place, v)] = gm_id
+        stored["gds"][(*place, v)] = np.log(read["gds"] / widths)
+        for quantity in ("cgg", "cgs", "cgd", "cdd"):
+            stored[quantity][(*place, v)] = read[quantity] / widths
     for quantity, values in stored.items():
         if not np.all(np.isfinite(values)):
             raise TableError(f"{flavour.name}: {quantity} holds a value that is not finite")
