@@ -56,8 +56,8 @@ The `rockbottom` command has one subcommand per stage. Stages that are not built
 | `rockbottom liberty [--config F] [--jobs N]` | characterises and writes Liberty, its measurement record and PNG plots |
 | `rockbottom check pincap\|leakage\|offgrid` | compares Liberty with direct runs (offgrid: at points drawn between index points, `--seed N` with 1 by default, and the named cases of tests/cases/offgrid_cases.toml); `signoff` runs these as benches |
 | `rockbottom check mapping` | maps synth/adder4.v with Yosys `abc -liberty` onto each delivered library of the corner and times it in OpenSTA; a `signoff` bench |
-| `rockbottom check devices [--summary F]` | compares the device tables with direct runs at 200 fixed off-grid points per flavour; a `signoff` bench |
-| `rockbottom check noise [--summary F]` | compares the noise tables with direct `.noise` runs at 200 fixed off-grid points per flavour, and the gate-referred thermal density with ngspice's `inoise` at one point; a `signoff` bench |
+| `rockbottom check devices [FLAVOUR ...] [--summary F]` | compares the device tables of the flavours named (all four when none is) with direct runs at 200 fixed off-grid points per flavour; one `signoff` bench per flavour |
+| `rockbottom check noise [FLAVOUR ...] [--summary F]` | compares the noise tables with direct `.noise` runs at 200 fixed off-grid points per flavour, and the gate-referred thermal density with ngspice's `inoise` at one point; one `signoff` bench per flavour |
 | `rockbottom fit`, `energy`, `timing`, `report` | not built yet (the mapping check is the first part of `timing`) |
 | `rockbottom all` | the main job on configs/default.toml |
 | `rockbottom ci` | the CI sample on configs/ci.toml, built afresh |
