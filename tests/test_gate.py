@@ -186,19 +186,20 @@ def test_gate_runs_every_signoff_step(project, capsys):
     out = capsys.readouterr().out
     assert "SIGNOFF FAIL subvt_ci" in out and "SIGNOFF PASS hd_reference" in out
     assert "rb:cells:nor2_1" in out and out.rstrip().endswith("GATE FAIL")
+    assert "pytest -q -n 2 --dist loadfile" in out and "1 passed" in out
 
 
 def test_gate_fails_on_accuracy_row(project, monkeypatch, capsys):
     (project / "signoff" / "pending").write_text("hd_reference:reference  kit median is high\n")
     monkeypatch.setattr(gate, "CONFIGS", ("signoff/hd_reference.toml",))
-    assert gate.main([]) == 1
+    assert gate.main(["--jobs", "1"]) == 1
     out = capsys.readouterr().out
     assert "accuracy gate on the pending list: hd_reference:reference" in out
 
 
 def test_gate_skips_signoff_after_failed_build(project, capsys):
     (project.parent / "bin" / "rockbottom").write_text("#!/bin/sh\nexit 4\n")
-    assert gate.main([]) == 1
+    assert gate.main(["--jobs", "1"]) == 1
     out = capsys.readouterr().out
     assert "not run: the build failed" in out and "SIGNOFF" not in out.split("summary")[0]
 
@@ -206,6 +207,17 @@ def test_gate_skips_signoff_after_failed_build(project, capsys):
 def test_gate_fails_on_garbled_pending(project, monkeypatch, capsys):
     (project / "signoff" / "pending").write_text((CASES / "pending_garbled").read_text())
     monkeypatch.setattr(gate, "CONFIGS", ("signoff/hd_reference.toml",))
-    assert gate.main([]) == 1
+    assert gate.main(["--jobs", "1"]) == 1
     out = capsys.readouterr().out
     assert "too high" in out and "line 6" in out.split("summary")[1]
+
+
+@pytest.mark.parametrize("jobs, workers", [(1, None), (2, "2"), (3, "3")])
+def test_pytest_runs_on_the_jobs_given(jobs, workers):
+    command = gate.pytest_command(jobs)
+    assert command[1:4] == ["-m", "pytest", "-q"]
+    if workers is None:
+        assert "-n" not in command
+    else:
+        assert command[command.index("-n") + 1] == workers
+        assert command[command.index("--dist") + 1] == "loadfile"

@@ -304,6 +304,14 @@ def table(results):
 # Main
 # ---------------------------------------------------------------------------
 
+def pytest_command(jobs: int) -> list:
+    """pytest on the jobs given; each test file stays on one worker, so its module fixtures run once."""
+    command = [sys.executable, "-m", "pytest", "-q"]
+    if jobs > 1:
+        command += ["-n", str(jobs), "--dist", "loadfile"]
+    return command
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="tools/gate.py", description="Runs the CI steps and judges them.")
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="parallel simulations in the build")
@@ -323,7 +331,7 @@ def main(argv=None):
         return ok
 
     # Steps
-    record([sys.executable, "-m", "pytest", "-q"])
+    record(pytest_command(options.jobs))
     built = record(["rockbottom", "ci", "--jobs", str(options.jobs)])
     for config in CONFIGS:
         command = ["signoff", "run", config]
