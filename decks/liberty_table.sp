@@ -1,4 +1,4 @@
-* {{title}}: one arc, edge and side state, one copy per table point
+* {{title}}: one copy per arc and table point
 {{models}}
 .temp {{temp}}
 .option gmin=1e-18 reltol=1e-4 abstol=1e-15 method=gear
@@ -6,8 +6,8 @@
 {{copies}}
 .control
 set filetype=binary
-save {{saves}}
-tran {{tmax}} {{tstop}} 0 {{tmax}}
-write table.raw {{saves}}
+{{saves}}
+tran {{tstep}} {{tstop}} 0 {{tmax}}
+write table.raw
 .endc
 .end

@@ -157,8 +157,8 @@ def stage_liberty(args) -> None:
             _say(f"{spec.name}: input {run.input:.4g} s drives {run.output:.4g} s out at "
                  f"{data.loads[-1]:.4g} F ({run.where})")
         _say(f"{spec.name}: transition index {data.slews[0]:.4g} to {data.slews[-1]:.4g} s, load index "
-             f"{data.loads[0]:.4g} to {data.loads[-1]:.4g} F, {len(data.reruns())} copies run again alone for fewer "
-             f"than {characterise.measure.EDGE_POINTS} edge points")
+             f"{data.loads[0]:.4g} to {data.loads[-1]:.4g} F, {len(data.reruns())} of {data.copies()} copies run again "
+             f"alone for fewer than {characterise.measure.EDGE_POINTS} edge points")
         for cell_data in data.cells:
             for group in cell_data.groups:
                 worst = group.rounds[-1]["worst"]

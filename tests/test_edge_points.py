@@ -2,13 +2,14 @@
 # test_edge_points.py  time points across table edges and lone re-runs
 # ---------------------------------------------------------------------------
 
+import math
 import re
 
 import numpy as np
 import pytest
 
 from conftest import write_ascii_raw
-from rockbottom import kit, ngspice
+from rockbottom import kit, ngspice, raw
 from rockbottom.cells import netlists
 from rockbottom.liberty import characterise
 from rockbottom.measure import EDGE_POINTS, FALL, RISE, MeasureError
@@ -103,6 +104,249 @@ def test_rerun_deck_switches_one_copy_per_run(dummy):
     # In each run the copy that is not measured holds its input still
     first = job.deck.split("tran ")[0]
     assert "alter @vin1[pwl] = [ 0 0.4 1e-09 0.4 2e-09 0.4 ]" in first
+
+
+# ---------------------------------------------------------------------------
+# Steps chosen ahead
+# ---------------------------------------------------------------------------
+
+STEP_SETTINGS = {"limits": {"slew_lower": {"rise": 0.2, "fall": 0.2}, "slew_upper": {"rise": 0.8, "fall": 0.8},
+                            "derate": 1.0},
+                 "start": 1e-9, "tmax": 1e-9, "per_load": {"rise": 1e6, "fall": 1e6}}
+EDGE_FOR_BASE = STEP_SETTINGS["tmax"] * characterise.STEP_MARGIN * (EDGE_POINTS + 1)
+
+
+def _measured_group(spec, measured: dict):
+    group, arc = _dummy_group(spec, list(measured))
+    group.values[arc] = {point: (0.0, transition) for point, transition in measured.items()}
+    return group, arc
+
+
+def test_short_expected_edge_gets_a_smaller_step(dummy):
+    spec, _ = dummy
+    group, arc = _measured_group(spec, {(1e-6, 1e-14): 40e-9})
+
+    # 40 ns at the 1 ns base step would hold fewer than 50 points
+    step = characterise.step_ahead(group, arc, (2e-6, 2e-14), STEP_SETTINGS)
+    assert step < STEP_SETTINGS["tmax"]
+    assert step == pytest.approx(40e-9 / (characterise.STEP_MARGIN * (EDGE_POINTS + 1)), rel=1e-12)
+    assert 40e-9 / step >= EDGE_POINTS
+
+
+@pytest.mark.parametrize("scale, smaller", [(1 - 1e-6, True), (1 + 1e-6, False)])
+def test_step_just_either_side_of_the_base_step(dummy, scale, smaller):
+    spec, _ = dummy
+    group, arc = _measured_group(spec, {(1e-6, 1e-14): EDGE_FOR_BASE * scale})
+    step = characterise.step_ahead(group, arc, (1e-6, 1e-14), STEP_SETTINGS)
+    assert (step < STEP_SETTINGS["tmax"]) == smaller
+    assert step <= STEP_SETTINGS["tmax"]
+
+
+def test_copy_before_any_measured_point_takes_the_base_step(dummy):
+    spec, _ = dummy
+    group, arc = _dummy_group(spec, [(1e-6, 1e-14)])
+    assert characterise.expected_transition(group, arc, (1e-6, 1e-14)) is None
+    assert characterise.step_ahead(group, arc, (1e-6, 1e-14), STEP_SETTINGS) == STEP_SETTINGS["tmax"]
+
+
+def test_expected_edge_scales_down_with_each_smaller_axis(dummy):
+    spec, _ = dummy
+    group, arc = _measured_group(spec, {(2e-6, 2e-14): 40e-9})
+    assert characterise.expected_transition(group, arc, (1e-6, 1e-14)) == pytest.approx(10e-9, rel=1e-12)
+    assert characterise.expected_transition(group, arc, (4e-6, 1e-14)) == pytest.approx(20e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_expected_edge_is_the_greatest_bound_in_both_orders(dummy, order):
+    spec, _ = dummy
+    measured = [((1e-6, 1e-14), 30e-9), ((1e-6, 4e-14), 80e-9)]
+    group, arc = _measured_group(spec, dict(measured[k] for k in order))
+    # 30 ns from below, and 80 ns over a load four times larger, 20 ns
+    assert characterise.expected_transition(group, arc, (1e-6, 1e-14)) == pytest.approx(30e-9, rel=1e-12)
+    assert characterise.expected_transition(group, arc, (1e-6, 2e-14)) == pytest.approx(40e-9, rel=1e-12)
+
+
+@pytest.mark.parametrize("transition", [math.nan, 0.0, -1e-9, math.inf])
+def test_garbled_measured_edge_fails(dummy, transition):
+    spec, _ = dummy
+    group, arc = _measured_group(spec, {(1e-6, 1e-14): 40e-9, (2e-6, 1e-14): transition})
+    with pytest.raises(characterise.LibertyError, match="cannot bound"):
+        characterise.step_ahead(group, arc, (2e-6, 2e-14), STEP_SETTINGS)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_transient_takes_the_least_step_of_its_copies_in_both_orders(dummy, order):
+    spec, _ = dummy
+    group, arc = _measured_group(spec, {(1e-6, 1e-15): 5e-9, (1e-6, 1e-13): 5e-7})
+    settings = {**STEP_SETTINGS, "per_load": {"rise": 0.0, "fall": 0.0}}
+    points = [[(1e-6, 1e-15)], [(1e-6, 1e-13)]]
+    pieces = characterise._pieces([(group, arc, points[k], None) for k in order], settings, VDD, 1)
+
+    # Equal stop times, so one transient holds both at the short edge's step
+    assert len(pieces) == 1 and len(pieces[0].copies) == 2
+    assert pieces[0].tmax == pytest.approx(5e-9 / (characterise.STEP_MARGIN * (EDGE_POINTS + 1)), rel=1e-12)
+
+
+# ---------------------------------------------------------------------------
+# Copies of several arcs in one transient
+# ---------------------------------------------------------------------------
+
+def test_copies_of_two_arcs_and_two_variants_share_one_transient(dummy):
+    spec, header = dummy
+    limits = characterise.thresholds(header)
+    variants = [spec.variants[0], characterise.Variant("dummy_1", 0.18, "rb_hd__dummy_1_ln180")]
+    rising, falling = characterise.Arc("A", RISE, (), FALL), characterise.Arc("A", FALL, (), RISE)
+    copies = [(variants[0], rising, (1e-9, 1e-15)), (variants[1], falling, (3e-9, 2e-15)),
+              (variants[0], falling, (2e-9, 4e-15))]
+    start = 1e-9
+    job = characterise.copies_job(spec, copies, 20e-9, 1e-11, start, limits, "two-arcs", (0, 1))
+
+    assert re.findall(r"^\.subckt (\S+)", job.deck, re.M) == [variant.subckt for variant in variants]
+    assert re.findall(r"^x\d .* (\S+)$", job.deck, re.M) == [variants[0].subckt, variants[1].subckt,
+                                                             variants[0].subckt]
+    found = characterise.measure_copies(raw.read(ngspice.run(job).files["table.raw"])[0], spec,
+                                        [(arc, point) for _, arc, point in copies], limits, start, job.name, (0, 1))
+    for (_, arc, (slew, _)), item in zip(copies, found):
+        assert item.delay == pytest.approx(0.0, abs=1e-13)
+        assert item.transition == pytest.approx(slew, rel=1e-6)
+        assert item.edge_points >= EDGE_POINTS
+    assert [item.pin_charge for item in found[:2]] == [pytest.approx(2e-15 * VDD, rel=1e-3)] * 2
+    assert found[2].pin_charge is None
+
+
+def _two_arc_raw(path, charges=(1e-15, 3e-15), currents=("i(vin0)", "i(vin1)")):
+    """A falling output 2 ns after a rising input, and a rising output 5 ns after a falling one."""
+    time = np.linspace(0, 40e-9, 4001)
+    ramp = 1e-9 / 0.6
+    rising_in = np.interp(time, [0, 1e-9, 1e-9 + ramp], [0, 0, VDD])
+    falling_in = VDD - rising_in
+    vectors = {
+        "v(out0)": np.interp(time, [0, 2e-9, 2e-9 + 2 * ramp], [VDD, VDD, 0]),
+        "v(out1)": np.interp(time, [0, 5e-9, 5e-9 + 3 * ramp], [0, 0, VDD]),
+    }
+    in_ramp = (time >= 1e-9) & (time <= 1e-9 + ramp)
+    # A rising input draws charge in through its source's negative branch current, a falling one gives it back
+    vectors[currents[0]] = np.where(in_ramp, -charges[0] / ramp, 0.0)
+    vectors[currents[1]] = np.where(in_ramp, charges[1] / ramp, 0.0)
+    return write_ascii_raw(path, time, vectors), rising_in, falling_in
+
+
+def test_each_copy_gets_its_own_edge_sense_and_pin_charge(dummy, tmp_path):
+    spec, header = dummy
+    limits = characterise.thresholds(header)
+    path, _, _ = _two_arc_raw(tmp_path / "table.raw")
+    copies = [(characterise.Arc("A", RISE, (), FALL), (1e-9, 1e-15)), (characterise.Arc("A", FALL, (), RISE), (1e-9, 1e-15))]
+    found = characterise.measure_copies(raw.read(path)[0], spec, copies, limits, 1e-9, "two arcs", (0, 1))
+
+    ramp = 1e-9 / 0.6
+    assert found[0].delay == pytest.approx(2e-9 + ramp - (1e-9 + ramp / 2), rel=1e-3)
+    assert found[1].delay == pytest.approx(5e-9 + 1.5 * ramp - (1e-9 + ramp / 2), rel=1e-3)
+    assert found[0].transition == pytest.approx(2e-9, rel=1e-3)
+    assert found[1].transition == pytest.approx(3e-9, rel=1e-3)
+    assert found[0].pin_charge == pytest.approx(1e-15, rel=1e-2)
+    assert found[1].pin_charge == pytest.approx(3e-15, rel=1e-2)
+
+
+def test_missing_input_current_of_a_charge_copy_fails(dummy, tmp_path):
+    spec, header = dummy
+    path, _, _ = _two_arc_raw(tmp_path / "table.raw", currents=("i(vin0)", "i(vin7)"))
+    copies = [(characterise.Arc("A", RISE, (), FALL), (1e-9, 1e-15)), (characterise.Arc("A", FALL, (), RISE), (1e-9, 1e-15))]
+    with pytest.raises(KeyError):
+        characterise.measure_copies(raw.read(path)[0], spec, copies, characterise.thresholds(header), 1e-9, "x", (0, 1))
+
+
+@pytest.mark.parametrize("charges", [(2,), (-1,)])
+def test_charge_copy_outside_the_transient_fails(dummy, tmp_path, charges):
+    spec, header = dummy
+    limits = characterise.thresholds(header)
+    path, _, _ = _two_arc_raw(tmp_path / "table.raw")
+    copies = [(characterise.Arc("A", RISE, (), FALL), (1e-9, 1e-15)), (characterise.Arc("A", FALL, (), RISE), (1e-9, 1e-15))]
+    with pytest.raises(characterise.LibertyError, match="outside"):
+        characterise.measure_copies(raw.read(path)[0], spec, copies, limits, 1e-9, "x", charges)
+    with pytest.raises(characterise.LibertyError, match="outside"):
+        characterise.copies_job(spec, [(spec.variants[0], arc, point) for arc, point in copies], 2e-8, 1e-11, 1e-9,
+                                limits, "x", charges)
+
+
+def test_transient_without_copies_or_run_fails(dummy):
+    spec, header = dummy
+    limits = characterise.thresholds(header)
+    arc = characterise.Arc("A", RISE, (), FALL)
+    with pytest.raises(characterise.LibertyError, match="at least one copy"):
+        characterise.copies_job(spec, [], 2e-8, 1e-11, 1e-9, limits, "x")
+    for tstop, tmax in ((1e-9, 1e-11), (2e-8, 0.0)):
+        with pytest.raises(characterise.LibertyError, match="do not make a run"):
+            characterise.copies_job(spec, [(spec.variants[0], arc, (1e-9, 1e-15))], tstop, tmax, 1e-9, limits, "x")
+
+
+def test_print_step_stays_at_the_base_step(dummy):
+    spec, header = dummy
+    limits = characterise.thresholds(header)
+    copies = [(spec.variants[0], characterise.Arc("A", RISE, (), FALL), (1e-9, 1e-15))]
+    tran = lambda job: re.findall(r"^tran (\S+) (\S+) 0 (\S+)$", job.deck, re.M)
+    assert tran(characterise.copies_job(spec, copies, 2e-8, 1e-12, 1e-9, limits, "x", (), 1e-11)) == \
+        [("1e-11", "2e-08", "1e-12")]
+    assert tran(characterise.copies_job(spec, copies, 2e-8, 1e-12, 1e-9, limits, "x")) == [("1e-12", "2e-08", "1e-12")]
+    assert tran(characterise.copies_job(spec, copies, 2e-8, 1e-11, 1e-9, limits, "x", (), 1e-12)) == \
+        [("1e-11", "2e-08", "1e-11")]
+
+
+def test_fast_corner_at_1v80_starts_at_a_fine_step(tmp_path, monkeypatch):
+    """32 copies at 0.08 ps, which ngspice 45 could not start with a print step that small."""
+    monkeypatch.setenv("ROCKBOTTOM_BUILD", str(tmp_path))
+    header = kit.read_liberty_header(kit.kit_liberty())
+    limits = characterise.thresholds(header)
+    spec = characterise.LibrarySpec("rb_hd_ref__tt_025C_1v80", characterise.Corner(1.8), [])
+
+    # The four smallest transitions of the 1.80 V CI index and its input start, the inv_1 delay
+    slews, start = [7.361e-12, 1.922e-11, 5.026e-11, 1.312e-10], 3.087e-11
+    copies = []
+    for cell in ("inv_1", "buf_1", "nand2_1"):
+        variant = characterise.Variant(cell, 0.15, netlists.variant_name(cell, 0.15, kit_named=True))
+        copies += [(variant, arc, (slew, characterise.LOAD_INDEX_F[0]))
+                   for arc in characterise.arcs(netlists.cell(cell)) for slew in slews]
+    job = characterise.copies_job(spec, copies, start + 1e-11, 8e-14, start, limits, "fine", (), start / 50)
+    plot = raw.read(ngspice.run(job, use_cache=False).files["table.raw"])[0]
+    assert len(copies) == 32
+    assert plot.scale[-1] == pytest.approx(start + 1e-11)
+    assert all(f"v(out{k})" in plot for k in range(len(copies)))
+
+
+# ---------------------------------------------------------------------------
+# Copies that have not settled
+# ---------------------------------------------------------------------------
+
+def _piece(group, arc, points, tstop, tmax):
+    return characterise.Piece([(group, arc, point) for point in points], (), [tstop] * len(points),
+                              [tmax] * len(points))
+
+
+def test_only_unsettled_copies_run_again_at_twice_the_stop_time(dummy, monkeypatch):
+    spec, header = dummy
+    points = [(1e-9, 1e-15), (20e-9, 1e-15)]
+    group, arc = _dummy_group(spec, points)
+    runs = []
+    run_all = ngspice.run_all
+    def recording(jobs, workers, label="ngspice", use_cache=True):
+        runs.append([(len(re.findall(r"^x\d+ ", job.deck, re.M)), re.search(r"^tran \S+ (\S+)", job.deck, re.M)[1])
+                     for job in jobs])
+        return run_all(jobs, workers, label, use_cache)
+    monkeypatch.setattr(ngspice, "run_all", recording)
+    monkeypatch.setattr(characterise, "rerun", lambda *args: None)
+
+    # The 20 ns input ramp lasts 33 ns, past the first stop time of 20 ns
+    characterise.run_pieces(spec, [_piece(group, arc, points, 20e-9, 1e-10)], _settings(header, 1e-10), 1, "tables")
+    assert runs == [[(2, "2e-08")], [(1, "4e-08")]]
+    assert set(group.values[arc]) == set(points) and group.simulated == 2
+    assert group.values[arc][(20e-9, 1e-15)][1] == pytest.approx(20e-9, rel=1e-6)
+
+
+def test_copy_that_never_settles_is_an_error(dummy):
+    spec, header = dummy
+    group, arc = _dummy_group(spec, [(1e-6, 1e-15)])
+    with pytest.raises(characterise.LibertyError, match=f"within {characterise.STOP_TRIES} doublings"):
+        characterise.run_pieces(spec, [_piece(group, arc, [(1e-6, 1e-15)], 2e-9, 1e-10)], _settings(header, 1e-10), 1,
+                                "tables")
 
 
 # ---------------------------------------------------------------------------

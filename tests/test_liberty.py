@@ -132,11 +132,11 @@ def _drive_stand_in(output, calls):
     """Stands in for the drive transients: output(group label, arc label, input transition) per copy."""
     def simulate(spec, pieces, settings, workers, label):
         calls.append(label)
-        assert len(pieces) == len(spec.variants)
-        for piece in pieces:
-            for group, arc, point in piece.copies:
-                assert group.variant == piece.variant and point[1] == characterise.LOAD_INDEX_F[-1]
-                group.values.setdefault(arc, {})[point] = (1e-6, output(group.label, arc.label, point[0]))
+        assert len(pieces) == 1
+        assert {group.variant for group, _, _ in pieces[0].copies} == set(spec.variants)
+        for group, arc, point in pieces[0].copies:
+            assert point[1] == characterise.LOAD_INDEX_F[-1]
+            group.values.setdefault(arc, {})[point] = (1e-6, output(group.label, arc.label, point[0]))
     return simulate
 
 
@@ -261,42 +261,122 @@ PIECE_SETTINGS = {"limits": {"slew_lower": {"rise": 0.2, "fall": 0.2}, "slew_upp
 
 def test_large_requests_are_cut_into_pieces():
     group, arc = _group(None)
+    other = characterise.Arc("A", FALL, (), RISE)
     points = [(1e-6, 1e-15 * (k + 1)) for k in range(2 * characterise.MAX_COPIES + 3)][::-1]
     charge = points[characterise.MAX_COPIES + 5]
-    pieces = characterise._pieces([(group, arc, points, characterise.MAX_COPIES + 5), (group, arc, points[:4], None)],
-                                  PIECE_SETTINGS, 0.4)
+    pieces = characterise._pieces([(group, arc, points, characterise.MAX_COPIES + 5),
+                                   (group, other, points[:4], None)], PIECE_SETTINGS, 0.4, 1)
 
-    held = [[point for _, _, point in piece.copies] for piece in pieces]
-    assert all(len(points) <= characterise.MAX_COPIES for points in held)
-    assert sorted(point for points in held[:-1] for point in points) == sorted(points)
-    assert sorted(held[-1]) == sorted(points[:4])
-    holding = [(piece, points) for piece, points in zip(pieces, held) if piece.charge_point is not None]
-    assert len(holding) == 1 and holding[0][1][holding[0][0].charge_point] == charge
-    for piece, points in zip(pieces, held):
-        estimates = [characterise.stop_estimate(point, arc, PIECE_SETTINGS, 0.4) for point in points]
+    held = [[(copy_arc, point) for _, copy_arc, point in piece.copies] for piece in pieces]
+    assert all(len(copies) <= characterise.MAX_COPIES for copies in held)
+    assert sorted(copy for copies in held for copy in copies if copy[0] == arc) == sorted((arc, point) for point in points)
+    assert sorted(copy for copies in held for copy in copies if copy[0] == other) == \
+        sorted((other, point) for point in points[:4])
+    holding = [(piece, copies) for piece, copies in zip(pieces, held) if piece.charges]
+    assert len(holding) == 1 and len(holding[0][0].charges) == 1
+    assert holding[0][1][holding[0][0].charges[0]] == (arc, charge)
+    for piece in pieces:
+        estimates = [characterise.stop_estimate(point, copy_arc, PIECE_SETTINGS, 0.4)
+                     for _, copy_arc, point in piece.copies]
         assert estimates == sorted(estimates) and piece.tstop == max(estimates)
+        assert piece.tmax == PIECE_SETTINGS["tmax"]
 
 
 def test_equal_stop_times_take_the_fewest_pieces():
+    # A hundred steps a copy, so that a session's load outweighs the crowding of a full transient
     stops = [1e-3] * (2 * characterise.MAX_COPIES + 3)
-    assert characterise.partition(stops, 1e-8) == [(0, 3), (3, 3 + characterise.MAX_COPIES),
-                                                   (3 + characterise.MAX_COPIES, 3 + 2 * characterise.MAX_COPIES)]
+    runs = characterise.partition(stops, [1e-5] * len(stops))
+    sizes = [end - first for first, end in runs]
+    assert len(runs) == 3 and max(sizes) <= characterise.MAX_COPIES and max(sizes) - min(sizes) <= 1
+    assert [first for first, _ in runs[1:]] == [end for _, end in runs[:-1]] and runs[-1][1] == len(stops)
+
+
+def test_crowded_transient_is_split():
+    # A thousand steps a copy: two transients of 150 cost less than one of 300
+    stops = [1e-5] * 300
+    assert characterise.transient_cost(300, 1e-5, 1e-8) > 2 * characterise.transient_cost(150, 1e-5, 1e-8)
+    assert len(characterise.partition(stops, [1e-8] * len(stops))) > 1
 
 
 def test_one_slow_copy_gets_a_transient_of_its_own():
     stops = [1e-5] * 84 + [1e-3]
-    assert characterise.partition(stops, 1e-8) == [(0, 84), (84, 85)]
+    assert characterise.partition(stops, [1e-8] * len(stops)) == [(0, 84), (84, 85)]
 
 
 def test_copies_of_near_stop_times_share_one_transient():
     # Splitting would save fewer copy-steps than a second session's model load
     stops = [1e-5 * (1 + k / 100) for k in range(20)]
-    assert characterise.partition(stops, 1e-8) == [(0, 20)]
+    assert characterise.partition(stops, [1e-8] * len(stops)) == [(0, 20)]
 
 
 def test_partition_refuses_stop_times_out_of_order():
     with pytest.raises(characterise.LibertyError, match="ascending"):
-        characterise.partition([2e-3, 1e-3], 1e-8)
+        characterise.partition([2e-3, 1e-3], [1e-8, 1e-8])
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_partition_prices_a_run_at_its_least_step_in_both_orders(order):
+    # Two fine copies among coarse ones pay the fine step for every copy they share a run with
+    steps = [[1e-8] * 40 + [1e-10] * 2, [1e-10] * 2 + [1e-8] * 40][order[0]]
+    stops = [1e-4] * 42
+    runs = characterise.partition(stops, steps)
+    fine = [k for k, step in enumerate(steps) if step < 1e-8]
+    assert [(first, end) for first, end in runs if first <= fine[0] < end] == [(min(fine), max(fine) + 1)]
+    assert len(runs) == 2
+
+
+@pytest.mark.parametrize("steps", [[1e-8, 0.0], [1e-8, -1e-8], [1e-8]])
+def test_partition_refuses_steps_it_cannot_use(steps):
+    with pytest.raises(characterise.LibertyError):
+        characterise.partition([1e-3, 1e-3], steps)
+
+
+def _piece(count, tstop=1e-3, tmax=1e-8):
+    group, arc = _group(None)
+    points = [(1e-6, 1e-15 * (k + 1)) for k in range(count)]
+    return characterise.Piece([(group, arc, point) for point in points], (count - 1,), [tstop] * count,
+                              [tmax] * count)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_piece_takes_its_least_step_in_both_orders(order):
+    group, arc = _group(None)
+    steps = [[1e-8, 3e-9][k] for k in order]
+    piece = characterise.Piece([(group, arc, (1e-6, 1e-15)), (group, arc, (1e-6, 2e-15))], (), [1e-4, 1e-4], steps)
+    assert piece.tmax == 3e-9
+    assert piece.cost == characterise.transient_cost(2, 1e-4, 3e-9)
+    assert piece.cost == pytest.approx(characterise.SESSION_STEPS + 2 * 1e-4 / 3e-9 * (1 + 2 / characterise.CROWDING))
+
+
+def test_one_piece_is_halved_for_two_workers():
+    piece = _piece(10)
+    halves = characterise.balance([piece], 2)
+    assert [len(item.copies) for item in halves] == [5, 5]
+    assert [copy for item in halves for copy in item.copies] == piece.copies
+    # The charge copy keeps its place in the half that holds it
+    assert halves[1].charges == (4,) and halves[0].charges == ()
+    assert characterise.balance([piece], 1) == [piece]
+
+
+def test_pieces_that_keep_two_workers_busy_stay_whole():
+    pieces = [_piece(10), _piece(10)]
+    assert characterise.balance(pieces, 2) == pieces
+
+
+@pytest.mark.parametrize("workers", [1, 2])
+def test_balance_runs_the_costliest_piece_first(workers):
+    # A thousand steps a copy, so that neither piece is worth halving
+    small, large = _piece(2, 1e-5), _piece(40, 1e-5)
+    pieces = characterise.balance([small, large], workers)
+    costs = [piece.cost for piece in pieces]
+    assert costs == sorted(costs, reverse=True)
+    assert pieces == [large, small]
+
+
+@pytest.mark.parametrize("costs, workers, span", [([3.0, 2.0, 2.0], 2, 4.0), ([2.0, 2.0, 3.0], 2, 4.0),
+                                                  ([5.0, 1.0], 2, 5.0), ([1.0, 5.0], 1, 6.0)])
+def test_makespan_takes_the_costliest_first(costs, workers, span):
+    assert characterise.makespan(costs, workers) == span
 
 
 # ---------------------------------------------------------------------------
@@ -336,5 +416,47 @@ def test_stop_scale_follows_the_latest_settling_seen():
     characterise.learn_stop(group, arc, point, 0.9 * estimate, PIECE_SETTINGS, 0.4)
     assert group.stop_scale[arc] == pytest.approx(characterise.STOP_MARGIN * 0.96)
 
-    pieces = characterise._pieces([(group, arc, [point], None)], PIECE_SETTINGS, 0.4)
+    pieces = characterise._pieces([(group, arc, [point], None)], PIECE_SETTINGS, 0.4, 1)
     assert pieces[0].tstop == pytest.approx(characterise.STOP_MARGIN * 0.96 * estimate)
+
+
+def test_settled_points_bound_a_later_stop_from_above():
+    group, arc = _group(None)
+    start = PIECE_SETTINGS["start"]
+    characterise.learn_stop(group, arc, (2e-6, 2e-14), start + 10e-6, PIECE_SETTINGS, 0.4)
+    assert characterise.settle_bound(group, arc, (1e-6, 1e-14), start) == pytest.approx(start + 10e-6)
+    assert characterise.settle_bound(group, arc, (4e-6, 1e-14), start) == pytest.approx(start + 20e-6)
+    assert characterise.settle_bound(group, arc, (4e-6, 6e-14), start) == pytest.approx(start + 60e-6)
+
+    # The stop time is STOP_MARGIN past the bound where that is earlier than the scaled estimate
+    point = (1e-6, 1e-14)
+    assert characterise.scaled_stop(group, arc, point, PIECE_SETTINGS, 0.4) == pytest.approx(
+        min(characterise.stop_estimate(point, arc, PIECE_SETTINGS, 0.4) * group.stop_scale.get(arc, 1.0),
+            characterise.STOP_MARGIN * (start + 10e-6)))
+    assert characterise.scaled_stop(group, arc, point, PIECE_SETTINGS, 0.4) == pytest.approx(
+        characterise.STOP_MARGIN * (start + 10e-6))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_settle_bound_is_the_least_in_both_orders(order):
+    group, arc = _group(None)
+    start = PIECE_SETTINGS["start"]
+    seen = [((1e-6, 1e-14), start + 10e-6), ((1e-6, 4e-14), start + 30e-6)]
+    for k in order:
+        characterise.learn_stop(group, arc, seen[k][0], seen[k][1], PIECE_SETTINGS, 0.4)
+    # From below, 10 us times a load twice as large; from above, 30 us as it is
+    assert characterise.settle_bound(group, arc, (1e-6, 2e-14), start) == pytest.approx(start + 20e-6)
+    assert characterise.settle_bound(group, arc, (1e-6, 3.5e-14), start) == pytest.approx(start + 30e-6)
+
+
+def test_settle_bound_before_any_settling():
+    group, arc = _group(None)
+    assert characterise.settle_bound(group, arc, (1e-6, 1e-14), PIECE_SETTINGS["start"]) is None
+
+
+@pytest.mark.parametrize("settled_at", [math.nan, 0.5e-6, 1e-6])
+def test_garbled_settling_fails(settled_at):
+    group, arc = _group(None)
+    group.settled[arc] = {(1e-6, 1e-14): settled_at}
+    with pytest.raises(characterise.LibertyError, match="not past the input edge"):
+        characterise.settle_bound(group, arc, (1e-6, 1e-14), PIECE_SETTINGS["start"])

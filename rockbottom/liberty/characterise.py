@@ -2,6 +2,7 @@
 # characterise.py  cell characterisation and Liberty writer
 # ---------------------------------------------------------------------------
 
+import itertools
 import math
 import re
 from dataclasses import dataclass, field
@@ -35,10 +36,12 @@ CALIBRATION_STAGES = 5
 CALIBRATION_TSTOP = 1e-9             # first try; grows by CALIBRATION_GROWTH
 CALIBRATION_GROWTH = 8
 CALIBRATION_TRIES = 8
-STEPS_PER_DELAY = 50                 # maximum step is a fiftieth of the stage delay
+STEPS_PER_DELAY = 50                 # base step is a fiftieth of the stage delay
+STEP_MARGIN = 1.2                    # expected edge over the edge that a step is chosen for
 STOP_TRIES = 4                       # a table run may double its stop time this often
-MAX_COPIES = 85                      # copies in one table transient: the base grid and its centres
+MAX_COPIES = 340                     # copies in one table transient: four arcs' base grids and centres
 SESSION_STEPS = 250_000              # copy-steps worth one session's model load (see datasheet 3.3)
+CROWDING = 130                       # copies in a transient at which a copy-step costs twice as much
 STOP_MARGIN = 1.25                   # later stop estimates of an arc stay this far past a settling seen
 RERUN_TRIES = 6                      # a lone re-run may halve its step or double its stop this often
 FO1_LOAD_F = 4e-15                   # rough inv_1 fan-out-of-one node, for the first stop time
@@ -180,9 +183,9 @@ def calibration_job(corner: Corner, lnmos: float) -> ngspice.Job:
     return ngspice.Job(f"calib-{corner.name}-ln{round(lnmos * 1000)}", deck, outputs)
 
 
-def calibrate(corner: Corner, lnmos: float, limits: dict) -> Calibration:
-    """Slew and delay of the middle stage of an inv_1 chain, from the first settled run."""
-    result = ngspice.run(calibration_job(corner, lnmos))
+def calibrate(corner: Corner, lnmos: float, limits: dict, result: ngspice.Result | None = None) -> Calibration:
+    """Slew and delay of the middle stage of an inv_1 chain, from the first settled run of its session."""
+    result = result or ngspice.run(calibration_job(corner, lnmos))
     middle = CALIBRATION_STAGES // 2
     for attempt in range(CALIBRATION_TRIES):
         plot = raw.read(result.files[f"calib{attempt}.raw"])[0]
@@ -267,23 +270,33 @@ def timing_sense(cell: netlists.Cell, pin: str) -> str:
 def points_job(spec: LibrarySpec, variant: Variant, arc: Arc, points: list, tstop: float, tmax: float,
                start: float, limits: dict, tag: str = "grid", charge_point: int | None = None) -> ngspice.Job:
     """One transient of one arc, one copy of the cell per (transition, load) point."""
-    return copies_job(spec, variant, [(arc, point) for point in points], tstop, tmax, start, limits,
-                      f"{arc.label}-{tag}", charge_point)
+    return copies_job(spec, [(variant, arc, point) for point in points], tstop, tmax, start, limits,
+                      f"{arc.label}-{tag}", () if charge_point is None else (charge_point,))
 
 
-def copies_job(spec: LibrarySpec, variant: Variant, copies: list, tstop: float, tmax: float, start: float,
-               limits: dict, tag: str, charge_point: int | None = None) -> ngspice.Job:
-    """One transient holding one copy of the cell per (arc, (transition, load)).
+def copies_job(spec: LibrarySpec, copies: list, tstop: float, tmax: float, start: float, limits: dict, tag: str,
+               charges=(), tstep: float | None = None) -> ngspice.Job:
+    """One transient holding one copy of a cell per (variant, arc, (transition, load)).
 
-    Only the outputs are saved, and the input current of the copy that gives
-    pin capacitance, because the raw files of a refined table otherwise fill
-    the cache that every signoff fault copy carries.
+    Only the outputs are saved, and the input currents of the copies listed in
+    charges, because the raw files of a refined table otherwise fill the cache
+    that every signoff fault copy carries. The print step tstep, the maximum
+    step unless given, sets ngspice's first step.
     """
-    cell = netlists.cell(variant.cell)
-    order = netlists.ports(variant.cell)
+    if not copies:
+        raise LibertyError(f"{spec.name} {tag}: a transient needs at least one copy")
+    variants = list(dict.fromkeys(variant for variant, _, _ in copies))
+    name = "+".join(variant.subckt for variant in variants)
+    outside = [k for k in charges if not 0 <= k < len(copies)]
+    if outside:
+        raise LibertyError(f"{name} {tag}: charge copies {outside} lie outside {len(copies)} copies")
+    if not (tstop > start and tmax > 0):
+        raise LibertyError(f"{name} {tag}: stop time {tstop:.4g} s and step {tmax:.4g} s do not make a run past "
+                           f"the input edge at {start:.4g} s")
     vdd = spec.corner.vdd
     lines, saves = [], []
-    for k, (arc, (slew, load)) in enumerate(copies):
+    for k, (variant, arc, (slew, load)) in enumerate(copies):
+        cell = netlists.cell(variant.cell)
         edge_name = "rise" if arc.in_direction == RISE else "fall"
         v_from, v_to = (0.0, vdd) if arc.in_direction == RISE else (vdd, 0.0)
         ramp = measure.ramp_duration(slew, vdd, limits, edge_name)
@@ -295,16 +308,17 @@ def copies_job(spec: LibrarySpec, variant: Variant, copies: list, tstop: float, 
             f"v{supply} {supply} 0 {_number(vdd)}",
             f"vin{k} in{k} 0 pwl(0 {_number(v_from)} {_number(start)} {_number(v_from)} "
             f"{_number(start + ramp)} {_number(v_to)})",
-            _instance(str(k), variant.subckt, nodes, order),
+            _instance(str(k), variant.subckt, nodes, netlists.ports(variant.cell)),
             f"cl{k} out{k} 0 {_number(load)}",
         ]
-        saves += [f"v(out{k})"] + ([f"i(vin{k})"] if k == charge_point else [])
-    labels = ", ".join(dict.fromkeys(arc.label for arc, _ in copies))
-    values = _deck_values(spec.corner, netlists.netlist(variant.cell, variant.lnmos, variant.subckt),
-                          f"{variant.subckt} {labels} at {spec.corner.name}, {len(copies)} copies")
-    values.update(copies="\n".join(lines), saves=" ".join(saves), tstop=_number(tstop), tmax=_number(tmax))
+        saves += [f"v(out{k})"] + ([f"i(vin{k})"] if k in charges else [])
+    labels = ", ".join(dict.fromkeys(f"{variant.cell} {arc.label}" for variant, arc, _ in copies))
+    text = "\n\n".join(netlists.netlist(variant.cell, variant.lnmos, variant.subckt).strip() for variant in variants)
+    values = _deck_values(spec.corner, text, f"{labels} at {spec.corner.name}, {len(copies)} copies")
+    values.update(copies="\n".join(lines), saves=ngspice.save_lines(saves), tstop=_number(tstop), tmax=_number(tmax),
+                  tstep=_number(max(tmax, tstep or tmax)))
     deck = ngspice.render_deck("liberty_table.sp", values)
-    return ngspice.Job(f"table-{variant.subckt}-{spec.corner.name}-{tag}", deck, ["table.raw"])
+    return ngspice.Job(f"table-{name}-{spec.corner.name}-{tag}", deck, ["table.raw"])
 
 
 @dataclass
@@ -314,6 +328,15 @@ class Measured:
     pin_charge: float | None
     edge_points: list = field(default_factory=list)     # time points between the slew crossings
     settled_at: list = field(default_factory=list)      # s, output within 1% of its rail from here
+
+
+@dataclass
+class CopyResult:
+    delay: float
+    transition: float
+    edge_points: int                 # time points between the slew crossings
+    settled_at: float                # s, output within 1% of its rail from here
+    pin_charge: float | None = None
 
 
 def measure_copy(time, v_out, spec: LibrarySpec, arc: Arc, slew: float, limits: dict, start: float, name: str):
@@ -334,29 +357,39 @@ def measure_copy(time, v_out, spec: LibrarySpec, arc: Arc, slew: float, limits: 
 def measure_points(path: Path, spec: LibrarySpec, arc: Arc, points: list, limits: dict, start: float, name: str,
                    charge_point: int | None = None):
     """Delay, transition and edge points of every copy of one arc, and one copy's input charge; None when unsettled."""
-    return measure_copies(raw.read(path)[0], spec, [(arc, point) for point in points], limits, start, name,
-                          charge_point)
+    charges = () if charge_point is None else (charge_point,)
+    found = measure_copies(raw.read(path)[0], spec, [(arc, point) for point in points], limits, start, name, charges)
+    if any(item is None for item in found):
+        return None
+    return Measured([item.delay for item in found], [item.transition for item in found],
+                    found[charge_point].pin_charge if charge_point is not None else None,
+                    [item.edge_points for item in found], [item.settled_at for item in found])
 
 
 def measure_copies(plot, spec: LibrarySpec, copies: list, limits: dict, start: float, name: str,
-                   charge_point: int | None = None):
-    """Delay, transition and edge points of every (arc, point) copy of a plot; None when one has not settled."""
+                   charges=()) -> list:
+    """CopyResult of every (arc, point) copy of a plot, None for a copy that has not settled.
+
+    Each copy is measured with its own input edge and output sense, and each
+    copy listed in charges with its own input current.
+    """
+    outside = [k for k in charges if not 0 <= k < len(copies)]
+    if outside:
+        raise LibertyError(f"{name}: charge copies {outside} lie outside {len(copies)} copies")
     time = plot.scale
-    measured = Measured([], [], None)
+    found = []
     for k, (arc, (slew, load)) in enumerate(copies):
-        found = measure_copy(time, plot[f"v(out{k})"], spec, arc, slew, limits, start,
-                             f"{name} point {slew:.4g} s, {load:.4g} F")
-        if found is None:
-            return None
-        for values, value in zip((measured.delay, measured.transition, measured.edge_points, measured.settled_at),
-                                 found):
-            values.append(value)
-    if charge_point is not None:
-        k = charge_point
-        arc, (slew, _) = copies[k]
-        measured.pin_charge = pin_charge(time, plot[f"i(vin{k})"], plot[f"v(out{k})"], spec, arc, slew, limits,
-                                         start, name)
-    return measured
+        copy_name = f"{name} {arc.label} point {slew:.4g} s, {load:.4g} F"
+        values = measure_copy(time, plot[f"v(out{k})"], spec, arc, slew, limits, start, copy_name)
+        if values is None:
+            found.append(None)
+            continue
+        result = CopyResult(*values)
+        if k in charges:
+            result.pin_charge = pin_charge(time, plot[f"i(vin{k})"], plot[f"v(out{k})"], spec, arc, slew, limits,
+                                           start, copy_name)
+        found.append(result)
+    return found
 
 
 def pin_charge(time, current, v_out, spec: LibrarySpec, arc: Arc, slew: float, limits: dict, start: float,
@@ -444,7 +477,9 @@ class TableGroup:
     pin_charge: dict = field(default_factory=dict)    # arc -> charge at CAP_POINT
     rounds: list = field(default_factory=list)
     reruns: list = field(default_factory=list)        # copies run again alone for too few edge points
+    simulated: int = 0                                # copies measured in shared transients
     stop_scale: dict = field(default_factory=dict)    # arc -> factor on its stop estimates, from settled runs
+    settled: dict = field(default_factory=dict)       # arc -> {(slew, load): settling time}
     missed: refine.Miss | None = None
     done: bool = False
 
@@ -503,9 +538,14 @@ class LibraryData:
     def misses(self) -> list:
         return [group for cell_data in self.cells for group in cell_data.groups if group.missed]
 
+    def all_groups(self) -> list:
+        return [group for cell_data in self.cells for group in cell_data.groups] + self.drive_groups
+
     def reruns(self) -> list:
-        groups = [group for cell_data in self.cells for group in cell_data.groups] + self.drive_groups
-        return [item for group in groups for item in group.reruns]
+        return [item for group in self.all_groups() for item in group.reruns]
+
+    def copies(self) -> int:
+        return sum(group.simulated for group in self.all_groups())
 
 
 def stop_per_load(calibration: Calibration) -> dict:
@@ -521,12 +561,34 @@ def stop_estimate(point: tuple, arc: Arc, settings: dict, vdd: float) -> float:
     return settings["start"] + ramp + settings["per_load"][out_edge] * (point[1] + FO1_LOAD_F) * 2
 
 
+def settle_bound(group: "TableGroup", arc: Arc, point: tuple, start: float) -> float | None:
+    """Latest settling at point that the arc's settled points allow, or None before the first.
+
+    The time from the input edge to settling never shrinks as the input
+    transition or the load grows, and never grows faster than either, so every
+    settled point bounds a new one from above, scaled up by the ratio of any
+    axis that grows.
+    """
+    bounds = []
+    for (slew, load), settled_at in group.settled.get(arc, {}).items():
+        if not (math.isfinite(settled_at) and settled_at > start):
+            raise LibertyError(f"{group.label} {arc.label}: settling at {settled_at!r} s at {slew:.4g} s, "
+                               f"{load:.4g} F is not past the input edge at {start:.4g} s")
+        bounds.append(start + (settled_at - start) * max(1.0, point[0] / slew) * max(1.0, point[1] / load))
+    return min(bounds) if bounds else None
+
+
 def scaled_stop(group: "TableGroup", arc: Arc, point: tuple, settings: dict, vdd: float) -> float:
-    return stop_estimate(point, arc, settings, vdd) * group.stop_scale.get(arc, 1.0)
+    """Stop time of a copy: its scaled estimate, or STOP_MARGIN past the bound of settled points where that is earlier."""
+    estimate = stop_estimate(point, arc, settings, vdd) * group.stop_scale.get(arc, 1.0)
+    bound = settle_bound(group, arc, point, settings["start"])
+    return estimate if bound is None else min(estimate, STOP_MARGIN * bound)
 
 
 def learn_stop(group: "TableGroup", arc: Arc, point: tuple, settled_at: float, settings: dict, vdd: float) -> None:
-    """Raises the arc's stop scale so that later rounds start with STOP_MARGIN past a settling seen."""
+    """Keeps the settling seen, and raises the arc's stop scale so that later rounds start STOP_MARGIN past it."""
+    seen = group.settled.setdefault(arc, {})
+    seen[point] = max(seen.get(point, settled_at), settled_at)
     ratio = STOP_MARGIN * settled_at / stop_estimate(point, arc, settings, vdd)
     group.stop_scale[arc] = max(group.stop_scale.get(arc, 1.0), ratio)
 
@@ -542,31 +604,85 @@ def table_groups(spec: LibrarySpec, slews: list) -> list:
     return groups
 
 
+def expected_transition(group: "TableGroup", arc: Arc, point: tuple) -> float | None:
+    """Least output transition at point that the arc's measured points allow, or None before the first.
+
+    An output transition never falls as the input transition or the load
+    grows, and never grows faster than either, so every measured point bounds
+    a new one from below, scaled down by the ratio of any axis that shrinks.
+    """
+    bounds = []
+    for (slew, load), (_, transition) in group.values.get(arc, {}).items():
+        if not (math.isfinite(transition) and transition > 0):
+            raise LibertyError(f"{group.label} {arc.label}: measured transition {transition!r} at {slew:.4g} s, "
+                               f"{load:.4g} F cannot bound another point")
+        bounds.append(transition * min(1.0, point[0] / slew) * min(1.0, point[1] / load))
+    return max(bounds) if bounds else None
+
+
+def step_ahead(group: "TableGroup", arc: Arc, point: tuple, settings: dict) -> float:
+    """Maximum step that gives the copy's expected edge EDGE_POINTS time points, never above the base step."""
+    expected = expected_transition(group, arc, point)
+    if expected is None:
+        return settings["tmax"]
+    span = expected * settings["limits"]["derate"]
+    return min(settings["tmax"], span / (STEP_MARGIN * (measure.EDGE_POINTS + 1)))
+
+
 @dataclass
 class Piece:
-    """Copies of one cell that share a transient, each a (group, arc, point), and its stop time."""
-    variant: Variant
+    """Copies that share a transient, each a (group, arc, point), with their own stop times and steps."""
     copies: list
-    charge_point: int | None
-    tstop: float
-    tag: str
+    charges: tuple                   # copies whose input charge gives pin capacitance
+    stops: list                      # s, ascending
+    steps: list                      # s
+    tstop: float = 0.0
+
+    def __post_init__(self):
+        self.tstop = self.tstop or max(self.stops)
+
+    @property
+    def tmax(self) -> float:
+        return min(self.steps)
+
+    @property
+    def cost(self) -> float:
+        return transient_cost(len(self.copies), self.tstop, self.tmax)
+
+    def part(self, first: int, end: int) -> "Piece":
+        charges = tuple(k - first for k in self.charges if first <= k < end)
+        return Piece(self.copies[first:end], charges, self.stops[first:end], self.steps[first:end])
+
+    def job_copies(self) -> list:
+        return [(group.variant, arc, point) for group, arc, point in self.copies]
 
 
-def partition(stops: list, tmax: float) -> list:
-    """(first, end) runs of ascending stop times that cost the fewest copy-steps, session loads included.
+def transient_cost(copies: int, tstop: float, tmax: float) -> float:
+    """Copy-steps of one transient, its session's model load included."""
+    return SESSION_STEPS + copies * tstop / tmax * (1 + copies / CROWDING)
 
-    A copy costs a time step for every maximum step of its transient's stop
-    time, whether it has settled or not, so copies are grouped with others of
-    like stop time, while every transient also pays SESSION_STEPS for loading
-    the models.
+
+def partition(stops: list, steps: list) -> list:
+    """(first, end) runs of copies in ascending stop time that cost the fewest copy-steps, session loads included.
+
+    A transient runs at the least step of its copies up to the stop time of its
+    slowest one, and every copy costs a time step at each of those, settled or
+    not, more so in a crowded transient, while every transient also pays
+    SESSION_STEPS for loading the models.
     """
+    if len(stops) != len(steps):
+        raise LibertyError(f"{len(stops)} stop times for {len(steps)} steps")
     if any(later < earlier for earlier, later in zip(stops, stops[1:])):
         raise LibertyError("stop times must be given in ascending order")
+    if not all(step > 0 for step in steps):
+        raise LibertyError(f"every step must be positive: {steps}")
     best = [0.0] + [math.inf] * len(stops)
     start_of = [0] * (len(stops) + 1)
     for end in range(1, len(stops) + 1):
-        for first in range(max(0, end - MAX_COPIES), end):
-            cost = best[first] + SESSION_STEPS + (end - first) * stops[end - 1] / tmax
+        firsts = range(max(0, end - MAX_COPIES), end)
+        least = list(itertools.accumulate((steps[first] for first in reversed(firsts)), min))[::-1]
+        for first, step in zip(firsts, least):
+            cost = best[first] + transient_cost(end - first, stops[end - 1], step)
             if cost < best[end]:
                 best[end], start_of[end] = cost, first
     runs, end = [], len(stops)
@@ -576,65 +692,99 @@ def partition(stops: list, tmax: float) -> list:
     return runs[::-1]
 
 
-def _pieces(requests: list, settings: dict, vdd: float) -> list:
-    """Requests sorted by stop time and cut into transients of at most MAX_COPIES points."""
-    pieces = []
+def makespan(costs: list, workers: int) -> float:
+    """Finish of the busiest worker when the costliest job is always taken first."""
+    loads = [0.0] * workers
+    for cost in sorted(costs, reverse=True):
+        loads[loads.index(min(loads))] += cost
+    return max(loads)
+
+
+def balance(pieces: list, workers: int) -> list:
+    """Pieces with the costliest one halved while that shortens the run on the workers, costliest first."""
+    pieces = list(pieces)
+    while pieces:
+        worst = max(range(len(pieces)), key=lambda k: pieces[k].cost)
+        piece = pieces[worst]
+        if len(piece.copies) < 2:
+            break
+        halves = min(((piece.part(0, cut), piece.part(cut, len(piece.copies))) for cut in range(1, len(piece.copies))),
+                     key=lambda pair: max(pair[0].cost, pair[1].cost))
+        trial = pieces[:worst] + list(halves) + pieces[worst + 1:]
+        if makespan([item.cost for item in trial], workers) >= makespan([item.cost for item in pieces], workers):
+            break
+        pieces = trial
+    return sorted(pieces, key=lambda item: -item.cost)
+
+
+def _pieces(requests: list, settings: dict, vdd: float, workers: int) -> list:
+    """Every requested copy, sorted by stop time and cut into transients with their steps."""
+    copies = []
     for group, arc, points, charge_point in requests:
         charge = points[charge_point] if charge_point is not None else None
-        ordered = sorted(points, key=lambda point: (scaled_stop(group, arc, point, settings, vdd), point))
-        stops = [scaled_stop(group, arc, point, settings, vdd) for point in ordered]
-        for first, end in partition(stops, settings["tmax"]):
-            chunk = ordered[first:end]
-            pieces.append(Piece(group.variant, [(group, arc, point) for point in chunk],
-                                chunk.index(charge) if charge in chunk else None, stops[end - 1], arc.label))
-    return pieces
+        copies += [(scaled_stop(group, arc, point, settings, vdd), len(copies) + n, (group, arc, point), point == charge)
+                   for n, point in enumerate(points)]
+    if not copies:
+        return []
+    copies.sort(key=lambda item: item[:2])
+    stops = [stop for stop, *_ in copies]
+    steps = [step_ahead(group, arc, point, settings) for _, _, (group, arc, point), _ in copies]
+    whole = Piece([copy for _, _, copy, _ in copies], tuple(k for k, item in enumerate(copies) if item[3]), stops,
+                  steps)
+    return balance([whole.part(first, end) for first, end in partition(stops, steps)], workers)
 
 
 def _simulate(spec: LibrarySpec, requests: list, settings: dict, workers: int, label: str) -> None:
-    """Run (group, arc, points, charge point) requests, cut into pieces by stop time."""
-    run_pieces(spec, _pieces([request for request in requests if request[2]], settings, spec.corner.vdd), settings,
-               workers, label)
+    """Run (group, arc, points, charge point) requests, cut into pieces by stop time and step."""
+    run_pieces(spec, _pieces([request for request in requests if request[2]], settings, spec.corner.vdd, workers),
+               settings, workers, label)
 
 
 def run_pieces(spec: LibrarySpec, pieces: list, settings: dict, workers: int, label: str) -> None:
-    """Simulate every piece, doubling the stop time of any that does not settle, then re-run short copies."""
+    """Simulate every piece, the copies that have not settled again at twice the stop time, and short ones alone."""
     vdd = spec.corner.vdd
     limits, start = settings["limits"], settings["start"]
     pending = list(pieces)
     short = []
     for attempt in range(STOP_TRIES + 1):
-        jobs = [copies_job(spec, piece.variant, [(arc, point) for _, arc, point in piece.copies], piece.tstop,
-                           settings["tmax"], start, limits, f"{piece.tag}-{label}-{attempt}-{number}",
-                           piece.charge_point)
+        # The print step stays at the base step, because ngspice could not take the first time point of 32
+        # copies of the 1.80 V fast corner with a print step of 0.08 ps (timestep too small)
+        jobs = [copies_job(spec, piece.job_copies(), piece.tstop, piece.tmax, start, limits,
+                           f"{label}-{attempt}-{number}", piece.charges, settings["tmax"])
                 for number, piece in enumerate(pending)]
         done = ngspice.run_all(jobs, workers, label=f"{spec.name} {label}")
-        unsettled = []
+        unsettled, names = [], []
         for piece, result in zip(pending, done):
-            measured = measure_copies(raw.read(result.files["table.raw"])[0], spec,
-                                      [(arc, point) for _, arc, point in piece.copies], limits, start,
-                                      result.job.name, piece.charge_point)
-            if measured is None:
-                unsettled.append(piece)
-                continue
-            found = zip(measured.delay, measured.transition, measured.edge_points, measured.settled_at)
-            for k, ((group, arc, point), (delay, transition, points, settled_at)) in enumerate(zip(piece.copies, found)):
-                group.values.setdefault(arc, {})[point] = (delay, transition)
-                learn_stop(group, arc, point, settled_at, settings, vdd)
-                if k == piece.charge_point:
-                    group.pin_charge[arc] = measured.pin_charge
-                if points < measure.EDGE_POINTS:
-                    short.append(short_copy(spec, group, arc, point, k == piece.charge_point, points, transition,
-                                            settled_at, settings))
+            found = measure_copies(raw.read(result.files["table.raw"])[0], spec,
+                                   [(arc, point) for _, arc, point in piece.copies], limits, start, result.job.name,
+                                   piece.charges)
+            for k, ((group, arc, point), item) in enumerate(zip(piece.copies, found)):
+                if item is None:
+                    continue
+                group.values.setdefault(arc, {})[point] = (item.delay, item.transition)
+                group.simulated += 1
+                learn_stop(group, arc, point, item.settled_at, settings, vdd)
+                if k in piece.charges:
+                    group.pin_charge[arc] = item.pin_charge
+                if item.edge_points < measure.EDGE_POINTS:
+                    short.append(short_copy(spec, group, arc, point, k in piece.charges, item.edge_points,
+                                            item.transition, item.settled_at, settings))
+
+            # The copies that have not settled go on together at twice the stop time
+            waiting = [k for k, item in enumerate(found) if item is None]
+            if waiting:
+                unsettled.append(Piece([piece.copies[k] for k in waiting],
+                                       tuple(n for n, k in enumerate(waiting) if k in piece.charges),
+                                       [piece.stops[k] for k in waiting], [piece.steps[k] for k in waiting],
+                                       2 * piece.tstop))
+                names.append(f"{result.job.name} ({len(waiting)} of {len(piece.copies)} copies to "
+                             f"{piece.tstop:.4g} s)")
         if not unsettled:
             rerun(spec, short, settings, workers, label)
             return
         if attempt == STOP_TRIES:
-            names = ", ".join(f"{piece.variant.subckt} {piece.tag} ({len(piece.copies)} copies to {piece.tstop:.4g} s)"
-                              for piece in unsettled)
             raise LibertyError(f"{spec.name}: outputs did not settle within {STOP_TRIES} doublings of the stop time: "
-                               f"{names}")
-        for piece in unsettled:
-            piece.tstop *= 2
+                               f"{', '.join(names)}")
         pending = unsettled
 
 
@@ -838,13 +988,8 @@ def index_top(spec: LibrarySpec, calibration: Calibration, settings: dict, worke
     for attempt in range(TOP_TRIES):
         groups = drive_groups(spec, slew)
         point = (slew, LOAD_INDEX_F[-1])
-        pieces = []
-        for variant in spec.variants:
-            copies = [(group, arc, point) for group in groups if group.variant == variant for arc in group.arcs]
-            pieces.append(Piece(variant, copies, None,
-                                max(stop_estimate(point, arc, settings, spec.corner.vdd) for _, arc, _ in copies),
-                                "drive"))
-        run_pieces(spec, pieces, settings, workers, f"drive-{attempt}")
+        _simulate(spec, [(group, arc, [point], None) for group in groups for arc in group.arcs], settings, workers,
+                  f"drive-{attempt}")
         used += groups
         output, where = max((group.values[arc][point][1], f"{group.label} {arc.label}")
                             for group in groups for arc in group.arcs)
@@ -859,14 +1004,28 @@ def index_top(spec: LibrarySpec, calibration: Calibration, settings: dict, worke
 
 def characterise(spec: LibrarySpec, header: kit.LibertyHeader, workers: int) -> LibraryData:
     limits = thresholds(header)
-    calibration = calibrate(spec.corner, spec.reference_lnmos, limits)
+
+    # Leakage beside the calibration, which holds one worker only
+    first = ngspice.run_all([calibration_job(spec.corner, spec.reference_lnmos)]
+                            + [leakage_job(spec.corner, variant) for variant in spec.variants], workers,
+                            label=f"{spec.name} calibration and leakage")
+    calibration = calibrate(spec.corner, spec.reference_lnmos, limits, first[0])
+    leakage = [measure_leakage(run.files["leakage.raw"], spec.corner, variant)
+               for variant, run in zip(spec.variants, first[1:])]
+
     settings = {"limits": limits, "tmax": calibration.delay / STEPS_PER_DELAY, "start": calibration.delay,
                 "per_load": stop_per_load(calibration)}
+
     top, drive, drive_used = index_top(spec, calibration, settings, workers)
     slews = transition_index(calibration, top)
 
-    # Base grid and its centres, then index points where a centre misses
+    # Three corners of every arc at the base step bound the edges and settling of all other points
     groups = table_groups(spec, slews)
+    corners = [(slews[0], LOAD_INDEX_F[0]), (slews[0], LOAD_INDEX_F[-1]), (slews[-1], LOAD_INDEX_F[0])]
+    _simulate(spec, [(group, arc, corners, None) for group in groups for arc in group.arcs], settings, workers,
+              "corners")
+
+    # Base grid and its centres, then index points where a centre misses
     requests = []
     for group in groups:
         for arc in group.arcs:
@@ -875,14 +1034,11 @@ def characterise(spec: LibrarySpec, header: kit.LibertyHeader, workers: int) -> 
     _simulate(spec, requests, settings, workers, "tables")
     refine_groups(spec, groups, settings, workers)
 
-    leakage_runs = ngspice.run_all([leakage_job(spec.corner, variant) for variant in spec.variants], workers,
-                                   label=f"{spec.name} leakage")
     data = []
-    for variant, leakage_run in zip(spec.variants, leakage_runs):
+    for variant, cell_leakage in zip(spec.variants, leakage):
         own = [group for group in groups if group.variant == variant]
         results = [result for group in own for result in group.results()]
-        leakage = measure_leakage(leakage_run.files["leakage.raw"], spec.corner, variant)
-        data.append(CellData(variant, results, leakage, own))
+        data.append(CellData(variant, results, cell_leakage, own))
     return LibraryData(spec, calibration, slews, list(LOAD_INDEX_F), data, drive, drive_used)
 
 
@@ -1078,6 +1234,7 @@ def record(data: LibraryData) -> dict:
         "loads": data.loads,
         "index_top": [{"input_s": run.input, "output_s": run.output, "where": run.where} for run in data.drive],
         "reruns": len(data.reruns()),
+        "copies": data.copies(),
         "cap_point": list(CAP_POINT),
         "cells": {},
     }

@@ -26,7 +26,7 @@ The libraries written by the default configuration are listed below. The CI conf
 
 buf_1 is in every library because Yosys's `abc -liberty` maps nothing with a library that holds an inverter and no buffer. Each delivered library must map a behavioural 4-bit adder (`synth/adder4.v`) on its own and time it in OpenSTA with no error or warning, or CI fails.
 
-The transition index of a library reaches 10% past the largest output transition that any of its cells drives into the 160 fF top of the load index, so every output is a valid input of the next cell, and each input pin carries `max_transition` at that top and each output `max_capacitance` at 160 fF. A delivered library whose output transitions pass its own index top is refused. Each delay and transition table starts on a 7 by 7 grid and gains index points, up to 20 an axis, wherever a grid cell's centre misses bilinear interpolation by more than 2.5%. Every measured edge must hold 50 time points of its run between its 20% and 80% crossings, and a copy with fewer is simulated again alone with a finer step (`doc/datasheet.rst` section 3.3). The index of each output edge is therefore written inline in its tables. A cell whose table still misses at 20 points is left out of the delivered library and listed in `signoff/pending`. An inv_1 or buf_1 that misses withholds its whole corner, since the library could not be mapped without it (`doc/datasheet.rst` section 3.6).
+The transition index of a library reaches 10% past the largest output transition that any of its cells drives into the 160 fF top of the load index, so every output is a valid input of the next cell, and each input pin carries `max_transition` at that top and each output `max_capacitance` at 160 fF. A delivered library whose output transitions pass its own index top is refused. Each delay and transition table starts on a 7 by 7 grid and gains index points, up to 20 an axis, wherever a grid cell's centre misses bilinear interpolation by more than 2.5%. A centre misses only where it is off by more than 2.5% and by more than 1 ps, the floor being half the arc limit's 2 ps. Every measured edge must hold 50 time points of its run between its 20% and 80% crossings, and a copy with fewer is simulated again alone with a finer step (`doc/datasheet.rst` section 3.3). The index of each output edge is therefore written inline in its tables. A cell whose table still misses at 20 points is left out of the delivered library and listed in `signoff/pending`. An inv_1 or buf_1 that misses withholds its whole corner, since the library could not be mapped without it (`doc/datasheet.rst` section 3.6).
 
 Candidates are written to `build/lib/candidate/` and the delivered libraries to `build/lib/`. A sample, `libs/rb_hd_ln180__tt_025C_0v40.lib`, is committed and must equal the one just built.
 
