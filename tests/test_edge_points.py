@@ -4,6 +4,8 @@
 
 import math
 import re
+import tomllib
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -15,6 +17,7 @@ from rockbottom.liberty import characterise
 from rockbottom.measure import EDGE_POINTS, FALL, RISE, MeasureError
 
 VDD = 0.4
+CASES = Path(__file__).parent / "cases"
 
 
 def _settings(header, tmax, start=1e-9):
@@ -97,8 +100,10 @@ def test_rerun_deck_switches_one_copy_per_run(dummy):
     job = characterise.rerun_job(spec, spec.variants[0], items, _settings(header, 1e-10), "test")
 
     assert job.outputs == ["rerun0.raw", "rerun1.raw"]
-    assert re.findall(r"^tran (\S+) (\S+) 0 (\S+)$", job.deck, re.M) == [("2e-11", "5e-09", "2e-11"),
-                                                                        ("4e-11", "9e-09", "4e-11")]
+    stops = [characterise.final_time(5e-9, 2e-11, 1e-9 + 1e-9 / 0.6),
+             characterise.final_time(9e-9, 4e-11, 1e-9 + 2e-9 / 0.6)]
+    assert re.findall(r"^tran (\S+) (\S+) 0 (\S+)$", job.deck, re.M) == [
+        ("2e-11", characterise._number(stops[0]), "2e-11"), ("4e-11", characterise._number(stops[1]), "4e-11")]
     assert re.findall(r"^x\d ", job.deck, re.M) == ["x0 ", "x1 "]
     assert re.findall(r"^alter cl(\d) = (\S+)$", job.deck, re.M) == [("0", "1e-15"), ("1", "3e-15")]
     # In each run the copy that is not measured holds its input still
@@ -235,7 +240,8 @@ def test_each_copy_gets_its_own_edge_sense_and_pin_charge(dummy, tmp_path):
     spec, header = dummy
     limits = characterise.thresholds(header)
     path, _, _ = _two_arc_raw(tmp_path / "table.raw")
-    copies = [(characterise.Arc("A", RISE, (), FALL), (1e-9, 1e-15)), (characterise.Arc("A", FALL, (), RISE), (1e-9, 1e-15))]
+    copies = [(characterise.Arc("A", RISE, (), FALL), (1e-9, 1e-15)),
+              (characterise.Arc("A", FALL, (), RISE), (1e-9, 1e-15))]
     found = characterise.measure_copies(raw.read(path)[0], spec, copies, limits, 1e-9, "two arcs", (0, 1))
 
     ramp = 1e-9 / 0.6
@@ -250,7 +256,8 @@ def test_each_copy_gets_its_own_edge_sense_and_pin_charge(dummy, tmp_path):
 def test_missing_input_current_of_a_charge_copy_fails(dummy, tmp_path):
     spec, header = dummy
     path, _, _ = _two_arc_raw(tmp_path / "table.raw", currents=("i(vin0)", "i(vin7)"))
-    copies = [(characterise.Arc("A", RISE, (), FALL), (1e-9, 1e-15)), (characterise.Arc("A", FALL, (), RISE), (1e-9, 1e-15))]
+    copies = [(characterise.Arc("A", RISE, (), FALL), (1e-9, 1e-15)),
+              (characterise.Arc("A", FALL, (), RISE), (1e-9, 1e-15))]
     with pytest.raises(KeyError):
         characterise.measure_copies(raw.read(path)[0], spec, copies, characterise.thresholds(header), 1e-9, "x", (0, 1))
 
@@ -260,7 +267,8 @@ def test_charge_copy_outside_the_transient_fails(dummy, tmp_path, charges):
     spec, header = dummy
     limits = characterise.thresholds(header)
     path, _, _ = _two_arc_raw(tmp_path / "table.raw")
-    copies = [(characterise.Arc("A", RISE, (), FALL), (1e-9, 1e-15)), (characterise.Arc("A", FALL, (), RISE), (1e-9, 1e-15))]
+    copies = [(characterise.Arc("A", RISE, (), FALL), (1e-9, 1e-15)),
+              (characterise.Arc("A", FALL, (), RISE), (1e-9, 1e-15))]
     with pytest.raises(characterise.LibertyError, match="outside"):
         characterise.measure_copies(raw.read(path)[0], spec, copies, limits, 1e-9, "x", charges)
     with pytest.raises(characterise.LibertyError, match="outside"):
@@ -283,12 +291,10 @@ def test_print_step_stays_at_the_base_step(dummy):
     spec, header = dummy
     limits = characterise.thresholds(header)
     copies = [(spec.variants[0], characterise.Arc("A", RISE, (), FALL), (1e-9, 1e-15))]
-    tran = lambda job: re.findall(r"^tran (\S+) (\S+) 0 (\S+)$", job.deck, re.M)
-    assert tran(characterise.copies_job(spec, copies, 2e-8, 1e-12, 1e-9, limits, "x", (), 1e-11)) == \
-        [("1e-11", "2e-08", "1e-12")]
-    assert tran(characterise.copies_job(spec, copies, 2e-8, 1e-12, 1e-9, limits, "x")) == [("1e-12", "2e-08", "1e-12")]
-    assert tran(characterise.copies_job(spec, copies, 2e-8, 1e-11, 1e-9, limits, "x", (), 1e-12)) == \
-        [("1e-11", "2e-08", "1e-11")]
+    tran = lambda job: re.findall(r"^tran (\S+) \S+ 0 (\S+)$", job.deck, re.M)
+    assert tran(characterise.copies_job(spec, copies, 2e-8, 1e-12, 1e-9, limits, "x", (), 1e-11)) == [("1e-11", "1e-12")]
+    assert tran(characterise.copies_job(spec, copies, 2e-8, 1e-12, 1e-9, limits, "x")) == [("1e-12", "1e-12")]
+    assert tran(characterise.copies_job(spec, copies, 2e-8, 1e-11, 1e-9, limits, "x", (), 1e-12)) == [("1e-11", "1e-11")]
 
 
 def test_fast_corner_at_1v80_starts_at_a_fine_step(tmp_path, monkeypatch):
@@ -312,6 +318,44 @@ def test_fast_corner_at_1v80_starts_at_a_fine_step(tmp_path, monkeypatch):
     assert all(f"v(out{k})" in plot for k in range(len(copies)))
 
 
+@pytest.mark.parametrize("tstop", [1e-9 + 40 * 1e-12, 1e-9 + 40.5 * 1e-12, 1e-9 + 40.99 * 1e-12])
+def test_final_time_lies_a_quarter_step_off_the_lattice(tstop):
+    final = characterise.final_time(tstop, 1e-12, 1e-9)
+    assert tstop <= final <= tstop + 1.25e-12 * (1 + 1e-6)
+    steps = (final - 1e-9) / 1e-12
+    assert steps - math.floor(steps) == pytest.approx(0.25, abs=1e-6)
+
+
+def test_stop_time_counts_from_the_last_input_corner_before_it(dummy):
+    spec, header = dummy
+    limits = characterise.thresholds(header)
+    arc = characterise.Arc("A", RISE, (), FALL)
+    # Ramps end at 2.67 ns and 34.3 ns; the second lies past the stop time
+    copies = [(spec.variants[0], arc, (1e-9, 1e-15)), (spec.variants[0], arc, (20e-9, 1e-15))]
+    job = characterise.copies_job(spec, copies, 20e-9, 1e-10, 1e-9, limits, "x")
+    stop = float(re.search(r"^tran \S+ (\S+) ", job.deck, re.M)[1])
+    assert stop == pytest.approx(characterise.final_time(20e-9, 1e-10, 1e-9 + 1e-9 / 0.6), rel=1e-6)
+
+
+def test_transient_that_stopped_a_sliver_past_a_time_point_runs(tmp_path, monkeypatch):
+    monkeypatch.setenv("ROCKBOTTOM_BUILD", str(tmp_path))
+    case = tomllib.loads((CASES / "final_step_1v80.toml").read_text())
+    header = kit.read_liberty_header(kit.kit_liberty())
+    limits = characterise.thresholds(header)
+    spec = characterise.LibrarySpec("rb_hd_ref__tt_025C_1v80", characterise.Corner(1.8), [])
+    copies = []
+    for cell, pin, edge, side, slew, load in case["copies"]:
+        variant = characterise.Variant(cell, 0.15, netlists.variant_name(cell, 0.15, kit_named=True))
+        direction = RISE if edge == "rise" else FALL
+        arc = characterise.Arc(pin, direction, ((side, 1),) if side else (), -direction)
+        copies.append((variant, arc, (slew, load)))
+    job = characterise.copies_job(spec, copies, case["tstop_s"], case["tmax_s"], case["start_s"], limits, "sliver", (),
+                                  case["tstep_s"])
+    plot = raw.read(ngspice.run(job, use_cache=False).files["table.raw"])[0]
+    assert plot.scale[-1] >= case["tstop_s"]
+    assert all(f"v(out{k})" in plot for k in range(len(copies)))
+
+
 # ---------------------------------------------------------------------------
 # Copies that have not settled
 # ---------------------------------------------------------------------------
@@ -328,15 +372,17 @@ def test_only_unsettled_copies_run_again_at_twice_the_stop_time(dummy, monkeypat
     runs = []
     run_all = ngspice.run_all
     def recording(jobs, workers, label="ngspice", use_cache=True):
-        runs.append([(len(re.findall(r"^x\d+ ", job.deck, re.M)), re.search(r"^tran \S+ (\S+)", job.deck, re.M)[1])
-                     for job in jobs])
+        runs.append([(len(re.findall(r"^x\d+ ", job.deck, re.M)),
+                      float(re.search(r"^tran \S+ (\S+)", job.deck, re.M)[1])) for job in jobs])
         return run_all(jobs, workers, label, use_cache)
     monkeypatch.setattr(ngspice, "run_all", recording)
     monkeypatch.setattr(characterise, "rerun", lambda *args: None)
 
     # The 20 ns input ramp lasts 33 ns, past the first stop time of 20 ns
     characterise.run_pieces(spec, [_piece(group, arc, points, 20e-9, 1e-10)], _settings(header, 1e-10), 1, "tables")
-    assert runs == [[(2, "2e-08")], [(1, "4e-08")]]
+    ramp_ends = [1e-9 + 1e-9 / 0.6, 1e-9 + 20e-9 / 0.6]
+    assert runs == [[(2, pytest.approx(characterise.final_time(20e-9, 1e-10, ramp_ends[0]), rel=1e-6))],
+                    [(1, pytest.approx(characterise.final_time(40e-9, 1e-10, ramp_ends[1]), rel=1e-6))]]
     assert set(group.values[arc]) == set(points) and group.simulated == 2
     assert group.values[arc][(20e-9, 1e-15)][1] == pytest.approx(20e-9, rel=1e-6)
 

@@ -294,12 +294,13 @@ def copies_job(spec: LibrarySpec, copies: list, tstop: float, tmax: float, start
         raise LibertyError(f"{name} {tag}: stop time {tstop:.4g} s and step {tmax:.4g} s do not make a run past "
                            f"the input edge at {start:.4g} s")
     vdd = spec.corner.vdd
-    lines, saves = [], []
+    lines, saves, corners = [], [], [start]
     for k, (variant, arc, (slew, load)) in enumerate(copies):
         cell = netlists.cell(variant.cell)
         edge_name = "rise" if arc.in_direction == RISE else "fall"
         v_from, v_to = (0.0, vdd) if arc.in_direction == RISE else (vdd, 0.0)
         ramp = measure.ramp_duration(slew, vdd, limits, edge_name)
+        corners.append(start + ramp)
         supply = f"vpwr{k}"
         nodes = {**_supply_nodes(cell, supply), arc.pin: f"in{k}", cell.output: f"out{k}"}
         for pin, value in arc.side:
@@ -315,10 +316,21 @@ def copies_job(spec: LibrarySpec, copies: list, tstop: float, tmax: float, start
     labels = ", ".join(dict.fromkeys(f"{variant.cell} {arc.label}" for variant, arc, _ in copies))
     text = "\n\n".join(netlists.netlist(variant.cell, variant.lnmos, variant.subckt).strip() for variant in variants)
     values = _deck_values(spec.corner, text, f"{labels} at {spec.corner.name}, {len(copies)} copies")
-    values.update(copies="\n".join(lines), saves=ngspice.save_lines(saves), tstop=_number(tstop), tmax=_number(tmax),
-                  tstep=_number(max(tmax, tstep or tmax)))
+    values.update(copies="\n".join(lines), saves=ngspice.save_lines(saves),
+                  tstop=_number(final_time(tstop, tmax, max(corner for corner in corners if corner < tstop))),
+                  tmax=_number(tmax), tstep=_number(max(tmax, tstep or tmax)))
     deck = ngspice.render_deck("liberty_table.sp", values)
     return ngspice.Job(f"table-{name}-{spec.corner.name}-{tag}", deck, ["table.raw"])
+
+
+def final_time(tstop: float, tmax: float, corner: float) -> float:
+    """Stop time moved up to a quarter step past a whole number of maximum steps from the last input corner.
+
+    Once past its last breakpoint ngspice steps at tmax from half a step off
+    that lattice, so a stop time that falls just past a time point leaves a
+    last step of a femtosecond or less, which did not converge at 1 fA.
+    """
+    return corner + (math.ceil((tstop - corner) / tmax) + 0.25) * tmax
 
 
 @dataclass
@@ -579,7 +591,7 @@ def settle_bound(group: "TableGroup", arc: Arc, point: tuple, start: float) -> f
 
 
 def scaled_stop(group: "TableGroup", arc: Arc, point: tuple, settings: dict, vdd: float) -> float:
-    """Stop time of a copy: its scaled estimate, or STOP_MARGIN past the bound of settled points where that is earlier."""
+    """Stop time of a copy: its scaled estimate, or STOP_MARGIN past its settling bound where that is earlier."""
     estimate = stop_estimate(point, arc, settings, vdd) * group.stop_scale.get(arc, 1.0)
     bound = settle_bound(group, arc, point, settings["start"])
     return estimate if bound is None else min(estimate, STOP_MARGIN * bound)
@@ -722,8 +734,8 @@ def _pieces(requests: list, settings: dict, vdd: float, workers: int) -> list:
     copies = []
     for group, arc, points, charge_point in requests:
         charge = points[charge_point] if charge_point is not None else None
-        copies += [(scaled_stop(group, arc, point, settings, vdd), len(copies) + n, (group, arc, point), point == charge)
-                   for n, point in enumerate(points)]
+        copies += [(scaled_stop(group, arc, point, settings, vdd), len(copies) + n, (group, arc, point),
+                    point == charge) for n, point in enumerate(points)]
     if not copies:
         return []
     copies.sort(key=lambda item: item[:2])
@@ -853,10 +865,12 @@ def rerun_job(spec: LibrarySpec, variant: Variant, items: list, settings: dict, 
         target = members.index(item.arc)
         edge_name = "rise" if item.arc.in_direction == RISE else "fall"
         ramp = measure.ramp_duration(item.point[0], vdd, limits, edge_name)
+        corner = max(time for time in (start, 2 * start, start + ramp) if time < item.tstop)
         for j in range(len(members)):
             runs.append(f"alter @vin{j}[pwl] = [ {pwl(j, ramp if j == target else None)} ]")
         runs += [f"alter cl{target} = {_number(item.point[1])}",
-                 f"tran {_number(item.tmax)} {_number(item.tstop)} 0 {_number(item.tmax)}",
+                 f"tran {_number(item.tmax)} {_number(final_time(item.tstop, item.tmax, corner))} 0 "
+                 f"{_number(item.tmax)}",
                  f"write rerun{n}.raw v(out{target}) i(vin{target})",
                  "destroy all"]
         outputs.append(f"rerun{n}.raw")
