@@ -33,7 +33,9 @@ yet names its row in ``signoff/pending``, and the row stays until the stage and
 its test exist.
 
 The last column uses these forms: a pytest node (``tests/FILE::TEST``), a
-``signoff run`` of a configuration, or a pending key (``rb:...``).
+``signoff run`` of a configuration, or a pending key (``rb:...``). Since R16
+every device and noise row is written once per flavour as ``STEM_FLAVOUR``,
+and the rows are named below by their stem.
 
 2 Ordinary operation
 ====================
@@ -394,8 +396,10 @@ reviewed again. The findings and their fixes are listed in the following table.
        copies and 612 to 718 s after. A round could ask for 228 copies in one
        transient.
      - high
-     - No transient holds more than 85 copies
-       (``tests/test_liberty.py::test_large_requests_are_cut_into_pieces``).
+     - No transient holds more than 340 copies since R16 (85 before), and a
+       copy-step is priced higher in a crowded transient
+       (``tests/test_liberty.py::test_large_requests_are_cut_into_pieces``,
+       ``test_crowded_transient_is_split``).
        The CI wall time is measured in ``doc/datasheet.rst`` section 5, and the
        cost for fa_1 stands in ``rb:cells:fa_1``.
    * - V5
@@ -886,7 +890,8 @@ stage. The findings are listed in the following table.
      - low
      - One transient per cell holds a copy of every arc
        (``tests/test_liberty.py::test_index_top_drives_every_arc_at_the_load_top``).
-       Small refinement rounds still take a session per arc.
+       Since R16 the table transients of every arc and cell of a library are
+       shared and cut together (section 16).
    * - T6
      - The plan's text no longer describes the batching.
      - Architecture sections 8, 9.2 and 14 still speak of one transient per
@@ -973,6 +978,6 @@ decks and the fast tests.
      - No pytest runs a pMOS noise session, and the check's comparison and
        route code run only on ngspice data.
      - low
-     - Open. The pMOS session is covered by the ``noise`` bench and the fault
-       only.
+     - Open. The pMOS session is covered by the ``noise_pfet_01v8`` and
+       ``noise_pfet_01v8_hvt`` benches only.
 

@@ -324,8 +324,19 @@ def holding(args):
     return contextlib.nullcontext()
 
 
+def parse(argv=None):
+    """The command line, with check flavours taken after the options too."""
+    top = parser()
+    args, extra = top.parse_known_args(argv)
+    if extra and args.command == "check" and not any(word.startswith("-") for word in extra):
+        args.flavour = [*args.flavour, *extra]
+    elif extra:
+        top.error(f"unrecognized arguments: {' '.join(extra)}")
+    return args
+
+
 def main(argv=None) -> int:
-    args = parser().parse_args(argv)
+    args = parse(argv)
     try:
         with holding(args):
             args.func(args)

@@ -293,3 +293,18 @@ def test_flavours_reach_the_check(what, module, monkeypatch, tmp_path):
     with pytest.raises(SystemExit) as raised:
         cli.main(["check", what, "pfet_01v8_hvt", "--jobs", "2"])
     assert raised.value.code == 0 and seen == [["pfet_01v8_hvt"]]
+
+
+@pytest.mark.parametrize("given", [["pfet_01v8_hvt", "--jobs", "2"], ["--jobs", "2", "pfet_01v8_hvt"],
+                                   ["nfet_01v8", "--jobs", "2", "pfet_01v8_hvt"]])
+def test_flavours_before_and_after_the_options(given):
+    args = cli.parse(["check", "devices", *given])
+    assert args.jobs == 2 and set(args.flavour) <= {"nfet_01v8", "pfet_01v8_hvt"} and "pfet_01v8_hvt" in args.flavour
+
+
+@pytest.mark.parametrize("argv", [["tables", "--jobs", "2", "nfet_01v8", "--nokit"], ["check", "devices", "--nokit"],
+                                  ["check", "devices", "nfet_01v8", "--jobs", "2", "--nokit", "x"]])
+def test_unknown_words_are_refused(argv, capsys):
+    with pytest.raises(SystemExit) as raised:
+        cli.parse(argv)
+    assert raised.value.code == 2 and "unrecognized arguments" in capsys.readouterr().err

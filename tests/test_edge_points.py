@@ -179,12 +179,13 @@ def test_garbled_measured_edge_fails(dummy, transition):
 
 
 @pytest.mark.parametrize("order", [(0, 1), (1, 0)])
-def test_transient_takes_the_least_step_of_its_copies_in_both_orders(dummy, order):
+def test_transient_takes_the_least_step_of_its_copies_in_both_orders(dummy, monkeypatch, order):
     spec, _ = dummy
+    monkeypatch.setattr(characterise, "CUT_WORKERS", 1)
     group, arc = _measured_group(spec, {(1e-6, 1e-15): 5e-9, (1e-6, 1e-13): 5e-7})
     settings = {**STEP_SETTINGS, "per_load": {"rise": 0.0, "fall": 0.0}}
     points = [[(1e-6, 1e-15)], [(1e-6, 1e-13)]]
-    pieces = characterise._pieces([(group, arc, points[k], None) for k in order], settings, VDD, 1)
+    pieces = characterise._pieces([(group, arc, points[k], None) for k in order], settings, VDD)
 
     # Equal stop times, so one transient holds both at the short edge's step
     assert len(pieces) == 1 and len(pieces[0].copies) == 2
@@ -447,3 +448,34 @@ def test_fast_corner_of_inv_1_against_a_run_at_a_quarter_of_the_step(inv_1_table
 
     assert delay == pytest.approx(float(printed["delay"]), rel=0.005)
     assert transition == pytest.approx(float(printed["edge"]), rel=0.005)
+
+
+# ---------------------------------------------------------------------------
+# The expected edge on the committed sample
+# ---------------------------------------------------------------------------
+
+def test_expected_edge_of_every_committed_point_keeps_its_points():
+    """The bound assumes transitions that grow with input and load no faster than either.
+
+    That holds only roughly (inv_1's fall transition at the smallest load grows
+    1.67 times for an input 1.64 times longer), so each committed point is bounded
+    from every other point of its table, and the bound must stay within the step
+    margin of the value, where the copy still gets its 50 points.
+    """
+    from rockbottom import libparse
+    from rockbottom.liberty import offgrid
+    path = Path(__file__).parents[1] / "libs" / "rb_hd_ln180__tt_025C_0v40.lib"
+    pairs = offgrid.table_pairs(libparse.parse(path.read_text(), path), path)
+    arc = characterise.Arc("A", RISE, (), FALL)
+    worst = (0.0, "")
+    for pair in pairs:
+        points = {(slew, load): (0.0, float(pair.slew[i, j]))
+                  for i, slew in enumerate(pair.slews) for j, load in enumerate(pair.loads)}
+        for point, (_, transition) in points.items():
+            variant = characterise.Variant("inv_1", 0.18, "x")
+            group = characterise.TableGroup(variant, "A", FALL, [arc], [], [])
+            group.values[arc] = {other: value for other, value in points.items() if other != point}
+            ratio = characterise.expected_transition(group, arc, point) / transition
+            worst = max(worst, (ratio, f"{pair.label} at {point[0]:.4g} s, {point[1]:.4g} F"))
+    assert len(pairs) == 8
+    assert worst[0] < characterise.STEP_MARGIN, worst

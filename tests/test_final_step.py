@@ -17,6 +17,11 @@ from rockbottom.measure import FALL, RISE
 CASES = Path(__file__).parent / "cases"
 
 
+def deck_stop(job: ngspice.Job) -> float:
+    """The stop time of the job's transient, as its deck gives it."""
+    return float(re.search(r"^tran \S+ (\S+) ", job.deck, re.M)[1])
+
+
 def test_fast_corner_at_1v80_starts_at_a_fine_step(tmp_path, monkeypatch):
     """32 copies at 0.08 ps, which ngspice 45 could not start with a print step that small."""
     monkeypatch.setenv("ROCKBOTTOM_BUILD", str(tmp_path))
@@ -34,7 +39,7 @@ def test_fast_corner_at_1v80_starts_at_a_fine_step(tmp_path, monkeypatch):
     job = characterise.copies_job(spec, copies, start + 1e-11, 8e-14, start, limits, "fine", (), start / 50)
     plot = raw.read(ngspice.run(job, use_cache=False).files["table.raw"])[0]
     assert len(copies) == 32
-    assert plot.scale[-1] == pytest.approx(start + 1e-11)
+    assert start + 1e-11 <= deck_stop(job) and plot.scale[-1] == pytest.approx(deck_stop(job), rel=1e-9, abs=0)
     assert all(f"v(out{k})" in plot for k in range(len(copies)))
 
 
@@ -72,5 +77,5 @@ def test_transient_that_stopped_a_sliver_past_a_time_point_runs(tmp_path, monkey
     job = characterise.copies_job(spec, copies, case["tstop_s"], case["tmax_s"], case["start_s"], limits, "sliver", (),
                                   case["tstep_s"])
     plot = raw.read(ngspice.run(job, use_cache=False).files["table.raw"])[0]
-    assert plot.scale[-1] >= case["tstop_s"]
+    assert case["tstop_s"] <= deck_stop(job) and plot.scale[-1] == pytest.approx(deck_stop(job), rel=1e-9, abs=0)
     assert all(f"v(out{k})" in plot for k in range(len(copies)))

@@ -132,9 +132,9 @@ def _drive_stand_in(output, calls):
     """Stands in for the drive transients: output(group label, arc label, input transition) per copy."""
     def simulate(spec, pieces, settings, workers, label):
         calls.append(label)
-        assert len(pieces) == 1
-        assert {group.variant for group, _, _ in pieces[0].copies} == set(spec.variants)
-        for group, arc, point in pieces[0].copies:
+        copies = [copy for piece in pieces for copy in piece.copies]
+        assert {group.variant for group, _, _ in copies} == set(spec.variants)
+        for group, arc, point in copies:
             assert point[1] == characterise.LOAD_INDEX_F[-1]
             group.values.setdefault(arc, {})[point] = (1e-6, output(group.label, arc.label, point[0]))
     return simulate
@@ -265,7 +265,7 @@ def test_large_requests_are_cut_into_pieces():
     points = [(1e-6, 1e-15 * (k + 1)) for k in range(2 * characterise.MAX_COPIES + 3)][::-1]
     charge = points[characterise.MAX_COPIES + 5]
     pieces = characterise._pieces([(group, arc, points, characterise.MAX_COPIES + 5),
-                                   (group, other, points[:4], None)], PIECE_SETTINGS, 0.4, 1)
+                                   (group, other, points[:4], None)], PIECE_SETTINGS, 0.4)
 
     held = [[(copy_arc, point) for _, copy_arc, point in piece.copies] for piece in pieces]
     assert all(len(copies) <= characterise.MAX_COPIES for copies in held)
@@ -280,6 +280,19 @@ def test_large_requests_are_cut_into_pieces():
                      for _, copy_arc, point in piece.copies]
         assert estimates == sorted(estimates) and piece.tstop == max(estimates)
         assert piece.tmax == PIECE_SETTINGS["tmax"]
+
+
+def test_cut_does_not_depend_on_the_workers(monkeypatch):
+    group, arc = _group(None)
+    points = [(1e-6 * (k + 1), 1e-15 * (k + 1)) for k in range(40)]
+    spec = characterise.LibrarySpec("rb_hd_ln180__tt_025C_0v40", characterise.Corner(0.4), [])
+    found = {}
+    for workers in (1, 2, 8):
+        monkeypatch.setattr(characterise, "run_pieces", lambda spec, pieces, settings, used, label: found.setdefault(
+            used, [[point for _, _, point in piece.copies] for piece in pieces]))
+        characterise._simulate(spec, [(group, arc, points, None)], PIECE_SETTINGS, workers, "tables")
+    assert sorted(found) == [1, 2, 8]
+    assert found[1] == found[2] == found[8] and len(found[1]) >= 2
 
 
 def test_equal_stop_times_take_the_fewest_pieces():
@@ -416,7 +429,7 @@ def test_stop_scale_follows_the_latest_settling_seen():
     characterise.learn_stop(group, arc, point, 0.9 * estimate, PIECE_SETTINGS, 0.4)
     assert group.stop_scale[arc] == pytest.approx(characterise.STOP_MARGIN * 0.96)
 
-    pieces = characterise._pieces([(group, arc, [point], None)], PIECE_SETTINGS, 0.4, 1)
+    pieces = characterise._pieces([(group, arc, [point], None)], PIECE_SETTINGS, 0.4)
     assert pieces[0].tstop == pytest.approx(characterise.STOP_MARGIN * 0.96 * estimate)
 
 
@@ -460,3 +473,46 @@ def test_garbled_settling_fails(settled_at):
     group.settled[arc] = {(1e-6, 1e-14): settled_at}
     with pytest.raises(characterise.LibertyError, match="not past the input edge"):
         characterise.settle_bound(group, arc, (1e-6, 1e-14), PIECE_SETTINGS["start"])
+
+
+# ---------------------------------------------------------------------------
+# Index written per output edge
+# ---------------------------------------------------------------------------
+
+def _inverter_data(rise_slews, fall_slews):
+    variant = characterise.Variant("inv_1", 0.15, "rb_hd__inv_1_ln150")
+    rise = characterise.Arc("A", FALL, (), RISE)
+    fall = characterise.Arc("A", RISE, (), FALL)
+    results = []
+    for arc, slews in ((rise, rise_slews), (fall, fall_slews)):
+        grid = np.array([[slew + load * 1e6 for load in LOADS] for slew in slews])
+        results.append(characterise.ArcResult(arc, list(slews), LOADS, grid, 2 * grid, 1e-15))
+    return characterise.CellData(variant, results, {"!A": 1e-15, "A": 2e-15})
+
+
+def test_each_edge_writes_its_own_index(tmp_path):
+    from rockbottom import kit, libparse
+    from rockbottom.liberty import deliver
+    rise_slews = sorted(SLEWS + [3e-9])
+    data = _inverter_data(rise_slews, SLEWS)
+    header = kit.read_liberty_header(kit.kit_liberty())
+    calibration = characterise.Calibration(2e-9, 1e-9, {"rise": 2e-9, "fall": 2e-9}, {"rise": 1e-9, "fall": 1e-9})
+    spec = characterise.LibrarySpec("rb_hd_ln150__tt_025C_0v40", characterise.Corner(0.4), [data.variant])
+    text = characterise.liberty_text(characterise.LibraryData(spec, calibration, SLEWS, LOADS, [data]), header)
+    top = libparse.parse(text)
+    timing = top.child("cell", "rb_hd__inv_1_ln150").child("pin", "Y").children("timing")[0]
+    tables = {table.kind: table for table in timing.groups}
+    for kind, slews in (("cell_rise", rise_slews), ("rise_transition", rise_slews), ("cell_fall", SLEWS),
+                        ("fall_transition", SLEWS)):
+        index = libparse.floats(tables[kind].complex["index_1"][0][0])
+        np.testing.assert_allclose(index, np.array(slews) / 1e-9, rtol=1e-5)
+        assert len(tables[kind].complex["values"][0]) == len(slews)
+    template = libparse.floats(top.child("lu_table_template", "delay_7x7").complex["index_1"][0][0])
+    np.testing.assert_allclose(template, np.array(SLEWS) / 1e-9, rtol=1e-5)
+    assert tables["cell_rise"].name == "delay_8x7" and tables["cell_fall"].name == "delay_7x7"
+    assert len(libparse.floats(top.child("lu_table_template", "delay_8x7").complex["index_1"][0][0])) == 8
+
+    # ABC, which Yosys maps with, refuses a table whose index length differs from its template's
+    path = tmp_path / "refined.lib"
+    path.write_text(text)
+    deliver.check_abc_reads(path)

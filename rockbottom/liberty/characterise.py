@@ -44,6 +44,7 @@ SESSION_STEPS = 250_000              # copy-steps worth one session's model load
 CROWDING = 130                       # copies in a transient at which a copy-step costs twice as much
 STOP_MARGIN = 1.25                   # later stop estimates of an arc stay this far past a settling seen
 RERUN_TRIES = 6                      # a lone re-run may halve its step or double its stop this often
+CUT_WORKERS = 2                      # workers the cut is balanced for, whatever --jobs is
 FO1_LOAD_F = 4e-15                   # rough inv_1 fan-out-of-one node, for the first stop time
 
 
@@ -617,11 +618,13 @@ def table_groups(spec: LibrarySpec, slews: list) -> list:
 
 
 def expected_transition(group: "TableGroup", arc: Arc, point: tuple) -> float | None:
-    """Least output transition at point that the arc's measured points allow, or None before the first.
+    """Output transition at point as bounded by the arc's measured points, or None before the first.
 
-    An output transition never falls as the input transition or the load
-    grows, and never grows faster than either, so every measured point bounds
-    a new one from below, scaled down by the ratio of any axis that shrinks.
+    Each measured point is scaled down by the ratio of any axis that shrinks
+    towards the new point, and the largest result is taken. That assumes a
+    transition that grows with input and load and no faster than either, which
+    holds only roughly: on the committed 0.40 V sample the bound reaches 1.11
+    times the value (nand2_1 B fall at the smallest load), inside STEP_MARGIN.
     """
     bounds = []
     for (slew, load), (_, transition) in group.values.get(arc, {}).items():
@@ -729,8 +732,12 @@ def balance(pieces: list, workers: int) -> list:
     return sorted(pieces, key=lambda item: -item.cost)
 
 
-def _pieces(requests: list, settings: dict, vdd: float, workers: int) -> list:
-    """Every requested copy, sorted by stop time and cut into transients with their steps."""
+def _pieces(requests: list, settings: dict, vdd: float) -> list:
+    """Every requested copy, sorted by stop time and cut into transients with their steps.
+
+    The cut is balanced for CUT_WORKERS and not for the run's own workers, so that the
+    transients, their cache keys and the values measured do not depend on --jobs.
+    """
     copies = []
     for group, arc, points, charge_point in requests:
         charge = points[charge_point] if charge_point is not None else None
@@ -743,12 +750,12 @@ def _pieces(requests: list, settings: dict, vdd: float, workers: int) -> list:
     steps = [step_ahead(group, arc, point, settings) for _, _, (group, arc, point), _ in copies]
     whole = Piece([copy for _, _, copy, _ in copies], tuple(k for k, item in enumerate(copies) if item[3]), stops,
                   steps)
-    return balance([whole.part(first, end) for first, end in partition(stops, steps)], workers)
+    return balance([whole.part(first, end) for first, end in partition(stops, steps)], CUT_WORKERS)
 
 
 def _simulate(spec: LibrarySpec, requests: list, settings: dict, workers: int, label: str) -> None:
     """Run (group, arc, points, charge point) requests, cut into pieces by stop time and step."""
-    run_pieces(spec, _pieces([request for request in requests if request[2]], settings, spec.corner.vdd, workers),
+    run_pieces(spec, _pieces([request for request in requests if request[2]], settings, spec.corner.vdd),
                settings, workers, label)
 
 
