@@ -27,6 +27,8 @@ with R11 and R12 was reviewed at commit e465db3 by one reviewer who had no part
 in it (T1 to T6). The fixes of T1 to T5 were not reviewed again. The noise
 tables of stage 2 were reviewed by one reviewer who had no part in them, on the
 working tree before the lengths were gained and the sessions cut (N1 to N8). The
+fixes were not reviewed again. The changes for the CI budget (R16) were reviewed
+at commit 5431bbb by one reviewer who had no part in them (Q1 to Q6), and their
 fixes were not reviewed again. Each finding below names its fix and
 the test, run or pending row that covers it. A finding whose stage is not built
 yet names its row in ``signoff/pending``, and the row stays until the stage and
@@ -981,3 +983,98 @@ decks and the fast tests.
      - Open. The pMOS session is covered by the ``noise_pfet_01v8`` and
        ``noise_pfet_01v8_hvt`` benches only.
 
+
+16 CI budget
+============
+
+R16 comes from the architecture's own review record (section 10 of the design
+review of the architecture, with its review findings V1 and V2 of section 11,
+which are not the V1 and V2 of section 8 here). Its fix was reviewed on branch
+``flavour-benches`` at commit 5431bbb by one reviewer who had no part in it.
+The reviewer read the whole diff from 4023fe2 of every code, configuration and
+test file and the datasheet diff, skimmed the rest of the documents, ran the
+changed test files, the derivation of both commits on the cached runs of all
+four flavours, the two table faults in patched clones, the final-step case at
+16 stop times and one 0.40 V drive round at three worker counts, and read
+signoff's fault and copy code to see how ``needs`` is taken. The reviewer did
+not read ``offgrid.py``, ``liberty/checks.py``, ``deliver.py`` or the Liberty
+writer. The findings (Q1 to Q6) and R16 are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 34 8 32
+
+   * - ID
+     - Finding
+     - Evidence
+     - Severity
+     - Fix and cover
+   * - R16
+     - CI had no room left for the method.
+     - A clean clone of 4023fe2 took 38 min 34 s on two cores. The three table
+       faults rebuilt all four flavours, 617 copies at 0.40 V were run again
+       alone for too few edge points, and refinement took 42 sessions.
+     - high
+     - The device and noise benches and rows are split by flavour
+       (``tools/devices_spec.py``, ``tests/test_devices_spec.py``), and each
+       table fault builds and checks one flavour and names the cached runs it
+       reads in ``needs``. Derivation handles every instance and run at once,
+       with every stored array equal bit for bit to 4023fe2's on all four
+       flavours. Liberty steps are chosen ahead and the table transients of
+       every arc and cell are cut together (datasheet section 3.3). pytest runs
+       on two workers. A clean clone of 5431bbb took 27 min 27 s on two cores
+       with GATE PASS, step by step in datasheet section 5.4.
+   * - Q1
+     - The cut of the table transients depended on ``--jobs``.
+     - The eight drive copies of the first round went into 1, 2 or 4
+       transients at 1, 2 or 8 workers, and the next index top moved in its
+       eighth digit, so a fault built with ``--jobs 2`` could not reuse the
+       main job's cached runs.
+     - low
+     - The cut is balanced for two workers whatever ``--jobs`` is
+       (``tests/test_liberty.py::test_cut_does_not_depend_on_the_workers``).
+   * - Q2
+     - The expected-edge bound rested on a claim the sample breaks.
+     - inv_1's fall transition at 0.5 fF grows 1.67 times for an input 1.64
+       times longer, and the bound reached 1.11 times the value.
+     - low
+     - The datasheet and docstring state the assumption as rough, and every
+       point of the committed sample must keep its bound inside the step
+       margin
+       (``tests/test_edge_points.py::test_expected_edge_of_every_committed_point_keeps_its_points``).
+       Edge points are counted after every run in any case.
+   * - Q3
+     - The datasheet cited the wrong test file for the 1.80 V start.
+     - The test had moved to ``tests/test_final_step.py``.
+     - low
+     - Citation fixed in datasheet section 3.3.
+   * - Q4
+     - Stale statements in this table and the datasheet.
+     - V4 still gave 85 copies, T5 a session per arc, N8 and datasheet
+       section 4 a single ``devices`` and ``noise`` bench, and V1 cited
+       ``test_each_edge_writes_its_own_index``, which commit e465db3 had
+       removed.
+     - low
+     - V4, T5, N8 and section 4 updated. The test is restored
+       (``tests/test_liberty.py::test_each_edge_writes_its_own_index``).
+   * - Q5
+     - The 1.80 V start test's end-time assertion could not fail.
+     - It compared the run's end with the stop before ``final_time`` moved it,
+       within pytest's default 1e-12 s absolute tolerance on a 41 ps run.
+     - low
+     - Both final-step tests compare the run's end with the deck's own stop
+       time at a relative tolerance of 1e-9 (``tests/test_final_step.py``).
+   * - Q6
+     - Flavours named after the options were refused.
+     - ``check devices --jobs 2 nfet_01v8`` stopped with "unrecognized
+       arguments".
+     - low
+     - Flavours are taken before and after the options, and other stray words
+       are still refused
+       (``tests/test_cli.py::test_flavours_before_and_after_the_options``,
+       ``test_unknown_words_are_refused``).
+
+The reviewer also found that signoff takes every configuration string that
+holds a slash as a path it may copy, with ``*`` reaching across slashes, so the
+``needs`` of all faults together decide what every fault copy carries past
+3 GB, and a narrower ``needs`` on one fault narrows nothing.
