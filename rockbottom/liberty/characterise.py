@@ -577,10 +577,11 @@ def stop_estimate(point: tuple, arc: Arc, settings: dict, vdd: float) -> float:
 def settle_bound(group: "TableGroup", arc: Arc, point: tuple, start: float) -> float | None:
     """Latest settling at point that the arc's settled points allow, or None before the first.
 
-    The time from the input edge to settling never shrinks as the input
-    transition or the load grows, and never grows faster than either, so every
-    settled point bounds a new one from above, scaled up by the ratio of any
-    axis that grows.
+    Each settled point's time from the input edge is scaled up by the ratio of
+    any axis that grows towards the new point, and the least result is taken.
+    That assumes a settling time that grows with input and load and no faster
+    than either. Where it does not hold the copy has not settled at its stop
+    time and runs again at twice it, so the value never rests on the bound.
     """
     bounds = []
     for (slew, load), settled_at in group.settled.get(arc, {}).items():
