@@ -14,6 +14,8 @@ from pathlib import Path
 from . import config, interp, kit, lock, measure, ngspice, plots, raw
 from .cells import netlists
 from .devices import noise, tables
+from .fit import law as fit_law
+from .fit import stage as fit_stage
 from .liberty import characterise, refine
 from .liberty.deliver import (DeliverError, check_abc_reads, check_covers, check_delivered, delivered_text,
                               index_misses, read_omissions)
@@ -24,7 +26,6 @@ CI_CONFIG = ROOT / "configs" / "ci.toml"
 PENDING = ROOT / "signoff" / "pending"
 
 NOT_BUILT = {
-    "fit": "rb:fit",
     "energy": "rb:energy:model",
     "timing": "rb:timing:adder",
     "report": "rb:report",
@@ -194,6 +195,25 @@ def stage_liberty(args) -> None:
         _say(f"{spec.name}: done in {time.monotonic() - start:.0f} s")
 
 
+def stage_fit(args) -> None:
+    run = config.load(args.config)
+    workers = _workers(args.jobs)
+    start = time.monotonic()
+    shown = "every table length" if run.fit_lengths is None else \
+        "Ln " + ", ".join(f"{length:g}" for length in run.fit_lengths) + " um"
+    _say(f"fit: weak-inversion laws and K at {shown} on {workers} workers")
+    fits = fit_stage.fit_all(run.fit_lengths, workers)
+    folder = build() / "fits"
+    written = fit_stage.write(fits, folder, _shown(Path(args.config)))
+    pictures = plots.fit_laws(fits.laws, build() / "reports" / "fit", fit_stage.IL_REPORTED_V)
+    pictures.append(plots.delay_constants(fits.k_fits, build() / "reports" / "fit" / "k.png"))
+    for item in fits.k_fits:
+        _say(f"fit: {item.where} = {item.k:.4f} over VDD {item.vdd_range[0]:.3f} to {item.vdd_range[1]:.3f} V, "
+             f"worst fitted delay {item.worst_pct:.2f}%")
+    _say(f"fit: wrote {_shown(written)} and {len(pictures)} plots under {_shown(build() / 'reports' / 'fit')} "
+         f"in {time.monotonic() - start:.0f} s")
+
+
 def stage_not_built(args) -> None:
     raise SystemExit(f"rockbottom {args.stage}: this stage is not built yet; "
                      f"signoff/pending lists it as {NOT_BUILT[args.stage]}")
@@ -217,6 +237,13 @@ def stage_check(args) -> None:
     if args.summary is not None and args.flavour and set(args.flavour) != set(tables.FLAVOURS):
         raise SystemExit(f"rockbottom check {args.what}: --summary writes the committed summary of all four "
                          "flavours, so it is refused with a subset")
+    if args.config is not None and args.what != "fit":
+        raise SystemExit(f"rockbottom check {args.what}: --config applies to the fit check only")
+    if args.what == "fit":
+        from .fit import check
+        if args.config is None:
+            args.config = DEFAULT_CONFIG
+        sys.exit(check.main(args))
     if args.what == "offgrid":
         from .liberty import offgrid
         if args.seed is None:
@@ -246,11 +273,11 @@ def build() -> Path:
 def job(args, path: Path, fresh: bool) -> None:
     _specs(path)
     if fresh:
-        for name in ("tables", "netlists", "lib", "liberty"):
+        for name in ("tables", "fits", "netlists", "lib", "liberty"):
             shutil.rmtree(build() / name, ignore_errors=True)
     args.config = path
     args.flavour = []
-    steps = [("tables", stage_tables), ("liberty", stage_liberty)]
+    steps = [("tables", stage_tables), ("fit", stage_fit), ("liberty", stage_liberty)]
     for name, step in steps:
         start = time.monotonic()
         step(args)
@@ -281,6 +308,11 @@ def parser() -> argparse.ArgumentParser:
     command.add_argument("flavour", nargs="*", help=f"one of {', '.join(tables.FLAVOURS)}; all when none is given")
     command.set_defaults(func=stage_tables)
 
+    command = sub.add_parser("fit", help="fit the weak-inversion law of every flavour, width and length, and K")
+    command.add_argument("--config", type=Path, default=DEFAULT_CONFIG)
+    command.add_argument("--jobs", type=int)
+    command.set_defaults(func=stage_fit)
+
     command = sub.add_parser("liberty", help="characterise and write Liberty")
     command.add_argument("--config", type=Path, default=DEFAULT_CONFIG)
     command.add_argument("--jobs", type=int)
@@ -291,12 +323,14 @@ def parser() -> argparse.ArgumentParser:
         command.set_defaults(func=stage_not_built, stage=name)
 
     command = sub.add_parser("check", help="own checks that signoff runs as benches")
-    command.add_argument("what", choices=["pincap", "leakage", "offgrid", "devices", "noise", "mapping"])
+    command.add_argument("what", choices=["pincap", "leakage", "offgrid", "devices", "noise", "fit", "mapping"])
+    command.add_argument("--config", type=Path, default=None,
+                         help="fit only: the run configuration whose [fit] lengths are checked (configs/default.toml)")
     command.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     command.add_argument("--jobs", type=int)
     command.add_argument("--seed", type=int, help="seed of the drawn off-grid points of the offgrid check (default 1)")
     command.add_argument("--summary", type=Path, default=None,
-                         help="also write the committed summary of the device or noise check here")
+                         help="also write the committed summary of the device, noise or fit check here")
     command.add_argument("flavour", nargs="*",
                          help="devices and noise only: the flavours to check, all four when none is given")
     command.set_defaults(func=stage_check)
@@ -311,7 +345,7 @@ def parser() -> argparse.ArgumentParser:
     return top
 
 
-WRITERS = {"tables", "liberty", "all", "ci"}
+WRITERS = {"tables", "fit", "liberty", "all", "ci"}
 READERS = {"check"}
 
 
@@ -342,7 +376,7 @@ def main(argv=None) -> int:
             args.func(args)
     except (netlists.CellError, config.ConfigError, kit.KitError, characterise.LibertyError, lock.LockError,
             ngspice.NgspiceError, ngspice.DeckError, raw.RawError, measure.MeasureError, DeliverError,
-            tables.TableError, interp.InterpolationError) as error:
+            tables.TableError, interp.InterpolationError, fit_law.FitError) as error:
         print(f"rockbottom {args.command}: {error}", file=sys.stderr)
         return 1
     return 0

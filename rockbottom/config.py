@@ -20,7 +20,11 @@ TEMPERATURE_RANGE_C = (-40.0, 125.0)
 
 LIBERTY_KEYS   = {"signoff", "cells", "lengths_um", "supplies_v", "temperature_c", "reference"}
 REFERENCE_KEYS = {"signoff", "corner", "vdd_v", "length_um"}
-TOP_KEYS       = {"liberty"}
+FIT_KEYS       = {"lengths_um"}
+TOP_KEYS       = {"liberty", "fit"}
+
+# The fit's lengths_um may name every length of each flavour's table
+EVERY_TABLE_LENGTH = "tables"
 
 
 class ConfigError(Exception):
@@ -44,6 +48,7 @@ class RunConfig:
     supplies: tuple
     temperature: float
     reference: Reference | None
+    fit_lengths: tuple | None = None     # um; None fits every length of each flavour's table
 
 
 # ---------------------------------------------------------------------------
@@ -237,7 +242,34 @@ def check(data: dict, source: str = "configuration") -> RunConfig:
         reference = _reference(section["reference"], names, temperature, source)
         if reference.signoff == signoff:
             raise ConfigError(f"{source}: [liberty.reference] signoff must name another configuration than [liberty]")
-    return RunConfig(source, signoff, tuple(names), tuple(lengths), tuple(supplies), temperature, reference)
+    fit_lengths = _fit(data.get("fit"), source)
+    return RunConfig(source, signoff, tuple(names), tuple(lengths), tuple(supplies), temperature, reference,
+                     fit_lengths)
+
+
+def _fit(section, source: str) -> tuple | None:
+    """The lengths of the weak-inversion fits and of K: a list of table lengths, or every one."""
+    where = f"{source}: [fit]"
+    if section is None:
+        raise ConfigError(f"{source}: no [fit] table; its lengths_um is a list of table lengths in um, "
+                          f"or {EVERY_TABLE_LENGTH!r} for every length of each flavour's table")
+    if not isinstance(section, dict):
+        raise ConfigError(f"{where} must be a table")
+    _known(section, FIT_KEYS, source, "fit")
+    if section.get("lengths_um") == EVERY_TABLE_LENGTH:
+        return None
+    lengths = [float(value) for value in _list(section, "lengths_um", (int, float), where)]
+    for length in lengths:
+        _named(nanometres, length, f"{where} lengths_um")
+    _distinct(lengths, nanometres, f"{where} lengths_um")
+    from .devices import tables
+    for item in tables.FLAVOURS.values():
+        held = tables.GRID.lengths_of(item)
+        for length in lengths:
+            if not any(abs(length - value) < 1e-9 for value in held):
+                raise ConfigError(f"{where} lengths_um: {length:g} um is not a length of the {item.name} table, "
+                                  "and a fit is made at table lengths only")
+    return tuple(sorted(lengths))
 
 
 def _reference(section, names, temperature, source) -> Reference:

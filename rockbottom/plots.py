@@ -193,3 +193,61 @@ def noise_curves(noise_table, table, path: Path, vds: float = 0.4) -> Path:
     figure.savefig(path, dpi=110)
     plt.close(figure)
     return path
+
+
+def fit_laws(laws: list, folder: Path, vdd: float) -> list:
+    """n, I_L at vdd and eta against length, one figure per flavour and one line per width."""
+    written = []
+    for name in tables.FLAVOURS:
+        chosen = [item for item in laws if item.flavour == name]
+        if not chosen:
+            continue
+        figure, axes = plt.subplots(1, 3, figsize=(13, 3.8), layout="constrained")
+        for width in sorted({item.width for item in chosen}):
+            line = sorted((item for item in chosen if item.width == width), key=lambda item: item.length)
+            lengths = [item.length for item in line]
+            axes[0].errorbar(lengths, [item.n for item in line], yerr=[item.n_stderr for item in line],
+                             marker=".", lw=1, capsize=2, label=f"W {width:g} um")
+            axes[1].plot(lengths, [item.leakage(vdd) for item in line], marker=".", lw=1, label=f"W {width:g} um")
+            axes[2].errorbar(lengths, [item.eta for item in line], yerr=[item.eta_stderr for item in line],
+                             marker=".", lw=1, capsize=2, label=f"W {width:g} um")
+        gate, drain, _ = tables.FLAVOURS[name].bias_names
+        for axis, label in zip(axes, ("n", f"I_L at {gate} 0, {drain} {vdd:g} V (A)", "eta")):
+            axis.set_xlabel("L (um)")
+            axis.set_ylabel(label)
+            axis.grid(True, which="both", alpha=0.3)
+        axes[1].set_yscale("log")
+        axes[0].legend(fontsize=8)
+        figure.suptitle(f"{name}: weak-inversion law fitted at VSB 0 V (bars: standard errors)")
+        path = folder / f"law_{name}.png"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        figure.savefig(path, dpi=110)
+        plt.close(figure)
+        written.append(path)
+    return written
+
+
+def delay_constants(k_fits: list, path: Path) -> Path:
+    """K against length per edge, and each fitted delay against its transient over VDD."""
+    figure, axes = plt.subplots(1, 2, figsize=(11, 4), layout="constrained")
+    for edge, marker in (("fall", "v"), ("rise", "^")):
+        line = sorted((item for item in k_fits if item.edge == edge), key=lambda item: item.length)
+        axes[0].errorbar([item.length for item in line], [item.k for item in line],
+                         yerr=[item.k_stderr for item in line], marker=marker, lw=1, capsize=2, label=edge)
+        for item in line:
+            vdd = [point[0] for point in item.compared]
+            errors = [(fitted / measured - 1) * 100 for _, measured, fitted in item.compared]
+            axes[1].plot(vdd, errors, marker=marker, lw=0.8, markersize=3, label=f"{edge} Ln {item.length:g}")
+    axes[0].set_xlabel("Ln (um)")
+    axes[0].set_ylabel("K")
+    axes[0].legend()
+    axes[1].set_xlabel("VDD (V)")
+    axes[1].set_ylabel("fitted delay over transient - 1 (%)")
+    axes[1].legend(fontsize=6, ncol=2)
+    for axis in axes:
+        axis.grid(True, alpha=0.3)
+    figure.suptitle("delay constant K of the inv_1 chain with fan-out one")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+    return path

@@ -308,3 +308,38 @@ def test_unknown_words_are_refused(argv, capsys):
     with pytest.raises(SystemExit) as raised:
         cli.parse(argv)
     assert raised.value.code == 2 and "unrecognized arguments" in capsys.readouterr().err
+
+
+# ---------------------------------------------------------------------------
+# Fit stage and check
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("what", ["pincap", "devices", "offgrid"])
+def test_config_is_refused_by_other_checks(what, monkeypatch, tmp_path):
+    monkeypatch.setenv("ROCKBOTTOM_BUILD", str(tmp_path))
+    with pytest.raises(SystemExit) as raised:
+        cli.main(["check", what, "--config", "configs/ci.toml", "--corner", CORNER])
+    assert "--config applies to the fit check only" in str(raised.value)
+
+
+@pytest.mark.parametrize("given, config", [([], cli.DEFAULT_CONFIG), (["--config", "configs/ci.toml"],
+                                                                         Path("configs/ci.toml"))])
+def test_fit_check_gets_its_configuration(given, config, monkeypatch, tmp_path):
+    from rockbottom.fit import check
+    monkeypatch.setenv("ROCKBOTTOM_BUILD", str(tmp_path))
+    seen = []
+    monkeypatch.setattr(check, "main", lambda args: seen.append(args.config) or 0)
+    with pytest.raises(SystemExit) as raised:
+        cli.main(["check", "fit", *given])
+    assert raised.value.code == 0 and seen == [config]
+
+
+def test_fit_stage_refuses_a_bad_configuration_before_any_run(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("ROCKBOTTOM_BUILD", str(tmp_path / "build"))
+    path = tmp_path / "run.toml"
+    path.write_text((cli.CI_CONFIG.read_text()).replace("lengths_um     = [0.15, 0.18, 0.25]",
+                                                         "lengths_um     = [0.15, 0.185]"))
+    assert cli.main(["fit", "--config", str(path)]) == 1
+    assert "0.185 um is not a length of the nfet_01v8_lvt table" in capsys.readouterr().err
+    assert not (tmp_path / "build" / "fits").exists()
+    assert not (tmp_path / "build" / "cache").exists()

@@ -12,6 +12,8 @@ from rockbottom.devices import tables
 from rockbottom.liberty import characterise
 
 GOOD = """\
+fit = { lengths_um = [0.15, 0.18, 0.25] }
+
 [liberty]
 signoff        = "subvt_ci"
 cells          = ["inv_1", "buf_1", "nand2_1"]

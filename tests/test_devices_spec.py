@@ -56,6 +56,7 @@ def test_rows_of_each_flavour_read_their_own_bench():
 def test_every_fault_names_a_row_that_exists(config):
     rows = {row["name"] for row in read("subvt.devices.toml")["spec"]}
     rows |= {row["name"] for row in read("subvt.common.toml")["spec"]}
+    rows |= {row["name"] for row in read("subvt.fit.toml")["spec"]}
     for fault in read(config)["fault"]:
         assert fault["fails"].startswith("spec:")
         assert fault["fails"][5:] in rows, fault["name"]

@@ -97,6 +97,11 @@ def test_accuracy_rows():
     ("rb:mapping", True),
     ("rb:mapping:rb_hd_ln180__tt_025C_0v40", True),
     ("rb:timing:adder", False),
+    ("subvt_ci:spec:fit_law_worst", True),
+    ("subvt:spec:fit_*", True),
+    ("subvt_ci:spec:fit_n_second_route", False),
+    ("rb:fit:law_playback", True),
+    ("rb:fit:delay_constant", False),
 ])
 def test_accuracy_edges(key, accurate):
     assert gate.names_accuracy(key) is accurate

@@ -86,7 +86,8 @@ def test_library_specs():
     run = config.check({"liberty": {"signoff": "subvt_ci", "cells": ["inv_1", "buf_1", "nand2_1"], "lengths_um": [0.15, 0.18],
                                     "supplies_v": [0.4], "temperature_c": 25,
                                     "reference": {"signoff": "hd_reference", "corner": "tt_025C_1v80", "vdd_v": 1.8,
-                                                  "length_um": 0.15}}})
+                                                  "length_um": 0.15}},
+                       "fit": {"lengths_um": [0.18]}})
     specs = characterise.library_specs(run)
     assert [spec.name for spec in specs] == ["rb_hd_ln150__tt_025C_0v40", "rb_hd_ln180__tt_025C_0v40",
                                              "rb_hd_ref__tt_025C_1v80"]

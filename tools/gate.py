@@ -100,8 +100,9 @@ ACCURACY = (
     # name  check        items holding an accuracy or mapping figure
     ("*",   "reference", ("*",)),
     ("*",   "arcs",      ("+/+/delay/*", "+/+/slew/*")),
-    ("*",   "spec",      ("offgrid*", "liberty_offgrid*", "path*", "mapping*")),
+    ("*",   "spec",      ("offgrid*", "liberty_offgrid*", "path*", "mapping*", "fit_law*")),
     ("rb",  "offgrid",   ("*",)),
+    ("rb",  "fit",       ("law*",)),
     ("rb",  "paths",     ("*",)),
     ("rb",  "mapping",   ("*",)),
 )

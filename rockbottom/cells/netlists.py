@@ -176,6 +176,28 @@ def length_devices(name: str) -> list:
     return devices
 
 
+def devices(name: str) -> list:
+    """(model, width in um, length in um or None where drawn at lnmos) of every device of the template."""
+    found = []
+    for line in template(name).splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        model = next((word for word in words if word.startswith("sky130_fd_pr__")), None)
+        width = next((word[2:] for word in words if word.startswith("w=")), None)
+        length = next((word[2:] for word in words if word.startswith("l=")), None)
+        if model is None or width is None or length is None:
+            raise CellError(f"{template_path(name)}: device line {line.strip()!r} has no model, w= or l=")
+        try:
+            found.append((model, float(width), None if length == "{lnmos}" else float(length)))
+        except ValueError:
+            raise CellError(f"{template_path(name)}: device line {line.strip()!r} has w={width} l={length}, "
+                            "which are no plain numbers of um") from None
+    if not found:
+        raise CellError(f"{template_path(name)} draws no device")
+    return found
+
+
 def netlist(name: str, lnmos: float, subckt: str | None = None) -> str:
     """One variant's subcircuit, named subckt, with its nMOS at lnmos um."""
     low, high = LNMOS_RANGE_UM

@@ -193,25 +193,16 @@ def _number(value: float) -> str:
 
 
 def _device(flavour: tables.Flavour, name: str) -> str:
-    return f"@m.{name}.m{flavour.device}"
+    return tables.device_vector(flavour, name)
 
 
 def _biasing(flavour: tables.Flavour, tag: str, bias: Bias) -> list:
     """Sources of one point on its own nodes, bulk at ground; pMOS biases are magnitudes."""
-    if flavour.polarity == "n":
-        return [f"vs{tag} s{tag} 0 {_number(bias.VSB)}",
-                f"vg{tag} g{tag} s{tag} {_number(bias.VGS)}",
-                f"vd{tag} d{tag} s{tag} {_number(bias.VDS)}"]
-    return [f"vs{tag} 0 s{tag} {_number(bias.VSB)}",
-            f"vg{tag} s{tag} g{tag} {_number(bias.VGS)}",
-            f"vd{tag} s{tag} d{tag} {_number(bias.VDS)}"]
+    return tables.bias_sources(flavour, tag, bias.VGS, bias.VDS, bias.VSB)
 
 
 def _instance(flavour: tables.Flavour, tag: str, bias: Bias) -> str:
-    width = flavour.widths[bias.width]
-    geometry = " ".join(f"{key}={_number(value)}" for key, value in tables.diffusion(width).items())
-    return (f"x{tag} d{tag} g{tag} s{tag} 0 {flavour.device} l={_number(bias.L)} w={_number(width)} nf=1 "
-            f"{geometry}")
+    return tables.instance_line(flavour, tag, bias.L, flavour.widths[bias.width])
 
 
 def reference_bias() -> Bias:

@@ -215,6 +215,33 @@ def diffusion(width: float) -> dict:
     return {"ad": area, "as": area, "pd": perimeter, "ps": perimeter}
 
 
+def _deck_number(value: float) -> str:
+    return f"{value:.9g}"
+
+
+def bias_sources(flavour: Flavour, tag: str, gate: float, drain: float, body: float) -> list:
+    """Sources of one direct point on its own nodes, bulk at ground; pMOS biases are magnitudes."""
+    if flavour.polarity == "n":
+        return [f"vs{tag} s{tag} 0 {_deck_number(body)}",
+                f"vg{tag} g{tag} s{tag} {_deck_number(gate)}",
+                f"vd{tag} d{tag} s{tag} {_deck_number(drain)}"]
+    return [f"vs{tag} 0 s{tag} {_deck_number(body)}",
+            f"vg{tag} s{tag} g{tag} {_deck_number(gate)}",
+            f"vd{tag} s{tag} d{tag} {_deck_number(drain)}"]
+
+
+def instance_line(flavour: Flavour, tag: str, length: float, width: float) -> str:
+    """The device of one direct point, drawn with the sweep's diffusion."""
+    geometry = " ".join(f"{key}={_deck_number(value)}" for key, value in diffusion(width).items())
+    return (f"x{tag} d{tag} g{tag} s{tag} 0 {flavour.device} l={_deck_number(length)} w={_deck_number(width)} nf=1 "
+            f"{geometry}")
+
+
+def device_vector(flavour: Flavour, instance: str) -> str:
+    """The name under which ngspice saves a device of a subcircuit instance."""
+    return f"@m.{instance}.m{flavour.device}"
+
+
 def bin_edges(flavour: Flavour, width: float) -> tuple:
     """Model bin edges in L of one width, from the kit's bins."""
     edges = set()

@@ -14,3 +14,6 @@ signoff        = "hd_reference"
 corner         = "tt_025C_1v80"
 vdd_v          = 1.80
 length_um      = 0.15
+
+[fit]
+lengths_um     = [0.15, 0.18, 0.25]

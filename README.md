@@ -4,7 +4,7 @@ rock-bottom characterises length-biased variants of sky130_fd_sc_hd cells for su
 
 ## 1 What is built
 
-The raw reader, the ngspice runner with its cache, the gm/ID, C-V, junction and noise tables of nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_hvt with their off-grid checks, the cell netlists of inv_1, buf_1 and nand2_1, their Liberty at 0.40 V and at the kit's own corner, and the mapping check of every library written are built. The fits, energy model, energy benches and the adder's path timing are not built yet, and each one stands as a row of `signoff/pending`.
+The raw reader, the ngspice runner with its cache, the gm/ID, C-V, junction and noise tables of nfet_01v8, pfet_01v8, nfet_01v8_lvt and pfet_01v8_hvt with their off-grid checks, the weak-inversion fits of every flavour, width and length with the delay constant K of the inv_1 chain, the cell netlists of inv_1, buf_1 and nand2_1, their Liberty at 0.40 V and at the kit's own corner, and the mapping check of every library written are built. The cell states, energy model, energy benches and the adder's path timing are not built yet, and each one stands as a row of `signoff/pending`.
 
 The device tables are looked up as gm/ID users expect, with arrays accepted. An nMOS query names VGS, VDS and VSB, and a pMOS query names the magnitudes VSG, VSD and VBS and refuses the nMOS names (`doc/datasheet.rst` section 6.3):
 
@@ -53,24 +53,26 @@ The `rockbottom` command has one subcommand per stage. Stages that are not built
 | `rockbottom raw FILE` | lists the plots and vectors of an ngspice raw file |
 | `rockbottom cells [--extract]` | writes variant netlists under build/netlists/, or regenerates cells/*.spice from `signoff extract` |
 | `rockbottom tables [--jobs N] [FLAVOUR ...]` | sweeps the device flavours and their noise and writes build/tables/ with PNG plots of gm/ID and id_w against VGS and of gate-referred noise against gm/ID |
+| `rockbottom fit [--config F] [--jobs N]` | fits the weak-inversion law of every flavour, width and length of the `[fit]` lengths, runs the K calibration chains and writes build/fits/fits.json with PNG plots of n, I_L and eta against length and of K |
 | `rockbottom liberty [--config F] [--jobs N]` | characterises and writes Liberty, its measurement record and PNG plots |
 | `rockbottom check pincap\|leakage\|offgrid` | compares Liberty with direct runs (offgrid: at points drawn between index points, `--seed N` with 1 by default, and the named cases of tests/cases/offgrid_cases.toml); `signoff` runs these as benches |
 | `rockbottom check mapping` | maps synth/adder4.v with Yosys `abc -liberty` onto each delivered library of the corner and times it in OpenSTA; a `signoff` bench |
 | `rockbottom check devices [FLAVOUR ...] [--summary F]` | compares the device tables of the flavours named (all four when none is) with direct runs at 200 fixed off-grid points per flavour; one `signoff` bench per flavour |
 | `rockbottom check noise [FLAVOUR ...] [--summary F]` | compares the noise tables with direct `.noise` runs at 200 fixed off-grid points per flavour, and the gate-referred thermal density with ngspice's `inoise` at one point; one `signoff` bench per flavour |
-| `rockbottom fit`, `energy`, `timing`, `report` | not built yet (the mapping check is the first part of `timing`) |
+| `rockbottom check fit [--config F] [--summary F]` | plays the fitted laws back against direct `.op` runs at 8 points off the grid inside each fit's range, compares n and I_L with second computations and K's fitted delays with the calibration transients; a `signoff` bench |
+| `rockbottom energy`, `timing`, `report` | not built yet (the mapping check is the first part of `timing`) |
 | `rockbottom all` | the main job on configs/default.toml |
 | `rockbottom ci` | the CI sample on configs/ci.toml, built afresh |
 
 `--jobs` sets the number of ngspice workers. Each worker runs one single-threaded ngspice session in its own folder under `build/runs/`.
 
-A run holds its build folder (`build/`, or `$ROCKBOTTOM_BUILD`) through a lock file. `cells`, `tables`, `liberty`, `all` and `ci` hold it alone, and `check` shares it with other checks, since `signoff` may run two benches at once. A second run that cannot take the lock stops at once and names the process that holds it.
+A run holds its build folder (`build/`, or `$ROCKBOTTOM_BUILD`) through a lock file. `cells`, `tables`, `fit`, `liberty`, `all` and `ci` hold it alone, and `check` shares it with other checks, since `signoff` may run two benches at once. A second run that cannot take the lock stops at once and names the process that holds it.
 
 Raw files are cached under `build/cache/`, keyed by the rendered deck, the ngspice version, the `.spiceinit` text and the contents of every model file reached through `.include` and `.lib` from the combined library's tt section. An entry is written to a temporary folder and renamed into place whole, with a manifest of each file's size and sha256. Every read checks the manifest, and an entry with a missing, short or changed file is reported, removed and simulated again.
 
 ## 4 Run configuration
 
-A run configuration holds one `[liberty]` table and an optional `[liberty.reference]` table. It is read whole before any ngspice run, and an unknown key or table, an empty list or a value out of range stops the command with an error naming the file and the key. Apart from the lock file, nothing under `build/` changes before the configuration has been read. A delivered library replaces the one in `build/lib/` only after it has passed its own checks. A library whose tables miss without a pending row is removed instead, so that no stale library can be signed off.
+A run configuration holds one `[liberty]` table, an optional `[liberty.reference]` table and one `[fit]` table. It is read whole before any ngspice run, and an unknown key or table, an empty list or a value out of range stops the command with an error naming the file and the key. Apart from the lock file, nothing under `build/` changes before the configuration has been read. A delivered library replaces the one in `build/lib/` only after it has passed its own checks. A library whose tables miss without a pending row is removed instead, so that no stale library can be signed off.
 
 The keys are listed in the following table.
 
@@ -82,6 +84,7 @@ The keys are listed in the following table.
 | `supplies_v` | supplies | whole millivolts in (0, 1.95] V |
 | `temperature_c` | temperature | whole degrees from −40 to 125 °C |
 | `reference.corner`, `vdd_v`, `length_um` | the kit-named reference library | the corner name must match its supply and temperature |
+| `fit.lengths_um` | lengths of the weak-inversion fits and of K | whole nanometres, each a length of every flavour's table, or `"tables"` for every length of each flavour's table (K then takes every length of the nfet_01v8 table) |
 
 Corner names keep the supply to the millivolt: 0.40 V is `0v40` and 0.404 V is `0v404`. Two values that would give one file or corner name are refused. A pending row `NAME:liberty:CELL/CORNER/present` leaves a cell out only of the libraries whose `signoff` key matches NAME (which may hold `*`).
 
@@ -91,7 +94,7 @@ The repository is laid out as follows.
 
 | path | holds |
 |---|---|
-| rockbottom/ | the Python package: shared modules at its top, and one subpackage per stage (cells/, devices/, liberty/, timing/) |
+| rockbottom/ | the Python package: shared modules at its top, and one subpackage per stage (cells/, devices/, fit/, liberty/, timing/) |
 | tools/ | the CI gate (`tools/gate.py`), the table grid studies (`tools/grid_study.py`, `tools/noise_grid_study.py`) and the generator of the per-flavour benches (`tools/devices_spec.py`), which are not part of the package |
 | decks/ | SPICE deck templates, with `{{name}}` placeholders |
 | cells/ | cell netlist templates generated from `signoff extract` |
