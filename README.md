@@ -95,7 +95,7 @@ The repository is laid out as follows.
 | path | holds |
 |---|---|
 | rockbottom/ | the Python package: shared modules at its top, and one subpackage per stage (cells/, devices/, fit/, liberty/, timing/) |
-| tools/ | the CI gate (`tools/gate.py`), the table grid studies (`tools/grid_study.py`, `tools/noise_grid_study.py`) and the generator of the per-flavour benches (`tools/devices_spec.py`), which are not part of the package |
+| tools/ | the CI gate (`tools/gate.py`), the table grid studies (`tools/grid_study.py`, `tools/noise_grid_study.py`), the study of the weak-inversion law's forms (`tools/fit_study.py`) and the generator of the per-flavour benches (`tools/devices_spec.py`), which are not part of the package |
 | decks/ | SPICE deck templates, with `{{name}}` placeholders |
 | cells/ | cell netlist templates generated from `signoff extract` |
 | synth/ | the adder RTL and the Yosys mapping script |
