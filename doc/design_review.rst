@@ -29,7 +29,9 @@ tables of stage 2 were reviewed by one reviewer who had no part in them, on the
 working tree before the lengths were gained and the sessions cut (N1 to N8). The
 fixes were not reviewed again. The changes for the CI budget (R16) were reviewed
 at commit 5431bbb by one reviewer who had no part in them (Q1 to Q6), and their
-fixes were not reviewed again. Each finding below names its fix and
+fixes were not reviewed again. The weak-inversion fits and K of stage 3 were
+reviewed on branch ``fits`` at commit 21a049d by one reviewer who had no part in
+them (F1 to F12), and the fixes were not reviewed again. Each finding below names its fix and
 the test, run or pending row that covers it. A finding whose stage is not built
 yet names its row in ``signoff/pending``, and the row stays until the stage and
 its test exist.
@@ -1078,3 +1080,122 @@ The reviewer also found that signoff takes every configuration string that
 holds a slash as a path it may copy, with ``*`` reaching across slashes, so the
 ``needs`` of all faults together decide what every fault copy carries past
 3 GB, and a narrower ``needs`` on one fault narrows nothing.
+
+17 Weak-inversion fits
+======================
+
+Stage 3 changes the method's law and ranges (datasheet section 8). Its design
+was reviewed on branch ``fits`` at commit 21a049d by one reviewer who had no part
+in it. The reviewer read the fit modules, their tests, ``checks.py`` and the diffs
+of the configuration, tables, command, plot, signoff, pending and fault files in
+full, skimmed the README, test and gate diffs, ran the changed test files and the
+CI fit bench on cached runs, and probed the law at 36 direct points of its own
+inside the claimed ranges (worst +2.18%), the on-current at VGS = VDS, other
+law terms, the chain's DC levels and the planted fault in a patched copy
+(``fit_law_worst`` 24.26%). The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 34 8 32
+
+   * - ID
+     - Finding
+     - Evidence
+     - Severity
+     - Fix and cover
+   * - F1
+     - K reads the law at VGS = VDD, above its gate range.
+     - At VGS = VDS = 0.6 V the law gives 2.27 times the direct current of
+       nfet_01v8 (W 0.65 µm, Ln 0.18 µm) and 4.27 times that of pfet_01v8_hvt
+       (W 1.00 µm, L 0.15 µm), which makes the fitted delay 57% to 67% short
+       at 0.60 V.
+     - medium
+     - Kept, because the method's delay law is defined so. Each K entry names
+       its driving law and ``on_current_extrapolated_above_v``, the datasheet
+       states it (section 8.2), and the miss stands as ``rb:fit:delay_law``.
+   * - F2
+     - n moves with VDS, and η₂ does not follow it.
+     - With a VGS·VDS term the law held nfet_01v8 at W 0.65 µm and L 0.15 µm
+       within 2.34% from −0.2 to 0.40 V, where the branch's law holds up to
+       0.09 V.
+     - medium
+     - Not taken, because the energy model needs one n per device. The
+       narrower range is written and played back, and the probe is given in
+       datasheet section 8.1.
+   * - F3
+     - Narrowing from the top leaves pfet_01v8 at L 0.15 µm with no I_L.
+     - The gate tops are −0.06 to −0.01 V at 9 fits, and the plot drew I_L
+       there anyway.
+     - medium-low
+     - The plot leaves out I_L outside a range, and ``rb:fit:pfet_01v8_leakage``
+       holds the nine fits.
+   * - F4
+     - The bench never read the ``fits.json`` it signs off.
+     - The build's file lacked ``fit_tolerance_pct``, which the code of the
+       bench writes, and nothing noticed.
+     - medium
+     - The bench requires the written file to equal a refit and fails on a
+       missing or unreadable one
+       (``tests/test_fit.py::test_written_fits_must_equal_a_refit``,
+       ``test_missing_or_garbled_fits_fail``).
+   * - F5
+     - ``fits.json`` left out what the energy model will need.
+     - No C_g per supply, no driving law, no units or bias names.
+     - medium-low
+     - Each delay gives ``capacitance_f``, each K its ``driver``, each fit its
+       polarity and bias names, and the file its units.
+   * - F6
+     - C_g leaves out inv_1's wiring and uses the tables' diffusion.
+     - About 0.7 fF of wiring on a 2.4 to 2.6 fF node, and AD 0.1885 µm²
+       against the cell's 0.169 µm².
+     - medium-low
+     - Kept as the issue defines C_g, and stated in datasheet section 8.2, so
+       that the energy model does not count the wiring twice.
+   * - F7
+     - The pending row did not match the run it cites.
+     - It gave 22% to 88% long at 0.20 V and a negative delay that the CI run
+       does not have.
+     - low-medium
+     - Reworded with the figures of ``rockbottom check fit --config
+       configs/ci.toml``.
+   * - F8
+     - The datasheet section that ``law.py`` cites did not exist.
+     - The datasheet ended at section 7.
+     - low-medium
+     - Section 8 written.
+   * - F9
+     - The step cap could not bind.
+     - Three doublings of a first stop within the spread of 4 reach at most
+       about 67,300 maximum steps, under the cap of 200,000, and a DC level
+       near the other rail was reported only as unsettled.
+     - low
+     - A session doubles its stop while it stays within the cap, so the cap is
+       the only bound, and a level nearer the other rail is an error of its own
+       (``tests/test_fit.py::test_a_session_past_its_step_cap_is_an_error``,
+       ``test_stage_delay_from_a_waveform``).
+   * - F10
+     - Some tests could pass on a wrong implementation.
+     - Constant capacitances, K fits in one order only, no test of the worst
+       residual or of a zero delay, a settle case 1.1 mV past its band, and a
+       gate case on a row that does not exist.
+     - low
+     - A capacitance in VGS·VDS that moves when a bias is taken along the wrong
+       line, both orders of the K fits and of the residuals, a zero delay, a
+       settle case 1 µV either side of its band, and the gate cases of the real
+       rows (``tests/test_fit.py``, ``tests/test_gate.py``).
+   * - F11
+     - Nothing checked that lmfit ends within the tolerance that chose the range.
+     - The worst residual was 2.4973% against 2.5%.
+     - low
+     - A fit that ends past it is an error.
+   * - F12
+     - The nMOS of the second routes falls back to the first fitted length.
+     - A configuration without Ln 0.18 µm takes its first length.
+     - low
+     - Kept. The bench names the device of each route in its output and in
+       the summary.
+
+The reviewer found no fault of sign or unit in the pMOS magnitudes, U_T, the
+bias lines of C_g or the off-grid draw, and the seven CI chain sessions took 4.8
+to 7.8 s each.
+

@@ -208,7 +208,10 @@ def fit_laws(laws: list, folder: Path, vdd: float) -> list:
             lengths = [item.length for item in line]
             axes[0].errorbar(lengths, [item.n for item in line], yerr=[item.n_stderr for item in line],
                              marker=".", lw=1, capsize=2, label=f"W {width:g} um")
-            axes[1].plot(lengths, [item.leakage(vdd) for item in line], marker=".", lw=1, label=f"W {width:g} um")
+            # I_L only where VGS = 0 lies inside the fitted range
+            held = [item for item in line if item.inside(0.0, vdd)]
+            axes[1].plot([item.length for item in held], [item.leakage(vdd) for item in held], marker=".", lw=1,
+                         label=f"W {width:g} um")
             axes[2].errorbar(lengths, [item.eta for item in line], yerr=[item.eta_stderr for item in line],
                              marker=".", lw=1, capsize=2, label=f"W {width:g} um")
         gate, drain, _ = tables.FLAVOURS[name].bias_names

@@ -2,7 +2,9 @@
 # test_fit.py  weak-inversion law, K and the fit check on hand tables
 # ---------------------------------------------------------------------------
 
+import json
 import math
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -251,6 +253,14 @@ def test_negative_delay_and_all_below_it_leave_the_range():
     assert "below a supply" in found.excluded[0][1]
 
 
+def test_a_delay_of_exactly_zero_is_not_positive():
+    fit = stand_in_law()
+    delays = delays_of(fit, 0.83)
+    delays[0] = delay.Delay(0.2, 0.18, "fall", 0.0, delays[0].capacitance)
+    found = delay.fit_k(delays, fit)
+    assert found.vdd_range == (0.225, 0.6) and found.excluded == [(0.2, "the 50%-to-50% delay is not positive")]
+
+
 def test_supplies_past_the_law_leave_the_range():
     fit = stand_in_law(vds_range=(0.005, 0.5))
     found = delay.fit_k(delays_of(fit, 0.83), fit)
@@ -330,6 +340,32 @@ def test_node_capacitance_by_hand():
         expected * 0.4 / (2 * on_p), rel=1e-9)
 
 
+def product_table(flavour, base, slope) -> tables.Table:
+    """cgg = base + slope VGS VDS and cdd = 2 base + slope VGS VDS per um, so a bias taken along the wrong
+    line, or a quantity or device swapped, moves C_g."""
+    table = constant_table(flavour, 0.0, 0.0, 1e-6)
+    product = table.vgs[None, :] * table.vds[:, None]
+    table.stored["cgg"][:] = base + slope * product
+    table.stored["cdd"][:] = 2 * base + slope * product
+    return table
+
+
+def test_node_capacitance_along_the_swing_by_hand():
+    devices = delay.chain_devices()
+    nmos = product_table(NFET, 1.0e-15, 2.0e-15)
+    pmos = product_table(PFET, 1.5e-15, 5.0e-15)
+    vdd = 0.5
+    # Along the swing each device sees its gate and drain biases add up to VDD, so the product averages to VDD^2/6
+    mean = vdd ** 2 / 6
+    expected = (0.65 * (1.0e-15 + 2.0e-15 * mean + 2.0e-15 + 2.0e-15 * mean)
+                + 1.0 * (1.5e-15 + 5.0e-15 * mean + 3.0e-15 + 5.0e-15 * mean))
+    found = delay.node_capacitance(nmos, pmos, devices, 0.18, vdd)
+    assert found == pytest.approx(expected, rel=2e-3)
+    # Read at VGS = VDS instead, the product would average to VDD^2/3
+    wrong = (0.65 * (3.0e-15 + 4.0e-15 * vdd ** 2 / 3) + 1.0 * (4.5e-15 + 10.0e-15 * vdd ** 2 / 3))
+    assert abs(found - wrong) > 50 * abs(found - expected)
+
+
 def test_sessions_hold_supplies_within_their_spread():
     nmos = constant_table(NFET, 1.5e-15, 0.6e-15, 1e-6)
     pmos = constant_table(PFET, 1.7e-15, 0.9e-15, 2e-7)
@@ -350,7 +386,8 @@ def test_a_session_past_its_step_cap_is_an_error(monkeypatch):
     assert not session.capped(0)
     monkeypatch.setattr(delay, "CAP_STEPS", int(session.first_stop / session.step) - 1)
     assert session.capped(0)
-    with pytest.raises(FitError, match="would pass its cap"):
+    with pytest.raises(FitError, match=r"unsettled within the cap of \d+ maximum steps: K bench fall edge at VDD "
+                                       r"0.200 V, Ln 0.18 um"):
         delay.run_bench([session], 1)
 
 
@@ -379,9 +416,15 @@ def test_stage_delay_from_a_waveform():
     assert delay.stage_delay(plot, copy) == pytest.approx(1.5e-6)
     assert delay.partner(copy, [copy, other]) is other
     assert delay.settled(plot, copy, other)
-    # 5 mV from its level is past 1% of 0.40 V
-    vectors[f"v({held}n1)"] = np.full(time.size, 0.395 + 0.0001)
+    # 1% of 0.40 V is 4 mV: just inside and just past it
+    vectors[f"v({held}n1)"] = np.full(time.size, 0.394 - 1e-6)
+    assert delay.settled(plot, copy, other)
+    vectors[f"v({held}n1)"] = np.full(time.size, 0.394 + 1e-6)
     assert not delay.settled(plot, copy, other)
+    # A level nearer the other rail is no logic level at all
+    vectors[f"v({held}n1)"] = np.full(time.size, 0.15)
+    with pytest.raises(FitError, match="stage 1 of the rise copy starts at 0.15 V"):
+        delay.settled(plot, copy, other)
     vectors[f"v({held}n1)"] = np.full(time.size, 0.39)
     vectors[f"v({tag}n3)"] = np.clip((time - 5e-6) / 10e-6 * 0.4, 0, 0.4)
     assert not delay.settled(plot, copy, other)
@@ -452,7 +495,8 @@ def test_route_point_outside_the_range_fails():
 
 def k_fit(edge, worst_pct, points=17):
     compared = [(0.2, 1e-3, 1e-3), (0.3, 1e-4, 1e-4 * (1 + worst_pct / 100))]
-    return delay.KFit(0.18, edge, 1.0, 0.1, (0.2, 0.6), points, [], compared)
+    return delay.KFit(0.18, edge, 1.0, 0.1, (0.2, 0.6), points, [], compared, "stand-in", 0.3,
+                      {0.2: 2.5e-15, 0.3: 2.6e-15})
 
 
 def outcome(route_errors=(1.0, 3.0)):
@@ -467,12 +511,16 @@ def outcome(route_errors=(1.0, 3.0)):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_figures_take_the_worst_and_the_least_in_either_order(order):
-    found = check.figures(outcome((1.0, 3.0)[::order]))
+    every = outcome((1.0, 3.0)[::order])
+    every.fits.k_fits = every.fits.k_fits[::order]
+    every.fits.laws = [replace(make_law(), worst_residual_pct=value) for value in (0.5, 2.25)[::order]]
+    found = check.figures(every)
+    assert float(found["residual_worst_pct"]) == pytest.approx(2.25)
     assert float(found["law_worst_pct"]) == pytest.approx(2.0, abs=1e-4)
     assert float(found["n_route_worst_pct"]) == pytest.approx(3.0, abs=1e-4)
     assert float(found["il_route_worst_pct"]) == pytest.approx(1.5, abs=1e-4)
     assert float(found["k_delay_worst_pct"]) == pytest.approx(40.0, abs=1e-4)
-    assert found["k_points_least"] == 16 and found["k_fits"] == 2 and found["fits"] == 1
+    assert found["k_points_least"] == 16 and found["k_fits"] == 2 and found["fits"] == 2
 
 
 def test_figures_refuse_a_missing_route():
@@ -543,3 +591,33 @@ def test_direct_currents_refuse_a_missing_vector(monkeypatch, tmp_path):
     monkeypatch.setattr(check.raw, "read", lambda path: [Found(), Found()])
     with pytest.raises(check.CheckError, match="holds 2 plots"):
         check.direct_currents(NFET, [probe], tmp_path / "fitop.raw")
+
+
+def written_fits():
+    from rockbottom.fit import stage
+    return stage.Fits([make_law(), make_law(length=0.25)], [k_fit("fall", 40.0), k_fit("rise", 12.0)], (0.18,), [])
+
+
+def test_written_fits_must_equal_a_refit(tmp_path):
+    from rockbottom.fit import stage
+    fits = written_fits()
+    path = stage.write(fits, tmp_path, "configs/ci.toml")
+    check.check_written(fits, path)
+    record = json.loads(path.read_text())
+    record["fits"][1]["n"] *= 1 + 1e-6
+    path.write_text(json.dumps(record))
+    with pytest.raises(check.CheckError, match=r"fits.json.fits\[1\].n is"):
+        check.check_written(fits, path)
+    record["fits"] = record["fits"][:1]
+    path.write_text(json.dumps(record))
+    with pytest.raises(check.CheckError, match="holds 1 entries, not 2"):
+        check.check_written(fits, path)
+
+
+@pytest.mark.parametrize("text, words", [(None, "is missing"), ("{", "is not JSON"), ("[1, 2]", "no fit record")])
+def test_missing_or_garbled_fits_fail(tmp_path, text, words):
+    path = tmp_path / "fits.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(check.CheckError, match=words):
+        check.check_written(written_fits(), path)

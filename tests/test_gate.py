@@ -101,7 +101,8 @@ def test_accuracy_rows():
     ("subvt:spec:fit_*", True),
     ("subvt_ci:spec:fit_n_second_route", False),
     ("rb:fit:law_playback", True),
-    ("rb:fit:delay_constant", False),
+    ("rb:fit:delay_law", False),
+    ("rb:fit:pfet_01v8_leakage", False),
 ])
 def test_accuracy_edges(key, accurate):
     assert gate.names_accuracy(key) is accurate

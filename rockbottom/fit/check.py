@@ -204,8 +204,56 @@ class Outcome:
     routes: list
 
 
-def run_check(lengths, workers: int = 1) -> Outcome:
+def fits_path() -> Path:
+    return ngspice.build_dir() / "fits" / "fits.json"
+
+
+def _differs(written, refit, where: str) -> str | None:
+    """Where the written record first differs from the refit, numbers to 1e-9 of their size."""
+    if isinstance(refit, dict):
+        if not isinstance(written, dict) or set(written) != set(refit):
+            return f"{where} holds keys {sorted(written) if isinstance(written, dict) else written!r}"
+        for key in refit:
+            found = _differs(written[key], refit[key], f"{where}.{key}")
+            if found:
+                return found
+        return None
+    if isinstance(refit, list):
+        if not isinstance(written, list) or len(written) != len(refit):
+            return f"{where} holds {len(written) if isinstance(written, list) else written!r} entries, not {len(refit)}"
+        for number, (left, right) in enumerate(zip(written, refit)):
+            found = _differs(left, right, f"{where}[{number}]")
+            if found:
+                return found
+        return None
+    if isinstance(refit, float) and not isinstance(written, bool) and isinstance(written, (int, float)):
+        if math.isclose(written, refit, rel_tol=1e-9, abs_tol=0) or (math.isnan(refit) and math.isnan(written)):
+            return None
+    elif written == refit:
+        return None
+    return f"{where} is {written!r} where a refit gives {refit!r}"
+
+
+def check_written(fits: stage.Fits, path: Path) -> None:
+    """The fits.json that the build wrote must be what a fit of the same runs gives."""
+    import json
+    if not path.is_file():
+        raise CheckError(f"{path} is missing; `rockbottom fit` writes it")
+    try:
+        written = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise CheckError(f"{path} is not JSON: {error}") from error
+    if not isinstance(written, dict):
+        raise CheckError(f"{path} holds no fit record")
+    refit = stage.record(fits, written.get("configuration", ""))
+    found = _differs(written, refit, path.name)
+    if found:
+        raise CheckError(f"{path}: {found}")
+
+
+def run_check(lengths, workers: int = 1, written: Path | None = None) -> Outcome:
     fits = stage.fit_all(lengths, workers)
+    check_written(fits, written or fits_path())
     routes = route_fits(fits)
     probes = {name: [] for name in tables.FLAVOURS}
     for fit in fits.laws:

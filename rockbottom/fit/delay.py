@@ -23,8 +23,7 @@ MEASURED_STAGE  = 2              # stage 1 shapes the input ramp, stage 3 is the
 STEPS_PER_DELAY = 50             # maximum step: this share of the least expected stage delay of a session
 SESSION_SPREAD  = 4.0            # greatest over least expected stage delay that one session may hold
 STOP_DELAYS     = 40             # first stop: the ramp's end plus this many greatest expected stage delays
-STOP_TRIES      = 3              # a session may double its stop time this often
-CAP_STEPS       = 200_000        # no run is longer than this many maximum steps
+CAP_STEPS       = 200_000        # a session doubles its stop while it stays within this many maximum steps
 SETTLE_BAND     = 0.01           # every stage output settled within 1% of VDD of its rail
 NODE_POINTS     = 21             # points of the swing over which the node capacitance is averaged
 MIN_K_POINTS    = 5              # supplies a K fit must hold
@@ -247,7 +246,8 @@ def settled(plot, copy: Copy, other: Copy) -> bool:
     for stage in range(1, STAGES + 1):
         level = float(np.asarray(plot[f"v({_nodes(other, stage)})"])[0])
         if abs(level - rails(copy, stage)) > 0.5 * copy.vdd:
-            return False
+            raise FitError(f"{copy.where}: stage {stage} of the {other.edge} copy starts at {level:.4g} V, nearer "
+                           f"the other rail than {rails(copy, stage):g} V, so the chain holds no logic level there")
         if not measure.settled(plot[f"v({_nodes(copy, stage)})"], level, copy.vdd, SETTLE_BAND):
             return False
     return True
@@ -268,34 +268,36 @@ def stage_delay(plot, copy: Copy) -> float:
     return t_out - t_in
 
 
+def unsettled(plot, session: Session) -> list:
+    return [copy for copy in session.copies if not settled(plot, copy, partner(copy, session.copies))]
+
+
 def run_bench(sessions: list, workers: int) -> list:
-    """Delays of every copy; a session reruns with its stop doubled until all its copies settle."""
+    """Delays of every copy; a session runs again with its stop doubled until every copy has settled.
+
+    A session whose next stop would pass CAP_STEPS maximum steps while a copy
+    is still unsettled is an error naming those copies.
+    """
     found = {}
     pending = list(sessions)
-    for attempt in range(STOP_TRIES + 1):
-        if not pending:
-            break
+    attempt = 0
+    while pending:
         capped = [session for session in pending if session.capped(attempt)]
         if capped:
-            session = capped[0]
-            raise FitError(f"K bench session {session.number} would pass its cap of {CAP_STEPS} steps at try "
-                           f"{attempt}; unsettled: {', '.join(copy.where for copy in session.copies if copy not in found)}")
+            names = [copy.where for session in capped for copy in session.copies if copy not in found]
+            raise FitError(f"K bench: unsettled within the cap of {CAP_STEPS} maximum steps: {', '.join(names[:6])}"
+                           + (f" and {len(names) - 6} more" if len(names) > 6 else ""))
         results = ngspice.run_all([chain_job(session, attempt) for session in pending], workers, label="K bench")
         still = []
         for session, result in zip(pending, results):
             plot = _single(result.files["chain.raw"])
-            unsettled = [copy for copy in session.copies
-                         if not settled(plot, copy, partner(copy, session.copies))]
-            if unsettled:
+            if unsettled(plot, session):
                 still.append(session)
                 continue
             for copy in session.copies:
                 found[copy] = Delay(copy.vdd, copy.length, copy.edge, stage_delay(plot, copy), copy.capacitance)
         pending = still
-    if pending:
-        names = [copy.where for session in pending for copy in session.copies if copy not in found]
-        raise FitError(f"K bench: unsettled after {STOP_TRIES} doublings of the stop time: {', '.join(names[:6])}"
-                       + (f" and {len(names) - 6} more" if len(names) > 6 else ""))
+        attempt += 1
     return [found[copy] for session in sessions for copy in session.copies]
 
 
@@ -320,6 +322,9 @@ class KFit:
     points: int
     excluded: list             # (VDD, reason)
     compared: list = field(default_factory=list)     # (VDD, transient delay, fitted delay)
+    driver: str = ""                                  # the law of the device that drives the edge
+    gate_top: float = math.nan                        # V, top of that law's fitted gate range
+    capacitances: dict = field(default_factory=dict)  # VDD -> C_g in F
 
     @property
     def where(self) -> str:
@@ -330,12 +335,13 @@ class KFit:
         return max(abs(fitted / measured - 1) * 100 for _, measured, fitted in self.compared)
 
     def record(self) -> dict:
-        return {"length_um": self.length, "edge": self.edge, "k": self.k, "k_stderr": self.k_stderr,
-                "vdd_range_v": list(self.vdd_range), "points": self.points,
+        return {"length_um": self.length, "edge": self.edge, "driver": self.driver, "k": self.k,
+                "k_stderr": self.k_stderr, "vdd_range_v": list(self.vdd_range), "points": self.points,
+                "on_current_extrapolated_above_v": self.gate_top,
                 "excluded": [{"vdd_v": vdd, "reason": reason} for vdd, reason in self.excluded],
                 "worst_delay_pct": self.worst_pct,
-                "delays": [{"vdd_v": vdd, "transient_s": measured, "fitted_s": fitted}
-                           for vdd, measured, fitted in self.compared]}
+                "delays": [{"vdd_v": vdd, "transient_s": measured, "fitted_s": fitted,
+                            "capacitance_f": self.capacitances[vdd]} for vdd, measured, fitted in self.compared]}
 
 
 def law_delay(law: LawFit, capacitance: float, vdd: float, k: float = 1.0) -> float:
@@ -388,4 +394,4 @@ def fit_k(delays: list, law: LawFit, max_evaluations: int = K_EVALUATIONS) -> KF
     k = float(np.exp(result.params["ln_k"].value))
     compared = [(item.vdd, item.delay, k * value) for item, value in zip(kept, base)]
     return KFit(length, edge, k, k * float(result.params["ln_k"].stderr), (kept[0].vdd, kept[-1].vdd), len(kept),
-                excluded, compared)
+                excluded, compared, law.where, law.vgs_range[1], {item.vdd: item.capacitance for item in kept})

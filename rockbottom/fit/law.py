@@ -75,8 +75,11 @@ class LawFit:
         return (self.vgs_range[0] <= vgs <= self.vgs_range[1]) and (self.vds_range[0] <= vds <= self.vds_range[1])
 
     def record(self) -> dict:
+        polarity = tables.FLAVOURS[self.flavour].polarity if self.flavour in tables.FLAVOURS else None
+        gate, drain, _ = tables.BIAS_NAMES[polarity] if polarity else ("VGS", "VDS", "VSB")
         return {
-            "flavour": self.flavour, "width_um": self.width, "length_um": self.length,
+            "flavour": self.flavour, "polarity": polarity, "biases": [gate, drain],
+            "width_um": self.width, "length_um": self.length,
             "i0_a": self.i0, "i0_stderr_a": self.i0_stderr, "n": self.n, "n_stderr": self.n_stderr,
             "eta": self.eta, "eta_stderr": self.eta_stderr, "eta2_per_v": self.eta2, "eta2_stderr_per_v": self.eta2_stderr,
             "vgs_range_v": list(self.vgs_range), "vds_range_v": list(self.vds_range), "points": self.points,
@@ -261,6 +264,9 @@ def fit_law(table: tables.Table, width: float, length: float, vds_range: tuple =
             break
         high -= 1
     fitted = fit_points(vgs, vds, current, place, max_evaluations)
+    if not fitted["worst_residual_pct"] <= tolerance_pct * (1 + 1e-6):
+        raise FitError(f"{place}: lmfit ends at a worst residual of {fitted['worst_residual_pct']:.4f}%, past the "
+                       f"{tolerance_pct:g}% of the linear solve that chose its range")
     return LawFit(name, table.flavour.widths[w], float(table.lengths[l]), fitted["i0"], fitted["i0_stderr"],
                   fitted["n"], fitted["n_stderr"], fitted["eta"], fitted["eta_stderr"], fitted["eta2"],
                   fitted["eta2_stderr"], (float(table.vgs[span.low]), float(table.vgs[high])),

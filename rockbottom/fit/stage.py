@@ -97,6 +97,10 @@ def record(fits: Fits, source: str) -> dict:
         "law": "I_D = I_0 exp((VGS + eta VDS + eta2 VDS^2) / (n U_T)) (1 - exp(-VDS / U_T)), pMOS in VSG and VSD, "
                "VSB = 0",
         "delay_law": "t_d = K C_g VDD / I_L exp(-VDD / (n U_T))",
+        "units": "currents in A for the device's own width (I_0, I_L), biases in V with a pMOS in VSG and VSD, "
+                 "eta2 in 1/V, delays in s, capacitances in F",
+        "on_current": "t_d reads the law at VGS = VDD, which lies above a fit's gate range for every supply past "
+                      "on_current_extrapolated_above_v, so K holds the extrapolation there",
         "u_t_v": tables.UT, "temperature_c": tables.TEMP_C, "weak_fraction": law.WEAK_FRACTION,
         "vds_range_v": list(law.VDS_RANGE_V), "fit_tolerance_pct": law.FIT_TOLERANCE_PCT,
         "min_points": law.MIN_POINTS,
