@@ -42,3 +42,12 @@ def spec_limit(row: str, path: Path = SPEC_FILE) -> float:
                 raise CheckError(f"{where}: spec row {row} has no max")
             return float(spec["max"])
     raise CheckError(f"{path}: no spec row {row}")
+
+
+def print_bench(lines: list, written: list, figures: dict) -> None:
+    """A bench's output: its notes, where its report went, and one "name = value" line per figure."""
+    for line in lines:
+        print(line)
+    print(f"* report in {', '.join(str(path) for path in written)}")
+    for name, value in figures.items():
+        print(f"{name} = {value}")

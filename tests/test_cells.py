@@ -175,9 +175,10 @@ def test_built_templates_hold_their_pins():
 
 def test_length_devices(nand2_template):
     assert netlists.length_devices("nand2_1") == [("sky130_fd_pr__nfet_01v8", 0.65), ("sky130_fd_pr__nfet_01v8", 0.65)]
+    assert sorted(str(length) for _, _, length in netlists.devices("nand2_1")) == ["0.15", "0.15", "None", "None"]
 
 
-@pytest.mark.parametrize("old, new, message", [("w=0.65 l={lnmos}", "w={wn} l={lnmos}", "no plain number"),
+@pytest.mark.parametrize("old, new, message", [("w=0.65 l={lnmos}", "w={wn} l={lnmos}", "must be a plain number"),
                                                ("l={lnmos}", "l=0.15", "no device at")])
 def test_length_devices_of_a_garbled_template(nand2_template, tmp_path, old, new, message):
     (tmp_path / "nand2_1.spice").write_text(nand2_template.replace(old, new))

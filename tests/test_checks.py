@@ -172,3 +172,10 @@ def test_garbled_library_fails(tmp_path, monkeypatch, capsys):
         jobs = 1
 
     assert checks.main(Arguments()) == 1
+
+
+def test_bench_output_gives_one_line_per_figure(capsys):
+    from rockbottom import checks as shared
+    shared.print_bench(["* note"], ["a.csv", "b.md"], {"worst_pct": "1.5000", "points": 8})
+    assert capsys.readouterr().out.splitlines() == ["* note", "* report in a.csv, b.md", "worst_pct = 1.5000",
+                                                    "points = 8"]

@@ -157,23 +157,10 @@ def ports(name: str) -> list:
 
 def length_devices(name: str) -> list:
     """(model, width in um) of every device drawn at lnmos."""
-    devices = []
-    for line in template(name).splitlines():
-        words = line.split()
-        if not words or not words[0].upper().startswith("X") or "l={lnmos}" not in words:
-            continue
-        model = next((word for word in words if word.startswith("sky130_fd_pr__")), None)
-        width = next((word[2:] for word in words if word.startswith("w=")), None)
-        if model is None or width is None:
-            raise CellError(f"{template_path(name)}: device line {line.strip()!r} has no model or w=")
-        try:
-            devices.append((model, float(width)))
-        except ValueError:
-            raise CellError(f"{template_path(name)}: device line {line.strip()!r} has w={width}, "
-                            "which is no plain number of um") from None
-    if not devices:
+    found = [(model, width) for model, width, length in devices(name) if length is None]
+    if not found:
         raise CellError(f"{template_path(name)} draws no device at l={{lnmos}}")
-    return devices
+    return found
 
 
 def devices(name: str) -> list:
@@ -192,7 +179,7 @@ def devices(name: str) -> list:
             found.append((model, float(width), None if length == "{lnmos}" else float(length)))
         except ValueError:
             raise CellError(f"{template_path(name)}: device line {line.strip()!r} has w={width} l={length}, "
-                            "which are no plain numbers of um") from None
+                            "where each must be a plain number of um or l={lnmos}") from None
     if not found:
         raise CellError(f"{template_path(name)} draws no device")
     return found

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import config, interp, kit, ngspice, raw
-from ..checks import CheckError, spec_limit
+from ..checks import CheckError, print_bench, spec_limit
 from ..devices import tables
 from ..devices.tables import UT
 from . import delay, law, stage
@@ -472,9 +472,5 @@ def main(args) -> int:
             ngspice.NgspiceError, ngspice.DeckError, raw.RawError) as error:
         print(f"rockbottom check fit: {error}", file=sys.stderr)
         return 1
-    for line in lines:
-        print(line)
-    print(f"* report in {', '.join(str(path) for path in written)}")
-    for name, value in found.items():
-        print(f"{name} = {value}")
+    print_bench(lines, written, found)
     return 0
