@@ -29,9 +29,10 @@ tables of stage 2 were reviewed by one reviewer who had no part in them, on the
 working tree before the lengths were gained and the sessions cut (N1 to N8). The
 fixes were not reviewed again. The changes for the CI budget (R16) were reviewed
 at commit 5431bbb by one reviewer who had no part in them (Q1 to Q6), and their
-fixes were not reviewed again. The weak-inversion fits and K of stage 3 were
-reviewed on branch ``fits`` at commit 21a049d by one reviewer who had no part in
-them (F1 to F12), and the fixes were not reviewed again. Each finding below names its fix and
+fixes were not reviewed again. The weak-inversion fits and K of stage 3 were read
+on branch ``fits`` at commit 21a049d by one reviewer who had no part in them, the
+fit code and its tests in full and the rest of the change in part (F1 to F12,
+section 17), and the fixes were not read again. Each finding below names its fix and
 the test, run or pending row that covers it. A finding whose stage is not built
 yet names its row in ``signoff/pending``, and the row stays until the stage and
 its test exist.
@@ -1085,8 +1086,8 @@ holds a slash as a path it may copy, with ``*`` reaching across slashes, so the
 ======================
 
 Stage 3 changes the method's law and ranges (datasheet section 8). Its design
-was reviewed on branch ``fits`` at commit 21a049d by one reviewer who had no part
-in it. The reviewer read the fit modules, their tests, ``checks.py`` and the diffs
+and code were read on branch ``fits`` at commit 21a049d by one reviewer who had
+no part in them. The reviewer read the fit modules, their tests, ``checks.py`` and the diffs
 of the configuration, tables, command, plot, signoff, pending and fault files in
 full, skimmed the README, test and gate diffs, ran the changed test files and the
 CI fit bench on cached runs, and probed the law at 36 direct points of its own

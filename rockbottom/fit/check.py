@@ -288,7 +288,7 @@ def run_check(lengths, workers: int = 1, written: Path | None = None) -> Outcome
 
 def _markdown(header: list, rows: list) -> list:
     widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    numeric = [all(_is_number(row[i]) for row in rows) and rows for i in range(len(header))]
+    numeric = [bool(rows) and all(_is_number(row[i]) for row in rows) for i in range(len(header))]
     lines = ["| " + " | ".join(str(cell).ljust(width) for cell, width in zip(header, widths)) + " |",
              "| " + " | ".join(("-" * (width - 1) + ":") if numeric[i] else "-" * width
                                for i, width in enumerate(widths)) + " |"]
