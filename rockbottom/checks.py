@@ -51,3 +51,26 @@ def print_bench(lines: list, written: list, figures: dict) -> None:
     print(f"* report in {', '.join(str(path) for path in written)}")
     for name, value in figures.items():
         print(f"{name} = {value}")
+
+
+def _numeric(text) -> bool:
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def markdown_table(header: list, rows: list) -> list:
+    """Markdown table padded to columns, numbers right-aligned and words left-aligned."""
+    columns = range(len(header))
+    widths = [max(len(str(row[column])) for row in [header] + rows) for column in columns]
+    right = [all(_numeric(row[column]) for row in rows) for column in columns]
+
+    def line(cells):
+        return "| " + " | ".join(str(cell).rjust(widths[column]) if right[column] else str(cell).ljust(widths[column])
+                                 for column, cell in enumerate(cells)) + " |"
+
+    rule = "| " + " | ".join("-" * (widths[column] - 1) + ":" if right[column] else "-" * widths[column]
+                             for column in columns) + " |"
+    return [line(header), rule] + [line(row) for row in rows]

@@ -169,7 +169,7 @@ def test_fit_that_does_not_converge_names_the_device():
 def test_length_missing_from_the_table_names_the_device():
     with pytest.raises(FitError, match=r"nfet_01v8 W 0.42 um L 0.2 um: the table holds no such length"):
         law.fit_flavour(hand_table(), [0.18, 0.2])
-    with pytest.raises(FitError, match=r"nfet_01v8 W 0.52 um L 0.18 um: the table holds no such width"):
+    with pytest.raises(FitError, match=r"nfet_01v8 W 0.52 um L 0.18 um: nfet_01v8: W 0.52 um is not a table width"):
         law.fit_law(hand_table(), 0.52, 0.18)
 
 

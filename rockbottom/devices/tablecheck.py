@@ -12,6 +12,7 @@ import numpy as np
 
 from .. import config, interp, kit, ngspice, raw
 from ..liberty import checks
+from ..checks import markdown_table as _markdown
 from ..liberty.checks import CheckError
 from . import tables
 
@@ -473,27 +474,6 @@ def _route(outcome, flavour: str, name: str) -> Route:
     return found[0]
 
 
-def _numeric(text) -> bool:
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
-
-
-def _markdown(header: list, rows: list) -> list:
-    """Markdown table padded to columns, numbers right-aligned and words left-aligned."""
-    columns = range(len(header))
-    widths = [max(len(str(row[column])) for row in [header] + rows) for column in columns]
-    right = [all(_numeric(row[column]) for row in rows) for column in columns]
-
-    def line(cells):
-        return "| " + " | ".join(str(cell).rjust(widths[column]) if right[column] else str(cell).ljust(widths[column])
-                                 for column, cell in enumerate(cells)) + " |"
-
-    rule = "| " + " | ".join("-" * (widths[column] - 1) + ":" if right[column] else "-" * widths[column]
-                             for column in columns) + " |"
-    return [line(header), rule] + [line(row) for row in rows]
 
 
 def _pct(value: float) -> str:

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import config, interp, kit, ngspice, raw
-from ..checks import CheckError, print_bench, spec_limit
+from ..checks import CheckError, markdown_table, print_bench, spec_limit
 from ..devices import tables
 from ..devices.tables import UT
 from . import delay, law, stage
@@ -257,7 +257,7 @@ def run_check(lengths, workers: int = 1, written: Path | None = None) -> Outcome
     routes = route_fits(fits)
     probes = {name: [] for name in tables.FLAVOURS}
     for fit in fits.laws:
-        for number, (vgs, vds) in enumerate(draw_points(fit)):
+        for vgs, vds in draw_points(fit):
             tag = f"{len(probes[fit.flavour]):04d}"
             probes[fit.flavour].append(Probe(fit, vgs, vds, tag))
     for number, fit in enumerate(routes):
@@ -285,26 +285,6 @@ def run_check(lengths, workers: int = 1, written: Path | None = None) -> Outcome
 # ---------------------------------------------------------------------------
 # Report
 # ---------------------------------------------------------------------------
-
-def _markdown(header: list, rows: list) -> list:
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    numeric = [bool(rows) and all(_is_number(row[i]) for row in rows) for i in range(len(header))]
-    lines = ["| " + " | ".join(str(cell).ljust(width) for cell, width in zip(header, widths)) + " |",
-             "| " + " | ".join(("-" * (width - 1) + ":") if numeric[i] else "-" * width
-                               for i, width in enumerate(widths)) + " |"]
-    for row in rows:
-        lines.append("| " + " | ".join(str(cell).rjust(width) if numeric[i] else str(cell).ljust(width)
-                                       for i, (cell, width) in enumerate(zip(row, widths))) + " |")
-    return lines
-
-
-def _is_number(text) -> bool:
-    try:
-        float(str(text).replace("±", "").split()[0])
-        return True
-    except (ValueError, IndexError):
-        return False
-
 
 def hd_rows(fits: stage.Fits) -> list:
     devices = delay.chain_devices()
@@ -362,7 +342,7 @@ def summary_text(outcome: Outcome, limits: dict, command: str) -> str:
         f"device. {len(outcome.points)} points of {len(fits.laws)} fits: median {np.median(errors):.3f}%, "
         f"worst {heaviest.error_pct:.3f}% at {heaviest.fit.where}, {heaviest.where}; limit {limits['law']:g}%.",
         "",
-        *_markdown(["Flavour", "Fits", "Points", "Median (%)", "Worst (%)", "W (um)", "L (um)", gate, "VDS (V)"],
+        *markdown_table(["Flavour", "Fits", "Points", "Median (%)", "Worst (%)", "W (um)", "L (um)", gate, "VDS (V)"],
                    flavour_rows),
         "",
         "## 2. Fits of the characteristic inverter's devices",
@@ -371,7 +351,7 @@ def summary_text(outcome: Outcome, limits: dict, command: str) -> str:
         "VGS (VSG) and VDS (VSD) rectangle in V, and the weak top is where the gate range ended before it "
         "narrowed; eta2 is in 1/V, and the residual is the worst of the fitted grid points.",
         "",
-        *_markdown(["Flavour", "W (um)", "L (um)", "n", "n s.e.", "eta", "eta s.e.", "eta2", "I_0 (A)",
+        *markdown_table(["Flavour", "W (um)", "L (um)", "n", "n s.e.", "eta", "eta s.e.", "eta2", "I_0 (A)",
                     f"I_L {stage.IL_REPORTED_V:g} V (A)", "VGS range", "Weak top", "VDS range", "Points",
                     "Residual (%)"],
                    hd_rows(fits)),
@@ -385,7 +365,7 @@ def summary_text(outcome: Outcome, limits: dict, command: str) -> str:
         "at or below a non-positive 50%-to-50% delay lie outside K's range. The last column is the worst fitted "
         "delay against the transient over the range; no limit applies to it.",
         "",
-        *_markdown(["Ln (um)", "Edge", "K", "K s.e.", "VDD range (V)", "Points", "Excluded VDD (V)",
+        *markdown_table(["Ln (um)", "Edge", "K", "K s.e.", "VDD range (V)", "Points", "Excluded VDD (V)",
                     "Worst delay (%)"], k_rows),
         "",
         "## 4. Second computations",
@@ -394,7 +374,7 @@ def summary_text(outcome: Outcome, limits: dict, command: str) -> str:
         f"at {ROUTE_SHARES[0]:g} and {ROUTE_SHARES[1]:g} of the fitted VGS range, and I_L from a direct operating "
         f"point at VGS 0 V and VDS {ROUTE_VDS_V:g} V. Errors are over the direct value.",
         "",
-        *_markdown(["Device", "Figure", "Fitted", "Direct", "Error (%)", "Limit (%)"], route_rows),
+        *markdown_table(["Device", "Figure", "Fitted", "Direct", "Error (%)", "Limit (%)"], route_rows),
         "",
     ]
     return "\n".join(lines)

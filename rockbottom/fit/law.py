@@ -120,11 +120,10 @@ def length_index(table: tables.Table, width: float, length: float) -> int:
 
 
 def width_index(table: tables.Table, width: float, length: float) -> int:
-    for index, value in enumerate(table.flavour.widths):
-        if abs(value - width) < 1e-9:
-            return index
-    raise FitError(f"{where(table.flavour.name, width, length)}: the table holds no such width; it holds "
-                   f"{', '.join(f'{value:g}' for value in table.flavour.widths)} um")
+    try:
+        return table.flavour.widths.index(table.flavour.width(width))
+    except tables.QueryError as error:
+        raise FitError(f"{where(table.flavour.name, width, length)}: {error}") from error
 
 
 def drain_rows(vds, vds_range: tuple = VDS_RANGE_V) -> np.ndarray:
