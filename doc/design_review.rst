@@ -27,9 +27,10 @@ with R11 and R12 was reviewed at commit e465db3 by one reviewer who had no part
 in it (T1 to T6). The fixes of T1 to T5 were not reviewed again. The noise
 tables of stage 2 were reviewed by one reviewer who had no part in them, on the
 working tree before the lengths were gained and the sessions cut (N1 to N8). The
-fixes were not reviewed again. The changes for the CI budget (R16) were reviewed
-at commit 5431bbb by one reviewer who had no part in them (Q1 to Q6), and their
-fixes were not reviewed again. The weak-inversion fits and K of stage 3 were read
+fixes were not reviewed again. The changes for the CI budget (R16) were read at
+commit 5431bbb by one reviewer who had no part in them, the code, configuration
+and test diff in full and the rest in part (Q1 to Q6, section 16), and their
+fixes were not read again. The weak-inversion fits and K of stage 3 were read
 on branch ``fits`` at commit 21a049d by one reviewer who had no part in them, the
 fit code and its tests in full and the rest of the change in part (F1 to F12,
 section 17), and the fixes were not read again. Each finding below names its fix and
@@ -992,7 +993,7 @@ decks and the fast tests.
 
 R16 comes from the architecture's own review record (section 10 of the design
 review of the architecture, with its review findings V1 and V2 of section 11,
-which are not the V1 and V2 of section 8 here). Its fix was reviewed on branch
+which are not the V1 and V2 of section 8 here). Its fix was read on branch
 ``flavour-benches`` at commit 5431bbb by one reviewer who had no part in it.
 The reviewer read the whole diff from 4023fe2 of every code, configuration and
 test file and the datasheet diff, skimmed the rest of the documents, ran the
